@@ -1,0 +1,1 @@
+"""cesura-cells: SKY130 layout primitives and the controlled-gain amplifier."""

@@ -1,0 +1,33 @@
+"""Write every cell's schematic, layout and group record."""
+
+import argparse
+import json
+import pathlib
+import sys
+
+from cesura import cells, netlist
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("--plain", action="store_true", help="write plain SPICE without Hdl21")
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+    for folder in ("netlist", "gds", "record"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+
+    writer = netlist.plain_spice if args.plain else netlist.spice
+    for circuit, canvas, record in cells.primitive_cells():
+        name = circuit.name
+        (out / "netlist" / f"{name}.spice").write_text(writer(circuit))
+        canvas.write(out / "gds" / f"{name}.gds")
+        (out / "record" / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        box = canvas.boundary()
+        print(f"built {name}: {len(circuit.devices)} devices, "
+              f"{box.width():.2f} x {box.height():.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

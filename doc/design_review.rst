@@ -1,0 +1,149 @@
+Design review
+=============
+
+The table keeps every finding of the review of the plan, with the test or run that
+covers it. A finding marked "not yet covered" names the part that will cover it;
+that part stands on the pending list (signoff/pending) until it is built.
+
+Findings 1 to 9 come from the first review of the plan. R1 to R3 are the cases of
+the second review, which were found by reading the plan and the specification and
+have not been simulated yet, because the amplifier is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The amplifier was non-inverting
+     - Bottom plates went from vin in phi1 to vref in phi2, so the output moved by
+       +G (vin − vref). At gain 64 with vin = vref + 6.25 mV the output is 1.2995 V
+       instead of 0.500 V.
+     - low
+     - The input capacitors sit on vref in phi1 and on vin in phi2, so the output
+       is vref − G (vin − vref). Benches, models and the datasheet use −G.
+     - Not yet covered. A gain-sign case with two unequal inputs in both orders on
+       the schematic, with the PGA schematic (unbuilt:pga:schematic).
+   * - 2
+     - The phi1 auto-zero loop was unstable
+     - In phi1 the OTA drives about 8.6 pF of array and 2 pF of load in unity
+       feedback: 22° of phase margin with ideal switches, 3° with an 18 kΩ reset
+       switch at ss, 1.62 V, 85 °C.
+     - high
+     - A boost capacitor in parallel with the Miller capacitor during phi1 only.
+       The loop bench measures phi1 as well as phi2 at gain 1 against the 55° row.
+     - Not yet covered. The phi1 line of the loop bench at every corner, with the
+       PGA benches (pga:spec:phase_margin).
+   * - 3
+     - Noise frozen at the end of phi1 was missing from the noise budget
+     - With a 0.3 pF Miller capacitor the frozen OTA noise is about 126 µV
+       input-referred at gain 64 and the total about 131 µV. A trnoise step of 1 µs
+       reads 31 µV where 20 ns reads 118 µV.
+     - medium
+     - The budget carries both OTA terms, Cb near 12 pF, a trnoise step of 20 ns or
+       less, and unmet stretch rows recorded with their best figure.
+     - Not yet covered. The noise bench with its step check and one point against
+       the budget (unbuilt:pga:noise).
+   * - 4
+     - The phase-margin bench had no operating point and no probe point
+     - With the switches held in phi2 the summing node has no DC path and settles
+       anywhere from 0.13 V to 0.81 V. After extraction the OTA output, feedback
+       switches and vout are one net.
+     - high
+     - The bench variant cesura_pga_lg brings out the OTA output, the feedback node
+       and the summing node. The bench closes a 1 GΩ DC path and fails when the
+       summing node sits more than 50 mV from vref.
+     - Not yet covered. The loop bench on cesura_pga_lg with its operating-point
+       guard (unbuilt:pga:schematic).
+   * - 5
+     - Switches at vref stop conducting at the slow-cold crossing
+     - A gate of a 1 µm NMOS and a 2 µm PMOS at 0.9 V is 19 kΩ at ss, 1.62 V,
+       85 °C but about 780 kΩ at ss, 1.62 V, −40 °C, which leaves 13° of phase
+       margin and −54.8 dBc of THD at gain 1.
+     - high
+     - Switches are sized from an on-resistance budget at the slow-cold crossing,
+       with leakage checked at ff, 1.62 V, 85 °C.
+     - Not yet covered. The switch characterisation bench (unbuilt:primitives:tgate)
+       and the crossing runs of the PGA (unbuilt:pga:crossings).
+   * - 6
+     - The auto-zero did not cancel the offset at high gain
+     - Disabled feedback capacitors carried C·Vos from phi1 into phi2, so the
+       output offset was 16·Vos at gains 16 to 64 (31 mV for 2 mV).
+     - medium
+     - Disabled capacitors stay on vref in both phases, so the offset is about Vos
+       at every gain.
+     - Not yet covered. An offset case at gains 1 and 64 with a forced input
+       offset on the schematic (unbuilt:pga:schematic).
+   * - 7
+     - THD at gain 64 failed at the plan's OTA gain floors
+     - With 86 dB at the centre and 80 dB at vref ± 0.4 V the gain grows 0.41 % at
+       the peaks and THD is −57.7 dBc to −59.8 dBc.
+     - high
+     - A ≥ 90 dB at the centre and ≥ 84 dB at the edges, THD from the simulated
+       closed-loop transfer with a −66 dBc design target, and the finite-gain term
+       booked at the edge gain.
+     - Not yet covered. The THD bench at every corner and the gain budget compared
+       with the gain bench at one point (pga:spec:thd, unbuilt:pga:gain_budget).
+   * - 8
+     - The centroid proof could not pass on the planned arrays
+     - With CF1a and CF1b of one unit each, only one of them can sit on the centre,
+       and the other is at least 10 µm off.
+     - high
+     - Every group holds an even number of 5 µm units, placed as point-symmetric
+       pairs (160 units in the PGA array).
+     - Partly covered. tests/test_cap_array.py proves, for every array built, that
+       every group's unit count is even, that every placement is point-symmetric
+       and that each group's centroid is the array centre within one grid step.
+       The centroid proof on the built GDS and the off_centroid_units fault are not
+       yet covered (unbuilt:primitives:centroid_check,
+       unbuilt:pga:fault_off_centroid_units).
+   * - 9
+     - CI time overran a 2-core machine
+     - Forty samples and five corners on five rows with 34-period THD and
+       15-period gain benches came to about 126 minutes on 2 cores.
+     - high
+     - One clock period per held value (14 for the gain bench, 16 per gain for
+       THD), a CPU-minute budget, and every bench's CPU time printed by CI.
+     - Not yet covered for the PGA benches (unbuilt:pga:schematic). CI prints its
+       whole time today.
+   * - R1
+     - Reset-switch charge gives an offset that changes with gain
+     - A net charge Q gives −Q/Cf at the output: 0.6 mV at gain 1 and 9.4 mV at
+       gains 16 to 64 for 1 fC. Referred to the input it is Q/Cin, so the converted
+       value jumps by 0.29 mV, about 6 quantizer steps at gain 32, when the
+       exponent goes from 4 to 5.
+     - medium
+     - Budget the net reset charge against the quantizer step at each gain,
+       measure the extracted offset per gain over corners and mismatch, carry it
+       into the chain model and publish a correction per exponent.
+     - Not yet covered. Not built yet: an offset-per-gain bench with the PGA
+       schematic (unbuilt:pga:schematic) and the offset in the chain model
+       (unbuilt:model:converter).
+   * - R2
+     - The noise budget omits kT/C of the array
+     - The reset path's noise on the 8.6 pF array is frozen when phi1 ends:
+       22 µV, or 28 µV at the input at gain 64, whatever Cb is. With 20 µV of phi2
+       noise the total is already 34 µV, above the 33 µV row.
+     - medium
+     - Add kT/C of the array as its own term, size the unit, Miller and boost
+       capacitors and the OTA currents together within the area and current
+       limits, and run the noise bench on the schematic before layout.
+     - Not yet covered. Not built yet: the noise budget and bench
+       (unbuilt:pga:noise). The unit size is not frozen by the array built here.
+   * - R3
+     - No timing is given for changing the gain enables between samples
+     - Going from gain 1 to 16 just after the reset switch opens leaves 30 units
+       charged to Vos, so the output offset becomes 16·Vos (80 mV for 5 mV).
+       Every bench holds the gain fixed.
+     - medium
+     - Enables may change only in phi1, with a set-up time before phi1 falls, and
+       hold until phi2 ends. A bench changes the gain between samples at that
+       limit.
+     - Not yet covered. Not built yet: the gain-change bench with the PGA
+       schematic (unbuilt:pga:schematic), and the timing in the datasheet
+       (unbuilt:views:datasheet).

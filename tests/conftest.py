@@ -1,0 +1,12 @@
+"""Shared fixtures."""
+
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture
+def root():
+    return ROOT

@@ -1,0 +1,113 @@
+"""Common-centroid capacitor array generator."""
+
+import collections
+
+import klayout.db as kdb
+import pytest
+
+from cesura import cells, rules
+from cesura.primitives import cap_array
+
+GRID = rules.GRID
+
+
+def centroid(boxes):
+    xs = [(b[0] + b[2]) / 2 for b in boxes]
+    ys = [(b[1] + b[3]) / 2 for b in boxes]
+    return sum(xs) / len(xs), sum(ys) / len(ys)
+
+
+@pytest.mark.parametrize("spec", cells.ARRAYS, ids=lambda s: s.name)
+def test_units_per_group_and_ports(spec):
+    circuit, _, record = cap_array.build(spec)
+    print(f"{spec.name}: {len(circuit.devices)} devices")
+    assert circuit.ports == ["top"] + [f"b_{g}" for g in spec.groups] + ["dummy"]
+    counts = collections.Counter(d.nodes[1] for d in circuit.devices if d.nodes[0] == "top")
+    assert counts == {f"b_{g}": n for g, n in spec.groups.items()}
+    dummies = [d for d in circuit.devices if d.nodes == ("dummy", "dummy")]
+    assert len(dummies) == 2 * (spec.rows + spec.cols) + 4
+    assert len(circuit.devices) == (spec.rows + 2) * (spec.cols + 2)
+    assert {g: len(b) for g, b in record["groups"].items()} == spec.groups
+
+
+def test_pga_array_matches_the_amplifier():
+    spec = cells.ARRAYS[-1]
+    assert spec.groups == {"ca": 32, "cb": 32, "cc": 32, "cd": 32,
+                           "cf8": 16, "cf4": 8, "cf2": 4, "cf1a": 2, "cf1b": 2}
+    assert sum(spec.groups.values()) == 160
+    assert spec.side == 5.0
+
+
+@pytest.mark.parametrize("spec", cells.ARRAYS, ids=lambda s: s.name)
+def test_every_group_centred(spec):
+    _, _, record = cap_array.build(spec)
+    everything = [b for boxes in record["groups"].values() for b in boxes]
+    centre = centroid(everything)
+    for group, boxes in record["groups"].items():
+        x, y = centroid(boxes)
+        print(f"{spec.name} {group}: centroid ({x:.4f}, {y:.4f})")
+        assert abs(x - centre[0]) <= GRID and abs(y - centre[1]) <= GRID
+
+
+@pytest.mark.parametrize("spec", cells.ARRAYS, ids=lambda s: s.name)
+def test_pairs_are_point_symmetric(spec):
+    placement = cap_array.place(spec.groups, spec.rows, spec.cols)
+    for (r, c), group in placement.items():
+        assert placement[(spec.rows - 1 - r, spec.cols - 1 - c)] == group
+    assert len(placement) == spec.rows * spec.cols
+
+
+def test_smallest_groups_at_the_centre():
+    placement = cap_array.place(cells.PGA_GROUPS, 10, 16)
+    assert {placement[(4, 7)], placement[(4, 8)]} == {"cf1a", "cf1b"}
+    assert {placement[(4, 6)], placement[(4, 9)]} == {"cf2"}
+
+
+@pytest.mark.parametrize("groups, rows, cols", [
+    ({"a": 3, "b": 1}, 2, 2),      # odd group
+    ({"a": 2, "b": 4}, 2, 2),      # too many units
+    ({"a": 2, "b": 2}, 1, 4),      # odd row count
+    ({"a": 2, "b": 0}, 2, 1),      # empty group
+])
+def test_place_refuses(groups, rows, cols):
+    with pytest.raises(ValueError):
+        cap_array.place(groups, rows, cols)
+
+
+@pytest.mark.parametrize("spec", cells.ARRAYS, ids=lambda s: s.name)
+def test_pins_on_metal(spec, tmp_path):
+    _, canvas, _ = cap_array.build(spec)
+    path = tmp_path / f"{spec.name}.gds"
+    canvas.write(path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    labels = {}
+    for name in ("met2", "met3", "met4"):
+        pins = layout.find_layer(*rules.LAYERS[f"{name}.pin"])
+        metal = kdb.Region(top.begin_shapes_rec(layout.find_layer(*rules.LAYERS[name])))
+        for shape in top.shapes(pins).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                assert metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count() == 1
+                labels[shape.text.string] = name
+    assert set(labels) == {"top", "dummy"} | {f"b_{g}" for g in spec.groups}
+    assert labels["top"] == "met4"
+
+
+def test_no_bottom_plate_route_under_the_summing_node(tmp_path):
+    # Bottom-plate wiring below met3 must stay out from under met4
+    spec = cells.ARRAYS[-1]
+    _, canvas, _ = cap_array.build(spec)
+    path = tmp_path / "pga.gds"
+    canvas.write(path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(name):
+        return kdb.Region(top.begin_shapes_rec(layout.find_layer(*rules.LAYERS[name])))
+
+    under = (region("met1") + region("met2")) & region("met4")
+    print(f"met1 and met2 under met4: {under.area()} nm2")
+    assert under.is_empty()

@@ -1,0 +1,58 @@
+"""Unit MiM capacitor generator."""
+
+import klayout.db as kdb
+import pytest
+
+from cesura import netlist, rules
+from cesura.primitives import mim
+
+
+@pytest.mark.parametrize("side", [4.0, 5.0, 7.0])
+def test_unit_ports_and_device(side):
+    circuit, canvas, record = mim.unit_cell("u", side)
+    print(f"unit {side} um: ports {circuit.ports}")
+    assert circuit.ports == ["top", "bot"]
+    assert len(circuit.devices) == 1
+    device = circuit.devices[0]
+    assert device.model == netlist.MIM_MODEL
+    assert device.nodes == ("top", "bot")
+    assert device.params == {"w": side, "l": side}
+    assert record["groups"]["unit"] == [[-side / 2, -side / 2, side / 2, side / 2]]
+
+
+def test_unit_layout_layers(tmp_path):
+    _, canvas, _ = mim.unit_cell("u5", 5.0)
+    path = tmp_path / "u5.gds"
+    canvas.write(path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(name):
+        index = layout.find_layer(*rules.LAYERS[name])
+        return kdb.Region(top.begin_shapes_rec(index))
+
+    capm = region("capm").bbox()
+    plate = region("met3").bbox()
+    assert capm.width() == 5000 and capm.height() == 5000
+    assert plate.width() == 5000 + 2 * round(rules.CAPM_3 * 1000)
+    assert region("via3").count() > 1
+    labels = set()
+    for name in ("met3.pin", "met4.pin"):
+        index = layout.find_layer(*rules.LAYERS[name])
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text.string)
+    assert labels == {"top", "bot"}
+
+
+def test_model_capacitance_hand_value():
+    # 2 fF/um2 on (5 + 0.15) um squared
+    assert mim.unit_capacitance_ff(5.0) == pytest.approx(53.045, abs=1e-3)
+    assert mim.unit_capacitance_ff(4.0) == pytest.approx(34.445, abs=1e-3)
+
+
+def test_pitch_keeps_plates_apart():
+    pitch = mim.unit_pitch(5.0)
+    assert pitch - mim.plate_size(5.0) == pytest.approx(rules.CAPM_2B)
+    assert pitch == pytest.approx(6.48)

@@ -1,0 +1,33 @@
+"""Schematic writers."""
+
+import pytest
+
+from cesura import cells, netlist
+
+
+def test_plain_and_hdl21_agree():
+    if not netlist.have_hdl21():
+        pytest.fail("Hdl21 is not installed in this environment")
+    for circuit, _, _ in cells.primitive_cells():
+        plain = sorted(netlist.parse_devices(netlist.plain_spice(circuit)))
+        hdl = netlist.parse_devices(netlist.hdl21_spice(circuit))
+        hdl = sorted((m, n, {k: v for k, v in p.items() if k != "mf"}) for m, n, p in hdl)
+        print(f"{circuit.name}: {len(plain)} devices in both writers")
+        assert plain == hdl
+
+
+def test_plain_subcircuit_header():
+    circuit = netlist.Circuit("c", ["top", "bot"])
+    circuit.mim("c0", "top", "bot", 5.0, 5.0)
+    text = netlist.plain_spice(circuit)
+    assert ".subckt c top bot" in text
+    assert "xc0 top bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5" in text
+
+
+def test_hdl21_refuses_unknown_model():
+    if not netlist.have_hdl21():
+        pytest.fail("Hdl21 is not installed in this environment")
+    circuit = netlist.Circuit("c", ["a", "b"])
+    circuit.devices.append(netlist.Device("r0", "nokit_resistor", ("a", "b"), {}))
+    with pytest.raises(ValueError):
+        netlist.hdl21_spice(circuit)

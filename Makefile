@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv cells signoff test unit-tests signed-tests doc clean
+.PHONY: all venv cells signoff test unit-tests doc clean
 
 all: signoff doc
 
@@ -32,10 +32,9 @@ doc: $(STAMP)
 unit-tests: cells
 	$(PY) -m pytest -q -m "not signed"
 
-signed-tests: $(STAMP)
-	$(PY) -m pytest -q -m signed
-
-test: unit-tests signoff signed-tests
+# Run the whole suite after sign-off, because some tests read its figures
+test: signoff
+	$(PY) -m pytest -q
 
 clean:
 	rm -rf build

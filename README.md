@@ -33,7 +33,7 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 | Command | Does |
 |---|---|
 | `make` | creates the virtual environment, builds every netlist and layout, runs `signoff run signoff/primitives.toml` and writes the ratio table in doc/ |
-| `make test` | the same build, then the unit tests, the whole `signoff run signoff/primitives.toml` and the tests that read its figures; this is the CI command |
+| `make test` | the same build, then the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
 sky130-hdl21 7.0.0. Netlists are written through Hdl21 and sky130-hdl21. If Hdl21

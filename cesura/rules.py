@@ -8,6 +8,11 @@ GRID = 0.005
 
 # GDS layer numbers (layer, datatype)
 LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon1": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20),
+    "li1": (67, 20), "li1.pin": (67, 16), "li1.label": (67, 5),
+    "mcon": (67, 44),
     "met1": (68, 20), "met1.pin": (68, 16), "met1.label": (68, 5),
     "via": (68, 44),
     "met2": (69, 20), "met2.pin": (69, 16), "met2.label": (69, 5),

@@ -11,10 +11,9 @@ from cesura.primitives import cap_array
 GRID = rules.GRID
 
 
-def centroid(boxes):
-    xs = [(b[0] + b[2]) / 2 for b in boxes]
-    ys = [(b[1] + b[3]) / 2 for b in boxes]
-    return sum(xs) / len(xs), sum(ys) / len(ys)
+def centroid(points):
+    return (sum(p[0] for p in points) / len(points),
+            sum(p[1] for p in points) / len(points))
 
 
 @pytest.mark.parametrize("spec", cells.ARRAYS, ids=lambda s: s.name)
@@ -27,7 +26,8 @@ def test_units_per_group_and_ports(spec):
     dummies = [d for d in circuit.devices if d.nodes == ("dummy", "dummy")]
     assert len(dummies) == 2 * (spec.rows + spec.cols) + 4
     assert len(circuit.devices) == (spec.rows + 2) * (spec.cols + 2)
-    assert {g: len(b) for g, b in record["groups"].items()} == spec.groups
+    groups = record["centroid"]["groups"]
+    assert {g: len(points) for g, points in groups.items()} == spec.groups
 
 
 def test_pga_array_matches_the_amplifier():
@@ -41,10 +41,11 @@ def test_pga_array_matches_the_amplifier():
 @pytest.mark.parametrize("spec", cells.ARRAYS, ids=lambda s: s.name)
 def test_every_group_centred(spec):
     _, _, record = cap_array.build(spec)
-    everything = [b for boxes in record["groups"].values() for b in boxes]
+    groups = record["centroid"]["groups"]
+    everything = [p for points in groups.values() for p in points]
     centre = centroid(everything)
-    for group, boxes in record["groups"].items():
-        x, y = centroid(boxes)
+    for group, points in groups.items():
+        x, y = centroid(points)
         print(f"{spec.name} {group}: centroid ({x:.4f}, {y:.4f})")
         assert abs(x - centre[0]) <= GRID and abs(y - centre[1]) <= GRID
 

@@ -17,7 +17,7 @@ def test_unit_ports_and_device(side):
     assert device.model == netlist.MIM_MODEL
     assert device.nodes == ("top", "bot")
     assert device.params == {"w": side, "l": side}
-    assert record["groups"]["unit"] == [[-side / 2, -side / 2, side / 2, side / 2]]
+    assert record["centroid"] == {"layer": "capm", "groups": {"unit": [[0.0, 0.0]]}}
 
 
 def test_unit_layout_layers(tmp_path):

@@ -111,35 +111,32 @@ def build(spec):
     ys = [snap(y - middle) for y in ys]
     xs = [snap(x) for x in xs]
 
+    groups = {g: [] for g in group_names}
     record = {"cell": spec.name, "kind": "cap_array", "side_um": side,
               "rows": spec.rows, "cols": spec.cols,
-              "groups": {g: [] for g in group_names}, "dummies": []}
+              "centroid": {"layer": "capm", "groups": groups}}
     last_row, last_col = spec.rows + 1, spec.cols + 1
 
     # Draw every unit and its device
-    units = {}
     for i in range(spec.rows + 2):
         for j in range(spec.cols + 2):
-            unit = draw_unit(canvas, xs[j], ys[i], side)
-            units[(i, j)] = unit
-            dummy = i in (0, last_row) or j in (0, last_col)
-            if dummy:
+            draw_unit(canvas, xs[j], ys[i], side)
+            if i in (0, last_row) or j in (0, last_col):
                 circuit.mim(f"d{i}_{j}", "dummy", "dummy", side, side)
-                record["dummies"].append(list(unit.capm))
             else:
                 group = placement[(i - 1, j - 1)]
                 circuit.mim(f"u{i}_{j}", "top", f"b_{group}", side, side)
-                record["groups"][group].append(list(unit.capm))
+                groups[group].append([xs[j], ys[i]])
 
-    _draw_dummy_ring(canvas, units, xs, ys, spec, plate)
+    _draw_dummy_ring(canvas, xs, ys, spec, plate)
     bottom_pin = ys[0] - plate / 2 - DUMMY_TAB - 1.0 - PIN
-    _draw_summing_node(canvas, units, xs, ys, spec, side, bottom_pin)
+    _draw_summing_node(canvas, xs, ys, spec, side, bottom_pin)
     _draw_bottom_plates(canvas, placement, channels, group_names, xs, ys, spec,
                         plate, bottom_pin)
     return circuit, canvas, record
 
 
-def _draw_dummy_ring(canvas, units, xs, ys, spec, plate):
+def _draw_dummy_ring(canvas, xs, ys, spec, plate):
     last_row, last_col = spec.rows + 1, spec.cols + 1
     half = plate / 2
     ring = [(i, j) for i in range(last_row + 1) for j in range(last_col + 1)
@@ -186,7 +183,7 @@ def _dummy_tab(canvas, x, y, half, direction):
         canvas.centred_box("via3", x, via_y, rules.VIA3_1, rules.VIA3_1)
 
 
-def _draw_summing_node(canvas, units, xs, ys, spec, side, bottom_pin):
+def _draw_summing_node(canvas, xs, ys, spec, side, bottom_pin):
     half = side / 2
     spine_x = (xs[0] + xs[1]) / 2
 

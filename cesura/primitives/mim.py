@@ -59,5 +59,5 @@ def unit_cell(name, side):
     pin_half = min(1.0, side / 4)
     canvas.pin("met4", "top", -pin_half, -pin_half, pin_half, pin_half)
     record = {"cell": name, "kind": "mim_unit", "side_um": side,
-              "groups": {"unit": [list(unit.capm)]}}
+              "centroid": {"layer": "capm", "groups": {"unit": [[0.0, 0.0]]}}}
     return circuit, canvas, record

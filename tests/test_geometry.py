@@ -1,0 +1,292 @@
+"""Geometric checker."""
+
+import json
+import random
+
+import klayout.db as kdb
+import pytest
+
+from cesura import cells, rules
+from cesura.checks import geometry
+from cesura.primitives import cap_array, mim
+
+GRID = rules.GRID
+DBU = 0.001
+
+
+def draw(tmp_path, name, shapes):
+    """Write a one-cell GDS of (layer, x0, y0, x1, y1) boxes in um."""
+    layout = kdb.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell(name)
+    for layer, *box in shapes:
+        cell.shapes(layout.layer(*rules.LAYERS[layer])).insert(kdb.DBox(*box))
+    (tmp_path / "gds").mkdir(exist_ok=True)
+    path = tmp_path / "gds" / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def write_record(tmp_path, name, record):
+    (tmp_path / "record").mkdir(exist_ok=True)
+    (tmp_path / "record" / f"{name}.json").write_text(json.dumps({"cell": name, **record}))
+
+
+def run(tmp_path, *names):
+    argv = ["--gds", str(tmp_path / "gds"), "--record", str(tmp_path / "record"), *names]
+    return geometry.main(argv)
+
+
+def square(layer, x, y, side=2.0):
+    return (layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def ring(layer, outer, width, gap=0.0):
+    """Return the boxes of a square ring about the origin, its top side cut by a gap."""
+    inner = outer - width
+    boxes = [(layer, -outer, -outer, outer, -inner),
+             (layer, -outer, -inner, -inner, inner),
+             (layer, inner, -inner, outer, inner)]
+    if gap:
+        boxes += [(layer, -outer, inner, 0.0, outer), (layer, gap, inner, outer, outer)]
+    else:
+        boxes.append((layer, -outer, inner, outer, outer))
+    return boxes
+
+
+def offset_pair(tmp_path, dx, dy):
+    """Draw group a as one unit at (dx, dy) and group b as two units about the origin."""
+    shapes = [square("capm", dx, dy), square("capm", 0, -10), square("capm", 0, 10)]
+    draw(tmp_path, "pair", shapes)
+    groups = {"a": [[dx, dy]], "b": [[0, -10], [0, 10]]}
+    write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": groups}})
+    return run(tmp_path, "pair")
+
+
+GUARD_LAYERS = ["tap", "li1", "met1"]
+
+
+def guard(tmp_path, devices, gap=0.0):
+    """Draw a guard ring of 3 um half side on tap, li1 and met1 around some devices."""
+    shapes = list(devices)
+    for layer in GUARD_LAYERS:
+        shapes += ring(layer, 3.0, 0.5, gap)
+    draw(tmp_path, "guard", shapes)
+    rings = [{"name": "ring", "layers": GUARD_LAYERS, "point": [-2.75, 0.0]}]
+    write_record(tmp_path, "guard", {"kind": "guard_ring", "rings": rings})
+    return run(tmp_path, "guard")
+
+
+GATE = [("poly", -0.5, -1.0, 0.5, 1.0), ("diff", -1.0, -0.5, 1.0, 0.5)]
+
+
+# Centroid proof
+
+@pytest.mark.parametrize("dx, dy", [(GRID, 0), (-GRID, 0), (0, GRID), (0, -GRID), (GRID, -GRID)])
+def test_centroids_one_grid_step_apart_pass(tmp_path, capsys, dx, dy):
+    assert offset_pair(tmp_path, dx, dy) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "pair: 2 groups, centroids within 0.0050 um" in out
+
+
+@pytest.mark.parametrize("dx, dy", [
+    (GRID + DBU, 0), (-GRID - DBU, 0), (0, GRID + DBU), (0, -GRID - DBU),
+    (2 * GRID, 0), (-2 * GRID, 0), (0, 2 * GRID), (0, -2 * GRID)])
+def test_centroids_further_apart_fail(tmp_path, capsys, dx, dy):
+    assert offset_pair(tmp_path, dx, dy) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "pair: FAIL centroids of a and b differ" in out
+
+
+def test_centroid_in_closed_form():
+    # Two rectangles of 8 and 6 um2 with centres (2, 1) and (10.5, 3)
+    small = kdb.Polygon(kdb.Box(0, 0, 4000, 2000))
+    tall = kdb.Polygon(kdb.Box(10000, 0, 11000, 6000))
+    x, y = geometry.centroid([small, tall])
+    print(f"two rectangles: ({x}, {y}) dbu")
+    assert x == pytest.approx((8 * 2000 + 6 * 10500) / 14, abs=1e-6)
+    assert y == pytest.approx((8 * 1000 + 6 * 3000) / 14, abs=1e-6)
+
+    # A 10 um square less a 2 um hole centred on (2, 2)
+    holed = kdb.Polygon(kdb.Box(0, 0, 10000, 10000))
+    holed.insert_hole(kdb.Box(1000, 1000, 3000, 3000))
+    x, y = geometry.centroid([holed])
+    print(f"square with hole: ({x}, {y}) dbu")
+    assert x == pytest.approx((100 * 5000 - 4 * 2000) / 96, abs=1e-6)
+    assert y == pytest.approx(x, abs=1e-6)
+
+
+def test_centroid_comes_from_the_drawing(tmp_path, capsys):
+    # Points off the unit centres still name the right units
+    shapes = [square("capm", 0.5, 0), square("capm", 0, -10), square("capm", 0, 10)]
+    draw(tmp_path, "pair", shapes)
+    groups = {"a": [[0.0, 0.0]], "b": [[0.5, -10.5], [-0.5, 10.5]]}
+    write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": groups}})
+    assert run(tmp_path, "pair") != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "differ by (0.5000, 0.0000) um" in out
+
+
+def test_one_group_needs_its_points_on_shapes(tmp_path, capsys):
+    draw(tmp_path, "unit", [square("capm", 0, 0)])
+    write_record(tmp_path, "unit", {"centroid": {"layer": "capm", "groups": {"unit": [[0, 0]]}}})
+    assert run(tmp_path, "unit") == 0
+    write_record(tmp_path, "unit", {"centroid": {"layer": "capm", "groups": {"unit": [[5, 0]]}}})
+    assert run(tmp_path, "unit") != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "unit: 1 group, centroid at (0.0000, 0.0000) um" in out
+    assert "lies on no capm shape" in out
+
+
+def test_one_shape_claimed_twice_fails(tmp_path, capsys):
+    draw(tmp_path, "pair", [square("capm", 0, 0), square("capm", 10, 0)])
+    groups = {"a": [[0, 0]], "b": [[0.5, 0.5]]}
+    write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": groups}})
+    assert run(tmp_path, "pair") != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "claimed by both a and b" in out
+
+
+# Ring proof
+
+def test_ring_closed_passes(tmp_path, capsys):
+    assert guard(tmp_path, GATE) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "guard: ring on tap, li1, met1 closed around 1 device" in out
+
+
+def test_ring_with_gap_fails(tmp_path, capsys):
+    assert guard(tmp_path, GATE, gap=GRID) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "ring on tap at (-2.7500, 0.0000) is open" in out
+
+
+@pytest.mark.parametrize("device, centre", [
+    ([("poly", 4.5, -1.0, 5.5, 1.0), ("diff", 4.0, -0.5, 6.0, 0.5)], "(5.0000, 0.0000)"),
+    ([square("capm", 6.0, 0.0)], "(6.0000, 0.0000)")], ids=["gate", "capm"])
+def test_device_outside_ring_fails(tmp_path, capsys, device, centre):
+    assert guard(tmp_path, GATE + device) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert f"device at {centre} lies outside ring on tap" in out
+
+
+def test_device_crossing_ring_fails(tmp_path, capsys):
+    assert guard(tmp_path, [square("capm", 2.75, 0.0)]) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "device at (2.7500, 0.0000) crosses ring on tap" in out
+
+
+def test_ring_without_device_fails(tmp_path, capsys):
+    assert guard(tmp_path, []) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "nothing to guard" in out
+
+
+def test_ring_hole_in_closed_form(tmp_path):
+    path = draw(tmp_path, "guard", ring("met1", 3.0, 1.0))
+    drawing = geometry.Drawing(path)
+    point = drawing.point([-2.5, 0.0], "ring")
+    _, hole = geometry.ring_hole(drawing.polygons("met1"), point, "ring")
+    print(f"hole {hole.bbox()}, {hole.area()} dbu2")
+    assert hole.bbox() == kdb.Box(-2000, -2000, 2000, 2000)
+    assert hole.area() == 4000 * 4000
+    assert hole.num_points() == 4
+
+
+# Inputs that cannot be checked
+
+def test_empty_gds_fails(tmp_path, capsys):
+    draw(tmp_path, "pair", [])
+    write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": {"a": [[0, 0]]}}})
+    assert run(tmp_path, "pair") != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "has no shapes" in out
+
+
+def test_garbled_gds_fails(tmp_path, capsys):
+    (tmp_path / "gds").mkdir()
+    noise = random.Random(7)
+    (tmp_path / "gds" / "pair.gds").write_bytes(bytes(noise.randrange(256) for _ in range(2048)))
+    write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": {"a": [[0, 0]]}}})
+    assert run(tmp_path, "pair") != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "pair: FAIL unreadable GDS" in out
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": {"a": [[0, 0]]}}})
+    assert run(tmp_path) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "pair: FAIL missing GDS" in out
+
+
+def test_garbled_record_fails(tmp_path, capsys):
+    draw(tmp_path, "pair", [square("capm", 0, 0)])
+    (tmp_path / "record").mkdir()
+    (tmp_path / "record" / "pair.json").write_text('{"cell": "pair", "centroid": {"lay')
+    assert run(tmp_path, "pair") != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "pair: FAIL unreadable record" in out
+
+
+def test_unknown_layer_fails(tmp_path, capsys):
+    draw(tmp_path, "pair", [square("capm", 0, 0)])
+    write_record(tmp_path, "pair", {"centroid": {"layer": "nokit_capm", "groups": {"a": [[0, 0]]}}})
+    assert run(tmp_path, "pair") != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "unknown layer 'nokit_capm'" in out
+
+
+def test_ring_point_on_no_shape_fails(tmp_path, capsys):
+    shapes = GATE + ring("tap", 3.0, 0.5)
+    draw(tmp_path, "guard", shapes)
+    rings = [{"name": "ring", "layers": ["tap"], "point": [0.0, 2.0]}]
+    write_record(tmp_path, "guard", {"rings": rings})
+    assert run(tmp_path, "guard") != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "point lies on no shape" in out
+
+
+def test_record_without_property_or_folder_fails(tmp_path, capsys):
+    assert run(tmp_path) != 0
+    draw(tmp_path, "pair", [square("capm", 0, 0)])
+    write_record(tmp_path, "pair", {"kind": "cap_array"})
+    assert run(tmp_path, "pair") != 0
+    assert run(tmp_path, "other") != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "no records in" in out
+    assert "asks for no centroid and no ring" in out
+    assert "other: FAIL missing record" in out
+
+
+# Library cells
+
+def test_library_cells_pass(tmp_path, capsys):
+    built = [cap_array.build(spec) for spec in cells.ARRAYS]
+    built += [mim.unit_cell(name, side) for name, side in cells.UNIT_SIDES.items()]
+    for folder in ("gds", "record"):
+        (tmp_path / folder).mkdir()
+    for circuit, canvas, record in built:
+        canvas.write(tmp_path / "gds" / f"{circuit.name}.gds")
+        (tmp_path / "record" / f"{circuit.name}.json").write_text(json.dumps(record))
+    assert run(tmp_path) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert f"geometry: {len(built)} of {len(built)} cells pass" in out

@@ -5,9 +5,11 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv cells signoff test unit-tests doc clean
+.PHONY: all venv cells signoff test unit-tests doc clean check-geometry ring-gap characterise
 
-all: signoff doc
+RING_GAP_CELL := guard_ring_p_6u
+
+all: check-geometry signoff characterise doc
 
 venv: $(STAMP)
 
@@ -26,14 +28,29 @@ cells: $(STAMP)
 signoff: cells
 	signoff run signoff/primitives.toml
 
+# Check the built GDS as it is, so that a planted fault is not rebuilt away
+check-geometry:
+	$(PY) -m cesura.checks.geometry --gds build/gds --record build/record
+
+# Cut a ring in a copy of the build: the checker must fail, DRC and LVS must pass
+ring-gap: cells
+	rm -rf build/ring_gap && mkdir -p build/ring_gap && cp build/gds/*.gds build/ring_gap/
+	$(PY) tests/faults/ring_gap.py build/ring_gap/$(RING_GAP_CELL).gds
+	! $(PY) -m cesura.checks.geometry --gds build/ring_gap --record build/record $(RING_GAP_CELL)
+	signoff run signoff/primitives.toml --only drc,lvs -D gds=build/ring_gap
+
+characterise: cells
+	$(PY) -m cesura.characterise --out build/characterise/tgate.json
+
 doc: $(STAMP)
-	$(PY) -m cesura.report build/signoff/primitives/report.json doc/cap_ratio.rst
+	$(PY) -m cesura.report caparray build/signoff/primitives/report.json doc/cap_ratio.rst
+	$(PY) -m cesura.report tgate build/characterise/tgate.json doc/tgate.rst
 
 unit-tests: cells
 	$(PY) -m pytest -q -m "not signed"
 
 # Run the whole suite after sign-off, because some tests read its figures
-test: signoff
+test: cells check-geometry ring-gap characterise signoff
 	$(PY) -m pytest -q
 
 clean:

@@ -22,7 +22,9 @@ def main(argv=None):
         name = circuit.name
         (out / "netlist" / f"{name}.spice").write_text(writer(circuit))
         canvas.write(out / "gds" / f"{name}.gds")
-        (out / "record" / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        # Record only cells with matched groups or a guard ring for the geometric checks
+        if "centroid" in record or "rings" in record:
+            (out / "record" / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
         box = canvas.boundary()
         print(f"built {name}: {len(circuit.devices)} devices, "
               f"{box.width():.2f} x {box.height():.2f} um")

@@ -1,6 +1,6 @@
 """The cells of the primitive library."""
 
-from cesura.primitives import cap_array, mim
+from cesura.primitives import cap_array, guard_ring, mim, tgate
 
 UNIT_SIDES = {"mim_unit_4u0": 4.0, "mim_unit_5u0": 5.0, "mim_unit_7u0": 7.0}
 
@@ -14,6 +14,22 @@ ARRAYS = [
     cap_array.ArraySpec("cap_array_pga", 5.0, 10, 16, PGA_GROUPS),
 ]
 
+RINGS = [
+    guard_ring.RingSpec("guard_ring_p_4u", "p", 4.0),
+    guard_ring.RingSpec("guard_ring_p_6u", "p", 6.0),
+    guard_ring.RingSpec("guard_ring_p_10u", "p", 10.0),
+    guard_ring.RingSpec("guard_ring_n_4u", "n", 4.0),
+    guard_ring.RingSpec("guard_ring_n_6u", "n", 6.0),
+    guard_ring.RingSpec("guard_ring_n_10u", "n", 10.0),
+]
+
+# The amplifier's switches use the widest gate
+TGATES = [
+    tgate.TgateSpec("tgate_1u", 1.0, 2.0),
+    tgate.TgateSpec("tgate_4u", 4.0, 8.0),
+    tgate.TgateSpec("tgate_16u", 16.0, 32.0),
+]
+
 
 def primitive_cells():
     """Yield (circuit, canvas, record) for every cell of the library."""
@@ -21,7 +37,11 @@ def primitive_cells():
         yield mim.unit_cell(name, side)
     for spec in ARRAYS:
         yield cap_array.build(spec)
+    for spec in RINGS:
+        yield guard_ring.build(spec)
+    for spec in TGATES:
+        yield tgate.build(spec)
 
 
 def names():
-    return list(UNIT_SIDES) + [spec.name for spec in ARRAYS]
+    return list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES]

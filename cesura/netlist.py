@@ -1,9 +1,12 @@
 """Schematic netlists, written by Hdl21 or as plain SPICE."""
 
 import io
+import re
 from dataclasses import dataclass, field
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+NFET_MODEL = "sky130_fd_pr__nfet_01v8"
+PFET_MODEL = "sky130_fd_pr__pfet_01v8"
 
 
 @dataclass
@@ -25,6 +28,11 @@ class Circuit:
     def mim(self, name, top, bottom, width, length):
         # The top plate comes first, as the kit's extraction orders it
         self.devices.append(Device(name, MIM_MODEL, (top, bottom), {"w": width, "l": length}))
+
+    def mos(self, name, kind, drain, gate, source, body, width, length):
+        model = NFET_MODEL if kind == "n" else PFET_MODEL
+        self.devices.append(Device(name, model, (drain, gate, source, body),
+                                   {"w": width, "l": length}))
 
 
 def _number(value):
@@ -57,11 +65,18 @@ def hdl21_spice(circuit):
         for node in device.nodes:
             if node not in nets:
                 nets[node] = module.add(h.Signal(name=node))
-        if device.model != MIM_MODEL:
+        terminals = [nets[node] for node in device.nodes]
+        if device.model == MIM_MODEL:
+            params = sky130.Sky130MimParams(w=device.params["w"], l=device.params["l"])
+            top, bottom = terminals
+            module.add(primitives.MIM_M3(params)(p=top, n=bottom), name=device.name)
+        elif device.model in (NFET_MODEL, PFET_MODEL):
+            params = sky130.Sky130MosParams(w=device.params["w"], l=device.params["l"])
+            kind = primitives.NMOS_1p8V_STD if device.model == NFET_MODEL else primitives.PMOS_1p8V_STD
+            drain, gate, source, body = terminals
+            module.add(kind(params)(d=drain, g=gate, s=source, b=body), name=device.name)
+        else:
             raise ValueError(f"no Hdl21 primitive for {device.model}")
-        params = sky130.Sky130MimParams(w=device.params["w"], l=device.params["l"])
-        top, bottom = (nets[node] for node in device.nodes)
-        module.add(primitives.MIM_M3(params)(p=top, n=bottom), name=device.name)
     sky130.compile(module)
     out = io.StringIO()
     h.netlist(module, out, fmt="spice")
@@ -84,6 +99,9 @@ def spice(circuit):
     return plain_spice(circuit)
 
 
+TOKEN = re.compile(r"""(\w+)\s*=\s*('[^']*'|"[^"]*"|\S+)|(\S+)""")
+
+
 def parse_devices(text):
     """Read the device lines of a netlist back as (model, nodes, params)."""
     lines = []
@@ -99,12 +117,15 @@ def parse_devices(text):
     for line in lines:
         if not line.lower().startswith("x"):
             continue
-        words = line.split()
-        positional = [word for word in words[1:] if "=" not in word]
-        params = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                params[key.lower()] = float(value.strip("'\""))
+        positional, params = [], {}
+        for key, value, word in TOKEN.findall(line)[1:]:
+            if word:
+                positional.append(word)
+                continue
+            value = value.strip("'\"")
+            try:
+                params[key.lower()] = float(value)
+            except ValueError:
+                params[key.lower()] = value
         devices.append((positional[-1], tuple(positional[:-1]), params))
     return devices

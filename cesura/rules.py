@@ -71,3 +71,52 @@ CAPM_4 = 0.14   # capm.4 capm enclosure of via3
 CAPM_5 = 0.14   # capm.5 capm spacing to via3 outside it
 CAPM_8 = 0.1    # capm.8 (Magic) capm spacing to via2
 CAPM_11 = 1.34  # capm.11 (Magic) capm spacing to unrelated met3
+
+# nwell
+NWELL_1 = 0.84   # nwell.1 width
+NWELL_2A = 1.27  # nwell.2a spacing
+
+# diff and tap
+DIFFTAP_1 = 0.15   # difftap.1 width
+DIFFTAP_3 = 0.27   # difftap.3 spacing
+DIFFTAP_8 = 0.18   # diff/tap.8 nwell enclosure of pdiff
+DIFFTAP_9 = 0.34   # diff/tap.9 ndiff spacing to nwell
+DIFFTAP_10 = 0.18  # diff/tap.10 nwell enclosure of ntap
+DIFFTAP_11 = 0.13  # diff/tap.11 ptap spacing to nwell
+NSD_5A = 0.125     # nsd.5a and psd.5a implant enclosure of diff and tap
+NSDM_2 = 0.38      # nsdm.2 and psdm.2 implant width
+
+# poly
+POLY_1A = 0.15   # poly.1a width
+POLY_2 = 0.21    # poly.2 spacing
+POLY_4 = 0.075   # poly.4 poly spacing to diff
+POLY_7 = 0.25    # poly.7 diff extension beyond the gate
+POLY_8 = 0.13    # poly.8 poly extension beyond the gate
+
+# licon
+LICON_1 = 0.17    # licon.1 size
+LICON_2 = 0.17    # licon.2 spacing
+LICON_4 = 0.09    # licon.4 licon on diff spacing to npc
+LICON_5A = 0.04   # licon.5a diff enclosure
+LICON_5C = 0.06   # licon.5c diff enclosure in one direction
+LICON_7 = 0.12    # licon.7 tap enclosure in one direction
+LICON_8 = 0.05    # licon.8 poly enclosure
+LICON_8A = 0.08   # licon.8a poly enclosure in one direction
+LICON_11 = 0.055  # licon.11 diff licon spacing to gate
+LICON_14 = 0.19   # licon.14 poly licon spacing to diff
+NPC_1 = 0.27      # npc.1 width
+NPC_LICON = 0.1   # npc enclosure of a poly licon, as Magic grows it
+
+# li
+LI_1 = 0.17     # li.1 width
+LI_3 = 0.17     # li.3 spacing
+LI_5 = 0.08     # li.5 enclosure of licon in one direction
+LI_6 = 0.0561   # li.6 area
+
+# mcon
+CT_1 = 0.17   # ct.1 size
+CT_2 = 0.19   # ct.2 spacing
+M1_4 = 0.03   # m1.4 met1 enclosure of mcon
+M1_5 = 0.06   # m1.5 met1 enclosure of mcon in one direction
+VIA_4A = 0.055  # via.4a met1 enclosure of via
+M2_4 = 0.055    # m2.4 met2 enclosure of via

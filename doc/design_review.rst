@@ -68,8 +68,15 @@ have not been simulated yet, because the amplifier is not built.
      - high
      - Switches are sized from an on-resistance budget at the slow-cold crossing,
        with leakage checked at ff, 1.62 V, 85 °C.
-     - Not yet covered. The switch characterisation bench (unbuilt:primitives:tgate)
-       and the crossing runs of the PGA (unbuilt:pga:crossings).
+     - Partly covered. The tgate bench runs at both crossings (make characterise,
+       doc/tgate.rst). It reads the 1/2 µm gate at 0.9 V as 18.8 kΩ at ss, 1.62 V,
+       85 °C and 784 kΩ at ss, 1.62 V, −40 °C, which tests/test_signed.py compares
+       with the figures of the review. The 16/32 µm gate is 46 kΩ at the slow-cold
+       crossing. Its leakage at ff, 1.62 V, 85 °C is 0.17 pA once gmin is
+       lowered to 1e-15 S. With the default gmin of 1e-12 S the same bench
+       reads about 9 pA, so the 6.7 pA of the review is likely gmin current.
+       The switch sizing of the PGA and its crossing runs are not yet covered
+       (unbuilt:pga:schematic, unbuilt:pga:crossings).
    * - 6
      - The auto-zero did not cancel the offset at high gain
      - Disabled feedback capacitors carried C·Vos from phi1 into phi2, so the
@@ -99,9 +106,10 @@ have not been simulated yet, because the amplifier is not built.
      - Partly covered. tests/test_cap_array.py proves, for every array built, that
        every group's unit count is even, that every placement is point-symmetric
        and that each group's centroid is the array centre within one grid step.
-       The centroid proof on the built GDS and the off_centroid_units fault are not
-       yet covered (unbuilt:primitives:centroid_check,
-       unbuilt:pga:fault_off_centroid_units).
+       make check-geometry proves it again on the built GDS from the drawn capm
+       shapes (cesura/checks/geometry.py, tests/test_geometry.py). The
+       off_centroid_units fault is not yet covered
+       (unbuilt:pga:fault_off_centroid_units).
    * - 9
      - CI time overran a 2-core machine
      - Forty samples and five corners on five rows with 34-period THD and

@@ -8,7 +8,7 @@ import pytest
 
 from cesura import cells, rules
 from cesura.checks import geometry
-from cesura.primitives import cap_array, mim
+from cesura.primitives import cap_array, guard_ring, mim
 
 GRID = rules.GRID
 DBU = 0.001
@@ -281,6 +281,7 @@ def test_record_without_property_or_folder_fails(tmp_path, capsys):
 def test_library_cells_pass(tmp_path, capsys):
     built = [cap_array.build(spec) for spec in cells.ARRAYS]
     built += [mim.unit_cell(name, side) for name, side in cells.UNIT_SIDES.items()]
+    built += [guard_ring.build(spec) for spec in cells.RINGS]
     for folder in ("gds", "record"):
         (tmp_path / folder).mkdir()
     for circuit, canvas, record in built:

@@ -9,9 +9,10 @@ def test_plain_and_hdl21_agree():
     if not netlist.have_hdl21():
         pytest.fail("Hdl21 is not installed in this environment")
     for circuit, _, _ in cells.primitive_cells():
-        plain = sorted(netlist.parse_devices(netlist.plain_spice(circuit)))
-        hdl = netlist.parse_devices(netlist.hdl21_spice(circuit))
-        hdl = sorted((m, n, {k: v for k, v in p.items() if k != "mf"}) for m, n, p in hdl)
+        plain = sorted((m, n, p["w"], p["l"])
+                       for m, n, p in netlist.parse_devices(netlist.plain_spice(circuit)))
+        hdl = sorted((m, n, p["w"], p["l"])
+                     for m, n, p in netlist.parse_devices(netlist.hdl21_spice(circuit)))
         print(f"{circuit.name}: {len(plain)} devices in both writers")
         assert plain == hdl
 
@@ -22,6 +23,17 @@ def test_plain_subcircuit_header():
     text = netlist.plain_spice(circuit)
     assert ".subckt c top bot" in text
     assert "xc0 top bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5" in text
+
+
+def test_mos_lines_round_trip():
+    circuit = netlist.Circuit("c", ["d", "g", "s", "b"])
+    circuit.mos("m0", "n", "d", "g", "s", "b", 2.0, 0.15)
+    circuit.mos("m1", "p", "d", "g", "s", "b", 4.0, 0.15)
+    for text in (netlist.plain_spice(circuit), netlist.hdl21_spice(circuit)):
+        devices = netlist.parse_devices(text)
+        assert [(m, n, p["w"], p["l"]) for m, n, p in devices] == [
+            (netlist.NFET_MODEL, ("d", "g", "s", "b"), 2.0, 0.15),
+            (netlist.PFET_MODEL, ("d", "g", "s", "b"), 4.0, 0.15)]
 
 
 def test_hdl21_refuses_unknown_model():

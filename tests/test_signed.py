@@ -57,3 +57,65 @@ def test_unit_capacitance_against_the_kit_model():
     assert measured == pytest.approx(hand + wiring, rel=0.005)
     assert measured == pytest.approx(hand, rel=0.1)
     assert wiring < 0.06 * hand
+
+
+TT_MODELS = """\
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {kit}/continuous/parameters_fet_tt.spice
+.include {kit}/continuous/parameters_res_nom.spice
+.include {kit}/continuous/parameters_cap_nom.spice
+.include {kit}/continuous/models_global.spice
+.include {kit}/continuous/models_fet.spice
+.include {kit}/continuous/models_capacitors.spice
+"""
+
+
+def test_tgate_resistance_against_an_rc_time_constant(tmp_path):
+    # Charge 10 pF through the switch with a 10 mV step at vref, so that the
+    # time constant gives the on-resistance by a second, independent analysis.
+    # Start from the operating point: with uic the device charges are not in
+    # equilibrium and the node moves before the step, which halves the reading.
+    import json
+    import subprocess
+
+    table = pathlib.Path("build/characterise/tgate.json")
+    if not table.is_file():
+        pytest.fail("no characterisation: run 'make characterise' first")
+    swept = json.loads(table.read_text())["figures"]["tt"]["tgate_16u"]["ron_vref"]
+    netlist = RUN / "netlists" / "tgate_16u.spice"
+    if not netlist.is_file():
+        pytest.fail("no extracted tgate_16u: run 'make signoff' first")
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    deck = tmp_path / "rc.sp"
+    deck.write_text(
+        "* tgate_16u time constant\n" + TT_MODELS.format(kit=kit)
+        + f".include {netlist.resolve()}\n"
+        + "Vdd vdd 0 1.8\nVen en 0 1.8\n"
+        + "Va a 0 pwl(0 0.9 1n 0.9 1.001n 0.91)\nX1 a b en vdd 0 tgate_16u\nC1 b 0 10p\n"
+        + ".temp 27\n.control\ntran 2p 60n\n"
+        + "meas tran t63 when v(b)=0.906321 rise=1\nprint t63\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path)
+    match = re.search(r"^t63\s*=\s*(\S+)", result.stdout, re.M)
+    if result.returncode != 0 or not match:
+        pytest.fail(f"ngspice gave no time constant:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    resistance = (float(match.group(1)) - 1.0005e-9) / 10e-12
+    print(f"swept {swept:.1f} ohm, time constant {resistance:.1f} ohm")
+    assert resistance == pytest.approx(swept, rel=0.1)
+
+
+def test_switch_resistance_matches_the_plan_review():
+    # The review of the plan read a 1/2 um gate at 0.9 V as 19 kOhm at
+    # ss, 1.62 V, 85 C and about 780 kOhm at ss, 1.62 V, -40 C
+    import json
+
+    table = pathlib.Path("build/characterise/tgate.json")
+    if not table.is_file():
+        pytest.fail("no characterisation: run 'make characterise' first")
+    figures = json.loads(table.read_text())["figures"]
+    hot = figures["ss_1v62_85c"]["tgate_1u"]["ron_vref"]
+    cold = figures["ss_1v62_n40c"]["tgate_1u"]["ron_vref"]
+    print(f"tgate_1u at vref: {hot:.0f} ohm hot, {cold:.0f} ohm cold")
+    assert hot == pytest.approx(19e3, rel=0.1)
+    assert cold == pytest.approx(780e3, rel=0.1)
+    assert cold > 10 * hot

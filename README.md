@@ -14,6 +14,9 @@ sign-off configuration after extraction.
 | `cap_array_pair` | 2:2 common-centroid pair of 5 µm units | `top`, `b_ca`, `b_cb`, `dummy` |
 | `cap_array_binary` | 2:4:8:16:2 common-centroid array of 5 µm units | `top`, `b_c2a`, `b_c4`, `b_c8`, `b_c16`, `b_c2b`, `dummy` |
 | `cap_array_pga` | the PGA's 160 units: CA, CB, CC, CD of 32, CF8, CF4, CF2 of 16, 8 and 4, CF1a and CF1b of 2 | `top`, `b_ca` … `b_cf1b`, `dummy` |
+| `guard_ring_p_4u`, `_6u`, `_10u` | p+ substrate-tap ring (tap, li and met1) on `vss` around one nfet_01v8 of 1 µm by 0.15 µm, with a clear inside of 4 µm, 6 µm and 10 µm | `d`, `g`, `s`, `vss` |
+| `guard_ring_n_4u`, `_6u`, `_10u` | the n-well variant: n+ tap ring on `vdd` around one pfet_01v8 | `d`, `g`, `s`, `vdd` |
+| `tgate_1u`, `tgate_4u`, `tgate_16u` | transmission gate of 1/2 µm, 4/8 µm and 16/32 µm (nfet/pfet width, L = 0.15 µm) with its own inverter; the 16/32 µm gate is the PGA's switch | `a`, `b`, `en`, `vdd`, `vss` |
 
 In every array each group holds an even number of units, placed as pairs that are
 point-symmetric about the array centre, so every group's centroid is the centre.
@@ -25,6 +28,10 @@ routing channels between row pairs on met2 and met1 and leave on met2 trunks at 
 right edge, so no bottom-plate wire runs under the summing-node metal. The pins sit
 on the bottom edge.
 
+A guard ring is drawn as four contacted tap strips that close on tap, li and met1.
+The transmission gate conducts when `en` is high. Its switch fingers are 2 µm wide
+at most, and a local inverter of 0.42/0.84 µm drives the pfet gate.
+
 ## Building and testing
 
 You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
@@ -33,7 +40,10 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 | Command | Does |
 |---|---|
 | `make` | creates the virtual environment, builds every netlist and layout, runs `signoff run signoff/primitives.toml` and writes the ratio table in doc/ |
-| `make test` | the same build, then the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
+| `make test` | the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
+| `make check-geometry` | proves on the built GDS that every matched group's centroid is the array centre within one grid step and that every guard ring is one closed loop around every device of its cell |
+| `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to fail and DRC and LVS to pass on the copy |
+| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
 sky130-hdl21 7.0.0. Netlists are written through Hdl21 and sky130-hdl21. If Hdl21
@@ -42,8 +52,9 @@ fails to install, the Makefile says so and the same generators write plain SPICE
 writers give the same devices.
 
 Built files go to `build/`: `build/netlist/CELL.spice` (the schematic for LVS),
-`build/gds/CELL.gds` and `build/record/CELL.json`, which records the capm box of every
-unit by group for the geometric checks.
+`build/gds/CELL.gds` and `build/record/CELL.json`, which records, for the geometric
+checks, a point on every unit of every matched group and a point on every guard
+ring.
 
 ## Sign-off
 
@@ -61,4 +72,13 @@ are never edited.
 |---|---|---|
 | `caparray` (benches/caparray.sp) | `ratio_error_pct` for every group of every array: the capacitance from the group's bottom plate to `top`, against its unit count times the array's total capacitance divided by the total unit count, in percent; also each unit cell's capacitance | `cap_ratio`, ±0.5 % at every corner |
 
-The figures of the last recorded run are in doc/cap_ratio.rst.
+The `tgate` bench prints each gate's on-resistance at vref (0.9 V), its largest
+on-resistance from 0 V to vdd and its off-state leakage. It is characterisation,
+not a row of the specification, so `signoff run` does not run it and
+`make characterise` does.
+
+The fault `ring_gap` is planted by `signoff run` in a copy of the project: a build
+step cuts a segment out of a built ring (tests/faults/ring_gap.py), and
+`make check-geometry` must then fail.
+
+The figures of the last recorded runs are in doc/cap_ratio.rst and doc/tgate.rst.

@@ -2,11 +2,12 @@
 
 import argparse
 import json
-import math
 import pathlib
 import re
 import subprocess
 import sys
+
+from cesura.measure import positive_figure
 
 CONFIG = "signoff/primitives.toml"
 RUNS = pathlib.Path("build/signoff/primitives.sim.tgate/spec/tgate")
@@ -41,13 +42,7 @@ def parse_log(text, cells):
         figure, cell, number = match.groups()
         if cell not in values:
             raise CharacterisationError(f"unknown cell {cell}")
-        try:
-            value = float(number)
-        except ValueError:
-            raise CharacterisationError(f"not a number: {line.strip()}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise CharacterisationError(f"not a positive figure: {line.strip()}")
-        values[cell][figure] = value
+        values[cell][figure] = positive_figure(number, line, CharacterisationError)
     for cell, figures in values.items():
         missing = [f for f in FIGURES if f not in figures]
         if missing:

@@ -76,39 +76,24 @@ def test_place_refuses(groups, rows, cols):
 
 
 @pytest.mark.parametrize("spec", cells.ARRAYS, ids=lambda s: s.name)
-def test_pins_on_metal(spec, tmp_path):
+def test_pins_on_metal(spec, drawn):
     _, canvas, _ = cap_array.build(spec)
-    path = tmp_path / f"{spec.name}.gds"
-    canvas.write(path)
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
+    cell = drawn(canvas)
     labels = {}
     for name in ("met2", "met3", "met4"):
-        pins = layout.find_layer(*rules.LAYERS[f"{name}.pin"])
-        metal = kdb.Region(top.begin_shapes_rec(layout.find_layer(*rules.LAYERS[name])))
-        for shape in top.shapes(pins).each():
-            if shape.is_text():
-                point = shape.text.trans.disp
-                assert metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count() == 1
-                labels[shape.text.string] = name
+        metal = cell.region(name)
+        for text in cell.texts(f"{name}.pin"):
+            point = text.trans.disp
+            assert metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count() == 1
+            labels[text.string] = name
     assert set(labels) == {"top", "dummy"} | {f"b_{g}" for g in spec.groups}
     assert labels["top"] == "met4"
 
 
-def test_no_bottom_plate_route_under_the_summing_node(tmp_path):
+def test_no_bottom_plate_route_under_the_summing_node(drawn):
     # Bottom-plate wiring below met3 must stay out from under met4
-    spec = cells.ARRAYS[-1]
-    _, canvas, _ = cap_array.build(spec)
-    path = tmp_path / "pga.gds"
-    canvas.write(path)
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-
-    def region(name):
-        return kdb.Region(top.begin_shapes_rec(layout.find_layer(*rules.LAYERS[name])))
-
-    under = (region("met1") + region("met2")) & region("met4")
+    _, canvas, _ = cap_array.build(cells.ARRAYS[-1])
+    cell = drawn(canvas)
+    under = (cell.region("met1") + cell.region("met2")) & cell.region("met4")
     print(f"met1 and met2 under met4: {under.area()} nm2")
     assert under.is_empty()

@@ -1,6 +1,5 @@
 """Unit MiM capacitor generator."""
 
-import klayout.db as kdb
 import pytest
 
 from cesura import netlist, rules
@@ -20,29 +19,15 @@ def test_unit_ports_and_device(side):
     assert record["centroid"] == {"layer": "capm", "groups": {"unit": [[0.0, 0.0]]}}
 
 
-def test_unit_layout_layers(tmp_path):
+def test_unit_layout_layers(drawn):
     _, canvas, _ = mim.unit_cell("u5", 5.0)
-    path = tmp_path / "u5.gds"
-    canvas.write(path)
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-
-    def region(name):
-        index = layout.find_layer(*rules.LAYERS[name])
-        return kdb.Region(top.begin_shapes_rec(index))
-
-    capm = region("capm").bbox()
-    plate = region("met3").bbox()
+    cell = drawn(canvas)
+    capm = cell.region("capm").bbox()
+    plate = cell.region("met3").bbox()
     assert capm.width() == 5000 and capm.height() == 5000
     assert plate.width() == 5000 + 2 * round(rules.CAPM_3 * 1000)
-    assert region("via3").count() > 1
-    labels = set()
-    for name in ("met3.pin", "met4.pin"):
-        index = layout.find_layer(*rules.LAYERS[name])
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels.add(shape.text.string)
+    assert cell.region("via3").count() > 1
+    labels = {text.string for name in ("met3.pin", "met4.pin") for text in cell.texts(name)}
     assert labels == {"top", "bot"}
 
 

@@ -1,12 +1,12 @@
 """Ratio error of every capacitor array group."""
 
-import math
 import os
 import pathlib
 import re
 import sys
 
 from cesura import cells
+from cesura.measure import positive_figure
 
 LINE = re.compile(r"^\s*(cap_\S+)\s*=\s*(\S+)\s*$")
 
@@ -25,12 +25,7 @@ def parse_capacitances(text):
         if not match:
             raise BenchError(f"unreadable line: {line.strip()}")
         name, number = match.groups()
-        try:
-            value = float(number)
-        except ValueError:
-            raise BenchError(f"not a number: {line.strip()}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"not a capacitance: {line.strip()}")
+        value = positive_figure(number, line, BenchError)
         if "__" not in name:
             raise BenchError(f"no group in {name}")
         if name in values:

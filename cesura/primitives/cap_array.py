@@ -21,6 +21,7 @@ LINK = 1.0           # met3 link between dummy plates
 DUMMY_TAB = 0.45     # met3 tab that shorts a dummy's plates through via3
 DUMMY_TAB_WIDTH = 0.6
 PIN = 1.0
+END = 0.25           # met1 tracks and met2 trunks past their last via
 
 
 @dataclass(frozen=True)
@@ -162,7 +163,7 @@ def _draw_dummy_ring(canvas, xs, ys, spec, plate):
 
     # Mark the dummy net on the last link of the bottom row
     x = (xs[last_col - 1] + xs[last_col]) / 2
-    canvas.pin("met3", "dummy", x - 0.3, ys[0] - 0.3, x + 0.3, ys[0] + 0.3)
+    canvas.pin("met3", "dummy", x - LINK / 3, ys[0] - LINK / 3, x + LINK / 3, ys[0] + LINK / 3)
 
 
 def _dummy_tab(canvas, x, y, half, direction):
@@ -234,11 +235,11 @@ def _draw_bottom_plates(canvas, placement, channels, group_names, xs, ys, spec, 
         # Run each track out to its group's trunk
         for group, y_track in track_y.items():
             x_end = trunk_x[group]
-            canvas.box("met1", leftmost[group] - 0.25, y_track - TRACK / 2, x_end + 0.25, y_track + TRACK / 2)
+            canvas.box("met1", leftmost[group] - END, y_track - TRACK / 2, x_end + END, y_track + TRACK / 2)
             canvas.box("via", x_end - via1_half, y_track - via1_half, x_end + via1_half, y_track + via1_half)
             trunk_top[group] = max(trunk_top.get(group, y_track), y_track)
 
     # Drop each trunk to its pin below the ring
     for group, x in trunk_x.items():
-        canvas.box("met2", x - TRUNK / 2, bottom_pin, x + TRUNK / 2, trunk_top[group] + 0.25)
+        canvas.box("met2", x - TRUNK / 2, bottom_pin, x + TRUNK / 2, trunk_top[group] + END)
         canvas.pin("met2", f"b_{group}", x - TRUNK / 2, bottom_pin, x + TRUNK / 2, bottom_pin + PIN)

@@ -7,6 +7,11 @@ from cesura.draw import Canvas
 from cesura.netlist import Circuit
 from cesura.primitives.mos import TAP, draw_mos, draw_tap_strip
 
+# Clearance of the guarded transistor's outline from the ring, well beyond
+# difftap.3 and the implant spacings
+CLEARANCE = 0.5
+PIN = 0.3
+
 
 @dataclass(frozen=True)
 class RingSpec:
@@ -41,7 +46,7 @@ def build(spec):
                    spec.width, spec.length, 1)
     half = spec.inner / 2
     clearance = min(half - abs(c) for c in mos.outline)
-    if clearance < 0.5:
+    if clearance < CLEARANCE:
         raise ValueError(f"{spec.name}: ring too small for its transistor")
     point = draw_ring(canvas, spec.kind, -half, -half, half, half)
     if spec.kind == "n":
@@ -52,7 +57,7 @@ def build(spec):
     for net, box in (("d", mos.drain), ("s", mos.source), ("g", mos.gate)):
         canvas.pin("met1", net, *box)
     ring_y = point[1]
-    canvas.pin("met1", supply, -0.3, ring_y - 0.1, 0.3, ring_y + 0.1)
+    canvas.pin("met1", supply, -PIN, ring_y - PIN / 3, PIN, ring_y + PIN / 3)
 
     record = {"cell": spec.name, "kind": "guard_ring",
               "rings": [{"name": "ring", "layers": ["tap", "li1", "met1"],

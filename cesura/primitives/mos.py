@@ -5,11 +5,15 @@ from dataclasses import dataclass
 from cesura import rules
 from cesura.draw import snap
 
-# Source and drain strip between gates: a licon and its spacing to both gates
-SD = rules.LICON_1 + 2 * rules.LICON_11 + 0.01
+# Source and drain strip between gates: a licon and its spacing to both gates,
+# rounded up to the 0.29 um that the kit's netlists assume for ad and as
+SD = 0.29
 PAD = rules.LICON_1 + 2 * rules.LICON_8A      # poly, li and met1 pad on a gate contact
 MET1_COLUMN = rules.CT_1 + 2 * rules.M1_4
-BUS = 0.32                                    # met1 source and drain buses
+BUS = rules.VIA_1A + 2 * rules.M2_5           # met1 source and drain buses, wide enough for via1
+GATE_BUS_GAP = 0.2                            # poly bus above the diffusion
+BUS_GAP = 0.2                                 # drain bus above the gate pad
+NPC_MARGIN = 0.06                             # gate contact beyond licon.14, so its npc clears licon.4
 TAP = rules.LICON_1 + 2 * rules.LICON_7       # tap strip width
 TAP_METAL = rules.LICON_1 + 2 * rules.LI_5    # li and met1 on a tap strip
 
@@ -64,15 +68,16 @@ def draw_mos(canvas, kind, x0, y0, width, length, fingers):
     that ends in a contact to the right of the diffusion.
     """
     implant = "nsdm" if kind == "n" else "psdm"
+    x0, y0 = snap(x0), snap(y0)
     x1 = x0 + mos_length(length, fingers)
     y1 = y0 + width
     canvas.box("diff", x0, y0, x1, y1)
     canvas.box(implant, x0 - rules.NSD_5A, y0 - rules.NSD_5A, x1 + rules.NSD_5A, y1 + rules.NSD_5A)
 
     # Draw the gates and join them on a poly bus above the diffusion
-    bus_bottom = y1 + rules.POLY_4 + 0.125
+    bus_bottom = y1 + GATE_BUS_GAP
     bus_top = bus_bottom + PAD
-    contact_x = x1 + rules.LICON_14 + 0.06 + rules.LICON_1 / 2
+    contact_x = x1 + rules.LICON_14 + NPC_MARGIN + rules.LICON_1 / 2
     gates = []
     for f in range(fingers):
         gx = x0 + SD + f * (length + SD)
@@ -92,9 +97,9 @@ def draw_mos(canvas, kind, x0, y0, width, length, fingers):
     gate = canvas.centred_box("met1", contact_x, gate_y, PAD, PAD)
 
     # Contact every source and drain strip and run it to its bus
-    source_top = y0 - rules.POLY_8 - 0.14
+    source_top = y0 - rules.POLY_8 - rules.M1_2
     source_bottom = source_top - BUS
-    drain_bottom = bus_top + 0.2
+    drain_bottom = bus_top + BUS_GAP
     drain_top = drain_bottom + BUS
     columns = [x0 + SD / 2 + k * (length + SD) for k in range(fingers + 1)]
     for k, x in enumerate(columns):

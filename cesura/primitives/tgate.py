@@ -5,13 +5,21 @@ from dataclasses import dataclass
 from cesura import rules
 from cesura.draw import Canvas
 from cesura.netlist import Circuit
-from cesura.primitives.mos import TAP, draw_mos, draw_tap_strip, mos_length
+from cesura.primitives.mos import BUS, TAP, draw_mos, draw_tap_strip, mos_length
 
-FINGER = 2.0            # widest finger of the switch devices, um
+FINGER = 2.0             # widest finger of the switch devices, um
 INVERTER = (0.42, 0.84)  # nfet and pfet widths of the local inverter
-ROW_GAP = 0.6           # between the nfet row's drain bus and the pfet row's source bus
-COLUMN_GAP = 1.2        # between the switch and the inverter
-LINE = 0.3              # met2 routing
+INVERTER_LENGTH = 0.15
+ROW_GAP = 0.6            # between the nfet row's drain bus and the pfet row's source bus
+COLUMN_GAP = 1.2         # between the switch and the inverter
+GATE_ROOM = 0.6          # room for the switch pfet's gate contact beside its diffusion
+EDGE = 0.4               # tap strips beyond the devices on the left
+EN_ROOM = 0.6            # tap strips beyond the inverter on the right, for the en line
+TAP_GAP = 0.45           # tap strips clear of the device rows
+STRAP = 0.3              # met1 straps to the taps
+OVERLAP = 0.1            # straps reach into the buses they join
+LINE = 0.3               # met2 routing
+PIN = 0.3
 
 
 @dataclass(frozen=True)
@@ -46,41 +54,42 @@ def build(spec):
         circuit.mos(f"mn{k}", "n", "b", "en", "a", "vss", n_width, spec.length)
     for k in range(p_count):
         circuit.mos(f"mp{k}", "p", "a", "enb", "b", "vdd", p_width, spec.length)
-    circuit.mos("mni", "n", "enb", "en", "vss", "vss", INVERTER[0], 0.15)
-    circuit.mos("mpi", "p", "enb", "en", "vdd", "vdd", INVERTER[1], 0.15)
+    circuit.mos("mni", "n", "enb", "en", "vss", "vss", INVERTER[0], INVERTER_LENGTH)
+    circuit.mos("mpi", "p", "enb", "en", "vdd", "vdd", INVERTER[1], INVERTER_LENGTH)
 
     canvas = Canvas(spec.name)
     length = spec.length
 
     # Place the nfet row on y = 0 and the pfet row above it
     switch_n = draw_mos(canvas, "n", 0.0, 0.0, n_width, length, n_count)
-    inverter_x = max(switch_n.outline[2], mos_length(length, p_count) + 0.6) + COLUMN_GAP
-    inverter_n = draw_mos(canvas, "n", inverter_x, 0.0, INVERTER[0], 0.15, 1)
+    inverter_x = max(switch_n.outline[2], mos_length(length, p_count) + GATE_ROOM) + COLUMN_GAP
+    inverter_n = draw_mos(canvas, "n", inverter_x, 0.0, INVERTER[0], INVERTER_LENGTH, 1)
     source_drop = switch_n.diff[1] - switch_n.outline[1]
     p_bottom = switch_n.outline[3] + ROW_GAP + source_drop
     switch_p = draw_mos(canvas, "p", 0.0, p_bottom, p_width, length, p_count)
-    inverter_p = draw_mos(canvas, "p", inverter_x, p_bottom, INVERTER[1], 0.15, 1)
+    inverter_p = draw_mos(canvas, "p", inverter_x, p_bottom, INVERTER[1], INVERTER_LENGTH, 1)
 
     # Strap b between the rows and enb beside it
-    b_strap = (switch_n.drain[0], switch_n.drain[3] - 0.1, switch_n.drain[2], switch_p.source[1] + 0.1)
+    b_strap = (switch_n.drain[0], switch_n.drain[3] - OVERLAP,
+               switch_n.drain[2], switch_p.source[1] + OVERLAP)
     canvas.box("met1", *b_strap)
     enb_x0, enb_x1 = inverter_n.drain[0], inverter_n.drain[2]
-    canvas.box("met1", enb_x0, inverter_n.drain[3] - 0.1, enb_x1, inverter_p.source[1] + 0.1)
+    canvas.box("met1", enb_x0, inverter_n.drain[3] - OVERLAP, enb_x1, inverter_p.source[1] + OVERLAP)
 
     # Tie the inverter to the taps
-    right = max(inverter_n.outline[2], inverter_p.outline[2]) + 0.6
-    left = min(switch_n.outline[0], switch_p.outline[0]) - 0.4
-    tap_low = switch_n.outline[1] - 0.45
+    right = max(inverter_n.outline[2], inverter_p.outline[2]) + EN_ROOM
+    left = min(switch_n.outline[0], switch_p.outline[0]) - EDGE
+    tap_low = switch_n.outline[1] - TAP_GAP
     draw_tap_strip(canvas, "p", left, tap_low - TAP, right, tap_low)
-    tap_high = max(switch_p.outline[3], inverter_p.outline[3]) + 0.45
+    tap_high = max(switch_p.outline[3], inverter_p.outline[3]) + TAP_GAP
     draw_tap_strip(canvas, "n", left, tap_high, right, tap_high + TAP)
-    canvas.box("met1", inverter_n.source[0], tap_low - TAP / 2, inverter_n.source[0] + 0.3,
+    canvas.box("met1", inverter_n.source[0], tap_low - TAP / 2, inverter_n.source[0] + STRAP,
                inverter_n.source[3])
-    canvas.box("met1", inverter_p.drain[0], inverter_p.drain[1], inverter_p.drain[0] + 0.3,
+    canvas.box("met1", inverter_p.drain[0], inverter_p.drain[1], inverter_p.drain[0] + STRAP,
                tap_high + TAP / 2)
 
     # Cover the pfet row and the n-tap with n-well
-    well_bottom = min(switch_p.diff[1], inverter_p.diff[1]) - rules.DIFFTAP_8 - 0.12
+    well_bottom = min(switch_p.diff[1], inverter_p.diff[1]) - rules.DIFFTAP_8
     canvas.box("nwell", left - rules.DIFFTAP_10, well_bottom, right + rules.DIFFTAP_10,
                tap_high + TAP + rules.DIFFTAP_10)
 
@@ -88,12 +97,12 @@ def build(spec):
     a_x = switch_p.drain[0] + rules.VIA_1A / 2 + rules.M2_5
     a_low = (switch_n.source[1] + switch_n.source[3]) / 2
     a_high = (switch_p.drain[1] + switch_p.drain[3]) / 2
-    canvas.box("met2", a_x - LINE / 2, a_low - 0.2, a_x + LINE / 2, a_high + 0.2)
+    canvas.box("met2", a_x - LINE / 2, a_low - BUS / 2, a_x + LINE / 2, a_high + BUS / 2)
     via1(canvas, a_x, a_low)
     via1(canvas, a_x, a_high)
 
     # Route en on met2 to the three gates it drives
-    en_x = right - 0.1
+    en_x = right - LINE / 2
     gates = [switch_n.gate, inverter_n.gate, inverter_p.gate]
     centres = [((g[0] + g[2]) / 2, (g[1] + g[3]) / 2) for g in gates]
     for x, y in centres:
@@ -114,11 +123,11 @@ def build(spec):
     canvas.box("met2", gate_x - LINE / 2, enb_y - LINE / 2, enb_x + LINE / 2, enb_y + LINE / 2)
 
     # Label the ports
-    canvas.pin("met2", "a", a_x - LINE / 2, a_low, a_x + LINE / 2, a_low + 0.3)
+    canvas.pin("met2", "a", a_x - LINE / 2, a_low, a_x + LINE / 2, a_low + PIN)
     canvas.pin("met1", "b", *b_strap)
-    canvas.pin("met2", "en", en_x - LINE / 2, centres[0][1], en_x + LINE / 2, centres[0][1] + 0.3)
-    canvas.pin("met1", "vss", left + 0.2, tap_low - TAP / 2 - 0.1, left + 0.8, tap_low - TAP / 2 + 0.1)
-    canvas.pin("met1", "vdd", left + 0.2, tap_high + TAP / 2 - 0.1, left + 0.8, tap_high + TAP / 2 + 0.1)
+    canvas.pin("met2", "en", en_x - LINE / 2, centres[0][1], en_x + LINE / 2, centres[0][1] + PIN)
+    for net, y in (("vss", tap_low - TAP / 2), ("vdd", tap_high + TAP / 2)):
+        canvas.pin("met1", net, left + EDGE, y - PIN / 3, left + EDGE + 2 * PIN, y + PIN / 3)
 
     record = {"cell": spec.name, "kind": "tgate", "nfingers": n_count, "pfingers": p_count}
     return circuit, canvas, record

@@ -6,8 +6,9 @@ covers it. A finding marked "not yet covered" names the part that will cover it;
 that part stands on the pending list (signoff/pending) until it is built.
 
 Findings 1 to 9 come from the first review of the plan. R1 to R3 are the cases of
-the second review, which were found by reading the plan and the specification and
-have not been simulated yet, because the amplifier is not built.
+the second review, which were found by reading the plan and the specification.
+R1 and R3 need the amplifier, which is not built, so they hold by reasoning only.
+R2 was run on the switch and the array's capacitance alone.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +142,12 @@ have not been simulated yet, because the amplifier is not built.
      - Add kT/C of the array as its own term, size the unit, Miller and boost
        capacitors and the OTA currents together within the area and current
        limits, and run the noise bench on the schematic before layout.
-     - Not yet covered. Not built yet: the noise budget and bench
+     - Shown in part by the ktc bench (``signoff sim signoff/primitives.toml ktc
+       --corner tt``): the extracted 16/32 µm gate sampling 8.6 pF leaves
+       19.9 µV on the array, against 21.95 µV of ideal kT/C
+       (tests/test_signed.py compares the two). That is 25.4 µV at the input at
+       gain 64, and 32.3 µV with 20 µV of phi2 noise before any frozen OTA
+       noise, so the case holds. Not built yet: the noise budget and bench
        (unbuilt:pga:noise). The unit size is not frozen by the array built here.
    * - R3
      - No timing is given for changing the gain enables between samples

@@ -119,3 +119,22 @@ def test_switch_resistance_matches_the_plan_review():
     assert hot == pytest.approx(19e3, rel=0.1)
     assert cold == pytest.approx(780e3, rel=0.1)
     assert cold > 10 * hot
+
+
+def test_sampled_noise_on_the_array_against_kt_over_c():
+    # The extracted 16/32 um gate samples 8.6 pF at tt and 27 C
+    import math
+    import subprocess
+
+    result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "ktc", "--corner", "tt"],
+                            capture_output=True, text=True)
+    logs = list(pathlib.Path("build/signoff/primitives.sim.ktc/spec/ktc").glob("*/run.log"))
+    if result.returncode != 0 or len(logs) != 1:
+        pytest.fail(f"ktc bench did not run:\n{result.stdout}{result.stderr}")
+    match = re.search(r"^ktc_uv\s*=\s*(\S+)", logs[0].read_text(), re.M)
+    if not match:
+        pytest.fail("ktc_uv not printed")
+    simulated = float(match.group(1))
+    hand = math.sqrt(1.380649e-23 * 300.15 / 8.6e-12) * 1e6
+    print(f"kT/C {hand:.2f} uV by hand, {simulated:.2f} uV simulated")
+    assert simulated == pytest.approx(hand, rel=0.15)

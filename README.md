@@ -72,6 +72,9 @@ are never edited.
 |---|---|---|
 | `caparray` (benches/caparray.sp) | `ratio_error_pct` for every group of every array: the capacitance from the group's bottom plate to `top`, against its unit count times the array's total capacitance divided by the total unit count, in percent; also each unit cell's capacitance | `cap_ratio`, ±0.5 % at every corner |
 
+The `ktc` bench prints the noise that the 16/32 µm gate leaves on 8.6 pF (the PGA's
+array) when it opens. It is a study, run with `signoff sim signoff/primitives.toml ktc`.
+
 The `tgate` bench prints each gate's on-resistance at vref (0.9 V), its largest
 on-resistance from 0 V to vdd and its off-state leakage. It is characterisation,
 not a row of the specification, so `signoff run` does not run it and

@@ -97,3 +97,10 @@ def test_no_bottom_plate_route_under_the_summing_node(drawn):
     under = (cell.region("met1") + cell.region("met2")) & cell.region("met4")
     print(f"met1 and met2 under met4: {under.area()} nm2")
     assert under.is_empty()
+
+    # Keep the met3 tabs that carry each group's via2 out from under met4 too
+    plates = cell.region("capm").sized(round(rules.CAPM_3 * 1000))
+    tabs = (cell.region("met3") - plates).interacting(cell.region("via2"))
+    print(f"{tabs.count()} bottom-plate tabs on met3")
+    assert tabs.count() == sum(cells.ARRAYS[-1].groups.values())
+    assert (tabs & cell.region("met4")).is_empty()

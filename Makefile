@@ -9,7 +9,7 @@ STAMP := $(VENV)/.installed
 
 RING_GAP_CELL := guard_ring_p_6u
 
-all: check-geometry signoff characterise doc
+all: cells check-geometry signoff characterise doc
 
 venv: $(STAMP)
 

@@ -125,7 +125,7 @@ def render_tgate(data, today=None):
         "five sign-off corners and two crossings: ss at 1.62 V and −40 °C, where the",
         "switches are weakest, and ff at 1.62 V and 85 °C, where they leak most.",
         "",
-        f"Run: ``make characterise`` (``signoff sim signoff/primitives.toml tgate``",
+        "Run: ``make characterise`` (``signoff sim signoff/primitives.toml tgate``",
         f"at each condition), extracted netlists, tabulated {today}.",
         "",
     ]

@@ -37,6 +37,14 @@ def run(tmp_path, *names):
     return geometry.main(argv)
 
 
+def failure(tmp_path, capsys, *names):
+    """Run the checker, require it to fail and return what it printed."""
+    assert run(tmp_path, *names) != 0
+    out = capsys.readouterr().out
+    print(out)
+    return out
+
+
 def square(layer, x, y, side=2.0):
     return (layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
@@ -124,10 +132,7 @@ def test_centroid_comes_from_the_drawing(tmp_path, capsys):
     draw(tmp_path, "pair", shapes)
     groups = {"a": [[0.0, 0.0]], "b": [[0.5, -10.5], [-0.5, 10.5]]}
     write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": groups}})
-    assert run(tmp_path, "pair") != 0
-    out = capsys.readouterr().out
-    print(out)
-    assert "differ by (0.5000, 0.0000) um" in out
+    assert "differ by (0.5000, 0.0000) um" in failure(tmp_path, capsys, "pair")
 
 
 def test_one_group_needs_its_points_on_shapes(tmp_path, capsys):
@@ -135,9 +140,7 @@ def test_one_group_needs_its_points_on_shapes(tmp_path, capsys):
     write_record(tmp_path, "unit", {"centroid": {"layer": "capm", "groups": {"unit": [[0, 0]]}}})
     assert run(tmp_path, "unit") == 0
     write_record(tmp_path, "unit", {"centroid": {"layer": "capm", "groups": {"unit": [[5, 0]]}}})
-    assert run(tmp_path, "unit") != 0
-    out = capsys.readouterr().out
-    print(out)
+    out = failure(tmp_path, capsys, "unit")
     assert "unit: 1 group, centroid at (0.0000, 0.0000) um" in out
     assert "lies on no capm shape" in out
 
@@ -146,10 +149,7 @@ def test_one_shape_claimed_twice_fails(tmp_path, capsys):
     draw(tmp_path, "pair", [square("capm", 0, 0), square("capm", 10, 0)])
     groups = {"a": [[0, 0]], "b": [[0.5, 0.5]]}
     write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": groups}})
-    assert run(tmp_path, "pair") != 0
-    out = capsys.readouterr().out
-    print(out)
-    assert "claimed by both a and b" in out
+    assert "claimed by both a and b" in failure(tmp_path, capsys, "pair")
 
 
 # Ring proof
@@ -208,10 +208,7 @@ def test_ring_hole_in_closed_form(tmp_path):
 def test_empty_gds_fails(tmp_path, capsys):
     draw(tmp_path, "pair", [])
     write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": {"a": [[0, 0]]}}})
-    assert run(tmp_path, "pair") != 0
-    out = capsys.readouterr().out
-    print(out)
-    assert "has no shapes" in out
+    assert "has no shapes" in failure(tmp_path, capsys, "pair")
 
 
 def test_garbled_gds_fails(tmp_path, capsys):
@@ -219,37 +216,25 @@ def test_garbled_gds_fails(tmp_path, capsys):
     noise = random.Random(7)
     (tmp_path / "gds" / "pair.gds").write_bytes(bytes(noise.randrange(256) for _ in range(2048)))
     write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": {"a": [[0, 0]]}}})
-    assert run(tmp_path, "pair") != 0
-    out = capsys.readouterr().out
-    print(out)
-    assert "pair: FAIL unreadable GDS" in out
+    assert "pair: FAIL unreadable GDS" in failure(tmp_path, capsys, "pair")
 
 
 def test_missing_gds_fails(tmp_path, capsys):
     write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": {"a": [[0, 0]]}}})
-    assert run(tmp_path) != 0
-    out = capsys.readouterr().out
-    print(out)
-    assert "pair: FAIL missing GDS" in out
+    assert "pair: FAIL missing GDS" in failure(tmp_path, capsys)
 
 
 def test_garbled_record_fails(tmp_path, capsys):
     draw(tmp_path, "pair", [square("capm", 0, 0)])
     (tmp_path / "record").mkdir()
     (tmp_path / "record" / "pair.json").write_text('{"cell": "pair", "centroid": {"lay')
-    assert run(tmp_path, "pair") != 0
-    out = capsys.readouterr().out
-    print(out)
-    assert "pair: FAIL unreadable record" in out
+    assert "pair: FAIL unreadable record" in failure(tmp_path, capsys, "pair")
 
 
 def test_unknown_layer_fails(tmp_path, capsys):
     draw(tmp_path, "pair", [square("capm", 0, 0)])
     write_record(tmp_path, "pair", {"centroid": {"layer": "nokit_capm", "groups": {"a": [[0, 0]]}}})
-    assert run(tmp_path, "pair") != 0
-    out = capsys.readouterr().out
-    print(out)
-    assert "unknown layer 'nokit_capm'" in out
+    assert "unknown layer 'nokit_capm'" in failure(tmp_path, capsys, "pair")
 
 
 def test_ring_point_on_no_shape_fails(tmp_path, capsys):
@@ -257,10 +242,7 @@ def test_ring_point_on_no_shape_fails(tmp_path, capsys):
     draw(tmp_path, "guard", shapes)
     rings = [{"name": "ring", "layers": ["tap"], "point": [0.0, 2.0]}]
     write_record(tmp_path, "guard", {"rings": rings})
-    assert run(tmp_path, "guard") != 0
-    out = capsys.readouterr().out
-    print(out)
-    assert "point lies on no shape" in out
+    assert "point lies on no shape" in failure(tmp_path, capsys, "guard")
 
 
 def test_record_without_property_or_folder_fails(tmp_path, capsys):
@@ -268,9 +250,7 @@ def test_record_without_property_or_folder_fails(tmp_path, capsys):
     draw(tmp_path, "pair", [square("capm", 0, 0)])
     write_record(tmp_path, "pair", {"kind": "cap_array"})
     assert run(tmp_path, "pair") != 0
-    assert run(tmp_path, "other") != 0
-    out = capsys.readouterr().out
-    print(out)
+    out = failure(tmp_path, capsys, "other")
     assert "no records in" in out
     assert "asks for no centroid and no ring" in out
     assert "other: FAIL missing record" in out

@@ -136,5 +136,5 @@ def test_sampled_noise_on_the_array_against_kt_over_c():
         pytest.fail("ktc_uv not printed")
     simulated = float(match.group(1))
     hand = math.sqrt(1.380649e-23 * 300.15 / 8.6e-12) * 1e6
-    print(f"kT/C {hand:.2f} uV by hand, {simulated:.2f} uV simulated")
+    print(f"kT/C {hand:.2f} uV from the formula, {simulated:.2f} uV simulated")
     assert simulated == pytest.approx(hand, rel=0.15)

@@ -88,7 +88,6 @@ def draw_mos(canvas, kind, x0, y0, width, length, fingers):
 
     # Contact the gate bus through licon, li, mcon and met1
     gate_y = (bus_bottom + bus_top) / 2
-    half = rules.LICON_1 / 2
     canvas.centred_box("licon1", contact_x, gate_y, rules.LICON_1, rules.LICON_1)
     npc = rules.LICON_1 + 2 * rules.NPC_LICON
     canvas.centred_box("npc", contact_x, gate_y, npc, npc)

@@ -5,9 +5,12 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv cells signoff test unit-tests doc clean check-geometry ring-gap characterise
+.PHONY: all venv cells signoff test unit-tests doc clean check-geometry ring-gap ring-gap-caught \
+	characterise
 
 RING_GAP_CELL := guard_ring_p_6u
+RING_GAP_GDS ?= build/ring_gap
+RING_GAP_RECORD ?= build/record
 
 all: cells check-geometry signoff characterise doc
 
@@ -32,12 +35,22 @@ signoff: cells
 check-geometry:
 	$(PY) -m cesura.checks.geometry --gds build/gds --record build/record
 
-# Cut a ring in a copy of the build: the checker must fail, DRC and LVS must pass
+# Cut a ring in a copy of the build: the checker must find it open, DRC and LVS must pass
 ring-gap: cells
 	rm -rf build/ring_gap && mkdir -p build/ring_gap && cp build/gds/*.gds build/ring_gap/
 	$(PY) tests/faults/ring_gap.py build/ring_gap/$(RING_GAP_CELL).gds
-	! $(PY) -m cesura.checks.geometry --gds build/ring_gap --record build/record $(RING_GAP_CELL)
+	$(MAKE) --no-print-directory ring-gap-caught RING_GAP_GDS=build/ring_gap RING_GAP_RECORD=build/record
 	signoff run signoff/primitives.toml --only drc,lvs -D gds=build/ring_gap
+
+# Count only an open ring as caught, never any other failure of the checker
+ring-gap-caught:
+	@if $(PY) -m cesura.checks.geometry --gds $(RING_GAP_GDS) --record $(RING_GAP_RECORD) \
+	    $(RING_GAP_CELL) > $(RING_GAP_GDS)/geometry.txt 2>&1; then \
+	  cat $(RING_GAP_GDS)/geometry.txt; echo "ring-gap: the checker passed the cut ring"; exit 1; fi
+	@cat $(RING_GAP_GDS)/geometry.txt
+	@grep -Eq "^$(RING_GAP_CELL): FAIL ring on [a-z0-9]+ at .* is open$$" $(RING_GAP_GDS)/geometry.txt \
+	  || { echo "ring-gap: the checker failed without finding the ring open"; exit 1; }
+	@echo "ring-gap: the checker found the ring of $(RING_GAP_CELL) open"
 
 characterise: cells
 	$(PY) -m cesura.characterise --out build/characterise/tgate.json

@@ -45,3 +45,14 @@ def primitive_cells():
 
 def names():
     return list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES]
+
+
+def geometry_plan():
+    """Return, for every cell, the matched groups with their unit counts and the rings to prove."""
+    plan = {name: {"groups": {"unit": 1}} for name in UNIT_SIDES}
+    plan.update({spec.name: {"groups": dict(spec.groups)} for spec in ARRAYS})
+    plan.update({spec.name: {"rings": 1} for spec in RINGS})
+
+    # Switches hold no matched group and no ring
+    plan.update({spec.name: {} for spec in TGATES})
+    return plan

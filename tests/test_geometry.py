@@ -2,13 +2,15 @@
 
 import json
 import random
+import subprocess
+import sys
 
 import klayout.db as kdb
 import pytest
 
-from cesura import cells, rules
+from cesura import build, cells, rules
 from cesura.checks import geometry
-from cesura.primitives import cap_array, guard_ring, mim
+from conftest import ROOT
 
 GRID = rules.GRID
 DBU = 0.001
@@ -32,9 +34,14 @@ def write_record(tmp_path, name, record):
     (tmp_path / "record" / f"{name}.json").write_text(json.dumps({"cell": name, **record}))
 
 
-def run(tmp_path, *names):
+# What the checker must prove of the cells drawn here
+PLAN = {"pair": {"groups": {"a": 1, "b": 2}}, "unit": {"groups": {"unit": 1}},
+        "guard": {"rings": 1}, "offset": {"groups": {"a": 2, "b": 2}}}
+
+
+def run(tmp_path, *names, plan=PLAN):
     argv = ["--gds", str(tmp_path / "gds"), "--record", str(tmp_path / "record"), *names]
-    return geometry.main(argv)
+    return geometry.main(argv, plan=plan)
 
 
 def failure(tmp_path, capsys, *names):
@@ -141,13 +148,13 @@ def test_one_group_needs_its_points_on_shapes(tmp_path, capsys):
     assert run(tmp_path, "unit") == 0
     write_record(tmp_path, "unit", {"centroid": {"layer": "capm", "groups": {"unit": [[5, 0]]}}})
     out = failure(tmp_path, capsys, "unit")
-    assert "unit: 1 group, centroid at (0.0000, 0.0000) um" in out
+    assert "unit: 1 group, centroid within 0.0000 um of the capm centre (0.0000, 0.0000)" in out
     assert "lies on no capm shape" in out
 
 
 def test_one_shape_claimed_twice_fails(tmp_path, capsys):
     draw(tmp_path, "pair", [square("capm", 0, 0), square("capm", 10, 0)])
-    groups = {"a": [[0, 0]], "b": [[0.5, 0.5]]}
+    groups = {"a": [[0, 0]], "b": [[0.5, 0.5], [10, 0]]}
     write_record(tmp_path, "pair", {"centroid": {"layer": "capm", "groups": groups}})
     assert "claimed by both a and b" in failure(tmp_path, capsys, "pair")
 
@@ -245,29 +252,135 @@ def test_ring_point_on_no_shape_fails(tmp_path, capsys):
     assert "point lies on no shape" in failure(tmp_path, capsys, "guard")
 
 
-def test_record_without_property_or_folder_fails(tmp_path, capsys):
-    assert run(tmp_path) != 0
+def test_record_without_property_or_cell_fails(tmp_path, capsys):
+    assert run(tmp_path, plan={}) != 0
     draw(tmp_path, "pair", [square("capm", 0, 0)])
     write_record(tmp_path, "pair", {"kind": "cap_array"})
     assert run(tmp_path, "pair") != 0
     out = failure(tmp_path, capsys, "other")
-    assert "no records in" in out
-    assert "asks for no centroid and no ring" in out
-    assert "other: FAIL missing record" in out
+    assert "no cells to check" in out
+    assert "the library asks for centroid, the record has no centroid" in out
+    assert "other: FAIL not a cell of the library" in out
 
 
 # Library cells
 
+def build_library(tmp_path):
+    """Write every cell of the library into tmp_path/gds and tmp_path/record."""
+    assert build.main(["--out", str(tmp_path), "--plain"]) == 0
+
+
 def test_library_cells_pass(tmp_path, capsys):
-    built = [cap_array.build(spec) for spec in cells.ARRAYS]
-    built += [mim.unit_cell(name, side) for name, side in cells.UNIT_SIDES.items()]
-    built += [guard_ring.build(spec) for spec in cells.RINGS]
-    for folder in ("gds", "record"):
-        (tmp_path / folder).mkdir()
-    for circuit, canvas, record in built:
-        canvas.write(tmp_path / "gds" / f"{circuit.name}.gds")
-        (tmp_path / "record" / f"{circuit.name}.json").write_text(json.dumps(record))
-    assert run(tmp_path) == 0
+    build_library(tmp_path)
+    assert geometry.main(["--gds", str(tmp_path / "gds"), "--record", str(tmp_path / "record")]) == 0
     out = capsys.readouterr().out
     print(out)
-    assert f"geometry: {len(built)} of {len(built)} cells pass" in out
+    total = len(cells.names())
+    assert f"geometry: {total} of {total} cells pass" in out
+    assert "tgate_16u: nothing to prove" in out
+
+
+def library_failure(tmp_path, capsys):
+    assert geometry.main(["--gds", str(tmp_path / "gds"), "--record", str(tmp_path / "record")]) != 0
+    out = capsys.readouterr().out
+    print(out)
+    return out
+
+
+def test_cell_without_record_fails(tmp_path, capsys):
+    # Cut the ring of guard_ring_p_6u and delete its record
+    build_library(tmp_path)
+    cut = subprocess.run([sys.executable, "tests/faults/ring_gap.py",
+                          str(tmp_path / "gds" / "guard_ring_p_6u.gds")], cwd=ROOT)
+    assert cut.returncode == 0
+    (tmp_path / "record" / "guard_ring_p_6u.json").unlink()
+    out = library_failure(tmp_path, capsys)
+    assert "guard_ring_p_6u: FAIL missing record" in out
+    assert "tgate_1u: nothing to prove" in out
+    assert f"geometry: 1 of {len(cells.names())} cells fail" in out
+
+
+def test_stray_record_and_missing_switch_fail(tmp_path, capsys):
+    build_library(tmp_path)
+    (tmp_path / "record" / "nokit_cell.json").write_text('{"cell": "nokit_cell"}')
+    (tmp_path / "gds" / "tgate_4u.gds").unlink()
+    out = library_failure(tmp_path, capsys)
+    assert "nokit_cell: FAIL record for a cell that the library does not have" in out
+    assert "tgate_4u: FAIL missing GDS" in out
+
+
+def test_record_for_a_switch_fails(tmp_path, capsys):
+    build_library(tmp_path)
+    (tmp_path / "record" / "tgate_1u.json").write_text('{"cell": "tgate_1u", "centroid": {}}')
+    out = library_failure(tmp_path, capsys)
+    assert "tgate_1u: FAIL record found for a cell that the library gives nothing to prove" in out
+
+
+@pytest.mark.parametrize("keep", [["ca"], ["ca", "cb", "cc", "cd", "cf8", "cf4", "cf2"]],
+                         ids=["ca only", "without cf1"])
+def test_record_with_groups_left_out_fails(tmp_path, capsys, keep):
+    build_library(tmp_path)
+    path = tmp_path / "record" / "cap_array_pga.json"
+    record = json.loads(path.read_text())
+    groups = record["centroid"]["groups"]
+    record["centroid"]["groups"] = {g: groups[g] for g in keep}
+    path.write_text(json.dumps(record))
+    out = library_failure(tmp_path, capsys)
+    assert "cap_array_pga: FAIL record groups" in out
+    assert "differ from the library's" in out
+
+
+def test_record_with_a_unit_left_out_fails(tmp_path, capsys):
+    build_library(tmp_path)
+    path = tmp_path / "record" / "cap_array_pga.json"
+    record = json.loads(path.read_text())
+    record["centroid"]["groups"]["cb"].pop()
+    path.write_text(json.dumps(record))
+    assert "'cb': 31" in library_failure(tmp_path, capsys)
+
+
+# Groups off the centre of the layer
+
+def offset_groups(tmp_path, dx, dy):
+    """Draw groups a and b sharing a centroid at (dx, dy), inside four dummies about the origin."""
+    shapes = [square("capm", -20, 0), square("capm", 20, 0),
+              square("capm", 0, -20), square("capm", 0, 20),
+              square("capm", dx - 10, dy), square("capm", dx + 10, dy),
+              square("capm", dx, dy - 10), square("capm", dx, dy + 10)]
+    draw(tmp_path, "offset", shapes)
+    groups = {"a": [[dx - 10, dy], [dx + 10, dy]], "b": [[dx, dy - 10], [dx, dy + 10]]}
+    write_record(tmp_path, "offset", {"centroid": {"layer": "capm", "groups": groups}})
+    return run(tmp_path, "offset")
+
+
+@pytest.mark.parametrize("dx, dy", [(GRID, 0), (-GRID, 0), (0, GRID), (0, -GRID)])
+def test_groups_one_grid_step_off_centre_pass(tmp_path, capsys, dx, dy):
+    assert offset_groups(tmp_path, dx, dy) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "offset: 2 groups, centroids within 0.0050 um of the capm centre" in out
+
+
+@pytest.mark.parametrize("dx, dy", [(6.0, 0), (GRID + DBU, 0), (-GRID - DBU, 0),
+                                    (0, GRID + DBU), (0, -GRID - DBU)])
+def test_groups_off_centre_fail(tmp_path, capsys, dx, dy):
+    assert offset_groups(tmp_path, dx, dy) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "offset: FAIL centroid of a lies" in out
+
+
+# Rings that only touch
+
+def test_ring_joined_at_a_corner_point_fails(tmp_path, capsys):
+    # The top side is two pieces that meet only at the point (0, 3)
+    shapes = list(GATE)
+    for layer in GUARD_LAYERS:
+        shapes += [(layer, -3.0, -3.0, 3.0, -2.5), (layer, -3.0, -2.5, -2.5, 3.0),
+                   (layer, 2.5, -2.5, 3.0, 3.5), (layer, -3.0, 2.5, 0.0, 3.0),
+                   (layer, 0.0, 3.0, 3.0, 3.5)]
+    draw(tmp_path, "guard", shapes)
+    rings = [{"name": "ring", "layers": GUARD_LAYERS, "point": [-2.75, 0.0]}]
+    write_record(tmp_path, "guard", {"rings": rings})
+    out = failure(tmp_path, capsys, "guard")
+    assert "ring on tap at (-2.7500, 0.0000) is open" in out

@@ -50,7 +50,8 @@ class Drawing:
                 found = kdb.Region() if index is None else kdb.Region(self.top.begin_shapes_rec(index))
             else:
                 raise GeometryError(f"unknown layer {name!r}")
-            self._regions[name] = found.merged()
+            # Keep shapes that touch only at a corner apart, because such a joint is no connection
+            self._regions[name] = found.merged(True, 0)
         return self._regions[name]
 
     def polygons(self, name):
@@ -104,19 +105,23 @@ def centroid(polygons):
     return moment_x / (3 * area), moment_y / (3 * area)
 
 
-def check_centroid(drawing, spec):
-    """Prove that every group of units shares one centroid."""
+def check_centroid(drawing, spec, expected):
+    """Prove that every expected group of units has its centroid on the centre of the layer."""
     if not isinstance(spec, dict) or not isinstance(spec.get("groups"), dict) or not spec["groups"]:
         raise GeometryError("centroid record needs a layer and a non-empty map of groups")
     layer = spec.get("layer")
     polygons = drawing.polygons(layer)
 
+    # Compare the recorded groups with the library's
+    found = {group: len(points) if isinstance(points, list) else None
+             for group, points in spec["groups"].items()}
+    if found != expected:
+        raise GeometryError(f"record groups {found} differ from the library's {expected}")
+
     # Claim one shape for every point
     owner = {}
     centres = {}
     for group, points in spec["groups"].items():
-        if not isinstance(points, list) or not points:
-            raise GeometryError(f"group {group} has no points")
         shapes = []
         for value in points:
             point = drawing.point(value, f"group {group}")
@@ -135,20 +140,34 @@ def check_centroid(drawing, spec):
             shapes.append(polygons[k])
         centres[group] = centroid(shapes)
 
-    if len(centres) == 1:
-        (x, y), = centres.values()
-        return f"1 group, centroid at ({x * drawing.dbu:.4f}, {y * drawing.dbu:.4f}) um"
-
     # Compare every pair of groups
     worst = 0.0
     for (a, first), (b, second) in itertools.combinations(centres.items(), 2):
         dx = (first[0] - second[0]) * drawing.dbu
         dy = (first[1] - second[1]) * drawing.dbu
-        if abs(dx) > rules.GRID + TOLERANCE or abs(dy) > rules.GRID + TOLERANCE:
+        if not within_grid(dx, dy):
             raise GeometryError(f"centroids of {a} and {b} differ by ({dx:.4f}, {dy:.4f}) um, "
                                 f"more than the {rules.GRID} um grid")
         worst = max(worst, abs(dx), abs(dy))
-    return f"{len(centres)} groups, centroids within {worst:.4f} um"
+
+    # Hold every group to the centre of everything drawn on the layer, dummies included
+    box = drawing.region(layer).bbox()
+    centre = ((box.left + box.right) / 2, (box.bottom + box.top) / 2)
+    for group, (x, y) in centres.items():
+        dx = (x - centre[0]) * drawing.dbu
+        dy = (y - centre[1]) * drawing.dbu
+        if not within_grid(dx, dy):
+            raise GeometryError(f"centroid of {group} lies ({dx:.4f}, {dy:.4f}) um from the "
+                                f"{layer} centre {drawing.um(kdb.Point(*centre))}, "
+                                f"more than the {rules.GRID} um grid")
+        worst = max(worst, abs(dx), abs(dy))
+    noun = "group, centroid" if len(centres) == 1 else "groups, centroids"
+    return (f"{len(centres)} {noun} within {worst:.4f} um of the {layer} "
+            f"centre {drawing.um(kdb.Point(*centre))}")
+
+
+def within_grid(dx, dy):
+    return abs(dx) <= rules.GRID + TOLERANCE and abs(dy) <= rules.GRID + TOLERANCE
 
 
 def ring_hole(polygons, point, where):
@@ -215,43 +234,67 @@ def read_record(path):
     return record
 
 
-def check_cell(gds, record_path, name):
-    """Check one cell and return its summary, or raise GeometryError."""
+def check_cell(gds, record_path, name, plan):
+    """Check one cell against the library's plan and return its summary, or raise GeometryError."""
+    if not plan:
+        if not pathlib.Path(gds).is_file():
+            raise GeometryError(f"missing GDS {gds}")
+        if pathlib.Path(record_path).exists():
+            raise GeometryError("record found for a cell that the library gives nothing to prove")
+        return "nothing to prove (no matched group and no ring)"
     record = read_record(record_path)
     if record.get("cell") != name:
         raise GeometryError(f"record names cell {record.get('cell')!r}")
-    if "centroid" not in record and "rings" not in record:
-        raise GeometryError("record asks for no centroid and no ring")
+    for key, proof in (("groups", "centroid"), ("rings", "rings")):
+        if (key in plan) != (proof in record):
+            wanted = "asks for" if key in plan else "gives nothing to prove for"
+            raise GeometryError(f"the library {wanted} {proof}, the record "
+                                f"{'has' if proof in record else 'has no'} {proof}")
     drawing = Drawing(gds)
     if drawing.top.name != name:
         raise GeometryError(f"top cell of {gds} is {drawing.top.name}")
 
     parts = []
-    if "centroid" in record:
-        parts.append(check_centroid(drawing, record["centroid"]))
-    if "rings" in record:
+    if "groups" in plan:
+        parts.append(check_centroid(drawing, record["centroid"], plan["groups"]))
+    if "rings" in plan:
+        if not isinstance(record["rings"], list) or len(record["rings"]) != plan["rings"]:
+            raise GeometryError(f"record lists {record['rings']!r}, the library "
+                                f"{plan['rings']} ring(s)")
         parts.append(check_rings(drawing, record["rings"]))
     return ", ".join(parts)
 
 
-def main(argv=None):
+def main(argv=None, plan=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/gds", type=pathlib.Path, help="folder of CELL.gds")
     parser.add_argument("--record", default="build/record", type=pathlib.Path,
                         help="folder of CELL.json")
-    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check, else every record")
+    parser.add_argument("cells", nargs="*", metavar="CELL",
+                        help="cells to check, else every cell of the library")
     args = parser.parse_args(argv)
+    if plan is None:
+        from cesura import cells
+        plan = cells.geometry_plan()
 
-    names = args.cells or sorted(path.stem for path in args.record.glob("*.json"))
+    # Take the cells from the library, and refuse records of cells it does not have
+    names = args.cells or list(plan)
+    stray = sorted(path.stem for path in args.record.glob("*.json") if path.stem not in plan)
     if not names:
-        print(f"geometry: FAIL no records in {args.record}")
+        print("geometry: FAIL no cells to check")
         return 1
 
     # Check every cell and report each one as it goes
     failed = []
+    for name in stray:
+        failed.append(name)
+        print(f"{name}: FAIL record for a cell that the library does not have", flush=True)
     for name in names:
         try:
-            summary = check_cell(args.gds / f"{name}.gds", args.record / f"{name}.json", name)
+            if name not in plan:
+                raise GeometryError("not a cell of the library")
+            summary = check_cell(args.gds / f"{name}.gds", args.record / f"{name}.json", name,
+                                 plan[name])
             print(f"{name}: {summary}", flush=True)
         except GeometryError as error:
             failed.append(name)
@@ -261,10 +304,11 @@ def main(argv=None):
             failed.append(name)
             print(f"{name}: FAIL check crashed: {type(error).__name__}: {error}", flush=True)
 
+    total = len(names) + len(stray)
     if failed:
-        print(f"geometry: {len(failed)} of {len(names)} cells fail: {' '.join(failed)}")
+        print(f"geometry: {len(failed)} of {total} cells fail: {' '.join(failed)}")
         return 1
-    print(f"geometry: {len(names)} of {len(names)} cells pass")
+    print(f"geometry: {total} of {total} cells pass")
     return 0
 
 

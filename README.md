@@ -41,8 +41,8 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 |---|---|
 | `make` | creates the virtual environment, builds every netlist and layout, runs `signoff run signoff/primitives.toml` and writes the ratio table in doc/ |
 | `make test` | the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
-| `make check-geometry` | proves on the built GDS that every matched group's centroid is the array centre within one grid step and that every guard ring is one closed loop around every device of its cell |
-| `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to fail and DRC and LVS to pass on the copy |
+| `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
+| `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
 | `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
@@ -50,6 +50,24 @@ sky130-hdl21 7.0.0. Netlists are written through Hdl21 and sky130-hdl21. If Hdl2
 fails to install, the Makefile says so and the same generators write plain SPICE
 (`python -m cesura.build --plain` forces that writer); the unit tests check that both
 writers give the same devices.
+
+### Geometric checks
+
+The geometric checker takes its list of cells and what to prove of each from the
+library (`cesura.cells.geometry_plan`), reads the built GDS and uses the record of
+each cell only to find its shapes. It proves:
+
+- Every matched group holds exactly the units that the library gives it, and no
+  group is missing or extra.
+- Every group's centroid lies within one grid step (5 nm) of every other group's
+  and of the centre of the bounding box of everything drawn on the group's layer.
+  In an array that is the array centre, dummy ring included.
+- Every guard ring is one closed loop on tap, li and met1, with every device of its
+  cell inside. Shapes that touch only at a corner count as apart.
+
+A built cell with no record fails, unless the library gives it nothing to prove
+(the transmission gates), and so does a record of a cell that the library does not
+have.
 
 Built files go to `build/`: `build/netlist/CELL.spice` (the schematic for LVS),
 `build/gds/CELL.gds` and `build/record/CELL.json`, which records, for the geometric
@@ -82,6 +100,6 @@ not a row of the specification, so `signoff run` does not run it and
 
 The fault `ring_gap` is planted by `signoff run` in a copy of the project: a build
 step cuts a segment out of a built ring (tests/faults/ring_gap.py), and
-`make check-geometry` must then fail.
+`make check-geometry` must then fail and print that the ring is open.
 
 The figures of the last recorded runs are in doc/cap_ratio.rst and doc/tgate.rst.

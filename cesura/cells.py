@@ -1,6 +1,6 @@
 """The cells of the primitive library."""
 
-from cesura.primitives import cap_array, guard_ring, mim, tgate
+from cesura.primitives import cap_array, guard_ring, matched, mim, tgate
 
 UNIT_SIDES = {"mim_unit_4u0": 4.0, "mim_unit_5u0": 5.0, "mim_unit_7u0": 7.0}
 
@@ -30,6 +30,19 @@ TGATES = [
     tgate.TgateSpec("tgate_16u", 16.0, 32.0),
 ]
 
+# Nfet pairs: the largest is the amplifier's input pair, 12/1 um a side
+PAIRS = [
+    matched.PairSpec("diff_pair_n_2u", "abba", 0.5, 0.5),
+    matched.PairSpec("diff_pair_n_4u", "abba", 1.0, 0.15),
+    matched.PairSpec("diff_pair_n_12u", "abbaabba", 1.5, 1.0),
+]
+
+MIRRORS = [
+    matched.MirrorSpec("mirror_n_1to1", "roor", 1, 2.0, 1.0),
+    matched.MirrorSpec("mirror_n_1to2", "oro", 2, 2.0, 1.0),
+    matched.MirrorSpec("mirror_n_1to4", "ooroo", 4, 2.0, 1.0),
+]
+
 
 def primitive_cells():
     """Yield (circuit, canvas, record) for every cell of the library."""
@@ -41,10 +54,14 @@ def primitive_cells():
         yield guard_ring.build(spec)
     for spec in TGATES:
         yield tgate.build(spec)
+    for spec in PAIRS:
+        yield matched.build_pair(spec)
+    for spec in MIRRORS:
+        yield matched.build_mirror(spec)
 
 
 def names():
-    return list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES]
+    return list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES + PAIRS + MIRRORS]
 
 
 def geometry_plan():
@@ -52,6 +69,13 @@ def geometry_plan():
     plan = {name: {"groups": {"unit": 1}} for name in UNIT_SIDES}
     plan.update({spec.name: {"groups": dict(spec.groups)} for spec in ARRAYS})
     plan.update({spec.name: {"rings": 1} for spec in RINGS})
+
+    plan.update({spec.name: {"groups": {"a": 2 * spec.units.count("a"),
+                                        "b": 2 * spec.units.count("b")}, "rings": 1}
+                 for spec in PAIRS})
+    plan.update({spec.name: {"groups": {"r": 2 * spec.units.count("r"),
+                                        "o": 2 * spec.units.count("o")}, "rings": 1}
+                 for spec in MIRRORS})
 
     # Switches hold no matched group and no ring
     plan.update({spec.name: {} for spec in TGATES})

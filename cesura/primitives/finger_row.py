@@ -3,10 +3,10 @@
 from dataclasses import dataclass
 
 from cesura import rules
-from cesura.primitives.mos import BUS, MET1_COLUMN, PAD, SD, draw_contact_column
+from cesura.primitives.mos import (BUS, LANDING, MET1_COLUMN, PAD, SD, draw_contact_column,
+                                   draw_gate_contact, via1)
 
 BAR_GAP = rules.POLY_8 + rules.POLY_2    # gate bar clear of the other device's end caps
-LANDING = rules.VIA_1A + 2 * rules.M2_5  # square met1 and met2 landing of a via1
 BUS_GAP = 0.2                            # between met2 lines above and below the row
 STUB = 0.8                               # met2 gate stub beyond its landing
 
@@ -144,21 +144,7 @@ def draw_row(canvas, plan, kind, width, length):
 
 def gate_contact(canvas, x, y, via=True):
     """Draw a contacted poly pad centred on (x, y), with a via1 to met2 if asked."""
-    canvas.centred_box("poly", x, y, PAD, PAD)
-    canvas.centred_box("licon1", x, y, rules.LICON_1, rules.LICON_1)
-    npc = rules.LICON_1 + 2 * rules.NPC_LICON
-    canvas.centred_box("npc", x, y, npc, npc)
-    canvas.centred_box("li1", x, y, PAD, PAD)
-    canvas.centred_box("mcon", x, y, rules.CT_1, rules.CT_1)
-    pad = canvas.centred_box("met1", x, y, PAD, PAD)
+    pad = draw_gate_contact(canvas, x, y)
     if via:
         via1(canvas, x, y)
     return (pad.left, pad.bottom, pad.right, pad.top)
-
-
-def via1(canvas, x, y):
-    """Draw a via1 with square met1 and met2 landings."""
-    half = rules.VIA_1A / 2
-    canvas.box("via", x - half, y - half, x + half, y + half)
-    for metal in ("met1", "met2"):
-        canvas.centred_box(metal, x, y, LANDING, LANDING)

@@ -6,6 +6,7 @@ from cesura.draw import Canvas
 from cesura.netlist import Circuit
 from cesura.primitives import finger_row
 from cesura.primitives.guard_ring import draw_ring
+from cesura.primitives.mos import LANDING, via1
 
 CLEARANCE = 0.5     # row to the ring's inner edge
 PIN = 0.3
@@ -58,11 +59,11 @@ def build_row(name, ports, plan, width, length, kind):
     # Tie a source on vss to the ring's bottom side on met2, so that the met1 ring keeps one hole
     source = shapes[plan.source]
     if plan.source == "vss":
-        landing = finger_row.LANDING
+        landing = LANDING
         for x in (source.left + landing / 2, source.right - landing / 2):
             y = (source.bottom + source.top) / 2
-            finger_row.via1(canvas, x, y)
-            finger_row.via1(canvas, x, point[1])
+            via1(canvas, x, y)
+            via1(canvas, x, point[1])
             canvas.box("met2", x - landing / 2, point[1], x + landing / 2, y)
 
     # Label the drains and gates on met2 and the source and ring on met1

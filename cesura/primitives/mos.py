@@ -11,6 +11,7 @@ SD = 0.29
 PAD = rules.LICON_1 + 2 * rules.LICON_8A      # poly, li and met1 pad on a gate contact
 MET1_COLUMN = rules.CT_1 + 2 * rules.M1_4
 BUS = rules.VIA_1A + 2 * rules.M2_5           # met1 source and drain buses, wide enough for via1
+LANDING = rules.VIA_1A + 2 * rules.M2_5       # square met1 and met2 landing of a via1
 GATE_BUS_GAP = 0.2                            # poly bus above the diffusion
 BUS_GAP = 0.2                                 # drain bus above the gate pad
 NPC_MARGIN = 0.06                             # gate contact beyond licon.14, so its npc clears licon.4
@@ -87,13 +88,7 @@ def draw_mos(canvas, kind, x0, y0, width, length, fingers):
     canvas.box("poly", first_gate, bus_bottom, contact_x + PAD / 2, bus_top)
 
     # Contact the gate bus through licon, li, mcon and met1
-    gate_y = (bus_bottom + bus_top) / 2
-    canvas.centred_box("licon1", contact_x, gate_y, rules.LICON_1, rules.LICON_1)
-    npc = rules.LICON_1 + 2 * rules.NPC_LICON
-    canvas.centred_box("npc", contact_x, gate_y, npc, npc)
-    canvas.centred_box("li1", contact_x, gate_y, PAD, PAD)
-    canvas.centred_box("mcon", contact_x, gate_y, rules.CT_1, rules.CT_1)
-    gate = canvas.centred_box("met1", contact_x, gate_y, PAD, PAD)
+    gate = draw_gate_contact(canvas, contact_x, (bus_bottom + bus_top) / 2)
 
     # Contact every source and drain strip and run it to its bus
     source_top = y0 - rules.POLY_8 - rules.M1_2
@@ -118,6 +113,25 @@ def draw_mos(canvas, kind, x0, y0, width, length, fingers):
     return MosGeometry(
         (x0, y0, x1, y1),
         _edges(source), _edges(drain), _edges(gate), outline, tuple(gates))
+
+
+def draw_gate_contact(canvas, x, y):
+    """Draw a poly pad centred on (x, y), contacted up to a met1 pad, and return the met1 pad."""
+    canvas.centred_box("poly", x, y, PAD, PAD)
+    canvas.centred_box("licon1", x, y, rules.LICON_1, rules.LICON_1)
+    npc = rules.LICON_1 + 2 * rules.NPC_LICON
+    canvas.centred_box("npc", x, y, npc, npc)
+    canvas.centred_box("li1", x, y, PAD, PAD)
+    canvas.centred_box("mcon", x, y, rules.CT_1, rules.CT_1)
+    return canvas.centred_box("met1", x, y, PAD, PAD)
+
+
+def via1(canvas, x, y):
+    """Draw a via1 with square met1 and met2 landings."""
+    half = rules.VIA_1A / 2
+    canvas.box("via", x - half, y - half, x + half, y + half)
+    for metal in ("met1", "met2"):
+        canvas.centred_box(metal, x, y, LANDING, LANDING)
 
 
 def _edges(box):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from cesura import rules
 from cesura.draw import Canvas
 from cesura.netlist import Circuit
-from cesura.primitives.mos import BUS, TAP, draw_mos, draw_tap_strip, mos_length
+from cesura.primitives.mos import BUS, TAP, draw_mos, draw_tap_strip, mos_length, via1
 
 FINGER = 2.0             # widest finger of the switch devices, um
 INVERTER = (0.42, 0.84)  # nfet and pfet widths of the local inverter
@@ -34,15 +34,6 @@ def fingers(width):
     """Split a total width into equal fingers of at most FINGER."""
     count = max(1, round(width / FINGER + 0.4999))
     return count, width / count
-
-
-def via1(canvas, x, y):
-    """Draw a via1 with square met1 and met2 landings."""
-    half = rules.VIA_1A / 2
-    canvas.box("via", x - half, y - half, x + half, y + half)
-    landing = half + rules.M2_5
-    for metal in ("met1", "met2"):
-        canvas.box(metal, x - landing, y - landing, x + landing, y + landing)
 
 
 def build(spec):

@@ -16,6 +16,8 @@ sign-off configuration after extraction.
 | `cap_array_pga` | the PGA's 160 units: CA, CB, CC, CD of 32, CF8, CF4, CF2 of 16, 8 and 4, CF1a and CF1b of 2 | `top`, `b_ca` … `b_cf1b`, `dummy` |
 | `guard_ring_p_4u`, `_6u`, `_10u` | p+ substrate-tap ring (tap, li and met1) on `vss` around one nfet_01v8 of 1 µm by 0.15 µm, with a clear inside of 4 µm, 6 µm and 10 µm | `d`, `g`, `s`, `vss` |
 | `guard_ring_n_4u`, `_6u`, `_10u` | the n-well variant: n+ tap ring on `vdd` around one pfet_01v8 | `d`, `g`, `s`, `vdd` |
+| `diff_pair_n_2u`, `_4u`, `_12u` | interdigitated nfet_01v8 pair of 2/0.5 µm, 4/0.15 µm and 12/1 µm a side, in the unit order abba (abbaabba for the 12 µm pair), with a dummy finger at each end, in a p-tap guard ring on `vss`; the 12/1 µm pair is the amplifier's input pair | `d_a`, `d_b`, `g_a`, `g_b`, `s`, `vss` |
+| `mirror_n_1to1`, `_1to2`, `_1to4` | nfet_01v8 current mirror of ratio 1:1, 1:2 and 1:4 from unit fingers of 2/1 µm, with the reference (r) diode-connected, in the unit orders roor, oro and ooroo, with a dummy finger at each end, in a p-tap guard ring on `vss` | `d_ref`, `d_out`, `vss` |
 | `tgate_1u`, `tgate_4u`, `tgate_16u` | transmission gate of 1/2 µm, 4/8 µm and 16/32 µm (nfet/pfet width, L = 0.15 µm) with its own inverter; the 16/32 µm gate is the PGA's switch | `a`, `b`, `en`, `vdd`, `vss` |
 
 In every array each group holds an even number of units, placed as pairs that are
@@ -27,6 +29,15 @@ the array on a spine at its left edge. Each group's bottom plates are tapped int
 routing channels between row pairs on met2 and met1 and leave on met2 trunks at the
 right edge, so no bottom-plate wire runs under the summing-node metal. The pins sit
 on the bottom edge.
+
+The pair and the mirror are each one row of two-finger units. A unit is two fingers
+of one device around its drain strip, and the strips between units are the shared
+source, so the order of units sets the common centroid. Each end of the row holds a
+dummy finger whose gate, drain and source are on the source net (`s` in the pair,
+`vss` in the mirror). Gate `g_a` and the mirror's gate join on a poly bar below the
+row and `g_b` on one above it. The drains rise to met2 buses above the row and the
+sources fall to a met1 bus below it. The mirror's gate rises on met2 to the `d_ref`
+bus, and its source bus is tied to the ring on met2.
 
 A guard ring is drawn as four contacted tap strips that close on tap, li and met1.
 The transmission gate conducts when `en` is high. Its switch fingers are 2 µm wide
@@ -61,7 +72,9 @@ each cell only to find its shapes. It proves:
   group is missing or extra.
 - Every group's centroid lies within one grid step (5 nm) of every other group's
   and of the centre of the bounding box of everything drawn on the group's layer.
-  In an array that is the array centre, dummy ring included.
+  In an array that is the array centre, dummy ring included. In the pair and the
+  mirror the groups are the gate fingers of each device (poly over diffusion), and the
+  common point is the centre of the row of gates, dummy fingers included.
 - Every guard ring is one closed loop on tap, li and met1, with every device of its
   cell inside. Shapes that touch only at a corner count as apart.
 
@@ -100,6 +113,9 @@ not a row of the specification, so `signoff run` does not run it and
 
 The fault `ring_gap` is planted by `signoff run` in a copy of the project: a build
 step cuts a segment out of a built ring (tests/faults/ring_gap.py), and
-`make check-geometry` must then fail and print that the ring is open.
+`make check-geometry` must then fail and print that the ring is open. The fault
+`swapped_finger` applies tests/faults/swapped_finger.patch to a copy, which swaps one
+finger of side a of every pair with its neighbour of side b, and `make check-geometry`
+must then fail because the centroids of a and b differ.
 
 The figures of the last recorded runs are in doc/cap_ratio.rst and doc/tgate.rst.

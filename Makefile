@@ -54,10 +54,12 @@ ring-gap-caught:
 
 characterise: cells
 	$(PY) -m cesura.characterise --out build/characterise/tgate.json
+	$(PY) -m cesura.mismatch run --out build/characterise/mismatch.json
 
 doc: $(STAMP)
 	$(PY) -m cesura.report caparray build/signoff/primitives/report.json doc/cap_ratio.rst
 	$(PY) -m cesura.report tgate build/characterise/tgate.json doc/tgate.rst
+	$(PY) -m cesura.mismatch doc build/characterise/mismatch.json doc/mismatch.rst
 
 unit-tests: cells
 	$(PY) -m pytest -q -m "not signed"

@@ -1,0 +1,300 @@
+"""Mismatch characterisation of the nfet pairs and mirrors."""
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import pathlib
+import re
+import statistics
+import subprocess
+import sys
+import textwrap
+import time
+
+from cesura.measure import positive_figure
+from cesura.pelgrom import KitError
+
+CONFIG = "signoff/primitives.toml"
+SAMPLES = 40
+CORNER = "tt"
+CORES = 2
+RUN = "make characterise"
+OUT = "build/characterise/mismatch.json"
+
+PAIR_BENCH = "pair_offset"
+MIRROR_BENCH = "mirror_error"
+FIGURES = {PAIR_BENCH: ("vos_mv",), MIRROR_BENCH: ("ref_na", "out_na")}
+DECKS = {PAIR_BENCH: "benches/pair_offset.sp", MIRROR_BENCH: "benches/mirror_error.sp"}
+
+
+class MismatchError(Exception):
+    """A sample is missing or printed something unusable."""
+
+
+def runs_folder(bench):
+    return pathlib.Path(f"build/signoff/primitives.sim.{bench}/spec/{bench}")
+
+
+def parse_log(text, figures, cells):
+    """Return {cell: {figure: value}} from one sample's run log."""
+    line_form = re.compile(rf"^\s*({'|'.join(figures)})_(\w+?)\s*=\s*(\S+)\s*$")
+    prefixes = tuple(f"{figure}_" for figure in figures)
+    values = {cell: {} for cell in cells}
+    for line in text.splitlines():
+        match = line_form.match(line)
+        if not match:
+            if line.lstrip().startswith(prefixes):
+                raise MismatchError(f"unreadable line: {line.strip()}")
+            continue
+        figure, cell, number = match.groups()
+        if cell not in values:
+            raise MismatchError(f"unknown cell {cell}: {line.strip()}")
+        if figure in values[cell]:
+            raise MismatchError(f"{figure}_{cell} printed twice")
+        values[cell][figure] = finite_figure(number, line)
+    for cell, printed in values.items():
+        missing = [figure for figure in figures if figure not in printed]
+        if missing:
+            raise MismatchError(f"{cell}: {', '.join(missing)} not printed")
+    return values
+
+
+def finite_figure(number, line):
+    try:
+        value = float(number)
+    except ValueError:
+        raise MismatchError(f"not a number: {line.strip()}") from None
+    if not math.isfinite(value):
+        raise MismatchError(f"not a finite figure: {line.strip()}")
+    return value
+
+
+def sample_logs(folder, count, corner=CORNER):
+    """Return the run logs of samples 1 to count, failing on a missing or extra run."""
+    folder = pathlib.Path(folder)
+    expected = [f"{corner}_sample_{k}" for k in range(1, count + 1)]
+    found = {path.name for path in folder.iterdir() if path.is_dir()} if folder.is_dir() else set()
+    missing = [name for name in expected if name not in found]
+    extra = sorted(found - set(expected))
+    if missing or extra:
+        raise MismatchError(f"{folder}: missing runs {missing[:5]}, extra runs {extra[:5]}")
+    logs = []
+    for name in expected:
+        log = folder / name / "run.log"
+        if not log.is_file():
+            raise MismatchError(f"{log} not written")
+        logs.append(log.read_text())
+    return logs
+
+
+def spread(values):
+    """Return (mean, sample standard deviation) of at least two values."""
+    if len(values) < 2:
+        raise MismatchError(f"{len(values)} samples give no standard deviation")
+    return statistics.fmean(values), statistics.stdev(values)
+
+
+def pair_table(logs, specs):
+    """Return {cell: {"vos_mv": [...], "mean_mv", "sigma_mv"}} over the samples."""
+    names = [spec.name for spec in specs]
+    samples = [parse_log(text, FIGURES[PAIR_BENCH], names) for text in logs]
+    table = {}
+    for name in names:
+        offsets = [sample[name]["vos_mv"] for sample in samples]
+        mean, sigma = spread(offsets)
+        table[name] = {"vos_mv": offsets, "mean_mv": mean, "sigma_mv": sigma}
+    return table
+
+
+def mirror_table(logs, specs):
+    """Return {cell: {"error_pct": [...], "mean_pct", "sigma_pct"}} against each specified ratio."""
+    names = [spec.name for spec in specs]
+    samples = [parse_log(text, FIGURES[MIRROR_BENCH], names) for text in logs]
+    table = {}
+    for spec in specs:
+        errors = []
+        for sample in samples:
+            printed = sample[spec.name]
+            reference = positive_figure(printed["ref_na"], f"ref_na_{spec.name}", MismatchError)
+            output = positive_figure(printed["out_na"], f"out_na_{spec.name}", MismatchError)
+            errors.append(100 * (output / (spec.ratio * reference) - 1))
+        mean, sigma = spread(errors)
+        table[spec.name] = {"ratio": spec.ratio, "error_pct": errors, "mean_pct": mean,
+                            "sigma_pct": sigma}
+    return table
+
+
+def run_bench(bench, samples):
+    """Run the bench's samples with signoff and return their logs, wall and CPU seconds."""
+    command = ["signoff", "sim", CONFIG, bench, "--samples", str(samples), "-j", str(CORES)]
+    print(" ".join(command), flush=True)
+    start, before = time.monotonic(), os.times()
+    result = subprocess.run(command, capture_output=True, text=True)
+    after = os.times()
+    wall = time.monotonic() - start
+    cpu = (after.children_user - before.children_user) + (after.children_system
+                                                          - before.children_system)
+    if result.returncode != 0:
+        raise MismatchError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    return sample_logs(runs_folder(bench), samples), wall, cpu
+
+
+def signoff_version():
+    result = subprocess.run(["signoff", "--version"], capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
+def deck_hash(path):
+    return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()[:12]
+
+
+def characterise(out, samples=SAMPLES):
+    from cesura import cells, pelgrom
+
+    timing = {}
+    logs, wall, cpu = run_bench(PAIR_BENCH, samples)
+    timing[PAIR_BENCH] = {"wall_s": wall, "cpu_s": cpu}
+    pairs = pair_table(logs, cells.PAIRS)
+    for name, row in pairs.items():
+        print(f"  {name}: offset sigma {row['sigma_mv']:.3f} mV, mean {row['mean_mv']:+.3f} mV",
+              flush=True)
+    print(f"  {samples} samples in {wall:.1f} s, CPU {cpu:.1f} s", flush=True)
+
+    logs, wall, cpu = run_bench(MIRROR_BENCH, samples)
+    timing[MIRROR_BENCH] = {"wall_s": wall, "cpu_s": cpu}
+    mirrors = mirror_table(logs, cells.MIRRORS)
+    for name, row in mirrors.items():
+        print(f"  {name}: ratio error sigma {row['sigma_pct']:.3f} %, mean {row['mean_pct']:+.3f} %",
+              flush=True)
+    print(f"  {samples} samples in {wall:.1f} s, CPU {cpu:.1f} s", flush=True)
+
+    # Estimate each figure from the kit's threshold mismatch
+    print("Pelgrom estimates from the kit's nfet_01v8 model", flush=True)
+    model = pelgrom.kit_mismatch()
+    gm_id = pelgrom.gm_over_id([spec.name for spec in cells.MIRRORS], "build/netlist",
+                               pathlib.Path(out).parent / "gm_id")
+    for spec in cells.PAIRS:
+        pairs[spec.name]["estimate_mv"] = pelgrom.pair_sigma_mv(spec, model)
+    for spec in cells.MIRRORS:
+        mirrors[spec.name]["gm_id"] = gm_id[spec.name]
+        mirrors[spec.name]["estimate_pct"] = pelgrom.mirror_sigma_pct(spec, model, gm_id[spec.name])
+
+    data = {"run": RUN, "config": CONFIG, "corner": CORNER, "samples": samples,
+            "netlists": "extracted", "signoff": signoff_version(),
+            "decks": {bench: deck_hash(path) for bench, path in DECKS.items()},
+            "kit": {"slope_v_um": model.slope, "length": model.length, "width": model.width,
+                    "area": model.area},
+            "timing": timing, "pairs": pairs, "mirrors": mirrors}
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"wrote {out}")
+
+
+def render(data):
+    """Tabulate the simulated standard deviations against their Pelgrom estimates."""
+    from cesura import cells, pelgrom
+
+    if data["samples"] < 2:
+        raise MismatchError("fewer than two samples")
+    lines = [
+        f".. Generated by cesura.mismatch (make doc) from {data['run']}; do not edit.",
+        "",
+        "Mismatch of the nfet pairs and mirrors",
+        "======================================",
+        "",
+        "Every figure is a standard deviation over fixed-seed mismatch samples at tt on",
+        "the extracted netlists, set beside a Pelgrom estimate from the kit's own",
+        "threshold mismatch for nfet_01v8. The kit varies only the threshold of that",
+        "device, by a slope over the square root of each finger's area, times a",
+        "geometry factor that grows for narrow and short fingers. Every finger draws",
+        "its own shift, so a device of n fingers has 1/√n of one finger's spread.",
+        "",
+    ]
+    run = (f"Run: ``{data['run']}`` (``signoff sim {data['config']} BENCH --samples "
+           f"{data['samples']}`` for the benches pair_offset and mirror_error), "
+           f"{data['signoff']}, seeds 1 to {data['samples']}, pair_offset deck sha256 "
+           f"{data['decks'][PAIR_BENCH]}, mirror_error deck sha256 {data['decks'][MIRROR_BENCH]}.")
+    lines += textwrap.wrap(run, 80) + [
+        "",
+        "Differential pairs",
+        "------------------",
+        "",
+        "Each side carries 300 nA with its drain at 1.2 V and g_b at 0.9 V. A loop",
+        "sets g_a so that both sides carry equal currents, and the offset is",
+        "v(g_a) − v(g_b). The estimate is √2 times one side's threshold spread.",
+        "",
+    ]
+    rows = []
+    for spec in cells.PAIRS:
+        row = data["pairs"][spec.name]
+        fingers = pelgrom.pair_fingers(spec)
+        rows.append([spec.name, f"{fingers} × {spec.width:g}/{spec.length:g}",
+                     f"{row['sigma_mv']:.2f}", f"{row['estimate_mv']:.2f}",
+                     f"{row['sigma_mv'] / row['estimate_mv']:.2f}", f"{row['mean_mv']:+.2f}"])
+    lines += grid(["Cell", "Fingers a side, W/L (µm)", "σ(Vos) (mV)", "Pelgrom (mV)",
+                   "σ / Pelgrom", "Mean (mV)"], rows)
+    lines += [
+        "",
+        "Current mirrors",
+        "---------------",
+        "",
+        "1 µA is forced into d_ref and d_out is held at the voltage of d_ref. The",
+        "error is Iout / (ratio × Iref) − 1 against the specified ratio. The estimate",
+        "is gm/ID times the two devices' threshold spreads combined, with gm/ID of",
+        "the reference at 1 µA from an operating-point run of the schematic at tt.",
+        "",
+    ]
+    rows = []
+    for spec in cells.MIRRORS:
+        row = data["mirrors"][spec.name]
+        rows.append([spec.name, f"1:{spec.ratio}",
+                     f"{2 * spec.units.count('r')}/{2 * spec.units.count('o')}",
+                     f"{row['gm_id']:.1f}", f"{row['sigma_pct']:.2f}", f"{row['estimate_pct']:.2f}",
+                     f"{row['sigma_pct'] / row['estimate_pct']:.2f}", f"{row['mean_pct']:+.2f}"])
+    lines += grid(["Cell", "Ratio", "Fingers r/o", "gm/ID (1/V)", "σ (%)", "Pelgrom (%)",
+                   "σ / Pelgrom", "Mean (%)"], rows)
+    lines += [
+        "",
+        f"Every finger of the mirrors is {cells.MIRRORS[0].width:g}/{cells.MIRRORS[0].length:g} µm.",
+        f"With {data['samples']} samples a standard deviation is known to about",
+        f"±{100 / math.sqrt(2 * (data['samples'] - 1)):.0f} % (one standard error).",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def grid(header, rows):
+    widths = [max(len(r[k]) for r in [header] + rows) for k in range(len(header))]
+    rule = "  ".join("=" * w for w in widths)
+    out = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
+    out += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
+    out.append(rule)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="run the benches and write the figures")
+    run.add_argument("--out", default=OUT)
+    doc = commands.add_parser("doc", help="write the table for the documentation")
+    doc.add_argument("source")
+    doc.add_argument("target")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "run":
+            characterise(args.out)
+        else:
+            text = render(json.loads(pathlib.Path(args.source).read_text()))
+            pathlib.Path(args.target).write_text(text)
+            print(f"wrote {args.target}")
+    except (OSError, KeyError, ValueError, MismatchError, KitError) as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

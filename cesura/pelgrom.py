@@ -1,0 +1,180 @@
+"""Pelgrom estimates from the kit's nfet_01v8 mismatch model."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+from dataclasses import dataclass
+
+DEVICE = "sky130_fd_pr__nfet_01v8"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Step the reference current by 1 % each way for gm/ID
+STEP = 0.01
+
+TT_MODELS = """\
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {kit}/continuous/parameters_fet_tt.spice
+.include {kit}/continuous/parameters_res_nom.spice
+.include {kit}/continuous/parameters_cap_nom.spice
+.include {kit}/continuous/models_global.spice
+.include {kit}/continuous/models_fet.spice
+"""
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class KitError(Exception):
+    """The kit's mismatch model is not in the form that the estimate assumes."""
+
+
+def combined_models(kit=None):
+    root = pathlib.Path(kit) if kit else pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    return root / "libs.tech/combined"
+
+
+@dataclass(frozen=True)
+class VthMismatch:
+    """Threshold mismatch of one nfet_01v8 instance, as the kit's model gives it."""
+
+    slope: float      # V um: sigma of delvto times sqrt(w l mult), before the geometry factor
+    length: tuple     # (a, b) of the factor's term a / l + b
+    width: tuple      # (a, b) of a / w + b
+    area: tuple       # (a, b) of a / (w l) + b
+
+    def geometry(self, width, length):
+        return ((self.length[0] / length + self.length[1])
+                * (self.width[0] / width + self.width[1])
+                * (self.area[0] / (width * length) + self.area[1]))
+
+    def finger_sigma(self, width, length):
+        """Return sigma(delvto) in V of one finger of width by length (um)."""
+        return self.slope * self.geometry(width, length) / math.sqrt(width * length)
+
+    def device_sigma(self, width, length, fingers):
+        """Return sigma of the threshold of fingers in parallel, each with its own draw."""
+        return self.finger_sigma(width, length) / math.sqrt(fingers)
+
+
+def read_slope(text):
+    """Return sw_mm_vth0 of nfet_01v8 from the text of models_global.spice."""
+    found = re.findall(rf"^\+?\s*sw_mm_vth0_{DEVICE}\s*=\s*({NUMBER})\s*(?:;.*)?$", text, re.M)
+    if len(found) != 1:
+        raise KitError(f"sw_mm_vth0_{DEVICE} found {len(found)} times in the global parameters")
+    value = float(found[0])
+    if not math.isfinite(value) or value <= 0:
+        raise KitError(f"sw_mm_vth0_{DEVICE} = {found[0]} is not a positive slope")
+    return value
+
+
+def subckt_body(text):
+    """Return the uncommented text of the nfet_01v8 subcircuit, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{DEVICE}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        raise KitError(f"no subcircuit {DEVICE} in the FET models")
+    lines = []
+    for line in match.group(0).splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return "\n".join(lines)
+
+
+def read_vth_mismatch(models_text, slope):
+    """Return the threshold mismatch of nfet_01v8 from the text of models_fet.spice."""
+    body = subckt_body(models_text)
+
+    # Require one mismatch term in the subcircuit, so that no other parameter varies
+    terms = body.count("MC_MM_SWITCH")
+    if terms != 1:
+        raise KitError(f"{DEVICE} has {terms} mismatch terms, the estimate handles one")
+
+    draw = re.search(
+        rf"swx_vth\s*=\s*\{{sw_vth0_{DEVICE}\+sw_mm_vth0_{DEVICE}\*mismatch_factor\*MC_MM_SWITCH"
+        rf"\*AGAUSS\(0,({NUMBER}),({NUMBER})\)/sqrt\(l\*w\*mult\)\+sw_vth0_{DEVICE}_mc\}}", body)
+    if not draw:
+        raise KitError(f"the threshold draw of {DEVICE} is not sw_mm_vth0 * AGAUSS / sqrt(l w mult)")
+    spread = float(draw.group(1)) / float(draw.group(2))
+
+    term = rf"\(({NUMBER})\*({NUMBER})/{{}}\+({NUMBER})\)"
+    shift = re.search(r"delvto\s*=\s*\{swx_vth\*" + term.format("l") + r"\*" + term.format("w")
+                      + r"\*" + term.format(r"\(w\*l\)") + r"\}", body)
+    if not shift:
+        raise KitError(f"delvto of {DEVICE} is not swx_vth times the three geometry terms")
+    numbers = [float(value) for value in shift.groups()]
+    pairs = [(numbers[k] * numbers[k + 1], numbers[k + 2]) for k in (0, 3, 6)]
+    return VthMismatch(slope * spread, *pairs)
+
+
+def kit_mismatch(kit=None):
+    """Read the threshold mismatch of nfet_01v8 from the kit's combined models."""
+    folder = combined_models(kit) / "continuous"
+    slope = read_slope((folder / "models_global.spice").read_text())
+    return read_vth_mismatch((folder / "models_fet.spice").read_text(), slope)
+
+
+def pair_fingers(spec):
+    a, b = spec.units.count("a"), spec.units.count("b")
+    if a != b or a == 0:
+        raise ValueError(f"{spec.name}: {a} a units against {b} b units")
+    return 2 * a
+
+
+def pair_sigma_mv(spec, model):
+    """Return sigma of the input offset: root two times one side's threshold sigma."""
+    side = model.device_sigma(spec.width, spec.length, pair_fingers(spec))
+    return math.sqrt(2) * side * 1e3
+
+
+def mirror_sigma_pct(spec, model, gm_id):
+    """Return sigma of the ratio error: gm/ID times both devices' threshold sigmas combined."""
+    reference = model.device_sigma(spec.width, spec.length, 2 * spec.units.count("r"))
+    output = model.device_sigma(spec.width, spec.length, 2 * spec.units.count("o"))
+    return 100 * gm_id * math.hypot(reference, output)
+
+
+def gm_id_deck(names, netlists, kit, current):
+    """Return a deck that steps the reference current of every mirror by STEP each way."""
+    lines = [f"* mirror gm/ID at {current:g} A", TT_MODELS.format(kit=kit).rstrip()]
+    lines += [f".include {pathlib.Path(netlists, name + '.spice').resolve()}" for name in names]
+    lines += [".temp 27", f"Iref 0 sense {current:g}", "Vsense sense 0 0"]
+    for k, name in enumerate(names):
+        lines += [f"F{k} 0 r{k} Vsense 1", f"E{k} o{k} 0 r{k} 0 1", f"X{k} r{k} o{k} 0 {name}"]
+    low, high = current * (1 - STEP), current * (1 + STEP)
+    lines += [".control", f"dc Iref {low:g} {high:g} {high - low:g}"]
+    for k, name in enumerate(names):
+        lines += [f"let low_{name} = v(r{k})[0]", f"let high_{name} = v(r{k})[1]",
+                  f"print low_{name} high_{name}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gm_over_id(names, netlists, folder, kit=None, current=1e-6):
+    """Return {cell: gm/ID in 1/V} of each mirror's reference at current, from the schematics."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / "gm_id.sp"
+    deck.write_text(gm_id_deck(names, netlists, combined_models(kit), current))
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True,
+                            cwd=folder)
+    (folder / "gm_id.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise KitError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    values = {}
+    for name in names:
+        volts = []
+        for edge in ("low", "high"):
+            match = re.findall(rf"^{edge}_{name}\s*=\s*({NUMBER})\s*$", result.stdout, re.M)
+            if len(match) != 1:
+                raise KitError(f"{edge}_{name} printed {len(match)} times in {deck}")
+            volts.append(float(match[0]))
+        if not volts[1] > volts[0]:
+            raise KitError(f"{name}: reference voltage does not rise with its current")
+        values[name] = math.log((1 + STEP) / (1 - STEP)) / (volts[1] - volts[0])
+    return values

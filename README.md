@@ -43,7 +43,7 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 | `make test` | the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
 | `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
-| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json |
+| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json, then runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes build/characterise/mismatch.json |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
 sky130-hdl21 7.0.0. Netlists are written through Hdl21 and sky130-hdl21. If Hdl21
@@ -97,6 +97,16 @@ The `tgate` bench prints each gate's on-resistance at vref (0.9 V), its largest
 on-resistance from 0 V to vdd and its off-state leakage. It is characterisation,
 not a row of the specification, so `signoff run` does not run it and
 `make characterise` does.
+
+The `pair_offset` bench prints the input offset of each differential pair
+(`vos_mv_CELL`) with 300 nA a side, and the `mirror_error` bench prints the
+reference and output currents of each mirror (`ref_na_CELL`, `out_na_CELL`) with
+1 µA into `d_ref`. They are characterisation too. `make characterise` runs each
+with `signoff sim signoff/primitives.toml BENCH --samples 40` on the extracted
+netlists, reads every sample and takes the standard deviation, with the mirror
+error taken against the ratio that the library specifies. The signed tests compare
+each standard deviation with a Pelgrom estimate from the kit's threshold mismatch
+of nfet_01v8. Both are tabulated in *Mismatch of the nfet pairs and mirrors*.
 
 The fault `ring_gap` is planted by `signoff run` in a copy of the project: a build
 step cuts a segment out of a built ring (tests/faults/ring_gap.py), and

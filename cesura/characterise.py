@@ -1,15 +1,20 @@
 """Transmission-gate characterisation over corners and crossings."""
 
 import argparse
+import decimal
 import json
+import math
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
+import tomllib
 
 from cesura.measure import positive_figure
 
 CONFIG = "signoff/primitives.toml"
+LIMITS = "signoff/primitives.limits.toml"
 RUNS = pathlib.Path("build/signoff/primitives.sim.tgate/spec/tgate")
 
 # Sign-off corners, then the crossings where the switches are weakest and leakiest
@@ -22,32 +27,84 @@ CONDITIONS = [
     ("ss_1v62_n40c", "ss_1v62_85c", ["temp=-40"]),
     ("ff_1v62_85c", "ff_1v98_n40c", ["vdd=1.62", "temp=85"]),
 ]
-FIGURES = ("ron_max", "ron_vref", "leak_pa")
-LINE = re.compile(r"^\s*(ron_max|ron_vref|leak_pa)_(tgate_\w+)\s*=\s*(\S+)\s*$")
+FIGURES = ("ron_max", "ron_vref", "leak_pa", "leak_floor_pa")
+SIGNED = ("leak_pa",)
+LINE = re.compile(r"^\s*(ron_max|ron_vref|leak_pa|leak_floor_pa)_(tgate_\w+)"
+                  r"\s*=\s*(\S+)(?:\s+at\s*=\s*\S+)?\s*$")
+HEADER = re.compile(
+    r"^Circuit:\s*\*\s*run at\s+(\w+),\s*(\S+)\s*v,\s*(\S+)\s*c\b", re.IGNORECASE)
 
 
 class CharacterisationError(Exception):
     """A run gave no usable figures."""
 
 
+def finite_figure(number, line):
+    """Return a printed figure of either sign as a float, or raise for a bad one."""
+    try:
+        value = float(number)
+    except ValueError:
+        raise CharacterisationError(f"not a number: {line.strip()}") from None
+    if not math.isfinite(value):
+        raise CharacterisationError(f"not a finite figure: {line.strip()}")
+    return value
+
+
+def half_step(number):
+    """Return half a unit of the last digit printed in a number."""
+    return decimal.Decimal(5).scaleb(decimal.Decimal(number).as_tuple().exponent - 1)
+
+
 def parse_log(text, cells):
-    """Return {cell: {figure: value}} from one tgate run log."""
-    values = {cell: {} for cell in cells}
+    """Return {cell: {figure: value}} from one tgate run log.
+
+    Every printing of one figure must agree with the others within the
+    rounding of their digits. The one printed with the most digits is kept.
+    """
+    printed = {cell: {} for cell in cells}
     for line in text.splitlines():
         match = LINE.match(line)
         if not match:
-            if line.lstrip().startswith(FIGURES) and "=" in line and "at=" not in line:
+            if line.lstrip().startswith(FIGURES) and "=" in line:
                 raise CharacterisationError(f"unreadable line: {line.strip()}")
             continue
         figure, cell, number = match.groups()
-        if cell not in values:
+        if cell not in printed:
             raise CharacterisationError(f"unknown cell {cell}")
-        values[cell][figure] = positive_figure(number, line, CharacterisationError)
-    for cell, figures in values.items():
+        if figure in SIGNED:
+            finite_figure(number, line)
+        else:
+            positive_figure(number, line, CharacterisationError)
+        value, step = decimal.Decimal(number), half_step(number)
+        earlier = printed[cell].setdefault(figure, [])
+        for other, other_step, other_line in earlier:
+            if abs(value - other) > step + other_step:
+                raise CharacterisationError(
+                    f"{figure}_{cell} printed as two values: {other_line.strip()} | {line.strip()}")
+        earlier.append((value, step, line))
+    values = {}
+    for cell, figures in printed.items():
         missing = [f for f in FIGURES if f not in figures]
         if missing:
             raise CharacterisationError(f"{cell}: {', '.join(missing)} not printed")
+        read = {f: float(min(p, key=lambda item: item[1])[0]) for f, p in figures.items()}
+        values[cell] = off_current(read, cell)
     return values
+
+
+def off_current(figures, cell):
+    """Replace an off current within its resolution by that bound.
+
+    A current beyond the resolution in the sense b to a fails.
+    """
+    figures = dict(figures)
+    current, floor = figures["leak_pa"], figures["leak_floor_pa"]
+    if current < -floor:
+        raise CharacterisationError(f"{cell}: {current:g} pA flows from b to a")
+    figures["leak_resolved"] = current > floor
+    if not figures["leak_resolved"]:
+        figures["leak_pa"] = floor
+    return figures
 
 
 def worst(table, cell, figure):
@@ -56,7 +113,61 @@ def worst(table, cell, figure):
     return label, table[label][cell][figure]
 
 
-def run_condition(corner, at):
+def read_corners(limits):
+    """Return {name: corner} from the specification's limits file."""
+    data = tomllib.loads(pathlib.Path(limits).read_text())
+    return {corner["name"]: corner for corner in data["corner"]}
+
+
+def settings(at):
+    """Split --at items into (key, number) pairs, sorted by key."""
+    pairs = []
+    for item in at:
+        key, sign, number = item.partition("=")
+        if not sign or key not in ("vdd", "temp"):
+            raise CharacterisationError(f"unknown setting {item}")
+        pairs.append((key, float(number)))
+    return sorted(pairs)
+
+
+def expected_run(corners, corner, at):
+    """Return the process, supply and temperature that one condition must run at."""
+    if corner not in corners:
+        raise CharacterisationError(f"corner {corner} is not in the specification")
+    spec = corners[corner]
+    expected = {"process": spec["process"], "vdd": float(spec["vdd"]), "temp": float(spec["temp"])}
+    expected.update(settings(at))
+    return expected
+
+
+def folder_name(corner, at):
+    """Return the name signoff gives the run folder of a corner and its --at items."""
+    return corner + "".join(f"_{key}_{number}" for key, number in settings(at))
+
+
+def check_header(text, expected, where):
+    """Require the log's circuit title to name the expected process, supply and temperature."""
+    headers = [match for match in map(HEADER.match, text.splitlines()) if match]
+    if len(headers) != 1:
+        raise CharacterisationError(f"{where}: {len(headers)} run headers, expected one")
+    process, vdd, temp = headers[0].groups()
+    try:
+        ran = {"process": process.lower(), "vdd": float(vdd), "temp": float(temp)}
+    except ValueError:
+        raise CharacterisationError(f"{where}: unreadable header {headers[0].group(0)}") from None
+    if (ran["process"] != expected["process"]
+            or not math.isclose(ran["vdd"], expected["vdd"], abs_tol=1e-9)
+            or not math.isclose(ran["temp"], expected["temp"], abs_tol=1e-9)):
+        raise CharacterisationError(
+            f"{where} ran at {process}, {vdd} V, {temp} C, not at "
+            f"{expected['process']}, {expected['vdd']:g} V, {expected['temp']:g} C")
+
+
+def run_condition(label, corner, at, expected):
+    """Run the bench at one condition and return the log of that run."""
+    # Empty the runs, so that no earlier run is read
+    if RUNS.exists():
+        shutil.rmtree(RUNS)
     command = ["signoff", "sim", CONFIG, "tgate", "--corner", corner]
     for item in at:
         command += ["--at", item]
@@ -64,10 +175,16 @@ def run_condition(corner, at):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise CharacterisationError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    folders = [p for p in RUNS.iterdir() if p.is_dir()] if RUNS.is_dir() else []
-    if len(folders) != 1:
-        raise CharacterisationError(f"expected one run folder in {RUNS}, found {len(folders)}")
-    return (folders[0] / "run.log").read_text()
+    folder = RUNS / folder_name(corner, at)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise CharacterisationError(f"{label}: no run log {log}")
+    others = sorted(p.name for p in RUNS.iterdir() if p.is_dir() and p != folder)
+    if others:
+        raise CharacterisationError(f"{label}: other run folders in {RUNS}: {', '.join(others)}")
+    text = log.read_text()
+    check_header(text, expected, log)
+    return text
 
 
 def main(argv=None):
@@ -79,11 +196,16 @@ def main(argv=None):
     names = [spec.name for spec in cells.TGATES]
     table = {}
     try:
+        corners = read_corners(LIMITS)
         for label, corner, at in CONDITIONS:
-            table[label] = parse_log(run_condition(corner, at), names)
+            expected = expected_run(corners, corner, at)
+            table[label] = parse_log(run_condition(label, corner, at, expected), names)
             vref = ", ".join(f"{n} {table[label][n]['ron_vref']:.4g}" for n in names)
-            print(f"  {label}: on-resistance at vref {vref} ohm", flush=True)
-    except (OSError, CharacterisationError) as error:
+            leak = ", ".join(f"{n} {'' if table[label][n]['leak_resolved'] else '<'}"
+                             f"{table[label][n]['leak_pa']:.4g}" for n in names)
+            print(f"  {label}: on-resistance at vref {vref} ohm, off current {leak} pA",
+                  flush=True)
+    except (OSError, KeyError, ValueError, CharacterisationError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     out = pathlib.Path(args.out)

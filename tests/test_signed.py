@@ -138,3 +138,77 @@ def test_sampled_noise_on_the_array_against_kt_over_c():
     hand = math.sqrt(1.380649e-23 * 300.15 / 8.6e-12) * 1e6
     print(f"kT/C {hand:.2f} uV from the formula, {simulated:.2f} uV simulated")
     assert simulated == pytest.approx(hand, rel=0.15)
+
+
+FF_MODELS = """\
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {kit}/continuous/parameters_fet_ff.spice
+.include {kit}/continuous/parameters_res_low.spice
+.include {kit}/continuous/parameters_cap_low.spice
+.include {kit}/continuous/models_global.spice
+.include {kit}/continuous/models_fet.spice
+.include {kit}/corners/ff.spice
+.include {kit}/corners/ff/specialized_cells.spice
+"""
+CHANNEL = re.compile(r"^(@m\.(\S+)\.msky130_fd_pr__[np]fet_01v8\[id\])\s*=\s*(\S+)\s*$", re.M)
+
+
+def test_tgate_off_current_against_the_channel_currents(tmp_path):
+    # The schematic's switch devices as bare kit devices at ff, 1.62 V, 85 C,
+    # off, with a at vdd/2 and b 100 mV lower. Each device's drain current [id]
+    # is its channel current alone, without the junction and GIDL currents to
+    # the bulk, and it has no sign, so each device is placed with its drain
+    # (nfet) or source (pfet) on a, the higher terminal, where it flows a to b.
+    import json
+    import subprocess
+
+    from cesura import cells
+    from cesura.primitives import tgate
+
+    table = pathlib.Path("build/characterise/tgate.json")
+    if not table.is_file():
+        pytest.fail("no characterisation: run 'make characterise' first")
+    bench = json.loads(table.read_text())["figures"]["ff_1v62_85c"]
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    lines = ["* tgate switch devices, off", FF_MODELS.format(kit=kit), ".temp 85",
+             ".option gmin=1e-15", "Vdd vdd 0 1.62", "Va a 0 0.81", "Vb b 0 0.71"]
+    devices = {}
+    for spec in cells.TGATES:
+        n_count, n_width = tgate.fingers(spec.nwidth)
+        p_count, p_width = tgate.fingers(spec.pwidth)
+        print(f"{spec.name}: {n_count} nfet of {n_width:g} um, {p_count} pfet of {p_width:g} um")
+        for k in range(n_count):
+            devices[f"xn{k}_{spec.name}"] = spec.name
+            lines.append(f"xn{k}_{spec.name} a 0 b 0 sky130_fd_pr__nfet_01v8"
+                         f" w={n_width:g} l={spec.length:g}")
+        for k in range(p_count):
+            devices[f"xp{k}_{spec.name}"] = spec.name
+            lines.append(f"xp{k}_{spec.name} b vdd a vdd sky130_fd_pr__pfet_01v8"
+                         f" w={p_width:g} l={spec.length:g}")
+    lines += [".control", "op"]
+    for name in devices:
+        model = "nfet" if name.startswith("xn") else "pfet"
+        lines.append(f"print @m.{name}.msky130_fd_pr__{model}_01v8[id]")
+    lines += [".endc", ".end"]
+    (tmp_path / "channel.sp").write_text("\n".join(lines) + "\n")
+    # The kit's ngspice settings: without ng_nomodcheck, ngspice clamps some
+    # model parameters and the channel currents move by about 0.4 %
+    spinit = (kit / "spinit").read_text()
+    (tmp_path / ".spiceinit").write_text(spinit + "\nset num_threads=1\nset numdgt=10\n")
+    result = subprocess.run(["ngspice", "-b", "channel.sp"], capture_output=True, text=True,
+                            cwd=tmp_path)
+    printed = CHANNEL.findall(result.stdout)
+    read = [name for _, name, _ in printed]
+    if result.returncode != 0 or sorted(read) != sorted(devices):
+        pytest.fail("ngspice gave no channel currents:\n"
+                    f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    total = dict.fromkeys(bench, 0.0)
+    for _, name, value in printed:
+        total[devices[name]] += float(value) * 1e12
+    for spec in cells.TGATES:
+        figure = bench[spec.name]["leak_pa"]
+        print(f"{spec.name}: bench {figure:.8g} pA, channel currents {total[spec.name]:.8g} pA,"
+              f" {(figure / total[spec.name] - 1) * 100:+.2g} %")
+        assert bench[spec.name]["leak_resolved"] is True
+        assert total[spec.name] > 0
+        assert figure == pytest.approx(total[spec.name], rel=0.01)

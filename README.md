@@ -76,9 +76,12 @@ The `ktc` bench prints the noise that the 16/32 µm gate leaves on 8.6 pF (the P
 array) when it opens. It is a study, run with `signoff sim signoff/primitives.toml ktc`.
 
 The `tgate` bench prints each gate's on-resistance at vref (0.9 V), its largest
-on-resistance from 0 V to vdd and its off-state leakage. It is characterisation,
+on-resistance from 0 V to vdd and the current through it when it is off, from a at
+vdd/2 to b 100 mV lower, without the junction leakage of b. It is characterisation,
 not a row of the specification, so `signoff run` does not run it and
-`make characterise` does.
+`make characterise` does. `make characterise` empties the bench's run folder before
+each condition and reads only the run whose folder and circuit title name that
+condition's corner, supply and temperature.
 
 The fault `ring_gap` is planted by `signoff run` in a copy of the project: a build
 step cuts a segment out of a built ring (tests/faults/ring_gap.py), and

@@ -1,11 +1,12 @@
 """Pelgrom estimates from the kit's nfet_01v8 mismatch model."""
 
 import math
-import os
 import pathlib
 import re
 import subprocess
 from dataclasses import dataclass
+
+from cesura import kit
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -13,25 +14,13 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Step the reference current by 1 % each way for gm/ID
 STEP = 0.01
 
-TT_MODELS = """\
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {kit}/continuous/parameters_fet_tt.spice
-.include {kit}/continuous/parameters_res_nom.spice
-.include {kit}/continuous/parameters_cap_nom.spice
-.include {kit}/continuous/models_global.spice
-.include {kit}/continuous/models_fet.spice
-"""
-
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
 
 class KitError(Exception):
     """The kit's mismatch model is not in the form that the estimate assumes."""
 
 
-def combined_models(kit=None):
-    root = pathlib.Path(kit) if kit else pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    return root / "libs.tech/combined"
+def combined_models(root=None):
+    return (pathlib.Path(root) if root else kit.root()) / "libs.tech/combined"
 
 
 @dataclass(frozen=True)
@@ -138,9 +127,9 @@ def mirror_sigma_pct(spec, model, gm_id):
     return 100 * gm_id * math.hypot(reference, output)
 
 
-def gm_id_deck(names, netlists, kit, current):
+def gm_id_deck(names, netlists, models, current):
     """Return a deck that steps the reference current of every mirror by STEP each way."""
-    lines = [f"* mirror gm/ID at {current:g} A", TT_MODELS.format(kit=kit).rstrip()]
+    lines = [f"* mirror gm/ID at {current:g} A", models.rstrip()]
     lines += [f".include {pathlib.Path(netlists, name + '.spice').resolve()}" for name in names]
     lines += [".temp 27", f"Iref 0 sense {current:g}", "Vsense sense 0 0"]
     for k, name in enumerate(names):
@@ -154,13 +143,13 @@ def gm_id_deck(names, netlists, kit, current):
     return "\n".join(lines) + "\n"
 
 
-def gm_over_id(names, netlists, folder, kit=None, current=1e-6):
+def gm_over_id(names, netlists, folder, current=1e-6):
     """Return {cell: gm/ID in 1/V} of each mirror's reference at current, from the schematics."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
     deck = folder / "gm_id.sp"
-    deck.write_text(gm_id_deck(names, netlists, combined_models(kit), current))
+    deck.write_text(gm_id_deck(names, netlists, kit.models("tt"), current))
     result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True,
                             cwd=folder)
     (folder / "gm_id.out").write_text(result.stdout + result.stderr)

@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from cesura import cells, pelgrom
+from cesura import cells, kit, pelgrom
 
 pytestmark = pytest.mark.signed
 
@@ -62,16 +62,14 @@ def test_kit_threshold_mismatch(kit_model):
 def test_finger_spread_against_single_devices(tmp_path, kit_model):
     # Read the spread of Vgs at 50 nA over 300 fingers of each size in one run,
     # where the threshold shift is the whole of the change in Vgs
-    kit = pelgrom.combined_models()
-    lines = ["* single-finger threshold spread",
-             pelgrom.TT_MODELS.format(kit=kit).replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").rstrip(),
+    lines = ["* single-finger threshold spread", kit.models("tt", mismatch=True).rstrip(),
              ".option seed=11", ".temp 27"]
     for g, (width, length) in enumerate(GEOMETRIES):
         for k in range(FINGERS):
             lines += [f"I{g}_{k} 0 g{g}_{k} 50n",
                       f"X{g}_{k} g{g}_{k} g{g}_{k} 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length}"]
     lines += [".control", "op", "print all", ".endc", ".end"]
-    (tmp_path / ".spiceinit").write_text(pelgrom.SPICEINIT)
+    (tmp_path / ".spiceinit").write_text(kit.SPICEINIT)
     (tmp_path / "fingers.sp").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "fingers.sp"], capture_output=True, text=True,
                             cwd=tmp_path)

@@ -101,7 +101,8 @@ def test_mirror_estimate_combines_both_devices():
 
 
 def test_gm_id_deck_steps_every_mirror():
-    deck = pelgrom.gm_id_deck(["mirror_n_1to1", "mirror_n_1to4"], "build/netlist", "/kit", 1e-6)
+    deck = pelgrom.gm_id_deck(["mirror_n_1to1", "mirror_n_1to4"], "build/netlist",
+                              "* models\n", 1e-6)
     print(deck)
     assert deck.startswith("* mirror gm/ID")
     assert "dc Iref 9.9e-07 1.01e-06 2e-08" in deck

@@ -1,11 +1,11 @@
 """Checks on the figures of a finished signoff run of the primitives."""
 
-import os
 import pathlib
 import re
 
 import pytest
 
+from cesura import kit
 from cesura.primitives import mim
 
 pytestmark = pytest.mark.signed
@@ -15,8 +15,7 @@ RUN = pathlib.Path("build/signoff/primitives")
 
 def kit_mim_parameters():
     """Read the nominal area capacitance and dimension offset of cap_mim_m3_1."""
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-    text = (kit / "libs.tech/combined/continuous/parameters_cap_nom.spice").read_text()
+    text = (kit.root() / "libs.tech/combined/continuous/parameters_cap_nom.spice").read_text()
     area = re.search(r"sw_cap_mim_ca\s*=\s*\{([0-9.]+(?:[eE][-+]?[0-9]+)?)", text)
     offset = re.search(r"sw_cap_mim_dw\s*=\s*\{([0-9.]+(?:[eE][-+]?[0-9]+)?)", text)
     if not area or not offset:
@@ -59,17 +58,6 @@ def test_unit_capacitance_against_the_kit_model():
     assert wiring < 0.06 * hand
 
 
-TT_MODELS = """\
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {kit}/continuous/parameters_fet_tt.spice
-.include {kit}/continuous/parameters_res_nom.spice
-.include {kit}/continuous/parameters_cap_nom.spice
-.include {kit}/continuous/models_global.spice
-.include {kit}/continuous/models_fet.spice
-.include {kit}/continuous/models_capacitors.spice
-"""
-
-
 def test_tgate_resistance_against_an_rc_time_constant(tmp_path):
     # Charge 10 pF through the switch with a 10 mV step at vref, so that the
     # time constant gives the on-resistance by a second, independent analysis.
@@ -85,10 +73,10 @@ def test_tgate_resistance_against_an_rc_time_constant(tmp_path):
     netlist = RUN / "netlists" / "tgate_16u.spice"
     if not netlist.is_file():
         pytest.fail("no extracted tgate_16u: run 'make signoff' first")
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     deck = tmp_path / "rc.sp"
+    (tmp_path / ".spiceinit").write_text(kit.SPICEINIT)
     deck.write_text(
-        "* tgate_16u time constant\n" + TT_MODELS.format(kit=kit)
+        "* tgate_16u time constant\n" + kit.models("tt")
         + f".include {netlist.resolve()}\n"
         + "Vdd vdd 0 1.8\nVen en 0 1.8\n"
         + "Va a 0 pwl(0 0.9 1n 0.9 1.001n 0.91)\nX1 a b en vdd 0 tgate_16u\nC1 b 0 10p\n"
@@ -140,16 +128,6 @@ def test_sampled_noise_on_the_array_against_kt_over_c():
     assert simulated == pytest.approx(hand, rel=0.15)
 
 
-FF_MODELS = """\
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {kit}/continuous/parameters_fet_ff.spice
-.include {kit}/continuous/parameters_res_low.spice
-.include {kit}/continuous/parameters_cap_low.spice
-.include {kit}/continuous/models_global.spice
-.include {kit}/continuous/models_fet.spice
-.include {kit}/corners/ff.spice
-.include {kit}/corners/ff/specialized_cells.spice
-"""
 CHANNEL = re.compile(r"^(@m\.(\S+)\.msky130_fd_pr__[np]fet_01v8\[id\])\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -169,8 +147,7 @@ def test_tgate_off_current_against_the_channel_currents(tmp_path):
     if not table.is_file():
         pytest.fail("no characterisation: run 'make characterise' first")
     bench = json.loads(table.read_text())["figures"]["ff_1v62_85c"]
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    lines = ["* tgate switch devices, off", FF_MODELS.format(kit=kit), ".temp 85",
+    lines = ["* tgate switch devices, off", kit.models("ff", "low"), ".temp 85",
              ".option gmin=1e-15", "Vdd vdd 0 1.62", "Va a 0 0.81", "Vb b 0 0.71"]
     devices = {}
     for spec in cells.TGATES:
@@ -191,10 +168,9 @@ def test_tgate_off_current_against_the_channel_currents(tmp_path):
         lines.append(f"print @m.{name}.msky130_fd_pr__{model}_01v8[id]")
     lines += [".endc", ".end"]
     (tmp_path / "channel.sp").write_text("\n".join(lines) + "\n")
-    # The kit's ngspice settings: without ng_nomodcheck, ngspice clamps some
+    # Keep the kit's settings: without ng_nomodcheck, ngspice clamps some
     # model parameters and the channel currents move by about 0.4 %
-    spinit = (kit / "spinit").read_text()
-    (tmp_path / ".spiceinit").write_text(spinit + "\nset num_threads=1\nset numdgt=10\n")
+    (tmp_path / ".spiceinit").write_text(kit.SPICEINIT + "set numdgt=10\n")
     result = subprocess.run(["ngspice", "-b", "channel.sp"], capture_output=True, text=True,
                             cwd=tmp_path)
     printed = CHANNEL.findall(result.stdout)

@@ -6,6 +6,7 @@ import re
 
 import pytest
 
+from cesura import cells
 from cesura.primitives import mim
 
 pytestmark = pytest.mark.signed
@@ -33,10 +34,10 @@ def wiring_between(netlist, a, b):
     return total
 
 
-def bench_figure(corner, name):
-    log = RUN / "spec" / "caparray" / corner / "post.log"
+def bench_figure(corner, name, bench="caparray"):
+    log = RUN / "spec" / bench / corner / "post.log"
     if not log.is_file():
-        pytest.fail(f"no caparray output at {corner}: run 'make signoff' first")
+        pytest.fail(f"no {bench} output at {corner}: run 'make signoff' first")
     for line in log.read_text().splitlines():
         if line.startswith(f"{name} ="):
             return float(line.split("=")[1])
@@ -102,6 +103,50 @@ def test_tgate_resistance_against_an_rc_time_constant(tmp_path):
     resistance = (float(match.group(1)) - 1.0005e-9) / 10e-12
     print(f"swept {swept:.1f} ohm, time constant {resistance:.1f} ohm")
     assert resistance == pytest.approx(swept, rel=0.1)
+
+
+def test_mirror_output_against_the_schematic_devices(tmp_path):
+    # Find the reference's drain voltage first and then hold d_out at it with
+    # a plain source, on the schematic devices, so that neither the bench's
+    # E source nor the extraction is shared with the signoff figure.
+    import subprocess
+
+    spec = next(spec for spec in cells.MIRRORS if spec.name == "mirror_n_1to4")
+    error = bench_figure("tt", f"error_pct_{spec.name}", "mirror")
+    run_log = RUN / "spec" / "mirror" / "tt" / "run.log"
+    printed = re.search(rf"^iout_{spec.name}\s*=\s*(\S+)", run_log.read_text(), re.M)
+    if not printed:
+        pytest.fail(f"iout_{spec.name} not printed at tt")
+    bench = float(printed.group(1))
+    netlist = pathlib.Path(f"build/netlist/{spec.name}.spice")
+    if not netlist.is_file():
+        pytest.fail(f"no schematic of {spec.name}: run 'make cells' first")
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    deck = tmp_path / "mirror.sp"
+    deck.write_text(
+        f"* {spec.name} output current at 1 uA\n" + TT_MODELS.format(kit=kit)
+        + f".include {netlist.resolve()}\n.option gmin=1e-15\n"
+        + f"Vdd vdd 0 1.8\nIref vdd dref 1u\nVout dout 0 0.9\nX1 dref dout 0 {spec.name}\n"
+        + ".temp 27\n.control\nop\nlet gate = v(dref)\nalter vout dc = gate\nop\n"
+        + "let iout = -i(vout)\nlet drain_ref = v(dref)\nlet drain_out = v(dout)\n"
+        + "print iout drain_ref drain_out\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = {name: re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M)
+             for name in ("iout", "drain_ref", "drain_out")}
+    if result.returncode != 0 or not all(found.values()):
+        pytest.fail(f"ngspice gave no output current:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    direct, drain_ref, drain_out = (float(match.group(1)) for match in found.values())
+
+    wanted = spec.ratio * 1e-6
+    direct_error = (direct / wanted - 1) * 100
+    print(f"{spec.name} at tt: d_ref {drain_ref:.4f} V, d_out {drain_out:.4f} V, "
+          f"schematic {direct * 1e6:.5f} uA ({direct_error:+.4f} %), "
+          f"signoff {bench * 1e6:.5f} uA ({error:+.5f} %), wanted {wanted * 1e6:g} uA")
+    assert drain_out == pytest.approx(drain_ref, abs=1e-6)
+    assert direct == pytest.approx(wanted, rel=0.01)
+    assert bench == pytest.approx(direct, rel=0.005)
+    assert error == pytest.approx(direct_error, abs=0.5)
 
 
 def test_switch_resistance_matches_the_plan_review():

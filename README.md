@@ -89,6 +89,7 @@ are never edited.
 | Bench | Prints | Row |
 |---|---|---|
 | `caparray` (benches/caparray.sp) | `ratio_error_pct` for every group of every array: the capacitance from the group's bottom plate to `top`, against its unit count times the array's total capacitance divided by the total unit count, in percent; also each unit cell's capacitance | `cap_ratio`, ±0.5 % at every corner |
+| `mirror` (benches/mirror.sp) | `ratio_error_pct` for every current mirror: the output current with `d_out` held at the voltage of `d_ref`, against the specified ratio times the 1 µA reference current, in percent; also each mirror's current ratio (`ratio_CELL`) and error (`error_pct_CELL`) | `mirror_ratio`, ±1 % at every corner |
 
 The `ktc` bench prints the noise that the 16/32 µm gate leaves on 8.6 pF (the PGA's
 array) when it opens. It is a study, run with `signoff sim signoff/primitives.toml ktc`.

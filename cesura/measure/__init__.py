@@ -1,6 +1,9 @@
 """Bench post-processing."""
 
 import math
+import os
+import pathlib
+import sys
 
 
 def positive_figure(number, line, error):
@@ -12,3 +15,19 @@ def positive_figure(number, line, error):
     if not math.isfinite(value) or value <= 0:
         raise error(f"not a positive figure: {line.strip()}")
     return value
+
+
+def run_post(name, judge, error):
+    """Print the figures that judge reads from the run's log; return the exit status."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    log = pathlib.Path(folder) / "run.log"
+    try:
+        lines = judge(log.read_text())
+    except (OSError, error) as problem:
+        print(f"{name}: {problem}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -1,12 +1,9 @@
 """Ratio error of every capacitor array group."""
 
-import os
-import pathlib
 import re
-import sys
 
 from cesura import cells
-from cesura.measure import positive_figure
+from cesura.measure import positive_figure, run_post
 
 LINE = re.compile(r"^\s*(cap_\S+)\s*=\s*(\S+)\s*$")
 
@@ -82,15 +79,4 @@ def judge(text, arrays=None, unit_cells=None):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("caparray: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    log = pathlib.Path(folder) / "run.log"
-    try:
-        lines = judge(log.read_text())
-    except (OSError, BenchError) as error:
-        print(f"caparray: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run_post("caparray", judge, BenchError)

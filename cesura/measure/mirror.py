@@ -1,12 +1,9 @@
 """Ratio error of every current mirror."""
 
-import os
-import pathlib
 import re
-import sys
 
 from cesura import cells
-from cesura.measure import positive_figure
+from cesura.measure import positive_figure, run_post
 
 LINE = re.compile(r"^\s*(iout|iref)_(\S+)\s*=\s*(\S+)\s*$")
 REFERENCE = 1e-6        # A, the bench's reference current
@@ -71,15 +68,4 @@ def judge(text, mirrors=None):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("mirror: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    log = pathlib.Path(folder) / "run.log"
-    try:
-        lines = judge(log.read_text())
-    except (OSError, BenchError) as error:
-        print(f"mirror: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run_post("mirror", judge, BenchError)

@@ -11,7 +11,7 @@ import subprocess
 import sys
 import tomllib
 
-from cesura.measure import positive_figure
+from cesura.measure import finite_figure, positive_figure
 
 CONFIG = "signoff/primitives.toml"
 LIMITS = "signoff/primitives.limits.toml"
@@ -39,17 +39,6 @@ class CharacterisationError(Exception):
     """A run gave no usable figures."""
 
 
-def finite_figure(number, line):
-    """Return a printed figure of either sign as a float, or raise for a bad one."""
-    try:
-        value = float(number)
-    except ValueError:
-        raise CharacterisationError(f"not a number: {line.strip()}") from None
-    if not math.isfinite(value):
-        raise CharacterisationError(f"not a finite figure: {line.strip()}")
-    return value
-
-
 def half_step(number):
     """Return half a unit of the last digit printed in a number."""
     return decimal.Decimal(5).scaleb(decimal.Decimal(number).as_tuple().exponent - 1)
@@ -72,7 +61,7 @@ def parse_log(text, cells):
         if cell not in printed:
             raise CharacterisationError(f"unknown cell {cell}")
         if figure in SIGNED:
-            finite_figure(number, line)
+            finite_figure(number, line, CharacterisationError)
         else:
             positive_figure(number, line, CharacterisationError)
         value, step = decimal.Decimal(number), half_step(number)

@@ -13,7 +13,8 @@ import sys
 import textwrap
 import time
 
-from cesura.measure import positive_figure
+from cesura import report
+from cesura.measure import finite_figure, positive_figure
 from cesura.pelgrom import KitError
 
 CONFIG = "signoff/primitives.toml"
@@ -53,7 +54,7 @@ def parse_log(text, figures, cells):
             raise MismatchError(f"unknown cell {cell}: {line.strip()}")
         if figure in values[cell]:
             raise MismatchError(f"{figure}_{cell} printed twice")
-        values[cell][figure] = finite_figure(number, line)
+        values[cell][figure] = finite_figure(number, line, MismatchError)
     for cell, printed in values.items():
         missing = [figure for figure in figures if figure not in printed]
         if missing:
@@ -61,14 +62,6 @@ def parse_log(text, figures, cells):
     return values
 
 
-def finite_figure(number, line):
-    try:
-        value = float(number)
-    except ValueError:
-        raise MismatchError(f"not a number: {line.strip()}") from None
-    if not math.isfinite(value):
-        raise MismatchError(f"not a finite figure: {line.strip()}")
-    return value
 
 
 def sample_logs(folder, count, corner=CORNER):
@@ -234,7 +227,7 @@ def render(data):
         rows.append([spec.name, f"{fingers} × {spec.width:g}/{spec.length:g}",
                      f"{row['sigma_mv']:.2f}", f"{row['estimate_mv']:.2f}",
                      f"{row['sigma_mv'] / row['estimate_mv']:.2f}", f"{row['mean_mv']:+.2f}"])
-    lines += grid(["Cell", "Fingers a side, W/L (µm)", "σ(Vos) (mV)", "Pelgrom (mV)",
+    lines += report.grid(["Cell", "Fingers a side, W/L (µm)", "σ(Vos) (mV)", "Pelgrom (mV)",
                    "σ / Pelgrom", "Mean (mV)"], rows)
     lines += [
         "",
@@ -254,7 +247,7 @@ def render(data):
                      f"{2 * spec.units.count('r')}/{2 * spec.units.count('o')}",
                      f"{row['gm_id']:.1f}", f"{row['sigma_pct']:.2f}", f"{row['estimate_pct']:.2f}",
                      f"{row['sigma_pct'] / row['estimate_pct']:.2f}", f"{row['mean_pct']:+.2f}"])
-    lines += grid(["Cell", "Ratio", "Fingers r/o", "gm/ID (1/V)", "σ (%)", "Pelgrom (%)",
+    lines += report.grid(["Cell", "Ratio", "Fingers r/o", "gm/ID (1/V)", "σ (%)", "Pelgrom (%)",
                    "σ / Pelgrom", "Mean (%)"], rows)
     lines += [
         "",
@@ -265,13 +258,6 @@ def render(data):
     return "\n".join(lines) + "\n"
 
 
-def grid(header, rows):
-    widths = [max(len(r[k]) for r in [header] + rows) for k in range(len(header))]
-    rule = "  ".join("=" * w for w in widths)
-    out = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    out += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
-    out.append(rule)
-    return out
 
 
 def main(argv=None):

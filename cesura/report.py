@@ -96,7 +96,7 @@ def render(report, corners, table, today=None):
                     raise ReportError(f"{spec.name} {group} missing at {corner}")
                 row.append(f"{ratios[(spec.name, group)]:+.3f}")
             rows.append(row)
-    lines += _grid(header, rows)
+    lines += grid(header, rows)
     lines += ["", "Unit capacitance, top plate to bottom plate, extracted, in fF:", ""]
     unit_rows = []
     for name, side in cells.UNIT_SIDES.items():
@@ -107,11 +107,11 @@ def render(report, corners, table, today=None):
                 raise ReportError(f"{name} missing at {corner}")
             row.append(f"{units[name]:.2f}")
         unit_rows.append(row)
-    lines += _grid(["Cell", "Side (um)"] + corners, unit_rows)
+    lines += grid(["Cell", "Side (um)"] + corners, unit_rows)
     return "\n".join(lines) + "\n"
 
 
-def _grid(header, rows):
+def grid(header, rows):
     widths = [max(len(r[k]) for r in [header] + rows) for k in range(len(header))]
     rule = "  ".join("=" * w for w in widths)
     out = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
@@ -175,7 +175,7 @@ def render_tgate(data, today=None):
             label, _ = characterise.worst(table, spec.name, figure)
             row.append(label)
             rows.append(row)
-        lines += _grid(["Cell", "W n/p (um)"] + conditions + ["Worst"], rows)
+        lines += grid(["Cell", "W n/p (um)"] + conditions + ["Worst"], rows)
         lines.append("")
     return "\n".join(lines)
 

@@ -6,13 +6,21 @@ import pathlib
 import sys
 
 
-def positive_figure(number, line, error):
-    """Return a printed figure as a float, or raise error for a bad one."""
+def finite_figure(number, line, error):
+    """Return a printed figure of either sign as a float, or raise error for a bad one."""
     try:
         value = float(number)
     except ValueError:
         raise error(f"not a number: {line.strip()}") from None
-    if not math.isfinite(value) or value <= 0:
+    if not math.isfinite(value):
+        raise error(f"not a finite figure: {line.strip()}")
+    return value
+
+
+def positive_figure(number, line, error):
+    """Return a printed figure as a float, or raise error for a bad one."""
+    value = finite_figure(number, line, error)
+    if value <= 0:
         raise error(f"not a positive figure: {line.strip()}")
     return value
 

@@ -10,6 +10,10 @@ the second review, which were found by reading the plan and the specification.
 R1 and R3 need the amplifier, which is not built, so they hold by reasoning only.
 R2 was run on the switch and the array's capacitance alone.
 
+Findings 10 to 15 come from the review of the revised plan, after the kit's MiM
+mismatch was measured. Findings 16 to 18 come from a simulation of a proxy
+amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 18 26 7 25 20
@@ -168,3 +172,141 @@ R2 was run on the switch and the array's capacitance alone.
      - Not yet covered. Not built yet: the gain-change bench with the PGA
        schematic (unbuilt:pga:schematic), and the timing in the datasheet
        (unbuilt:views:datasheet).
+   * - 10
+     - The MiM mismatch term of the gain budget was about six times too small
+     - The kit's model gives each unit 2.8 %·µm/√(W·L), not 0.47 %·µm. Sixty samples
+       at tt gave 0.95 % for the ratio of two 5 µm units, and with 5 µm units the
+       worst of 40 samples at gains 16 to 64 is about 1.1 % of gain error.
+     - high
+     - 7 µm units (about 105 fF), so that CF1a is about 0.28 % and the worst of 40
+       samples about 0.8 %.
+     - Not yet covered. The budget's mismatch term against a 40-sample caparray run
+       on the chosen array (unbuilt:pga:gain_budget).
+   * - 11
+     - The boost capacitor over the OTA and switches couples into the feedback
+       capacitor
+     - Ten micrometres of met2 summing-node route under the boost plate is 1.0 fF,
+       0.48 % of gain error at gains 16 to 64. The straps of a 60/120 µm reset gate
+       under it are about 5.5 fF, 2.6 %.
+     - high
+     - Cb is switched at the first-stage side and kept off the input pair, the reset
+       switch and every summing-node route, with a met2 plane on vref under it
+       elsewhere. The extracted coupling is booked in the gain budget.
+     - Not yet covered. The extracted capacitance from Cb's plates to the summing
+       node, printed and booked, with the amplifier layout (unbuilt:pga:layout).
+   * - 12
+     - A reset switch wide enough for the phi1 loop leaves up to 80 mV of output
+       offset
+     - A reset switch of about 60/120 µm leaves −17.5 fC at ff, 1.98 V, −40 °C and
+       +1.8 fC at ss, 1.62 V, 85 °C, so −9 mV to +83 mV at the output at gains 16 to
+       64.
+     - medium
+     - A design target of ±20 mV of output offset at every gain and corner, and OTA
+       gain floors characterised to vref ± 0.45 V.
+     - Not yet covered. The offset-per-gain bench at every corner and over mismatch,
+       with the window check (unbuilt:pga:schematic). The OTA's gain at vref ± 0.45 V
+       is characterised with the OTA (unbuilt:pga:ota).
+   * - 13
+     - The 40-sample rows can overrun CI
+     - The gain and THD benches need 2,070 clock periods over 45 runs, 35 to 138 CPU
+       minutes at 1 s to 4 s a period.
+     - medium
+     - The cost of one period is measured on the first extracted netlist and printed,
+       and the benches are split so that the runs spread over the cores.
+     - Not yet covered. The CPU time per bench and per period printed by CI, with the
+       PGA benches (unbuilt:pga:schematic).
+   * - 14
+     - The phi2 noise term was half of what the OTA gives
+     - With nf of 2, Cc of 0.3 pF and β of 2/164 the phi2 term is 23 µV at the input
+       at gain 64, against 12 µV in the budget.
+     - low
+     - The phi2 term is budgeted on its own and falls as 1/Cc at a fixed GBW. The
+       phase-one terms come from a bench with the loop closed.
+     - Not yet covered. Each noise term against a bench: the phi2 term with .noise on
+       the OTA, the phase-one terms with a closed-loop phi1 bench (unbuilt:pga:ota,
+       unbuilt:pga:noise).
+   * - 15
+     - The area range started too low
+     - A 28 pF boost capacitor kept off the summing-node parts brings the block to
+       about 38,000 µm², 5 % under the row.
+     - low
+     - Cb of about 12 pF, a block of about 30,000 µm², and the floorplan's bounding
+       box drawn before the OTA layout.
+     - Not yet covered. The area budget printed by make budget, with the bounding box
+       sketched from the drawn array (unbuilt:pga:gain_budget).
+   * - 16
+     - The reset switch's own capacitance adds to the feedback capacitor
+     - An extracted tgate_16u has 9.05 fF between its terminals. Two in parallel as
+       the reset switch gave a gain of 54.98 at the gain-64 setting.
+     - high
+     - The reset is a T-switch whose middle node is held on vref in phi2, and what
+       capacitance remains between the summing node and the output is extracted and
+       booked.
+     - Not yet covered. The gain bench at gain 64 after extraction and the extracted
+       capacitance between the summing node and the output (unbuilt:pga:schematic,
+       unbuilt:pga:layout).
+   * - 17
+     - ngspice's default gmin makes the floating summing node leak
+     - With gmin at 1e-12 S the output drifted by about 0.1 mV/µs in phi2 at gain 64,
+       so settling read 28.8 µs and the gain about 1 % low.
+     - high
+     - Every transient bench sets gmin to 1e-15 S or lower.
+     - Not yet covered. Each transient bench against a run at gmin 1e-16 S
+       (unbuilt:pga:schematic).
+   * - 18
+     - PULSE clock edges give wrong samples
+     - The time step skipped most of a 2 ns phi1 edge and moved that period's output
+       by about 6 mV. THD read −51 dBc where a 100 ns step read −108.5 dBc.
+     - medium
+     - PWL clocks with several points inside each edge, gear integration and a 5 µs
+       largest step.
+     - Not yet covered. Each transient bench against a run at a 100 ns largest step
+       (unbuilt:pga:schematic).
+   * - 19
+     - The phi1 loop misses 55° at the slow-cold crossing for any practical reset
+       switch
+     - With Cb on the first-stage output the phi1 margin at gain 64 is 24° with one
+       gate a side, 47° with 8 and 54° with 24. An ideal switch gives 63.5° there and
+       58.8° at tt.
+     - high
+     - The phi1 crossover is set by Cb and gm1, well below the reset pole, by a
+       larger Cb, a lower phi1 tail current or a longer phi1.
+     - Not yet covered. The loop bench's phi1 line at every sign-off corner and the
+       crossing run (pga:spec:phase_margin, unbuilt:pga:crossings).
+   * - 20
+     - A reset switch wide enough for the phi1 loop gives offsets far beyond ±20 mV
+     - With 8 gates a side the output offset at gains 16 to 64 is +203 mV to +243 mV
+       at tt and up to +358 mV at ff, 1.98 V, −40 °C.
+     - high
+     - The reset switch is sized first from a charge budget of about ±4.2 fC at the
+       sign-off corners, and the loop is made stable around it.
+     - Not yet covered. The offset-per-gain bench at every corner and over mismatch,
+       with the window check (unbuilt:pga:schematic).
+   * - 21
+     - None of the three charge remedies reaches ±20 mV at every corner
+     - Half-size dummies gave +185 mV at tt. Charge balancing tuned to −2 mV at tt
+       gave −154 mV at ss, 85 °C and +182 mV at ff, −40 °C. A two-step opening gave
+       +25 mV to −74 mV.
+     - high
+     - No remedy is taken on trust. Each candidate reset is run at every sign-off
+       corner and at sf and fs before it is chosen.
+     - Not yet covered. The offset-per-gain bench at every corner
+       (unbuilt:pga:schematic).
+   * - 22
+     - A two-step opening cannot be built from the phi1 and phi2 ports
+     - With the narrow gate opening 300 ns after phi1 falls, the input and shunt
+       switches move while it conducts. The gain-64 slope became +0.18 at tt and
+       −50.1 at the slow-cold crossing.
+     - high
+     - A two-step reset has its own sequence inside the block with a delayed phi2, or
+       an early clock at the port with a minimum delay stated and benched.
+     - Not yet covered. A bench at the stated minimum delay, if a two-step reset is
+       chosen (unbuilt:pga:schematic).
+   * - 23
+     - A T-switch middle node tied from phi2 floats between the phases
+     - The middle node rose 67 mV at tt and 110 mV at ss, 85 °C, and its return to
+       vref added +27 mV and +39 mV of offset.
+     - medium
+     - Each middle node is tied to vref from the complement of its own series gates'
+       clock.
+     - Not yet covered. The offset-per-gain bench (unbuilt:pga:schematic).

@@ -156,14 +156,21 @@ def test_switch_resistance_matches_the_plan_review():
 def test_sampled_noise_on_the_array_against_kt_over_c():
     # The extracted 16/32 um gate samples 8.6 pF at tt and 27 C
     import math
+    import shutil
     import subprocess
 
+    # Read only the tt run that this call made
+    runs = pathlib.Path("build/signoff/primitives.sim.ktc/spec/ktc")
+    shutil.rmtree(runs, ignore_errors=True)
     result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "ktc", "--corner", "tt"],
                             capture_output=True, text=True)
-    logs = list(pathlib.Path("build/signoff/primitives.sim.ktc/spec/ktc").glob("*/run.log"))
-    if result.returncode != 0 or len(logs) != 1:
-        pytest.fail(f"ktc bench did not run:\n{result.stdout}{result.stderr}")
-    match = re.search(r"^ktc_uv\s*=\s*(\S+)", logs[0].read_text(), re.M)
+    folders = sorted(path.name for path in runs.iterdir()) if runs.is_dir() else []
+    if result.returncode != 0 or folders != ["tt"]:
+        pytest.fail(f"ktc bench did not run at tt alone ({folders}):\n{result.stdout}{result.stderr}")
+    text = (runs / "tt" / "run.log").read_text()
+    if not re.search(r"^Circuit:\s*\*\s*run at tt, 1\.8 v, 27 c\b", text, re.M | re.I):
+        pytest.fail("the ktc log is not of a run at tt, 1.8 V, 27 C")
+    match = re.search(r"^ktc_uv\s*=\s*(\S+)", text, re.M)
     if not match:
         pytest.fail("ktc_uv not printed")
     simulated = float(match.group(1))

@@ -73,5 +73,10 @@ print ron_max_tgate_1u ron_max_tgate_4u ron_max_tgate_16u
 print ron_vref_tgate_1u ron_vref_tgate_4u ron_vref_tgate_16u
 print leak_pa_tgate_1u leak_pa_tgate_4u leak_pa_tgate_16u
 print leak_floor_pa_tgate_1u leak_floor_pa_tgate_4u leak_floor_pa_tgate_16u
+* size of the junction and GIDL leakage of b, which a floating node on b sees
+let junction_pa_tgate_1u = abs(i(vzb1)[0]) * 1e12
+let junction_pa_tgate_4u = abs(i(vzb4)[0]) * 1e12
+let junction_pa_tgate_16u = abs(i(vzb16)[0]) * 1e12
+print junction_pa_tgate_1u junction_pa_tgate_4u junction_pa_tgate_16u
 .endc
 .end

@@ -27,9 +27,9 @@ CONDITIONS = [
     ("ss_1v62_n40c", "ss_1v62_85c", ["temp=-40"]),
     ("ff_1v62_85c", "ff_1v98_n40c", ["vdd=1.62", "temp=85"]),
 ]
-FIGURES = ("ron_max", "ron_vref", "leak_pa", "leak_floor_pa")
+FIGURES = ("ron_max", "ron_vref", "leak_pa", "leak_floor_pa", "junction_pa")
 SIGNED = ("leak_pa",)
-LINE = re.compile(r"^\s*(ron_max|ron_vref|leak_pa|leak_floor_pa)_(tgate_\w+)"
+LINE = re.compile(r"^\s*(ron_max|ron_vref|leak_pa|leak_floor_pa|junction_pa)_(tgate_\w+)"
                   r"\s*=\s*(\S+)(?:\s+at\s*=\s*\S+)?\s*$")
 HEADER = re.compile(
     r"^Circuit:\s*\*\s*run at\s+(\w+),\s*(\S+)\s*v,\s*(\S+)\s*c\b", re.IGNORECASE)

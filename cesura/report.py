@@ -143,7 +143,11 @@ def render_tgate(data, today=None):
         "with a at b's voltage, so the junction and GIDL leakage of b, the same in",
         "both, is not part of it. A difference is resolved when it exceeds 1e-12 of",
         "b's own current, the rounding of ngspice's currents with a wide margin.",
-        "Where it does not, the table gives that bound, marked <. The conditions are",
+        "Where it does not, the table gives that bound, marked <. The last table gives",
+        "the size of the junction and GIDL leakage of b with the gate off, which is what",
+        "a floating node on b sees. It is the net of the pfet's junction in its n-well,",
+        "which feeds b, and the nfet's junction, which drains it. The two partly cancel,",
+        "so a wider gate can leak less. The conditions are",
         "the five sign-off corners and two crossings: ss at 1.62 V and −40 °C, where",
         "the switches are weakest, and ff at 1.62 V and 85 °C, where they leak most.",
         "",
@@ -153,7 +157,8 @@ def render_tgate(data, today=None):
     ]
     for figure, title, unit in (("ron_vref", "On-resistance at vref", "ohm"),
                                 ("ron_max", "Largest on-resistance from 0 V to vdd", "ohm"),
-                                ("leak_pa", "Off-state current from a to b", "pA")):
+                                ("leak_pa", "Off-state current from a to b", "pA"),
+                                ("junction_pa", "Off-state leakage of b, size", "pA")):
         lines += [f"{title}, in {unit}:", ""]
         rows = []
         for spec in cells.TGATES:

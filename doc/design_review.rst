@@ -74,21 +74,22 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - Switches are sized from an on-resistance budget at the slow-cold crossing,
        with leakage checked at ff, 1.62 V, 85 °C.
      - Partly covered. The tgate bench runs at both crossings (make characterise,
-       doc/tgate.rst). It reads the 1/2 µm gate at 0.9 V as 18.8 kΩ at ss, 1.62 V,
-       85 °C and 784 kΩ at ss, 1.62 V, −40 °C, which tests/test_signed.py compares
-       with the figures of the review. The 16/32 µm gate is 46 kΩ at the slow-cold
-       crossing. With a at vdd/2 and b 100 mV lower, the current through the
-       switched-off 16/32 µm gate at ff, 1.62 V, 85 °C is 2.2e-6 pA (1.3e-7 pA
-       for the 1/2 µm gate and 5.6e-7 pA for the 4/8 µm gate) in the make
-       characterise run of 2026-12-21 (Transmission-gate characterisation).
-       tests/test_signed.py compares these with the summed channel currents of
-       the same devices in a second simulation. The 0.17 pA given here before
-       was the current of terminal b with the switch off, which is junction
-       leakage (with GIDL and gmin current) and not current through the switch.
-       The bench now takes it out, so the leakage that a node on a switch
-       terminal sees, as in the 6.7 pA of the review, is not covered. The switch
-       sizing of the PGA and its crossing runs are not yet covered
-       (unbuilt:pga:schematic, unbuilt:pga:crossings).
+       tabulated in Transmission-gate characterisation). It reads the 1/2 µm gate
+       at 0.9 V as 18.8 kΩ at ss, 1.62 V, 85 °C and 784 kΩ at ss, 1.62 V, −40 °C,
+       which tests/test_signed.py compares with the figures of the review. The
+       16/32 µm gate is 46 kΩ at the slow-cold crossing. At ff, 1.62 V, 85 °C the
+       switched-off 16/32 µm gate passes 2.2e-6 pA from a at vdd/2 to b 100 mV
+       lower (1.3e-7 pA for the 1/2 µm gate, 5.6e-7 pA for the 4/8 µm gate),
+       which a test compares with the summed channel currents of the same
+       devices. The leakage that a floating node on b sees is the junction and
+       GIDL current of b, 0.165 pA for the 16/32 µm gate there (0.97 pA for the
+       4/8 µm gate, whose n-well and p-substrate junctions cancel less), which a
+       test compares with the rise of 1 pF on b over 90 ms (0.160 pA). All are
+       from the make characterise run of 2026-12-21 with gmin at 1e-15 S. With
+       the default gmin of 1e-12 S the same bench read about 9 pA, so the 6.7 pA
+       of the review is likely gmin current. The switch sizing of the PGA and its
+       crossing runs are not yet covered (unbuilt:pga:schematic,
+       unbuilt:pga:crossings).
    * - 6
      - The auto-zero did not cancel the offset at high gain
      - Disabled feedback capacitors carried C·Vos from phi1 into phi2, so the

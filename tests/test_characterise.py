@@ -16,7 +16,8 @@ def log(**changes):
     values = {"ron_max_tgate_1u": "1.2e+04", "ron_max_tgate_16u": "6.8e+02",
               "ron_vref_tgate_1u": "1.0e+04", "ron_vref_tgate_16u": "4.9e+02",
               "leak_pa_tgate_1u": "5.8e-04", "leak_pa_tgate_16u": "1.2e-02",
-              "leak_floor_pa_tgate_1u": "1.0e-12", "leak_floor_pa_tgate_16u": "2.0e-12"}
+              "leak_floor_pa_tgate_1u": "1.0e-12", "leak_floor_pa_tgate_16u": "2.0e-12",
+              "junction_pa_tgate_1u": "1.0e+00", "junction_pa_tgate_16u": "2.0e+00"}
     values.update(changes)
     lines = ["ron_max_tgate_1u    =  1.2e+04 at=  1.0e+00", "Note: a line of ngspice"]
     lines += [f"{name} = {value}" for name, value in values.items() if value is not None]
@@ -27,7 +28,8 @@ def test_reads_every_figure():
     table = characterise.parse_log(log(), CELLS)
     print(table)
     assert table["tgate_16u"] == {"ron_max": 680.0, "ron_vref": 490.0, "leak_pa": 0.012,
-                                  "leak_floor_pa": 2e-12, "leak_resolved": True}
+                                  "leak_floor_pa": 2e-12, "junction_pa": 2.0,
+                                  "leak_resolved": True}
 
 
 @pytest.mark.parametrize("changes", [
@@ -40,6 +42,8 @@ def test_reads_every_figure():
     {"leak_floor_pa_tgate_1u": "-1e-12"},  # negative resolution
     {"leak_pa_tgate_16u": "-inf"},         # not finite
     {"leak_pa_tgate_16u": "-1.2e-02"},     # from b to a
+    {"junction_pa_tgate_16u": None},       # no junction leakage
+    {"junction_pa_tgate_1u": "0"},         # a junction leakage of zero
 ])
 def test_bad_logs_fail(changes):
     print(changes)
@@ -160,13 +164,15 @@ leak_pa_tgate_1u = 1.3346790879e-07
 leak_pa_tgate_16u = 2.2429051542e-06
 leak_floor_pa_tgate_1u = 1.6815452822e-14
 leak_floor_pa_tgate_16u = 1.6504805135e-14
+junction_pa_tgate_1u = 1.6815452822e-02
+junction_pa_tgate_16u = 1.6504805135e-02
 Note: Simulation executed from .control section
 """
     table = characterise.parse_log(text, CELLS)
     print(table)
     assert table["tgate_16u"] == {"ron_max": 464.463, "ron_vref": 447.7853,
                                   "leak_pa": 2.2429051542e-06, "leak_floor_pa": 1.6504805135e-14,
-                                  "leak_resolved": True}
+                                  "junction_pa": 1.6504805135e-02, "leak_resolved": True}
 
 
 # Run folders as signoff names them, read from its runs of the crossings
@@ -241,7 +247,8 @@ figure = 1000 + 10 * ran["temp"] + 100 * ran["vdd"] + 5000 * process
 lines = [f"Circuit: * run at {{header}}, res low, cap low"]
 for cell in ("tgate_1u", "tgate_4u", "tgate_16u"):
     lines += [f"ron_max_{{cell}} = {{figure + 1:.10e}}", f"ron_vref_{{cell}} = {{figure:.10e}}",
-              f"leak_pa_{{cell}} = {{figure * 1e-9:.10e}}", f"leak_floor_pa_{{cell}} = 1.0e-15"]
+              f"leak_pa_{{cell}} = {{figure * 1e-9:.10e}}", f"leak_floor_pa_{{cell}} = 1.0e-15",
+              f"junction_pa_{{cell}} = 1.0e-03"]
 (folder / "run.log").write_text("\\n".join(lines) + "\\n")
 """
 

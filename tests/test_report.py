@@ -55,7 +55,8 @@ def test_tgate_table_names_the_worst_condition():
     figures = {}
     for k, condition in enumerate(["tt", "ss_1v62_n40c"]):
         figures[condition] = {n: {"ron_vref": 100.0 * (k + 1), "ron_max": 200.0 * (2 - k),
-                                  "leak_pa": 0.1, "leak_floor_pa": 1e-9, "leak_resolved": True}
+                                  "leak_pa": 0.1, "leak_floor_pa": 1e-9, "junction_pa": 0.2,
+                                  "leak_resolved": True}
                               for n in names}
     text = report.render_tgate({"conditions": ["tt", "ss_1v62_n40c"], "figures": figures},
                                today="2026-01-01")
@@ -171,7 +172,8 @@ def test_deck_hash_is_printed(tmp_path, root):
 def tgate_figures(conditions, change=None):
     names = [spec.name for spec in cells.TGATES]
     figures = {c: {n: {"ron_vref": 100.0, "ron_max": 200.0, "leak_pa": 1e-6,
-                       "leak_floor_pa": 1e-12, "leak_resolved": True} for n in names}
+                       "leak_floor_pa": 1e-12, "junction_pa": 1e-3, "leak_resolved": True}
+                   for n in names}
                for c in conditions}
     if change:
         condition, name, figure, value = change

@@ -239,3 +239,38 @@ def test_tgate_off_current_against_the_channel_currents(tmp_path):
         assert bench[spec.name]["leak_resolved"] is True
         assert total[spec.name] > 0
         assert figure == pytest.approx(total[spec.name], rel=0.01)
+
+
+def test_tgate_junction_leakage_against_a_droop(tmp_path):
+    # Let the leakage of b charge 1 pF for 100 ms with the gate off and a held at
+    # b's starting voltage, so that C dV/dt gives the current by a second
+    # analysis at ff, 1.62 V, 85 C. The pfet's junction in its n-well dominates
+    # at mid-rail, so b rises.
+    import json
+    import subprocess
+
+    table = pathlib.Path("build/characterise/tgate.json")
+    if not table.is_file():
+        pytest.fail("no characterisation: run 'make characterise' first")
+    bench = json.loads(table.read_text())["figures"]["ff_1v62_85c"]["tgate_16u"]["junction_pa"]
+    netlist = RUN / "netlists" / "tgate_16u.spice"
+    if not netlist.is_file():
+        pytest.fail("no extracted tgate_16u: run 'make signoff' first")
+    (tmp_path / ".spiceinit").write_text(kit.SPICEINIT)
+    (tmp_path / "droop.sp").write_text(
+        "* tgate_16u junction leakage droop\n" + kit.models("ff", "low")
+        + f".include {netlist.resolve()}\n.option gmin=1e-15 method=gear\n.temp 85\n"
+        + "Vdd vdd 0 1.62\nVen en 0 0\nVa a 0 0.71\nX1 a b en vdd 0 tgate_16u\nC1 b 0 1p\n"
+        + ".ic v(b)=0.71\n.control\ntran 1m 100m 0 1m\n"
+        + "meas tran early find v(b) at=10m\nmeas tran late find v(b) at=100m\n"
+        + "print early late\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "droop.sp"], capture_output=True, text=True,
+                            cwd=tmp_path)
+    found = [re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M) for name in ("early", "late")]
+    if result.returncode != 0 or not all(found):
+        pytest.fail(f"ngspice gave no droop:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    early, late = (float(match.group(1)) for match in found)
+    current = (late - early) / 0.09 * 1e-12 * 1e12
+    print(f"tgate_16u at ff, 1.62 V, 85 C: b rises {(late - early) * 1e3:.3f} mV in 90 ms, "
+          f"{current:.4f} pA into b; bench {bench:.4f} pA")
+    assert current == pytest.approx(bench, rel=0.1)

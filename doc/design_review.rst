@@ -85,9 +85,10 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
        GIDL current of b, 0.165 pA for the 16/32 µm gate there (0.97 pA for the
        4/8 µm gate, whose n-well and p-substrate junctions cancel less), which a
        test compares with the rise of 1 pF on b over 90 ms (0.160 pA). All are
-       from the make characterise run of 2026-12-21 with gmin at 1e-15 S. With
-       the default gmin of 1e-12 S the same bench read about 9 pA, so the 6.7 pA
-       of the review is likely gmin current. The switch sizing of the PGA and its
+       from the make characterise run of 2026-12-21 with gmin at 1e-15 S. An
+       earlier form of the bench read about 9 pA for the same current with the
+       default gmin of 1e-12 S, so the 6.7 pA of the review is likely gmin
+       current. The switch sizing of the PGA and its
        crossing runs are not yet covered (unbuilt:pga:schematic,
        unbuilt:pga:crossings).
    * - 6

@@ -5,14 +5,14 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv cells signoff test unit-tests doc clean check-geometry ring-gap ring-gap-caught \
+.PHONY: all venv budget cells signoff test unit-tests doc clean check-geometry ring-gap ring-gap-caught \
 	characterise
 
 RING_GAP_CELL := guard_ring_p_6u
 RING_GAP_GDS ?= build/ring_gap
 RING_GAP_RECORD ?= build/record
 
-all: cells check-geometry signoff characterise doc
+all: budget cells check-geometry signoff characterise doc
 
 venv: $(STAMP)
 
@@ -24,6 +24,10 @@ $(STAMP): requirements.txt requirements-hdl21.txt pyproject.toml
 	  || echo "Hdl21 did not install: netlists are written as plain SPICE"
 	$(VENV)/bin/pip install -q --disable-pip-version-check --no-deps -e .
 	touch $@
+
+# Budgets come before any simulation and stop the build when a binding row is exceeded
+budget: $(STAMP)
+	$(PY) -m cesura.sizing.budget --rst doc/budget.rst
 
 cells: $(STAMP)
 	$(PY) -m cesura.build --out build
@@ -65,7 +69,7 @@ unit-tests: cells
 	$(PY) -m pytest -q -m "not signed"
 
 # Run the whole suite after sign-off, because some tests read its figures
-test: cells check-geometry ring-gap characterise signoff
+test: budget cells check-geometry ring-gap characterise signoff
 	$(PY) -m pytest -q
 
 clean:

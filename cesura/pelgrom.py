@@ -57,11 +57,11 @@ def read_slope(text):
     return value
 
 
-def subckt_body(text):
-    """Return the uncommented text of the nfet_01v8 subcircuit, continuation lines joined."""
-    match = re.search(rf"^\.subckt\s+{DEVICE}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+def subckt_body(text, device=DEVICE):
+    """Return the uncommented text of one subcircuit, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{device}\s.*?^\.ends\b", text, re.M | re.S | re.I)
     if not match:
-        raise KitError(f"no subcircuit {DEVICE} in the FET models")
+        raise KitError(f"no subcircuit {device} in the model file")
     lines = []
     for line in match.group(0).splitlines():
         stripped = line.strip()

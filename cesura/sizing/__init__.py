@@ -1,0 +1,1 @@
+"""Sizing of the amplifier: gm/ID tables and budgets."""

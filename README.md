@@ -50,8 +50,9 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 
 | Command | Does |
 |---|---|
-| `make` | creates the virtual environment, builds every netlist and layout, runs `signoff run signoff/primitives.toml` and writes the ratio table in doc/ |
-| `make test` | the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
+| `make` | creates the virtual environment, prints the amplifier's budgets, builds every netlist and layout, runs `signoff run signoff/primitives.toml` and writes the ratio table in doc/ |
+| `make budget` | computes the amplifier's gain-error, noise, current and area budgets, chooses the capacitor unit and the boost capacitor, prints every table, writes doc/budget.rst and fails when a binding row's budget exceeds its limit |
+| `make test` | the budgets, the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
 | `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
 | `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json, then runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes build/characterise/mismatch.json |

@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
 .PHONY: all venv cells signoff test unit-tests doc clean check-geometry ring-gap ring-gap-caught \
-	characterise
+	characterise tables
 
 RING_GAP_CELL := guard_ring_p_6u
 RING_GAP_GDS ?= build/ring_gap
@@ -55,6 +55,10 @@ ring-gap-caught:
 characterise: cells
 	$(PY) -m cesura.characterise --out build/characterise/tgate.json
 	$(PY) -m cesura.mismatch run --out build/characterise/mismatch.json
+
+# Regenerate the gm/ID tables into the build, for comparison with the committed ones
+tables: $(STAMP)
+	$(PY) -m cesura.sizing.gmid --out build/sizing/tables
 
 doc: $(STAMP)
 	$(PY) -m cesura.report caparray build/signoff/primitives/report.json doc/cap_ratio.rst

@@ -54,6 +54,7 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 | `make test` | the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
 | `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
+| `make tables` | regenerates the gm/ID tables into build/sizing/tables |
 | `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json, then runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes build/characterise/mismatch.json |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
@@ -133,3 +134,83 @@ finger of side a of every pair with its neighbour of side b, and `make check-geo
 must then fail because the centroids of a and b differ.
 
 The figures of the last recorded runs are in doc/cap_ratio.rst and doc/tgate.rst.
+
+## gm/ID tables
+
+The amplifier is sized from gm/ID tables of nfet_01v8 and pfet_01v8, which are
+committed in cesura/sizing/tables with their generator. Each table comes from
+ngspice operating-point sweeps of the kit's combined models. Every sweep holds one
+finger of 4 µm width at one length and drain voltage, with the bulk at the source,
+and steps the gate from 0 V to 1.8 V in 10 mV steps. The pfet's source sits at the supply, so
+its voltages are stored as magnitudes. `python -m cesura.sizing.gmid --out
+cesura/sizing/tables` rewrites the committed tables and `make tables` writes the
+same tables into build/sizing/tables. The generator runs three ngspice processes at
+a time (`--jobs`), each with one thread and its own run folder under
+build/sizing/gmid, and prints each sweep as it finishes.
+
+| Axis | Values |
+|---|---|
+| device | nfet_01v8, pfet_01v8 |
+| corner | tt (27 °C), ss_1v62_85c (ss, 85 °C, high res/cap), ff_1v98_n40c (ff, −40 °C, low res/cap), ss_1v62_n40c, the slow-cold crossing (ss, −40 °C, high res/cap) |
+| L | 0.15, 0.5, 1, 2 and 4 µm |
+| Vds | 0.1, 0.2, 0.4, 0.9 and 1.4 V |
+| Vgs | from 10 nA/µm up to the first point below a gm/ID of 4 /V, every 10 mV while gm/ID is at least 10 /V and every 20 mV below |
+
+There is one file per device and corner (`DEVICE_CORNER.csv`), and its first line
+names the command that wrote it.
+
+| Column | Unit | Contents |
+|---|---|---|
+| `l_um`, `vds_v`, `vgs_v` | µm, V, V | the point |
+| `vth_v` | V | threshold voltage as the kit reports it |
+| `gm_id` | 1/V | d ln(ID)/dVgs at the device's terminals |
+| `id_a_per_um` | A/µm | drain current per µm of width |
+| `gm_gds` | | intrinsic gain |
+| `cgg_ff_per_um`, `cgs_ff_per_um`, `cgd_ff_per_um` | fF/µm | gate capacitances, overlap included |
+
+The kit reports gm at the device's internal nodes, inside its source and drain
+resistance, so the table takes gm/ID from the swept current instead. The kit's
+cgg, cgs and cgd leave out the overlap capacitances, so they are added.
+
+The sizing code reads the tables through `cesura.sizing.gmid`:
+
+```python
+from cesura.sizing import gmid
+
+table = gmid.load("nfet_01v8", "tt")
+point = table.at(1.0, 0.3, 17.3)            # L (µm), Vds (V), gm/ID (1/V)
+width = table.size(1.0, 0.3, 17.3, 2e-6)    # µm for 2 µA
+```
+
+`at` returns `id_per_um` (A/µm), `gm_gds`, `cgg_per_um`, `cgs_per_um` and
+`cgd_per_um` (F/µm), `vgs` and `vth` (V). It interpolates in gm/ID along each
+stored drain voltage, taking the current on a log scale, and then linearly in Vds.
+A missing or garbled table file raises `gmid.TableError`. `at` and `size` raise
+`ValueError` for a length that is not stored, a Vds or gm/ID outside the table, and
+a gm/ID that a stored drain voltage reaches at more than one Vgs. Lengths are not
+interpolated, because the kit's models are binned in length, with bin edges at 0.5, 1, 2 and 4 µm.
+
+The pfet's gm/ID does not fall monotonically with Vgs. In the committed tt table at
+L of 0.15 µm and Vds of 0.4 V it rises from 14.1 /V at 10 nA/µm to 15.2 /V and
+then falls, so a gm/ID in that band has two operating points. `table.ranges(L, Vds)`
+lists the gm/ID intervals in which `at` answers. At tt these end at 14.1 /V for the
+pfet of 0.15 µm and at 17.2 /V to 17.9 /V for the longer ones.
+
+The kit's models are binned in width too, so the per-µm figures hold for fingers of
+about 4 µm. The direct-run cases of the gm/ID tests show the error elsewhere. They
+run each device at tt, L of 1 µm and Vds of 0.3 V, at the width that `size` returns
+and the Vgs that `at` returns, and print these figures
+(`build/venv/bin/python -m pytest tests/test_gmid.py -k direct -s`).
+
+| Device, gm/ID | Width | Current against the table | gm/ID against the table |
+|---|---|---|---|
+| nfet_01v8, 17.3 /V | 1.2 µm | −9.0 % | −2.7 % |
+| nfet_01v8, 17.3 /V | 2.4 µm | −2.4 % | −0.7 % |
+| nfet_01v8, 17.3 /V | 4.7 µm | +0.6 % | +0.4 % |
+| nfet_01v8, 17.3 /V | 11.7 µm | +7.5 % | +0.9 % |
+| pfet_01v8, 12.3 /V | 1.7 µm | +36 % | −9.8 % |
+| pfet_01v8, 12.3 /V | 4.0 µm | +0.3 % | +0.6 % |
+| pfet_01v8, 12.3 /V | 6.7 µm | −14 % | +5.2 % |
+
+A device sized from the tables is therefore drawn as fingers of about 4 µm, or its
+current is checked in simulation.

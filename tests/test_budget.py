@@ -320,6 +320,33 @@ def test_choose_unit_fails_when_no_unit_passes():
     assert "no unit" in choice.reason
 
 
+def test_choose_design_raises_the_edge_floor_until_a_unit_passes():
+    # With the binned library's 2.8 % um no unit passes at 84 dB at the edges
+    row = budget.read_limits().rows["gain_error"]
+    booked = budget.MimModel(2.8, MODEL.density, MODEL.offset)
+    assert budget.choose_unit(booked, row).side is None
+    edge, choice = budget.choose_design(booked, row)
+    below = budget.choose_unit(booked, row, edge_db=edge - budget.EDGE_STEP_DB)
+    print(f"edge floor {edge} dB: {choice.reason}")
+    assert choice.side == 7.0 and below.side is None
+    assert budget.EDGE_GAIN_DB < edge <= budget.CENTRE_GAIN_DB
+    assert choice.worst[7.0].total_pct <= 2.0 < below.worst[7.0].total_pct
+
+
+def test_choose_design_keeps_the_floor_where_a_unit_passes():
+    row = budget.read_limits().rows["gain_error"]
+    edge, choice = budget.choose_design(MODEL, row)
+    assert (edge, choice.side) == (budget.EDGE_GAIN_DB, 5.0)
+
+
+def test_choose_design_stops_at_the_centre_target():
+    row = budget.read_limits().rows["gain_error"]
+    hopeless = budget.MimModel(10.0, MODEL.density, MODEL.offset)
+    edge, choice = budget.choose_design(hopeless, row)
+    print(choice.reason)
+    assert edge == budget.CENTRE_GAIN_DB and choice.side is None
+
+
 # Noise
 
 def test_noise_terms_at_gain_64():

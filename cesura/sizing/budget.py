@@ -45,6 +45,7 @@ EXTRA_UNITS = 4
 # Gain-error terms
 CENTRE_GAIN_DB = 90.0
 EDGE_GAIN_DB = 84.0
+EDGE_STEP_DB = 0.5
 PARASITIC_FF = 0.6
 MARGIN_PCT = 0.4
 
@@ -439,6 +440,21 @@ def choose_unit(model, row, sides=SIDES, **options):
     return UnitChoice(side, worst, reason)
 
 
+def choose_design(model, row, sides=SIDES, start_db=EDGE_GAIN_DB, ceiling_db=CENTRE_GAIN_DB,
+                  step_db=EDGE_STEP_DB):
+    """Return (edge gain floor in dB, UnitChoice): the lowest OTA edge gain at which a unit passes.
+
+    The edge floor starts at the one that THD needs and rises in steps up to the centre target,
+    because a larger unit than the library's largest is not on offer.
+    """
+    edge_db = start_db
+    while True:
+        choice = choose_unit(model, row, sides=sides, edge_db=edge_db)
+        if choice.side is not None or edge_db + step_db > ceiling_db + 1e-9:
+            return edge_db, choice
+        edge_db += step_db
+
+
 # Noise at gain 64
 
 @dataclass(frozen=True)
@@ -699,6 +715,7 @@ class Budget:
     binned_pct_um: float
     unit: UnitChoice
     binned_unit: UnitChoice
+    edge_db: float
     side: float
     gains: list
     boost: BoostChoice
@@ -720,11 +737,13 @@ def compute(limits, model, binned_pct_um, progress=print):
     """Run every budget and choose the unit and the boost capacitor."""
     gain_row, noise_row = limits.rows["gain_error"], limits.rows["noise"]
 
+    # Book the larger of the kit's two MiM figures
     progress("budget: choosing the unit from the gain error of every gain")
-    unit = choose_unit(model, gain_row)
-    binned_unit = choose_unit(replace(model, slope_pct_um=binned_pct_um), gain_row)
+    combined_unit = choose_unit(model, gain_row)
+    booked = replace(model, slope_pct_um=max(model.slope_pct_um, binned_pct_um))
+    edge_db, unit = choose_design(booked, gain_row)
     side = unit.side if unit.side is not None else max(SIDES)
-    gains = gain_error_budget(side, model)
+    gains = gain_error_budget(side, booked, edge_db=edge_db)
 
     progress(f"budget: drawing the {side:g} µm array and the library's cells for the floorplan")
     area_ceiling = (1 - AREA_RESERVE) * limits.rows["area"].high
@@ -748,7 +767,7 @@ def compute(limits, model, binned_pct_um, progress=print):
     for path in (kit.root() / COMBINED / "models_capacitors.spice",
                  kit.root() / COMBINED / "models_global.spice", kit.root() / BINNED):
         sources[path.name] = _digest(path)
-    return Budget(limits, model, binned_pct_um, unit, binned_unit, side, gains, boost, noise,
+    return Budget(limits, model, binned_pct_um, unit, combined_unit, edge_db, side, gains, boost, noise,
                   branches, plan, judge(limits, figures), sources)
 
 
@@ -791,25 +810,34 @@ def render(budget):
         f"independent relative error of {model.slope_pct_um:.2f} %·µm/√(wc·lc), where wc and lc "
         f"are the drawn sides plus {model.offset['nom']:.2f} µm. The kit's binned library gives "
         f"{budget.binned_pct_um:.2f} %·µm/√(wc·lc) for the same device. The budget books the "
-        f"combined models' figure, and the last column shows the worst gain with the binned one.")
+        f"larger, {booked_pct_um(budget):.2f} %·µm, because the sign-off's mismatch samples use "
+        f"the combined models and could not show the larger spread if it holds on silicon. The "
+        f"table gives each unit's worst gain with the booked figure, and the last column with "
+        f"the combined models' figure alone.")
     rows = []
     for s in sorted(budget.unit.worst):
-        term, binned = budget.unit.worst[s], budget.binned_unit.worst[s]
+        term, combined = budget.unit.worst[s], budget.binned_unit.worst[s]
         rows.append([f"{s:g}", f"{model.unit_ff(s):.1f}", f"{model.unit_ff(s, 'low'):.1f}",
-                     f"{model.unit_sigma_pct(s):.3f}", str(term.gain), f"{term.total_pct:.2f}",
-                     "yes" if s == budget.unit.side else "", f"{binned.total_pct:.2f}"])
+                     f"{booked_sigma_pct(budget, s):.3f}", str(term.gain), f"{term.total_pct:.2f}",
+                     "yes" if s == budget.unit.side else "", f"{combined.total_pct:.2f}"])
     lines += grid(["Side (µm)", "Unit (fF)", "Low corner (fF)", "σ unit (%)", "Worst gain",
-                   "Total (%)", "Chosen", "Binned total (%)"], rows) + [""]
+                   "Total (%)", "Chosen", "Combined total (%)"], rows) + [""]
     chosen = budget.unit.reason[0].upper() + budget.unit.reason[1:]
-    lines += _paragraph(f"{chosen}.")
-    binned_reason = budget.binned_unit.reason
-    lines += _paragraph(f"With the binned library's figure, {binned_reason}.")
+    lines += _paragraph(f"{chosen}. The OTA's gain must then be at least {budget.edge_db:g} dB "
+                        f"at the edges of the output range.")
+    if budget.edge_db > EDGE_GAIN_DB:
+        lines += _paragraph(
+            f"No unit passes with the {EDGE_GAIN_DB:g} dB at the edges that THD needs, so the "
+            f"budget raises the OTA's edge floor in {EDGE_STEP_DB:g} dB steps to the lowest at "
+            f"which a unit passes. The OTA is sized for that floor.")
+    combined_reason = budget.binned_unit.reason
+    lines += _paragraph(f"With the combined models' figure alone, {combined_reason}.")
 
     # Gain error
     lines += _title(f"Gain error with {side:g} µm units", "-")
     lines += _paragraph(
         f"The finite OTA gain is taken with {CENTRE_GAIN_DB:g} dB at the centre and "
-        f"{EDGE_GAIN_DB:g} dB at the edges of the output range and booked at the edge. The "
+        f"{budget.edge_db:g} dB at the edges of the output range and booked at the edge. The "
         f"mismatch term is {WORST_SIGMAS:g} σ of the ratio, the worst of {WORST_SAMPLES} samples. "
         f"The parasitic term is {PARASITIC_FF:g} fF between the summing node and the output, on "
         f"the feedback capacitor at the low-capacitance corner. β is Cf over the summing node, "
@@ -881,6 +909,14 @@ def render(budget):
              f"{v.row.bound()} {v.row.unit}", _verdict(v)] for v in budget.verdicts]
     lines += grid(["Row", "Kind", "Budget", "Limit", "Verdict"], rows)
     return "\n".join(lines) + "\n"
+
+
+def booked_pct_um(budget):
+    return max(budget.model.slope_pct_um, budget.binned_pct_um)
+
+
+def booked_sigma_pct(budget, side):
+    return replace(budget.model, slope_pct_um=booked_pct_um(budget)).unit_sigma_pct(side)
 
 
 def _verdict(verdict):

@@ -55,6 +55,7 @@ ring-gap-caught:
 characterise: cells
 	$(PY) -m cesura.characterise --out build/characterise/tgate.json
 	$(PY) -m cesura.mismatch run --out build/characterise/mismatch.json
+	$(PY) -m cesura.capmismatch --out build/characterise/capmismatch.json
 
 doc: $(STAMP)
 	$(PY) -m cesura.report caparray build/signoff/primitives/report.json doc/cap_ratio.rst

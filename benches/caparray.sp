@@ -32,7 +32,7 @@ Vb_c16 b_c16 0 0
 Vb_c2b b_c2b 0 0
 Vbd bd 0 0
 
-* the amplifier's 160-unit array
+* the PGA's 160 units at 5 um
 Xpga gt g_ca g_cb g_cc g_cd g_cf8 g_cf4 g_cf2 g_cf1a g_cf1b gd cap_array_pga
 Vgt gt 0 dc {vdd/2} ac 1
 Vg_ca g_ca 0 0
@@ -45,6 +45,20 @@ Vg_cf2 g_cf2 0 0
 Vg_cf1a g_cf1a 0 0
 Vg_cf1b g_cf1b 0 0
 Vgd gd 0 0
+
+* the PGA's 160 units at 7 um, the amplifier's array
+Xpga7 st s_ca s_cb s_cc s_cd s_cf8 s_cf4 s_cf2 s_cf1a s_cf1b sd cap_array_pga_7u
+Vst st 0 dc {vdd/2} ac 1
+Vs_ca s_ca 0 0
+Vs_cb s_cb 0 0
+Vs_cc s_cc 0 0
+Vs_cd s_cd 0 0
+Vs_cf8 s_cf8 0 0
+Vs_cf4 s_cf4 0 0
+Vs_cf2 s_cf2 0 0
+Vs_cf1a s_cf1a 0 0
+Vs_cf1b s_cf1b 0 0
+Vsd sd 0 0
 
 .control
 ac lin 1 1meg 1meg
@@ -70,6 +84,15 @@ let cap_cap_array_pga__cf4 = abs(imag(i(vg_cf4))) * scale
 let cap_cap_array_pga__cf2 = abs(imag(i(vg_cf2))) * scale
 let cap_cap_array_pga__cf1a = abs(imag(i(vg_cf1a))) * scale
 let cap_cap_array_pga__cf1b = abs(imag(i(vg_cf1b))) * scale
+let cap_cap_array_pga_7u__ca = abs(imag(i(vs_ca))) * scale
+let cap_cap_array_pga_7u__cb = abs(imag(i(vs_cb))) * scale
+let cap_cap_array_pga_7u__cc = abs(imag(i(vs_cc))) * scale
+let cap_cap_array_pga_7u__cd = abs(imag(i(vs_cd))) * scale
+let cap_cap_array_pga_7u__cf8 = abs(imag(i(vs_cf8))) * scale
+let cap_cap_array_pga_7u__cf4 = abs(imag(i(vs_cf4))) * scale
+let cap_cap_array_pga_7u__cf2 = abs(imag(i(vs_cf2))) * scale
+let cap_cap_array_pga_7u__cf1a = abs(imag(i(vs_cf1a))) * scale
+let cap_cap_array_pga_7u__cf1b = abs(imag(i(vs_cf1b))) * scale
 print cap_mim_unit_4u0__unit cap_mim_unit_5u0__unit cap_mim_unit_7u0__unit
 print cap_cap_array_pair__ca cap_cap_array_pair__cb
 print cap_cap_array_binary__c2a cap_cap_array_binary__c4 cap_cap_array_binary__c8
@@ -77,5 +100,8 @@ print cap_cap_array_binary__c16 cap_cap_array_binary__c2b
 print cap_cap_array_pga__ca cap_cap_array_pga__cb cap_cap_array_pga__cc
 print cap_cap_array_pga__cd cap_cap_array_pga__cf8 cap_cap_array_pga__cf4
 print cap_cap_array_pga__cf2 cap_cap_array_pga__cf1a cap_cap_array_pga__cf1b
+print cap_cap_array_pga_7u__ca cap_cap_array_pga_7u__cb cap_cap_array_pga_7u__cc
+print cap_cap_array_pga_7u__cd cap_cap_array_pga_7u__cf8 cap_cap_array_pga_7u__cf4
+print cap_cap_array_pga_7u__cf2 cap_cap_array_pga_7u__cf1a cap_cap_array_pga_7u__cf1b
 .endc
 .end

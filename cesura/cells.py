@@ -12,6 +12,7 @@ ARRAYS = [
     cap_array.ArraySpec("cap_array_binary", 5.0, 4, 8,
                         {"c2a": 2, "c4": 4, "c8": 8, "c16": 16, "c2b": 2}),
     cap_array.ArraySpec("cap_array_pga", 5.0, 10, 16, PGA_GROUPS),
+    cap_array.ArraySpec("cap_array_pga_7u", 7.0, 10, 16, PGA_GROUPS),
 ]
 
 RINGS = [

@@ -30,12 +30,35 @@ def test_units_per_group_and_ports(spec):
     assert {g: len(points) for g, points in groups.items()} == spec.groups
 
 
-def test_pga_array_matches_the_amplifier():
-    spec = cells.ARRAYS[-1]
-    assert spec.groups == {"ca": 32, "cb": 32, "cc": 32, "cd": 32,
-                           "cf8": 16, "cf4": 8, "cf2": 4, "cf1a": 2, "cf1b": 2}
-    assert sum(spec.groups.values()) == 160
-    assert spec.side == 5.0
+PGA_ARRAYS = [spec for spec in cells.ARRAYS if spec.name.startswith("cap_array_pga")]
+
+
+def test_pga_arrays_match_the_amplifier():
+    sides = {spec.name: spec.side for spec in PGA_ARRAYS}
+    print(f"PGA arrays: {sides}")
+    assert sides == {"cap_array_pga": 5.0, "cap_array_pga_7u": 7.0}
+    for spec in PGA_ARRAYS:
+        assert spec.groups == {"ca": 32, "cb": 32, "cc": 32, "cd": 32,
+                               "cf8": 16, "cf4": 8, "cf2": 4, "cf1a": 2, "cf1b": 2}
+        assert list(spec.groups) == list(cells.PGA_GROUPS)
+        assert sum(spec.groups.values()) == 160
+        assert (spec.rows, spec.cols) == (10, 16)
+
+
+def test_amplifier_array_size():
+    # The area budget takes about 160.2 um by 112.5 um for the 7 um array
+    spec = next(spec for spec in PGA_ARRAYS if spec.side == 7.0)
+    _, canvas, _ = cap_array.build(spec)
+    box = canvas.boundary()
+    print(f"{spec.name}: {box.width():.2f} x {box.height():.2f} um, "
+          f"{box.width() * box.height():.0f} um2")
+    assert box.width() == pytest.approx(160.2, abs=0.1)
+    assert box.height() == pytest.approx(112.5, abs=0.1)
+
+
+def test_same_placement_at_both_unit_sizes():
+    placements = [cap_array.place(spec.groups, spec.rows, spec.cols) for spec in PGA_ARRAYS]
+    assert placements[0] == placements[1]
 
 
 @pytest.mark.parametrize("spec", cells.ARRAYS, ids=lambda s: s.name)
@@ -90,9 +113,10 @@ def test_pins_on_metal(spec, drawn):
     assert labels["top"] == "met4"
 
 
-def test_no_bottom_plate_route_under_the_summing_node(drawn):
+@pytest.mark.parametrize("spec", cells.ARRAYS, ids=lambda s: s.name)
+def test_no_bottom_plate_route_under_the_summing_node(spec, drawn):
     # Bottom-plate wiring below met3 must stay out from under met4
-    _, canvas, _ = cap_array.build(cells.ARRAYS[-1])
+    _, canvas, _ = cap_array.build(spec)
     cell = drawn(canvas)
     under = (cell.region("met1") + cell.region("met2")) & cell.region("met4")
     print(f"met1 and met2 under met4: {under.area()} nm2")
@@ -102,5 +126,5 @@ def test_no_bottom_plate_route_under_the_summing_node(drawn):
     plates = cell.region("capm").sized(round(rules.CAPM_3 * 1000))
     tabs = (cell.region("met3") - plates).interacting(cell.region("via2"))
     print(f"{tabs.count()} bottom-plate tabs on met3")
-    assert tabs.count() == sum(cells.ARRAYS[-1].groups.values())
+    assert tabs.count() == sum(spec.groups.values())
     assert (tabs & cell.region("met4")).is_empty()

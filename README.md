@@ -10,10 +10,11 @@ sign-off configuration after extraction.
 
 | Cell | What it is | Ports |
 |---|---|---|
-| `mim_unit_4u0`, `mim_unit_5u0`, `mim_unit_7u0` | one cap_mim_m3_1 of 4 µm, 5 µm and 7 µm side; the 5 µm unit is the PGA's | `top` (capm, met4), `bot` (met3) |
+| `mim_unit_4u0`, `mim_unit_5u0`, `mim_unit_7u0` | one cap_mim_m3_1 of 4 µm, 5 µm and 7 µm side; the 7 µm unit is the PGA's | `top` (capm, met4), `bot` (met3) |
 | `cap_array_pair` | 2:2 common-centroid pair of 5 µm units | `top`, `b_ca`, `b_cb`, `dummy` |
 | `cap_array_binary` | 2:4:8:16:2 common-centroid array of 5 µm units | `top`, `b_c2a`, `b_c4`, `b_c8`, `b_c16`, `b_c2b`, `dummy` |
-| `cap_array_pga` | the PGA's 160 units: CA, CB, CC, CD of 32, CF8, CF4, CF2 of 16, 8 and 4, CF1a and CF1b of 2 | `top`, `b_ca` … `b_cf1b`, `dummy` |
+| `cap_array_pga` | the PGA's 160 units of 5 µm: CA, CB, CC, CD of 32, CF8, CF4, CF2 of 16, 8 and 4, CF1a and CF1b of 2, in 10 rows of 16 | `top`, `b_ca` … `b_cf1b`, `dummy` |
+| `cap_array_pga_7u` | the amplifier's array: the same groups and placement with 7 µm units, 160.2 µm by 112.5 µm | `top`, `b_ca` … `b_cf1b`, `dummy` |
 | `guard_ring_p_4u`, `_6u`, `_10u` | p+ substrate-tap ring (tap, li and met1) on `vss` around one nfet_01v8 of 1 µm by 0.15 µm, with a clear inside of 4 µm, 6 µm and 10 µm | `d`, `g`, `s`, `vss` |
 | `guard_ring_n_4u`, `_6u`, `_10u` | the n-well variant: n+ tap ring on `vdd` around one pfet_01v8 | `d`, `g`, `s`, `vdd` |
 | `diff_pair_n_2u`, `_4u`, `_12u` | interdigitated nfet_01v8 pair of 2/0.5 µm, 4/0.15 µm and 12/1 µm a side, in the unit order abba (abbaabba for the 12 µm pair), with a dummy finger at each end, in a p-tap guard ring on `vss`; the 12/1 µm pair is the amplifier's input pair | `d_a`, `d_b`, `g_a`, `g_b`, `s`, `vss` |
@@ -54,7 +55,7 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 | `make test` | the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
 | `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
-| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json, then runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes build/characterise/mismatch.json |
+| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes build/characterise/mismatch.json, then runs 40 mismatch samples of the `caparray` bench and writes build/characterise/capmismatch.json |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
 sky130-hdl21 7.0.0. Netlists are written through Hdl21 and sky130-hdl21. If Hdl21
@@ -105,7 +106,7 @@ are never edited.
 | `mirror` (benches/mirror.sp) | `ratio_error_pct` for every current mirror: the output current with `d_out` held at the voltage of `d_ref`, against the specified ratio times the 1 µA reference current, in percent; also each mirror's current ratio (`ratio_CELL`) and error (`error_pct_CELL`) | `mirror_ratio`, ±1 % at every corner |
 
 The `ktc` bench prints the noise that the 16/32 µm gate leaves on 8.6 pF (the PGA's
-array) when it opens. It is a study, run with `signoff sim signoff/primitives.toml ktc`.
+array at 5 µm units) when it opens. It is a study, run with `signoff sim signoff/primitives.toml ktc`.
 
 The `tgate` bench prints each gate's on-resistance at vref (0.9 V), its largest
 on-resistance from 0 V to vdd and the current through it when it is off, from a at
@@ -124,6 +125,16 @@ netlists, reads every sample and takes the standard deviation, with the mirror
 error taken against the ratio that the library specifies. The signed tests compare
 each standard deviation with a Pelgrom estimate from the kit's threshold mismatch
 of nfet_01v8. Both are tabulated in *Mismatch of the nfet pairs and mirrors*.
+
+The same command runs 40 samples of the `caparray` bench
+(`signoff sim signoff/primitives.toml caparray --samples 40`) and reads the group
+capacitances of `cap_array_pga_7u` from every sample. It takes the standard
+deviation of the ratios CA/CF1a, CB/CF1a and CF1a/CF1b in percent of their means.
+Because the bench feeds the `cap_ratio` row, signoff also runs it once at each corner
+in the same folder, and those runs are not read. A signed test compares each standard
+deviation with the kit's MiM mismatch, where every unit has its own relative error
+of sw_mm_cmim / (W + dw), so a ratio of groups of n and m units has that error times
+√(1/n + 1/m).
 
 The fault `ring_gap` is planted by `signoff run` in a copy of the project: a build
 step cuts a segment out of a built ring (tests/faults/ring_gap.py), and

@@ -59,6 +59,7 @@ ring-gap-caught:
 characterise: cells
 	$(PY) -m cesura.characterise --out build/characterise/tgate.json
 	$(PY) -m cesura.mismatch run --out build/characterise/mismatch.json
+	$(PY) -m cesura.capmismatch --out build/characterise/capmismatch.json
 
 # Regenerate the gm/ID tables into the build, for comparison with the committed ones
 tables: $(STAMP)

@@ -28,6 +28,11 @@ def main(argv=None):
         box = canvas.boundary()
         print(f"built {name}: {len(circuit.devices)} devices, "
               f"{box.width():.2f} x {box.height():.2f} um")
+
+    # Write the amplifier's cells, which have no layout yet
+    for circuit in cells.netlist_cells():
+        (out / "netlist" / f"{circuit.name}.spice").write_text(writer(circuit))
+        print(f"built {circuit.name}: {len(circuit.devices)} devices, netlist only")
     return 0
 
 

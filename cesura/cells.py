@@ -60,6 +60,13 @@ def primitive_cells():
         yield matched.build_mirror(spec)
 
 
+def netlist_cells():
+    """Yield the circuits of the amplifier's cells that have a netlist and no layout yet."""
+    from cesura.pga import ota
+
+    yield ota.circuit()
+
+
 def names():
     return list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES + PAIRS + MIRRORS]
 

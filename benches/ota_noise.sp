@@ -1,0 +1,43 @@
+* ota_noise: input-referred noise of cesura_ota, and its noise frozen on the array in phi1
+
+* Copy o is open loop with the output at vref, as in the gain bench, and gives
+* the input-referred density. Copy r is the phi1 configuration of the loop
+* bench, and its output noise integrated from the sample rate up is what the
+* array holds when phi1 ends. ngspice runs no noise analysis under KLU, so
+* this deck keeps the default solver.
+.param vref = 0.9 cu = 102.2f cb = 12p
+Vdd vdd 0 {vdd}
+
+Irefo vdd ibo 1u
+Vpo inpo 0 dc {vref} ac 1
+Xo vdd 0 inpo inno outo ibo o1o cesura_ota
+Lo outo inno 1g
+Co inno 0 1
+Clo outo 0 2p
+
+Irefr vdd ibr 1u
+Vpr inpr 0 dc {vref} ac 1
+Xr vdd 0 inpr outr outr ibr o1r cesura_ota
+Csr outr 0 {164*cu}
+Clr outr 0 2p
+Cbr o1r outr {cb}
+
+.control
+* input-referred density at 1 kHz and 100 kHz
+noise v(outo) vpo dec 1 1k 100k
+setplot noise1
+let vn_1k_nv = inoise_spectrum[0] * 1e9
+let vn_100k_nv = inoise_spectrum[2] * 1e9
+let f_1k_hz = frequency[0]
+let f_100k_hz = frequency[2]
+print vn_1k_nv vn_100k_nv f_1k_hz f_100k_hz
+destroy all
+
+* noise frozen on the array from 16 kHz up; the offset storage of phi1 cancels
+* what lies below the sample rate
+noise v(outr) vpr dec 20 16k 1g
+setplot noise2
+let vn_phi1_uv = onoise_total * 1e6
+print vn_phi1_uv
+.endc
+.end

@@ -1,0 +1,1 @@
+"""The amplifier: OTA, switches and the switched-capacitor block."""

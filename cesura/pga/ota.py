@@ -1,0 +1,75 @@
+"""Two-stage Miller OTA"""
+
+import re
+
+from cesura.netlist import Circuit
+from cesura.sizing import ota as sizing
+
+NAME = "cesura_ota"
+PORTS = ["vdd", "vss", "inp", "inn", "out", "ibias", "o1"]
+
+# Devices by net: (drain, gate, source, body); stacks are listed from the top
+CONNECTIONS = {
+    "in_n": ("d1", "inn", "tail", "vss"),
+    "in_p": ("d2", "inp", "tail", "vss"),
+    "casc_n": ("x1", "vcn", "d1", "vss"),
+    "casc_p": ("o1", "vcn", "d2", "vss"),
+    "lcasc_d": ("x1", "vcp", "m1", "vdd"),
+    "lcasc_o": ("o1", "vcp", "m2", "vdd"),
+    "load_d": ("m1", "x1", "vdd", "vdd"),
+    "load_o": ("m2", "x1", "vdd", "vdd"),
+    "drive": ("out", "o1", "vdd", "vdd"),
+    "sink": ("out", "ibias", "vss", "vss"),
+    "bias": ("ibias", "ibias", "vss", "vss"),
+    "tail": ("tail", "ibias", "vss", "vss"),
+    "sink_vcp": ("vcp", "ibias", "vss", "vss"),
+    "sink_rep": ("rep", "ibias", "vss", "vss"),
+    "rep_diode": ("rep", "rep", "vdd", "vdd"),
+    "src_vcn": ("vcn", "rep", "vdd", "vdd"),
+    "src_rz": ("vrz", "rep", "vdd", "vdd"),
+    "rz": ("zc", "vrz", "o1", "vss"),
+}
+STACKS = {
+    "vcp_diode": ("p", "vdd", "vcp", "vdd"),
+    "vcn_diode": ("n", "vcn", "tail", "vss"),
+    "rz_diode": ("n", "vrz", "rep", "vss"),
+}
+
+
+def stack_nets(name, count, top, bottom):
+    """Return (drain, source) of each device in a diode stack, top first."""
+    inner = [f"{name}_{k}" for k in range(1, count)]
+    nodes = [top] + inner + [bottom]
+    return list(zip(nodes[:-1], nodes[1:]))
+
+
+def circuit(sized=None):
+    """Return the OTA as a Circuit of kit devices, from the sizing code's result."""
+    sized = sized or sizing.size()
+    ota = Circuit(NAME, list(PORTS))
+    devices = sized.devices
+
+    # Place every device by its group, repeating the units of the current sources
+    groups = {}
+    for device in devices.values():
+        groups.setdefault(re.sub(r"\d+$", "", device.name), []).append(device)
+    unknown = sorted(set(groups) - set(CONNECTIONS) - set(STACKS))
+    if unknown:
+        raise ValueError(f"no connection for {', '.join(unknown)}")
+    for group, (drain, gate, source, body) in CONNECTIONS.items():
+        for device in groups[group]:
+            ota.mos(device.name, device.kind, drain, gate, source, body, device.width,
+                    device.length)
+
+    # Place the bias diode stacks, each with one gate on its diode end
+    for stack, (kind, top, bottom, body) in STACKS.items():
+        members = groups[stack]
+        nets = stack_nets(stack, len(members), top, bottom)
+        gate = bottom if kind == "p" else top
+        for device, (upper, lower) in zip(members, nets):
+            drain, source = (lower, upper) if kind == "p" else (upper, lower)
+            ota.mos(device.name, kind, drain, gate, source, body, device.width, device.length)
+
+    # Place the Miller capacitor behind the nulling resistor, bottom plate on the output
+    ota.mim("cc", "zc", "out", sized.cc_side, sized.cc_side)
+    return ota

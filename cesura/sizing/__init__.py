@@ -1,0 +1,1 @@
+"""Sizing of the amplifier from the kit's devices."""

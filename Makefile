@@ -30,6 +30,7 @@ cells: $(STAMP)
 
 signoff: cells
 	signoff run signoff/primitives.toml
+	signoff run signoff/pga.toml
 
 # Check the built GDS as it is, so that a planted fault is not rebuilt away
 check-geometry:
@@ -55,11 +56,13 @@ ring-gap-caught:
 characterise: cells
 	$(PY) -m cesura.characterise --out build/characterise/tgate.json
 	$(PY) -m cesura.mismatch run --out build/characterise/mismatch.json
+	$(PY) -m cesura.pga.characterise_ota run --out build/characterise/ota.json
 
 doc: $(STAMP)
 	$(PY) -m cesura.report caparray build/signoff/primitives/report.json doc/cap_ratio.rst
 	$(PY) -m cesura.report tgate build/characterise/tgate.json doc/tgate.rst
 	$(PY) -m cesura.mismatch doc build/characterise/mismatch.json doc/mismatch.rst
+	$(PY) -m cesura.pga.characterise_ota doc build/characterise/ota.json doc/ota.rst
 
 unit-tests: cells
 	$(PY) -m pytest -q -m "not signed"

@@ -30,8 +30,8 @@ BRANCH_A = 0.25e-6
 PAIR_VDS = 0.1
 MIRROR_VSD = 0.25
 
-# The cascodes sit 0.1 V to 0.2 V higher on the bulk than the devices that set
-# their gate bias, and the tables hold bulk at source, so their threshold is
+# The pfet cascodes' sources sit a mirror drain voltage below their bulk at
+# vdd, and the tables hold bulk at source, so their source-gate voltage is
 # raised by this allowance.
 BODY_ALLOWANCE = 0.04
 
@@ -57,10 +57,6 @@ class Device:
     @property
     def gm(self):
         return self.gm_id * self.current
-
-    @property
-    def gds(self):
-        return self.gm / self.point["gm_gds"]
 
 
 @dataclass
@@ -133,6 +129,11 @@ def diode_stack(table, name, kind, length, vgs, current, reason):
             for k in range(count)]
 
 
+def slope_factor(table, length):
+    """Return the slope factor n from the largest gm/ID of the table, in weak inversion."""
+    return 1 / (THERMAL_VOLTAGE * max(high for _, high in table.ranges(length, 0.9)))
+
+
 def size(corner=CORNER, supply=SUPPLY):
     """Size every device of the OTA from the gm/ID tables at one corner."""
     n = gmid.load(NFET, corner)
@@ -157,13 +158,13 @@ def size(corner=CORNER, supply=SUPPLY):
     for name, count in counts.items():
         for k in range(count):
             add(Device(f"{name}{k}", "n", unit.width, unit.length, UNIT_A, unit.gm_id, unit.vds,
-                       f"unit {k + 1} of {count}: {reasons[name]}", unit.point))
+                       reasons[name], unit.point))
     tail_current = counts["tail"] * UNIT_A
 
     # Size the input pair from what the tail leaves it
     pair_current = (tail_current - BRANCH_A) / 2
-    pair = add(sized(n, "in_p", "n", 1.0, PAIR_VDS, PAIR_GM_ID, pair_current,
-                     "weak inversion for gm per current; 1 um for gain and matching"))
+    pair = add(sized(n, "in_p", "n", 2.0, PAIR_VDS, PAIR_GM_ID, pair_current,
+                     "weak inversion for gm per current; 2 um for flicker noise, gain and matching"))
     add(matched_density(pair, "in_n", pair_current, PAIR_VDS, "the other half of the pair"))
 
     # Size the cascodes, mirror and second stage
@@ -196,7 +197,7 @@ def size(corner=CORNER, supply=SUPPLY):
         add(device)
 
     # Copy the second stage at its density for the replica node
-    replica = add(matched_density(driver, "rep_diode", BRANCH_A, driver.point["vgs"],
+    add(matched_density(driver, "rep_diode", BRANCH_A, driver.point["vgs"],
                                   "holds the replica node one driver Vsg below vdd, like o1"))
     add(matched_density(driver, "src_vcn", BRANCH_A, 0.5, "feeds the NMOS cascode-bias diode"))
     add(matched_density(driver, "src_rz", BRANCH_A, 0.2, "feeds the nulling-resistor bias diode"))
@@ -211,26 +212,36 @@ def size(corner=CORNER, supply=SUPPLY):
     for device in stack:
         add(device)
     # Take the triode conductance at zero drain voltage as n times the diode's gm
-    # per W/L (its source transconductance), with the slope factor n from the
-    # largest gm/ID of the table, where the device is in weak inversion
-    slope = 1 / (THERMAL_VOLTAGE * max(high for _, high in n.ranges(4.0, 0.8)))
+    # per W/L, which is its source transconductance
     stack_ratio = stack[0].width / (stack[0].length * len(stack))
-    conductance_per_ratio = slope * stack[0].gm_id * BRANCH_A / stack_ratio
+    conductance_per_ratio = slope_factor(n, 4.0) * stack[0].gm_id * BRANCH_A / stack_ratio
     ratio = 1 / (rz * conductance_per_ratio)
     rz_length = 4.0 if ratio < 0.42 else 1.0
     add(Device("rz", "n", snap(ratio * rz_length), rz_length, 0.0, 0.0, 0.0,
                f"triode, {rz / 1e3:.0f} kOhm, (1 + CL/Cc)/gm2 puts the zero on the second pole",
                {}))
-    del replica
 
-    # Estimate the DC gain and the poles
-    cascode_gain_n = devices["casc_p"].point["gm_gds"]
-    cascode_gain_p = devices["lcasc_o"].point["gm_gds"]
-    rout_n = cascode_gain_n / devices["in_p"].gds
-    rout_p = cascode_gain_p / devices["load_o"].gds
+    # Estimate the DC gain at the drain voltages of the centre operating point
+    tail_node = VREF - pair.point["vgs"]
+    o1 = supply - driver.point["vgs"]
+    drains = {"in_p": PAIR_VDS, "casc_p": o1 - tail_node - PAIR_VDS, "load_o": MIRROR_VSD,
+              "lcasc_o": supply - MIRROR_VSD - o1, "drive": supply - VREF, "sink0": VREF}
+    tables = {"n": n, "p": p}
+
+    def intrinsic(name):
+        device = devices[name]
+        return tables[device.kind].at(device.length, drains[name], device.gm_id)["gm_gds"]
+
+    # Count the cascodes' body transconductance, which adds (n - 1) gm because
+    # their sources move with the signal
+
+    def conductance(name):
+        return devices[name].gm / intrinsic(name)
+
+    rout_n = slope_factor(n, cascode.length) * intrinsic("casc_p") / conductance("in_p")
+    rout_p = slope_factor(p, pcascode.length) * intrinsic("lcasc_o") / conductance("load_o")
     first = pair.gm * (rout_n * rout_p / (rout_n + rout_p))
-    sink_gds = unit.gds * counts["sink"]
-    second = driver.gm / (driver.gds + sink_gds)
+    second = driver.gm / (conductance("drive") + conductance("sink0") * counts["sink"])
     cc_side = round(mim_side(CC_F), 2)
     currents = {"reference": IBIAS_A, "tail": tail_current, "second stage": SECOND_STAGE_A,
                 "bias branches": (counts["sink_vcp"] + counts["sink_rep"]) * UNIT_A}

@@ -18,6 +18,7 @@ sign-off configuration after extraction.
 | `guard_ring_n_4u`, `_6u`, `_10u` | the n-well variant: n+ tap ring on `vdd` around one pfet_01v8 | `d`, `g`, `s`, `vdd` |
 | `diff_pair_n_2u`, `_4u`, `_12u` | interdigitated nfet_01v8 pair of 2/0.5 µm, 4/0.15 µm and 12/1 µm a side, in the unit order abba (abbaabba for the 12 µm pair), with a dummy finger at each end, in a p-tap guard ring on `vss`; the 12/1 µm pair is the amplifier's input pair | `d_a`, `d_b`, `g_a`, `g_b`, `s`, `vss` |
 | `mirror_n_1to1`, `_1to2`, `_1to4` | nfet_01v8 current mirror of ratio 1:1, 1:2 and 1:4 from unit fingers of 2/1 µm, with the reference (r) diode-connected, in the unit orders roor, oro and ooroo, with a dummy finger at each end, in a p-tap guard ring on `vss` | `d_ref`, `d_out`, `vss` |
+| `cesura_ota` | the amplifier's two-stage Miller OTA, sized by gm/ID in code (cesura/sizing/ota.py); netlist only, no layout yet | `vdd`, `vss`, `inp`, `inn`, `out`, `ibias` (1 µA sunk), `o1` (first-stage output, for the boost capacitor) |
 | `tgate_1u`, `tgate_4u`, `tgate_16u` | transmission gate of 1/2 µm, 4/8 µm and 16/32 µm (nfet/pfet width, L = 0.15 µm) with its own inverter; the 16/32 µm gate is the PGA's switch | `a`, `b`, `en`, `vdd`, `vss` |
 
 In every array each group holds an even number of units, placed as pairs that are
@@ -54,7 +55,7 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 | `make test` | the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
 | `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
-| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json, then runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes build/characterise/mismatch.json |
+| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json, then runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes build/characterise/mismatch.json, then runs the OTA's benches on its schematic and writes build/characterise/ota.json |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
 sky130-hdl21 7.0.0. Netlists are written through Hdl21 and sky130-hdl21. If Hdl21
@@ -132,4 +133,21 @@ step cuts a segment out of a built ring (tests/faults/ring_gap.py), and
 finger of side a of every pair with its neighbour of side b, and `make check-geometry`
 must then fail because the centroids of a and b differ.
 
-The figures of the last recorded runs are in doc/cap_ratio.rst and doc/tgate.rst.
+### The OTA
+
+`cesura_ota` is written by cesura/pga/ota.py from the sizes that cesura/sizing/ota.py
+computes from the gm/ID tables (`python -m cesura.sizing.ota` prints them with their
+reasons and the predicted DC gain and unity-gain frequency). signoff/pga.toml lists it
+with its schematic and `layout = ""`, and holds its characterisation benches, which no
+row of the specification reads yet: `ota_gain` (DC gain with the output held from
+0.30 V to 1.50 V, supply current and bias voltages), `ota_loop` (loop gain with the phi2
+networks of gains 1 and 64 and with the phi1 load and a 12 pF boost capacitor),
+`ota_noise` (input-referred density and the noise frozen on the array in phi1) and
+`ota_offset` (input offset in unity feedback). `make characterise` runs the first three
+with `signoff sim --schematic` at the five corners and at the slow-cold crossing
+(`--corner ss_1v62_85c --at temp=-40`) and the offset bench over 40 samples at tt, and
+`make doc` writes doc/ota.rst. `signoff run signoff/pga.toml` ends in `SIGNOFF OPEN`
+until the amplifier's own benches and layout exist.
+
+The figures of the last recorded runs are in doc/cap_ratio.rst, doc/tgate.rst and
+doc/ota.rst.

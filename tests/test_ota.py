@@ -129,14 +129,13 @@ def test_reads_every_figure():
 @pytest.mark.parametrize("changes", [
     {"idd_ua": None},             # missing figure
     {"gain_db_900": None},        # missing gain level
-    {"gbw": None, "vcn_v": "1.1x"},  # garbled number
+    {"vcn_v": "1.1x"},            # garbled number
     {"rz_kohm": "nan"},           # not finite
     {"gain_db_450": "inf"},       # not finite
     {"o1_v": "-0.4"},             # negative
     {"vds_in_v": "0"},            # zero
 ])
 def test_bad_logs_fail(changes):
-    changes.pop("gbw", None)
     print(changes)
     with pytest.raises(CharacterisationError):
         bench.parse_log(gain_log(**changes), bench.FIGURES["ota_gain"])

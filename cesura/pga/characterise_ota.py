@@ -57,9 +57,6 @@ VCN_V = (1.01, 1.20)
 LOW_SUPPLY = 1.62
 CENTRE_TOLERANCE_V = 0.01
 
-NUMBER = r"([-+0-9.eEinfaINFA]+)"
-
-
 def parse_log(text, figures):
     """Return {figure: value} from one run log, every figure printed exactly once."""
     line_form = re.compile(rf"^\s*({'|'.join(map(re.escape, figures))})\s*=\s*(\S+)\s*$")
@@ -125,7 +122,7 @@ def signoff_sim(benches, out, corner, at=(), samples=None):
 # Figures from the parsed runs
 
 def output_range(gains, floor=GAIN_EDGE_DB):
-    """Return (low_mv, high_mv) of the levels around vref over which the gain stays at floor or more.
+    """Return (low_mv, high_mv) of the levels around vref where the gain stays at floor or more.
 
     A bound on the end of the swept grid is returned as that end.
     """
@@ -369,7 +366,8 @@ def render(data, sizing=None):
         row("Input noise at 100 kHz (nV/√Hz)", "", "vn_100k_nv", "{:.0f}"),
         row("Noise frozen in phi1 (µV rms)", "", "vn_phi1_uv", "{:.1f}"),
     ]
-    ends = {"range_low_v": (LEVELS_MV[0], "≤ {:.2f}"), "range_high_v": (LEVELS_MV[-1], "≥ {:.2f}")}
+    ends = {"range_low_v": (LEVELS_MV[0], "≤ {:.2f}"),
+            "range_high_v": (LEVELS_MV[-1], "≥ {:.2f}")}
     for line in rows:
         key = {"Output range, low end (V)": "range_low_v",
                "Output range, high end (V)": "range_high_v"}.get(line[0])

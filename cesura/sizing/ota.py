@@ -164,7 +164,8 @@ def size(corner=CORNER, supply=SUPPLY):
     # Size the input pair from what the tail leaves it
     pair_current = (tail_current - BRANCH_A) / 2
     pair = add(sized(n, "in_p", "n", 2.0, PAIR_VDS, PAIR_GM_ID, pair_current,
-                     "weak inversion for gm per current; 2 um for flicker noise, gain and matching"))
+                     "weak inversion for gm per current; 2 um for flicker noise, gain and "
+                     "matching"))
     add(matched_density(pair, "in_n", pair_current, PAIR_VDS, "the other half of the pair"))
 
     # Size the cascodes, mirror and second stage
@@ -188,8 +189,8 @@ def size(corner=CORNER, supply=SUPPLY):
                               "for the mirror"):
         add(device)
 
-    # Set the NMOS cascode gate from the pair's own tail node
-    # Take no body allowance here, because the diode stands on the tail node too
+    # Set the NMOS cascode gate from the pair's own tail node, with no body
+    # allowance, because the diode stands on the tail node too
     target = cascode.point["vgs"] + PAIR_VDS
     for device in diode_stack(n, "vcn_diode", "n", 4.0, target, BRANCH_A,
                               f"Vgs {target:.3f} V above the tail node, the cascode's Vgs "
@@ -198,19 +199,21 @@ def size(corner=CORNER, supply=SUPPLY):
 
     # Copy the second stage at its density for the replica node
     add(matched_density(driver, "rep_diode", BRANCH_A, driver.point["vgs"],
-                                  "holds the replica node one driver Vsg below vdd, like o1"))
+                        "holds the replica node one driver Vsg below vdd, like o1"))
     add(matched_density(driver, "src_vcn", BRANCH_A, 0.5, "feeds the NMOS cascode-bias diode"))
     add(matched_density(driver, "src_rz", BRANCH_A, 0.2, "feeds the nulling-resistor bias diode"))
 
     # Size the nulling resistor against the second stage's gm
     gm2 = driver.gm
     rz = (1 + LOAD_F / CC_F) / gm2
+
     # Bias the triode device from a diode in strong inversion, where its square law holds
     rz_vgs = n.at(4.0, 0.8, RZ_GM_ID)["vgs"]
     stack = diode_stack(n, "rz_diode", "n", 4.0, rz_vgs, BRANCH_A,
                         "strong inversion, so that the triode device follows its square law")
     for device in stack:
         add(device)
+
     # Take the triode conductance at zero drain voltage as n times the diode's gm
     # per W/L, which is its source transconductance
     stack_ratio = stack[0].width / (stack[0].length * len(stack))
@@ -232,12 +235,11 @@ def size(corner=CORNER, supply=SUPPLY):
         device = devices[name]
         return tables[device.kind].at(device.length, drains[name], device.gm_id)["gm_gds"]
 
-    # Count the cascodes' body transconductance, which adds (n - 1) gm because
-    # their sources move with the signal
-
     def conductance(name):
         return devices[name].gm / intrinsic(name)
 
+    # Count the cascodes' body transconductance, which adds (n - 1) gm because
+    # their sources move with the signal
     rout_n = slope_factor(n, cascode.length) * intrinsic("casc_p") / conductance("in_p")
     rout_p = slope_factor(p, pcascode.length) * intrinsic("lcasc_o") / conductance("load_o")
     first = pair.gm * (rout_n * rout_p / (rout_n + rout_p))
@@ -251,6 +253,7 @@ def size(corner=CORNER, supply=SUPPLY):
 
 
 def report(sizing):
+    """Return the sizes with their reasons and the predicted figures, as printed lines."""
     lines = [f"{'device':<10} {'kind':<4} {'W um':>7} {'L um':>5} {'I uA':>6} {'gm/ID':>6}  reason"]
     for d in sizing.devices.values():
         lines.append(f"{d.name:<10} {d.kind:<4} {d.width:7.2f} {d.length:5.2f} "

@@ -1,4 +1,4 @@
-* ota_noise: input-referred noise of cesura_ota, and its noise frozen on the array in phi1
+* ota_noise: input-referred noise of cesura_ota, its noise frozen on the array in phi1 and its phi2 noise at gain 64
 
 * Copy o is open loop with the output at vref, as in the gain bench, and gives
 * the input-referred density. Copy r is the phi1 configuration of the loop
@@ -22,6 +22,19 @@ Csr outr 0 {164*cu}
 Clr outr 0 2p
 Cbr o1r outr {cb}
 
+* Copy g is the phi2 configuration at gain 64: 2 units of feedback, 128 of
+* input on vin (grounded for noise) and 34 more on the summing node, closed at
+* DC through 1 GH. Its output noise from the sample rate up, over 64, is the
+* phi2 term at the input.
+Irefg vdd ibg 1u
+Vpg inpg 0 dc {vref} ac 1
+Xg vdd 0 inpg sumg outg ibg o1g cesura_ota
+Lg outg sumg 1g
+Cfg outg sumg {2*cu}
+Cing sumg 0 {128*cu}
+Csg sumg 0 {34*cu}
+Clg outg 0 2p
+
 .control
 * input-referred density at 1 kHz and 100 kHz
 noise v(outo) vpo dec 1 1k 100k
@@ -39,5 +52,12 @@ noise v(outr) vpr dec 20 16k 1g
 setplot noise2
 let vn_phi1_uv = onoise_total * 1e6
 print vn_phi1_uv
+destroy all
+
+* phi2 noise at gain 64, referred to the input
+noise v(outg) vpg dec 20 16k 1g
+setplot noise2
+let vn_phi2_in_uv = onoise_total * 1e6 / 64
+print vn_phi2_in_uv
 .endc
 .end

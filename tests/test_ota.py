@@ -224,7 +224,7 @@ def condition(**changes):
     gain["out_centre_v"] = 0.9
     loop = {name: 1.0 for name in bench.FIGURES["ota_loop"]}
     noise = {"vn_1k_nv": 300.0, "vn_100k_nv": 60.0, "f_1k_hz": 1e3, "f_100k_hz": 1e5,
-             "vn_phi1_uv": 90.0}
+             "vn_phi1_uv": 90.0, "vn_phi2_in_uv": 30.0}
     for name, value in changes.items():
         for table in (gain, loop, noise):
             if name in table:
@@ -301,3 +301,15 @@ def test_predicted_gain_and_unity_gain_frequency_at_tt(sized):
     # Allow a factor of 1.41 (3 dB), so that a factor of 2 either way fails
     assert abs(sized.gain_db - measured["gain_centre_db"]) < 3.0
     assert 1 / math.sqrt(2) < sized.gbw_hz / measured["gbw_hz"] < math.sqrt(2)
+
+
+@pytest.mark.signed
+@pytest.mark.xfail(strict=True, reason="the OTA's noise factor is about 6, not the budget's 2, "
+                   "so the phi2 term is about 1.8 times the estimate")
+def test_phi2_noise_term_against_the_budget_at_tt(sized):
+    if not RESULTS.is_file():
+        pytest.fail(f"{RESULTS} is not written: run 'make characterise' first")
+    measured = json.loads(RESULTS.read_text())["figures"]["tt"]["vn_phi2_in_uv"]
+    estimate = sizing.phi2_noise_estimate(sized) * 1e6
+    print(f"phi2 noise at gain 64: estimate {estimate:.1f} uV, bench {measured:.1f} uV")
+    assert 1 / math.sqrt(2) < measured / estimate < math.sqrt(2)

@@ -37,7 +37,8 @@ FIGURES = {
     "ota_gain": GAIN_FIGURES,
     "ota_loop": ("ugf_g1_hz", "ugf_g64_hz", "ugf_phi1_hz", "gbw_hz", "pm_g1_deg", "pm_g64_deg",
                  "pm_phi1_deg"),
-    "ota_noise": ("vn_1k_nv", "vn_100k_nv", "f_1k_hz", "f_100k_hz", "vn_phi1_uv"),
+    "ota_noise": ("vn_1k_nv", "vn_100k_nv", "f_1k_hz", "f_100k_hz", "vn_phi1_uv",
+                  "vn_phi2_in_uv"),
     "ota_offset": ("vos_mv",),
 }
 # Figures that may take either sign; every other one must be positive
@@ -157,7 +158,7 @@ def summarise(gain, loop, noise):
             "rz_kohm": gain["rz_kohm"], "gm2_us": gain["gm2_us"],
             **{name: loop[name] for name in FIGURES["ota_loop"]},
             "vn_1k_nv": noise["vn_1k_nv"], "vn_100k_nv": noise["vn_100k_nv"],
-            "vn_phi1_uv": noise["vn_phi1_uv"]}
+            "vn_phi1_uv": noise["vn_phi1_uv"], "vn_phi2_in_uv": noise["vn_phi2_in_uv"]}
 
 
 def misses(label, figures, supply):
@@ -329,7 +330,9 @@ def render(data, sizing=None):
         "noise density is referred to the input. The phi1 noise is the output noise of "
         "the phi1 configuration integrated from 16 kHz to 1 GHz, which is what the array "
         "holds when phi1 ends, because the offset storage cancels what lies below the "
-        "sample rate. The supply current includes the 1 µA reference.", 80)
+        "sample rate. The phi2 noise is the output noise of the gain-64 network (2 units "
+        "of feedback, 128 of input on a grounded vin) from 16 kHz to 1 GHz, divided by "
+        "64. The supply current includes the 1 µA reference.", 80)
     run = (f"Run: ``{data['run']}`` (``signoff sim {data['config']} ota_gain ota_loop "
            f"ota_noise --schematic`` at the five corners and at ss_1v62_85c with "
            f"``--at temp=-40``, and ``ota_offset --samples {data['samples']}`` at tt). Deck "
@@ -365,6 +368,9 @@ def render(data, sizing=None):
         row("Input noise at 1 kHz (nV/√Hz)", "", "vn_1k_nv", "{:.0f}"),
         row("Input noise at 100 kHz (nV/√Hz)", "", "vn_100k_nv", "{:.0f}"),
         row("Noise frozen in phi1 (µV rms)", "", "vn_phi1_uv", "{:.1f}"),
+        row("Phi2 noise at gain 64, at the input (µV rms)",
+            f"{ota_sizing.phi2_noise_estimate(sizing) * 1e6:.1f} (budget, nf = 2)",
+            "vn_phi2_in_uv", "{:.1f}"),
     ]
     ends = {"range_low_v": (LEVELS_MV[0], "≤ {:.2f}"),
             "range_high_v": (LEVELS_MV[-1], "≥ {:.2f}")}
@@ -375,7 +381,7 @@ def render(data, sizing=None):
             end, form = ends[key]
             line[2:] = [form.format(figures[c][key]) if round(figures[c][key] * 1000) == end
                         else f"{figures[c][key]:.2f}" for c in conditions]
-    product = rows[-4]
+    product = rows[-5]
     product[2:] = [f"{figures[c]['rz_kohm'] * figures[c]['gm2_us'] * 1e-3:.1f}"
                    for c in conditions]
     lines += report.grid(header, rows)
@@ -401,6 +407,14 @@ def render(data, sizing=None):
         "above the phi1 crossover the second stage's noise reaches the output unfiltered "
         "by the loop. A bypass capacitor on the bias line and the amplifier's closed-loop "
         "phase-one noise bench come next.", 80)
+    ratio = figures["tt"]["vn_phi2_in_uv"] / (ota_sizing.phi2_noise_estimate(sizing) * 1e6)
+    lines += [""] + textwrap.wrap(
+        f"The phi2 noise term at tt is {ratio:.1f} times the budget's estimate with a "
+        "noise factor of 2, so the OTA's own noise factor is about "
+        f"{2 * ratio ** 2:.0f}. In a noise-summary run of the gain-64 network at tt, "
+        "the input pair gave the largest share, about equally from thermal and flicker "
+        "noise above the sample rate, and the pfet load the next, which the budget's "
+        "factor of 2 leaves out.", 80)
     lines += [""] + textwrap.wrap(
         "The phi1 margin is read with an ideal reset. The reset T-switch and its "
         "resistance at the slow-cold crossing will lower it, so the amplifier's loop "

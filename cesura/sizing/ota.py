@@ -38,6 +38,7 @@ BODY_ALLOWANCE = 0.04
 PAIR_GM_ID = 22.0
 RZ_GM_ID = 11.0
 THERMAL_VOLTAGE = 0.02585
+BOLTZMANN = 1.380649e-23
 
 GRID = 0.01
 
@@ -252,6 +253,17 @@ def size(corner=CORNER, supply=SUPPLY):
                   gm2 / (2 * math.pi * LOAD_F), currents)
 
 
+def phi2_noise_estimate(sizing, noise_factor=2.0, temperature=300.15):
+    """Return the budget's phi2 noise term at the input at gain 64, in V rms.
+
+    It is sqrt(nf kT beta (Csum/Cin)^2 / Cc) with 2 of 164 units in feedback and
+    128 on the input.
+    """
+    beta, gain_factor = 2 / 164, 164 / 128
+    return math.sqrt(noise_factor * BOLTZMANN * temperature * beta * gain_factor ** 2
+                     / sizing.cc_f)
+
+
 def report(sizing):
     """Return the sizes with their reasons and the predicted figures, as printed lines."""
     lines = [f"{'device':<10} {'kind':<4} {'W um':>7} {'L um':>5} {'I uA':>6} {'gm/ID':>6}  reason"]
@@ -260,6 +272,8 @@ def report(sizing):
                      f"{d.current * 1e6:6.2f} {d.gm_id:6.1f}  {d.reason}")
     lines.append(f"Cc {sizing.cc_f * 1e12:.3f} pF ({sizing.cc_side:.2f} um side), "
                  f"Rz {sizing.rz_ohm / 1e3:.1f} kOhm")
+    lines.append(f"phi2 noise at gain 64: {phi2_noise_estimate(sizing) * 1e6:.1f} uV at the input "
+                 "with a noise factor of 2")
     lines.append(f"predicted: DC gain {sizing.gain_db:.1f} dB, GBW {sizing.gbw_hz / 1e6:.2f} MHz, "
                  f"second pole {sizing.p2_hz / 1e6:.2f} MHz, supply "
                  f"{sum(sizing.currents.values()) * 1e6:.2f} uA")

@@ -142,7 +142,8 @@ with its schematic and `layout = ""`, and holds its characterisation benches, wh
 row of the specification reads yet: `ota_gain` (DC gain with the output held from
 0.30 V to 1.50 V, supply current and bias voltages), `ota_loop` (loop gain with the phi2
 networks of gains 1 and 64 and with the phi1 load and a 12 pF boost capacitor),
-`ota_noise` (input-referred density and the noise frozen on the array in phi1) and
+`ota_noise` (input-referred density, the noise frozen on the array in phi1 and the phi2
+noise at gain 64) and
 `ota_offset` (input offset in unity feedback). `make characterise` runs the first three
 with `signoff sim --schematic` at the five corners and at the slow-cold crossing
 (`--corner ss_1v62_85c --at temp=-40`) and the offset bench over 40 samples at tt, and

@@ -108,14 +108,12 @@ def test_ratio_spread_against_the_kit_formula(ratio, kit_model):
                    "unit, about six times the combined models' sw_mm_cmim of 0.47 %·um, which "
                    "signoff loads and the samples follow")
 def test_gain_sixteen_spread_against_the_gain_budget(kit_model):
-    from dataclasses import replace
-
     from cesura.sizing import budget as budgets
 
     row = figures()["ratios"]["ca/cf1a"]
     spec = array_spec()
     model = budgets.kit_mim()
-    booked = replace(model, slope_pct_um=max(model.slope_pct_um, budgets.binned_slope()))
+    booked = budgets.booked_model(model, budgets.binned_slope())
     budget = booked.unit_sigma_pct(spec.side) * math.sqrt(
         1 / spec.groups["ca"] + 1 / spec.groups["cf1a"])
     print(f"ca/cf1a: sigma {row['sigma_pct']:.4f} % over 40 samples, gain budget {budget:.3f} %")

@@ -224,7 +224,8 @@ def condition(**changes):
     gain["out_centre_v"] = 0.9
     loop = {name: 1.0 for name in bench.FIGURES["ota_loop"]}
     noise = {"vn_1k_nv": 300.0, "vn_100k_nv": 60.0, "f_1k_hz": 1e3, "f_100k_hz": 1e5,
-             "vn_phi1_uv": 90.0, "vn_phi2_in_uv": 30.0}
+             "vn_phi1_uv": 90.0, "vn_phi1_t_uv": 88.0, "vn_reset_uv": 10.0,
+             "vn_phi2_in_uv": 30.0}
     for name, value in changes.items():
         for table in (gain, loop, noise):
             if name in table:
@@ -312,4 +313,53 @@ def test_phi2_noise_term_against_the_budget_at_tt(sized):
     measured = json.loads(RESULTS.read_text())["figures"]["tt"]["vn_phi2_in_uv"]
     estimate = sizing.phi2_noise_estimate(sized) * 1e6
     print(f"phi2 noise at gain 64: estimate {estimate:.1f} uV, bench {measured:.1f} uV")
+    assert 1 / math.sqrt(2) < measured / estimate < math.sqrt(2)
+
+
+def test_edge_target_from_the_budget_just_past_its_limit():
+    assert bench.misses("x", passing(gain_edge_db=85.5), 1.8, edge_db=85.5) == []
+    assert len(bench.misses("x", passing(gain_edge_db=85.49), 1.8, edge_db=85.5)) == 1
+
+
+@pytest.fixture(scope="module")
+def budget():
+    from cesura.sizing import budget as budgets
+
+    return budgets.compute(budgets.read_limits(), budgets.kit_mim(), budgets.binned_slope(),
+                           progress=lambda text: None)
+
+
+@pytest.mark.parametrize("deck", ["benches/ota_loop.sp", "benches/ota_noise.sp"])
+def test_benches_use_the_budgets_boost_capacitor(budget, deck):
+    text = pathlib.Path(deck).read_text()
+    found = re.findall(r"^\.param\b.*\bcb\s*=\s*([0-9.]+)p\b", text, re.M)
+    print(f"{deck}: Cb {found} pF, budget {budget.boost.boost_pf} pF")
+    assert [float(value) for value in found] == [budget.boost.boost_pf]
+
+
+@pytest.mark.signed
+def test_reset_switch_noise_against_the_budget_at_tt(budget):
+    if not RESULTS.is_file():
+        pytest.fail(f"{RESULTS} is not written: run 'make characterise' first")
+    measured = json.loads(RESULTS.read_text())["figures"]["tt"]["vn_reset_uv"]
+    estimate = bench.reset_budget_uv(budget)
+    print(f"reset switch's share on the summing node: budget {estimate:.1f} uV, "
+          f"bench {measured:.1f} uV")
+
+    # The closed loop takes a little off kT/C; a factor of 2 either way fails
+    assert 0.5 < measured / estimate < 1.05
+
+
+@pytest.mark.signed
+@pytest.mark.xfail(strict=True, reason="above the phi1 crossover the second stage and the 1:20 "
+                   "bias mirror reach the summing node unfiltered, so the OTA's phase-one share "
+                   "is several times the budget's nf of 2 over Cc plus Cb")
+def test_frozen_ota_noise_against_the_budget_at_tt(budget):
+    if not RESULTS.is_file():
+        pytest.fail(f"{RESULTS} is not written: run 'make characterise' first")
+    tt = json.loads(RESULTS.read_text())["figures"]["tt"]
+    measured = math.sqrt(tt["vn_phi1_t_uv"] ** 2 - tt["vn_reset_uv"] ** 2)
+    estimate = bench.frozen_budget_uv(budget)
+    print(f"OTA's phase-one share on the summing node: budget {estimate:.1f} uV, "
+          f"bench {measured:.1f} uV")
     assert 1 / math.sqrt(2) < measured / estimate < math.sqrt(2)

@@ -38,7 +38,7 @@ FIGURES = {
     "ota_loop": ("ugf_g1_hz", "ugf_g64_hz", "ugf_phi1_hz", "gbw_hz", "pm_g1_deg", "pm_g64_deg",
                  "pm_phi1_deg"),
     "ota_noise": ("vn_1k_nv", "vn_100k_nv", "f_1k_hz", "f_100k_hz", "vn_phi1_uv",
-                  "vn_phi2_in_uv"),
+                  "vn_phi1_t_uv", "vn_reset_uv", "vn_phi2_in_uv"),
     "ota_offset": ("vos_mv",),
 }
 # Figures that may take either sign; every other one must be positive
@@ -158,15 +158,16 @@ def summarise(gain, loop, noise):
             "rz_kohm": gain["rz_kohm"], "gm2_us": gain["gm2_us"],
             **{name: loop[name] for name in FIGURES["ota_loop"]},
             "vn_1k_nv": noise["vn_1k_nv"], "vn_100k_nv": noise["vn_100k_nv"],
-            "vn_phi1_uv": noise["vn_phi1_uv"], "vn_phi2_in_uv": noise["vn_phi2_in_uv"]}
+            "vn_phi1_uv": noise["vn_phi1_uv"], "vn_phi1_t_uv": noise["vn_phi1_t_uv"],
+            "vn_reset_uv": noise["vn_reset_uv"], "vn_phi2_in_uv": noise["vn_phi2_in_uv"]}
 
 
-def misses(label, figures, supply):
+def misses(label, figures, supply, edge_db=GAIN_EDGE_DB):
     """Return the design targets that one condition misses, a line each."""
     found = []
     if figures["gain_centre_db"] < GAIN_CENTRE_DB:
         found.append(f"{label}: gain {figures['gain_centre_db']:.1f} dB at vref")
-    if figures["gain_edge_db"] < GAIN_EDGE_DB:
+    if figures["gain_edge_db"] < edge_db:
         found.append(f"{label}: gain {figures['gain_edge_db']:.1f} dB at vref ± 0.45 V")
     if figures["gbw_hz"] < GBW_HZ:
         found.append(f"{label}: unity-gain frequency {figures['gbw_hz'] / 1e6:.2f} MHz")
@@ -252,11 +253,15 @@ CONDITION_NAMES = {"tt": "tt, 1.8 V, 27 °C", "ss_1v62_85c": "ss, 1.62 V, 85 °C
                    "fs": "fs, 1.8 V, 27 °C", "ss_1v62_n40c": "ss, 1.62 V, −40 °C"}
 
 
-def render(data, sizing=None):
+def render(data, sizing=None, budget=None):
     """Write the OTA's figures against its design targets as reStructuredText."""
+    from cesura.sizing import budget as budgets
     from cesura.sizing import ota as ota_sizing
 
     sizing = sizing or ota_sizing.size()
+    budget = budget or budgets.compute(budgets.read_limits(), budgets.kit_mim(),
+                                       budgets.binned_slope(), progress=lambda text: None)
+    edge_db = max(GAIN_EDGE_DB, budget.edge_db)
     figures = data["figures"]
     conditions = data["conditions"]
     lines = [
@@ -325,7 +330,8 @@ def render(data, sizing=None):
         "loop gain is read with the phi2 network of gain 1 (32 of 164 units of 102.2 fF "
         "in feedback, about 4.7 pF on the output with the 2 pF load), of gain 64 (2 of "
         "164 units) and with the phi1 load (the whole array and the 2 pF load in unity "
-        "feedback, with a 12 pF boost capacitor from o1 to out and an ideal reset). The "
+        f"feedback, with the budget's {budget.boost.boost_pf:g} pF boost capacitor from o1 to "
+        "out and an ideal reset). The "
         "unity-gain frequency is that of the open-loop gain with the gain-1 load. The "
         "noise density is referred to the input. The phi1 noise is the output noise of "
         "the phi1 configuration integrated from 16 kHz to 1 GHz, which is what the array "
@@ -347,8 +353,8 @@ def render(data, sizing=None):
 
     rows = [
         row("DC gain at vref (dB)", "≥ 90", "gain_centre_db", "{:.1f}"),
-        row("DC gain at vref − 0.45 V (dB)", "≥ 84", "gain_low_db", "{:.1f}"),
-        row("DC gain at vref + 0.45 V (dB)", "≥ 84", "gain_high_db", "{:.1f}"),
+        row("DC gain at vref − 0.45 V (dB)", f"≥ {edge_db:g}", "gain_low_db", "{:.1f}"),
+        row("DC gain at vref + 0.45 V (dB)", f"≥ {edge_db:g}", "gain_high_db", "{:.1f}"),
         row("Output range, low end (V)", "≤ 0.45", "range_low_v", "{:.2f}"),
         row("Output range, high end (V)", "≥ 1.35", "range_high_v", "{:.2f}"),
         row("Unity-gain frequency (MHz)", "≥ 9", "gbw_hz", "{:.2f}", 1e-6),
@@ -367,7 +373,11 @@ def render(data, sizing=None):
         row("Rz × gm2", f"{1 + 4.7 / (sizing.cc_f * 1e12):.1f}", "rz_kohm", "{:.1f}"),
         row("Input noise at 1 kHz (nV/√Hz)", "", "vn_1k_nv", "{:.0f}"),
         row("Input noise at 100 kHz (nV/√Hz)", "", "vn_100k_nv", "{:.0f}"),
-        row("Noise frozen in phi1 (µV rms)", "", "vn_phi1_uv", "{:.1f}"),
+        row("Noise frozen in phi1, ideal reset (µV rms)", "", "vn_phi1_uv", "{:.1f}"),
+        row("Phase-one noise with the T-switch (µV rms)",
+            f"{phase_one_budget_uv(budget):.1f} (budget)", "vn_phi1_t_uv", "{:.1f}"),
+        row("Reset switch's share (µV rms)", f"{reset_budget_uv(budget):.1f} (budget)",
+            "vn_reset_uv", "{:.1f}"),
         row("Phi2 noise at gain 64, at the input (µV rms)",
             f"{ota_sizing.phi2_noise_estimate(sizing) * 1e6:.1f} (budget, nf = 2)",
             "vn_phi2_in_uv", "{:.1f}"),
@@ -381,7 +391,7 @@ def render(data, sizing=None):
             end, form = ends[key]
             line[2:] = [form.format(figures[c][key]) if round(figures[c][key] * 1000) == end
                         else f"{figures[c][key]:.2f}" for c in conditions]
-    product = rows[-5]
+    product = next(line for line in rows if line[0] == "Rz × gm2")
     product[2:] = [f"{figures[c]['rz_kohm'] * figures[c]['gm2_us'] * 1e-3:.1f}"
                    for c in conditions]
     lines += report.grid(header, rows)
@@ -392,21 +402,28 @@ def render(data, sizing=None):
     lines += ["", "Targets not reached", "-------------------", ""]
     missed = []
     for label in conditions:
-        missed += misses(CONDITION_NAMES[label], figures[label], figures[label]["vdd"])
+        missed += misses(CONDITION_NAMES[label], figures[label], figures[label]["vdd"], edge_db)
     if missed:
         lines += [f"- {line}" for line in missed]
     else:
         lines += ["Every design target above is reached at every condition."]
-    best = min(figures[c]["vn_phi1_uv"] for c in conditions)
+    tt = figures["tt"]
+    frozen = math.sqrt(max(tt["vn_phi1_t_uv"] ** 2 - tt["vn_reset_uv"] ** 2, 0.0))
     lines += [""] + textwrap.wrap(
-        f"The noise frozen on the array in phi1 is {best:.0f} µV rms at best, against "
-        "about 19 µV at the summing node that the noise budget allows for this term "
-        "(24 µV at the input at gain 64). In a noise-summary run of the phi1 "
-        "configuration at tt, the second-stage driver, the bias diode (mirrored 1:20 into "
-        "the sink), the nfet cascodes and the input pair gave the largest shares, because "
-        "above the phi1 crossover the second stage's noise reaches the output unfiltered "
-        "by the loop. A bypass capacitor on the bias line and the amplifier's closed-loop "
-        "phase-one noise bench come next.", 80)
+        f"The edge-gain target of {edge_db:g} dB is the floor that the gain budget sets for "
+        f"{budget.side:g} µm units (Amplifier budgets). The phase-one noise is read on the "
+        "summing node of the phi1 loop with the planned reset T-switch (two tgate_16u in "
+        f"series, the shunt gate off), the array's {budget.side:g} µm units and the budget's "
+        f"Cb of {budget.boost.boost_pf:g} pF, from the sample rate up. A copy with a "
+        "noiseless single-pole OTA of the first stage's gm gives the reset switch's share. "
+        f"At tt the switch leaves {tt['vn_reset_uv']:.1f} µV, against "
+        f"{reset_budget_uv(budget):.1f} µV of kT/C on the summing node in the budget, a "
+        "little less with the loop closed as expected. The OTA's own share is then "
+        f"{frozen:.0f} µV, against {frozen_budget_uv(budget):.1f} µV in the budget. In a "
+        "noise-summary run of the phi1 configuration at tt, the second-stage driver, the "
+        "bias diode (mirrored 1:20 into the sink), the nfet cascodes and the input pair gave "
+        "the largest shares, because above the phi1 crossover the second stage's noise "
+        "reaches the output unfiltered by the loop.", 80)
     ratio = figures["tt"]["vn_phi2_in_uv"] / (ota_sizing.phi2_noise_estimate(sizing) * 1e6)
     lines += [""] + textwrap.wrap(
         f"The phi2 noise term at tt is {ratio:.1f} times the budget's estimate with a "
@@ -424,6 +441,30 @@ def render(data, sizing=None):
                          [[group, f"{spent['wall_s']:.1f}", f"{spent['cpu_s']:.1f}"]
                           for group, spent in data["timing"].items()])
     return "\n".join(lines) + "\n"
+
+
+def typical_noise(budget):
+    return next(n for n in budget.noise if n.temp_c == budget.limits.typical_temp)
+
+
+def to_summing_node(budget):
+    """Return the factor that takes an input-referred term at gain 64 to the summing node."""
+    from cesura.sizing import budget as budgets
+
+    inputs, _ = budgets.network_units(budgets.TOP_GAIN)
+    return inputs / budgets.summing_units()
+
+
+def reset_budget_uv(budget):
+    return typical_noise(budget).reset_uv * to_summing_node(budget)
+
+
+def frozen_budget_uv(budget):
+    return typical_noise(budget).frozen_uv * to_summing_node(budget)
+
+
+def phase_one_budget_uv(budget):
+    return math.hypot(reset_budget_uv(budget), frozen_budget_uv(budget))
 
 
 def main(argv=None):

@@ -733,6 +733,18 @@ def _digest(path):
         raise BudgetError(f"cannot read the kit's model: {error}") from None
 
 
+def booked_model(model, binned_pct_um):
+    """Return the MiM model with the larger of the combined and binned mismatch slopes."""
+    return replace(model, slope_pct_um=max(model.slope_pct_um, binned_pct_um))
+
+
+def ota_edge_floor_db(limits_path=LIMITS):
+    """Return the OTA's gain floor at the edges of the output range that the gain budget sets."""
+    limits = read_limits(limits_path)
+    edge_db, _ = choose_design(booked_model(kit_mim(), binned_slope()), limits.rows["gain_error"])
+    return edge_db
+
+
 def compute(limits, model, binned_pct_um, progress=print):
     """Run every budget and choose the unit and the boost capacitor."""
     gain_row, noise_row = limits.rows["gain_error"], limits.rows["noise"]
@@ -740,7 +752,7 @@ def compute(limits, model, binned_pct_um, progress=print):
     # Book the larger of the kit's two MiM figures
     progress("budget: choosing the unit from the gain error of every gain")
     combined_unit = choose_unit(model, gain_row)
-    booked = replace(model, slope_pct_um=max(model.slope_pct_um, binned_pct_um))
+    booked = booked_model(model, binned_pct_um)
     edge_db, unit = choose_design(booked, gain_row)
     side = unit.side if unit.side is not None else max(SIDES)
     gains = gain_error_budget(side, booked, edge_db=edge_db)
@@ -912,11 +924,11 @@ def render(budget):
 
 
 def booked_pct_um(budget):
-    return max(budget.model.slope_pct_um, budget.binned_pct_um)
+    return booked_model(budget.model, budget.binned_pct_um).slope_pct_um
 
 
 def booked_sigma_pct(budget, side):
-    return replace(budget.model, slope_pct_um=booked_pct_um(budget)).unit_sigma_pct(side)
+    return booked_model(budget.model, budget.binned_pct_um).unit_sigma_pct(side)
 
 
 def _verdict(verdict):

@@ -239,13 +239,14 @@ reasons and the predicted DC gain and unity-gain frequency). signoff/pga.toml li
 with its schematic and `layout = ""`, and holds its characterisation benches, which no
 row of the specification reads yet: `ota_gain` (DC gain with the output held from
 0.30 V to 1.50 V, supply current and bias voltages), `ota_loop` (loop gain with the phi2
-networks of gains 1 and 64 and with the phi1 load and a 12 pF boost capacitor),
-`ota_noise` (input-referred density, the noise frozen on the array in phi1 and the phi2
-noise at gain 64) and
-`ota_offset` (input offset in unity feedback). `make characterise` runs the first three
+networks of gains 1 and 64 and with the phi1 load and the budget's boost capacitor),
+`ota_noise` (input-referred density, the noise frozen on the array in phi1 with an ideal
+reset and with the planned reset T-switch of two tgate_16u, the switch's own share,
+and the phi2 noise at gain 64) and `ota_offset` (input offset in unity feedback). It
+also lists `tgate_16u`, which the phase-one noise bench uses. `make characterise` runs the first three
 with `signoff sim --schematic` at the five corners and at the slow-cold crossing
 (`--corner ss_1v62_85c --at temp=-40`) and the offset bench over 40 samples at tt, and
-`make doc` writes doc/ota.rst. `signoff run signoff/pga.toml` ends in `SIGNOFF OPEN`
+`make doc` writes the page Two-stage Miller OTA. `signoff run signoff/pga.toml` ends in `SIGNOFF OPEN`
 until the amplifier's own benches and layout exist.
 
 The figures of the last recorded runs are in the pages of doc/: Capacitor array ratio

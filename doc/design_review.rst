@@ -224,9 +224,13 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - low
      - The phi2 term is budgeted on its own and falls as 1/Cc at a fixed GBW. The
        phase-one terms come from a bench with the loop closed.
-     - Not yet covered. Each noise term against a bench: the phi2 term with .noise on
-       the OTA, the phase-one terms with a closed-loop phi1 bench (unbuilt:pga:ota,
-       unbuilt:pga:noise).
+     - Covered, with two listed misses. In the make characterise run of the OTA at tt
+       (Two-stage Miller OTA), .noise on the OTA in its gain-64 network gives a phi2
+       term of 34.0 µV at the input, against 19.2 µV estimated with a noise factor of
+       2. The closed-loop phi1 bench with the planned T-switch leaves 10.0 µV of reset
+       noise on the summing node, against 15.7 µV of kT/C, and 88 µV of OTA noise,
+       against 23.4 µV in the budget. The two OTA terms are listed misses. The stretch
+       noise bench of the amplifier is not built yet (unbuilt:pga:noise).
    * - 15
      - The area range started too low
      - A 28 pF boost capacitor kept off the summing-node parts brings the block to
@@ -234,8 +238,11 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - low
      - Cb of about 12 pF, a block of about 30,000 µm², and the floorplan's bounding
        box drawn before the OTA layout.
-     - Not yet covered. The area budget printed by make budget, with the bounding box
-       sketched from the drawn array (unbuilt:pga:gain_budget).
+     - Covered by the budget. make budget sketches the floorplan from the drawn
+       7 µm array (160.2 µm by 112.5 µm), Cb of 14.5 pF at the array's pitch overhead,
+       an estimated OTA and 25 tgate_16u, in a bounding box of 37,670 µm² against the
+       40,000 µm² row (Amplifier budgets). The drawn block is not built yet
+       (unbuilt:pga:layout).
    * - 16
      - The reset switch's own capacitance adds to the feedback capacitor
      - An extracted tgate_16u has 9.05 fF between its terminals. Two in parallel as

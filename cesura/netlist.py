@@ -34,6 +34,23 @@ class Circuit:
         self.devices.append(Device(name, model, (drain, gate, source, body),
                                    {"w": width, "l": length}))
 
+    def include(self, sub, prefix, connections):
+        """Copy the devices of another circuit, flat, with its ports on the given nets.
+
+        Inner nets and device names take the prefix, so that the written netlist
+        holds kit devices only.
+        """
+        missing = [port for port in sub.ports if port not in connections]
+        unknown = [net for net in connections if net not in sub.ports]
+        if missing or unknown:
+            raise ValueError(f"{prefix}: ports {missing} unconnected, {unknown} not ports of "
+                             f"{sub.name}")
+        for device in sub.devices:
+            nodes = tuple(connections[node] if node in connections else f"{prefix}_{node}"
+                          for node in device.nodes)
+            self.devices.append(Device(f"{prefix}_{device.name}", device.model, nodes,
+                                       dict(device.params)))
+
 
 def _number(value):
     return f"{value:g}"

@@ -43,3 +43,28 @@ def test_hdl21_refuses_unknown_model():
     circuit.devices.append(netlist.Device("r0", "nokit_resistor", ("a", "b"), {}))
     with pytest.raises(ValueError):
         netlist.hdl21_spice(circuit)
+
+
+def test_include_copies_a_cell_flat():
+    from cesura import cells
+    from cesura.primitives import tgate
+
+    spec = next(spec for spec in cells.TGATES if spec.name == "tgate_4u")
+    switch, _, _ = tgate.build(spec)
+    top = netlist.Circuit("top", ["x", "y", "clk", "vdd", "vss"])
+    top.include(switch, "s1", {"a": "x", "b": "mid", "en": "clk", "vdd": "vdd", "vss": "vss"})
+    top.include(switch, "s2", {"a": "mid", "b": "y", "en": "clk", "vdd": "vdd", "vss": "vss"})
+    print([(d.name, d.nodes) for d in top.devices])
+    assert len(top.devices) == 2 * len(switch.devices)
+    nets = {node for device in top.devices for node in device.nodes}
+    assert {"x", "y", "mid", "clk", "vdd", "vss", "s1_enb", "s2_enb"} == nets
+    assert {d.name for d in top.devices} >= {"s1_mni", "s2_mni"}
+
+
+def test_include_refuses_a_port_left_open_or_unknown():
+    sub = netlist.Circuit("sub", ["a", "b"])
+    top = netlist.Circuit("top", ["a"])
+    with pytest.raises(ValueError):
+        top.include(sub, "x", {"a": "a"})
+    with pytest.raises(ValueError):
+        top.include(sub, "x", {"a": "a", "b": "b", "c": "c"})

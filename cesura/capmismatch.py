@@ -3,17 +3,16 @@
 import argparse
 import json
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 
 from cesura import cells, kit, report
+from cesura.measure import run_timed
 from cesura.measure.caparray import BenchError, parse_capacitances
 from cesura.mismatch import MismatchError, deck_hash, signoff_version, spread
+from cesura.pelgrom import KitError, subckt_body
 
 CONFIG = "signoff/primitives.toml"
 LIMITS = "signoff/primitives.limits.toml"
@@ -61,20 +60,12 @@ def one_parameter(text, pattern, name):
 
 
 def model_body(text):
-    """Return the uncommented lines of the MiM subcircuit, continuation lines joined."""
-    match = re.search(rf"^\.subckt\s+{MODEL}\s.*?^\.ends\b", text, re.M | re.S | re.I)
-    if not match:
-        raise CapMismatchError(f"no subcircuit {MODEL} in the capacitor models")
-    lines = []
-    for line in match.group(0).splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return re.sub(r"\s+", "", "\n".join(lines))
+    """Return the uncommented MiM subcircuit, continuation lines joined, without white space."""
+    try:
+        body = subckt_body(text, MODEL)
+    except KitError as error:
+        raise CapMismatchError(str(error)) from None
+    return re.sub(r"\s+", "", body)
 
 
 def read_mim_mismatch(global_text, capacitor_text, parameter_text):
@@ -191,15 +182,7 @@ def group_table(samples, groups):
 def run_samples(samples):
     """Run the bench's samples with signoff and return their logs, wall and CPU seconds."""
     command = ["signoff", "sim", CONFIG, BENCH, "--samples", str(samples), "-j", str(CORES)]
-    print(" ".join(command), flush=True)
-    start, before = time.monotonic(), os.times()
-    result = subprocess.run(command, capture_output=True, text=True)
-    after = os.times()
-    wall = time.monotonic() - start
-    cpu = (after.children_user - before.children_user) + (after.children_system
-                                                          - before.children_system)
-    if result.returncode != 0:
-        raise CapMismatchError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    wall, cpu = run_timed(command, CapMismatchError)
     corners = report.corner_names(LIMITS)
     return sample_logs(runs_folder(), samples, corners), wall, cpu
 

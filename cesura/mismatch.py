@@ -4,17 +4,15 @@ import argparse
 import hashlib
 import json
 import math
-import os
 import pathlib
 import re
 import statistics
 import subprocess
 import sys
 import textwrap
-import time
 
 from cesura import report
-from cesura.measure import finite_figure, positive_figure
+from cesura.measure import finite_figure, positive_figure, run_timed
 from cesura.pelgrom import KitError
 
 CONFIG = "signoff/primitives.toml"
@@ -122,15 +120,7 @@ def mirror_table(logs, specs):
 def run_bench(bench, samples):
     """Run the bench's samples with signoff and return their logs, wall and CPU seconds."""
     command = ["signoff", "sim", CONFIG, bench, "--samples", str(samples), "-j", str(CORES)]
-    print(" ".join(command), flush=True)
-    start, before = time.monotonic(), os.times()
-    result = subprocess.run(command, capture_output=True, text=True)
-    after = os.times()
-    wall = time.monotonic() - start
-    cpu = (after.children_user - before.children_user) + (after.children_system
-                                                          - before.children_system)
-    if result.returncode != 0:
-        raise MismatchError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    wall, cpu = run_timed(command, MismatchError)
     return sample_logs(runs_folder(bench), samples), wall, cpu
 
 

@@ -3,7 +3,9 @@
 import math
 import os
 import pathlib
+import subprocess
 import sys
+import time
 
 
 def finite_figure(number, line, error):
@@ -39,3 +41,17 @@ def run_post(name, judge, error):
         return 1
     print("\n".join(lines))
     return 0
+
+
+def run_timed(command, error):
+    """Run a command, print it, and return its wall and CPU seconds; raise error if it fails."""
+    print(" ".join(command), flush=True)
+    start, before = time.monotonic(), os.times()
+    result = subprocess.run(command, capture_output=True, text=True)
+    after = os.times()
+    wall = time.monotonic() - start
+    cpu = (after.children_user - before.children_user
+           + after.children_system - before.children_system)
+    if result.returncode != 0:
+        raise error(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    return wall, cpu

@@ -4,18 +4,15 @@ import argparse
 import hashlib
 import json
 import math
-import os
 import pathlib
 import re
 import statistics
-import subprocess
 import sys
 import textwrap
-import time
 
 from cesura import characterise, report
 from cesura.characterise import CharacterisationError
-from cesura.measure import finite_figure, positive_figure
+from cesura.measure import finite_figure, positive_figure, run_timed
 
 CONFIG = "signoff/pga.toml"
 LIMITS = "signoff/pga.limits.toml"
@@ -109,15 +106,7 @@ def signoff_sim(benches, out, corner, at=(), samples=None):
         command += ["--at", item]
     if samples:
         command += ["--samples", str(samples)]
-    print(" ".join(command), flush=True)
-    start, before = time.monotonic(), os.times()
-    result = subprocess.run(command, capture_output=True, text=True)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system
-                                                          - before.children_system)
-    if result.returncode != 0:
-        raise CharacterisationError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    return time.monotonic() - start, cpu
+    return run_timed(command, CharacterisationError)
 
 
 # Figures from the parsed runs

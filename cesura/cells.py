@@ -63,9 +63,10 @@ def primitive_cells():
 
 def netlist_cells():
     """Yield the circuits of the amplifier's cells that have a netlist and no layout yet."""
-    from cesura.pga import ota
+    from cesura.pga import amplifier, ota
 
     yield ota.circuit()
+    yield from amplifier.circuits()
 
 
 def names():

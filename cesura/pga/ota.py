@@ -7,6 +7,7 @@ from cesura.sizing import ota as sizing
 
 NAME = "cesura_ota"
 PORTS = ["vdd", "vss", "inp", "inn", "out", "ibias", "o1"]
+PHI1_PORT = "phi1b"
 
 # Devices by net: (drain, gate, source, body); stacks are listed from the top
 CONNECTIONS = {
@@ -43,10 +44,14 @@ def stack_nets(name, count, top, bottom):
     return list(zip(nodes[:-1], nodes[1:]))
 
 
-def circuit(sized=None):
-    """Return the OTA as a Circuit of kit devices, from the sizing code's result."""
+def circuit(sized=None, phi1_tail=False):
+    """Return the OTA as a Circuit of kit devices, from the sizing code's result.
+
+    With phi1_tail the circuit gains the port phi1b, which is low during phi1 and
+    then cuts the tail units beyond sized.phi1_units off at their drains.
+    """
     sized = sized or sizing.size()
-    ota = Circuit(NAME, list(PORTS))
+    ota = Circuit(NAME, list(PORTS) + ([PHI1_PORT] if phi1_tail else []))
     devices = sized.devices
 
     # Place every device by its group, repeating the units of the current sources
@@ -57,8 +62,13 @@ def circuit(sized=None):
     if unknown:
         raise ValueError(f"no connection for {', '.join(unknown)}")
     for group, (drain, gate, source, body) in CONNECTIONS.items():
-        for device in groups[group]:
-            ota.mos(device.name, device.kind, drain, gate, source, body, device.width,
+        for k, device in enumerate(groups[group]):
+            node = drain
+            if phi1_tail and group == "tail" and k >= sized.phi1_units:
+                node = f"tail_cut{k}"
+                width, length = sizing.TAIL_SWITCH
+                ota.mos(f"cut{k}", "n", node, PHI1_PORT, drain, "vss", width, length)
+            ota.mos(device.name, device.kind, node, gate, source, body, device.width,
                     device.length)
 
     # Place the bias diode stacks, each with one gate on its diode end

@@ -35,6 +35,12 @@ MIRROR_VSD = 0.25
 # raised by this allowance.
 BODY_ALLOWANCE = 0.04
 
+# Tail units left on during phi1, where the lower gm1 keeps the phi1 loop's
+# crossover below the pole of the reset switch and the summing node; the other
+# units are cut off at their drains by an nfet switch that conducts outside phi1
+PHI1_TAIL_UNITS = 2
+TAIL_SWITCH = (1.0, 0.15)
+
 PAIR_GM_ID = 22.0
 RZ_GM_ID = 11.0
 THERMAL_VOLTAGE = 0.02585
@@ -70,6 +76,7 @@ class Sizing:
     gbw_hz: float
     p2_hz: float
     currents: dict
+    phi1_units: int = PHI1_TAIL_UNITS
 
 
 def snap(width):
@@ -135,7 +142,7 @@ def slope_factor(table, length):
     return 1 / (THERMAL_VOLTAGE * max(high for _, high in table.ranges(length, 0.9)))
 
 
-def size(corner=CORNER, supply=SUPPLY):
+def size(corner=CORNER, supply=SUPPLY, phi1_units=PHI1_TAIL_UNITS):
     """Size every device of the OTA from the gm/ID tables at one corner."""
     n = gmid.load(NFET, corner)
     p = gmid.load(PFET, corner)
@@ -161,6 +168,8 @@ def size(corner=CORNER, supply=SUPPLY):
             add(Device(f"{name}{k}", "n", unit.width, unit.length, UNIT_A, unit.gm_id, unit.vds,
                        reasons[name], unit.point))
     tail_current = counts["tail"] * UNIT_A
+    if not 1 <= phi1_units <= counts["tail"]:
+        raise ValueError(f"{phi1_units} tail units in phi1, of {counts['tail']}")
 
     # Size the input pair from what the tail leaves it
     pair_current = (tail_current - BRANCH_A) / 2
@@ -250,7 +259,7 @@ def size(corner=CORNER, supply=SUPPLY):
                 "bias branches": (counts["sink_vcp"] + counts["sink_rep"]) * UNIT_A}
     return Sizing(devices, cc_side, mim.unit_capacitance_ff(cc_side) * 1e-15, rz,
                   20 * math.log10(first * second), pair.gm / (2 * math.pi * CC_F),
-                  gm2 / (2 * math.pi * LOAD_F), currents)
+                  gm2 / (2 * math.pi * LOAD_F), currents, phi1_units)
 
 
 def phi2_noise_estimate(sizing, noise_factor=2.0, temperature=300.15):

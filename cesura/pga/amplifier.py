@@ -1,0 +1,123 @@
+"""Controlled-gain switched-capacitor amplifier"""
+
+from cesura import cells
+from cesura.netlist import Circuit
+from cesura.pga import logic, ota
+from cesura.primitives import cap_array, tgate
+from cesura.sizing import ota as ota_sizing
+from cesura.sizing import switches as sizing
+
+NAME = "cesura_pga"
+LOOP_NAME = "cesura_pga_lg"
+ENABLE_PORTS = ["ein0", "ein1", "efb0", "efb1", "efb2", "efb3", "efb4"]
+PORTS = ["vdd", "vss", "vin", "vref", "vout", "ibias", "phi1", "phi2"] + ENABLE_PORTS
+LOOP_PORTS = (["vdd", "vss", "vin", "vref", "ota", "fb", "sum", "ibias", "phi1", "phi2"]
+              + ENABLE_PORTS)
+ARRAY = "cap_array_pga_7u"
+
+# The dummy ring sits on vss, so that its plates load no reference
+DUMMY_NET = "vss"
+
+INPUT_GROUPS = {"ca": "vdd", "cb": "ein0", "cc": "ein1", "cd": "ein1"}
+FEEDBACK_GROUPS = {"cf8": "efb0", "cf4": "efb1", "cf2": "efb2", "cf1a": "efb3", "cf1b": "efb4"}
+
+GAINS = {0: 1, 1: 2, 2: 4, 3: 8, 4: 16, 5: 32, 6: 64}
+
+
+def _enables(exponent):
+    ein0 = exponent >= 5
+    ein1 = exponent >= 6
+    feedback = {0: (1, 1, 1, 1, 1), 1: (1, 0, 0, 0, 0), 2: (0, 1, 0, 0, 0),
+                3: (0, 0, 1, 0, 0)}.get(exponent, (0, 0, 0, 1, 0))
+    return dict(zip(ENABLE_PORTS, (int(ein0), int(ein1)) + feedback))
+
+
+# Enable levels for each exponent e (gain 2**e), 1 for high
+ENABLES = {e: _enables(e) for e in GAINS}
+
+
+def _tgates():
+    return {spec.name: tgate.build(spec)[0] for spec in cells.TGATES}
+
+
+def _array():
+    spec = next(spec for spec in cells.ARRAYS if spec.name == ARRAY)
+    return cap_array.build(spec)[0], spec
+
+
+def _switch(circuit, gates, name, choice, a, b, en):
+    cell, count = choice
+    for k in range(count):
+        circuit.include(gates[cell], f"{name}_{k}",
+                        {"a": a, "b": b, "en": en, "vdd": "vdd", "vss": "vss"})
+
+
+def _driver_widths(widths, choice):
+    cell, count = choice
+    scale = max(1, count * sizing.DRIVE_WEIGHT[cell])
+    return tuple(round(w * scale, 2) for w in widths)
+
+
+def circuit(loop=False, choice=None, sized=None):
+    """Return cesura_pga, or with loop its loop-gain variant cesura_pga_lg, as kit devices."""
+    choice = choice or sizing.CHOICE
+    sized = sized or ota_sizing.size()
+    gates = _tgates()
+    array, spec = _array()
+    if loop:
+        amp = Circuit(LOOP_NAME, list(LOOP_PORTS))
+        out, feedback, summing = "ota", "fb", "sum"
+    else:
+        amp = Circuit(NAME, list(PORTS))
+        out, feedback, summing = "vout", "vout", "sum"
+
+    # Place the OTA with its phi1 tail cut
+    amp.include(ota.circuit(sized, phi1_tail=True), "ota",
+                {"vdd": "vdd", "vss": "vss", "inp": "vref", "inn": summing, "out": out,
+                 "ibias": "ibias", "o1": "o1", ota.PHI1_PORT: "phi1b"})
+
+    # Place the array, top plates on the summing node
+    connections = {"top": summing, "dummy": DUMMY_NET}
+    connections.update({f"b_{group}": f"b_{group}" for group in spec.groups})
+    amp.include(array, "arr", connections)
+
+    # Invert phi1 for the shunt and the tail cut
+    logic.inverter(amp, "phi1_inv", "phi1", "phi1b")
+
+    # Switch the input groups to vin while phi2 and their enable are high
+    for group, enable in INPUT_GROUPS.items():
+        on, off = f"in_{group}", f"in_{group}_b"
+        vin_choice, vref_choice = choice.input_vin[group], choice.input_vref[group]
+        logic.nand2(amp, f"drv_{group}_nand", "phi2", enable, off,
+                    _driver_widths(logic.NAND, vref_choice))
+        logic.inverter(amp, f"drv_{group}_inv", off, on,
+                       _driver_widths(logic.INVERTER, vin_choice))
+        _switch(amp, gates, f"sw_{group}_vin", vin_choice, f"b_{group}", "vin", on)
+        _switch(amp, gates, f"sw_{group}_vref", vref_choice, f"b_{group}", "vref", off)
+
+    # Switch the feedback groups to the output while enabled, in both phases
+    for group, enable in FEEDBACK_GROUPS.items():
+        off = f"{enable}_b"
+        out_choice, vref_choice = choice.feedback_out[group], choice.feedback_vref[group]
+        logic.inverter(amp, f"drv_{group}_inv", enable, off,
+                       _driver_widths(logic.INVERTER, vref_choice))
+        _switch(amp, gates, f"sw_{group}_out", out_choice, f"b_{group}", feedback, enable)
+        _switch(amp, gates, f"sw_{group}_vref", vref_choice, f"b_{group}", "vref", off)
+
+    # Reset the summing node through the T-switch, its middle node on vref outside phi1
+    _switch(amp, gates, "rst_sum", choice.reset, summing, "rst_mid", "phi1")
+    _switch(amp, gates, "rst_out", choice.reset, "rst_mid", feedback, "phi1")
+    _switch(amp, gates, "rst_shunt", choice.shunt, "rst_mid", "vref", "phi1b")
+
+    # Place the boost capacitor, bottom plates on the output side
+    side = spec.side
+    for k in range(choice.boost_units):
+        amp.mim(f"cb_{k}", "cb_top", feedback, side, side)
+    _switch(amp, gates, "sw_cb", choice.boost_switch, "cb_top", "o1", "phi1")
+    return amp
+
+
+def circuits():
+    """Yield both cells."""
+    yield circuit()
+    yield circuit(loop=True)

@@ -1,14 +1,16 @@
 """Switch sizing of the amplifier"""
 
+import json
 import math
 import pathlib
 import re
 import resource
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from cesura import kit
 from cesura.primitives import mim
+from cesura.sizing import ota as ota_sizing
 
 ENABLE_ORDER = ["ein0", "ein1", "efb0", "efb1", "efb2", "efb3", "efb4"]
 
@@ -38,12 +40,12 @@ class Choice:
 CHOICE = Choice(
     input_vin={"ca": ("tgate_16u", 1), "cb": ("tgate_16u", 1), "cc": ("tgate_16u", 1),
                "cd": ("tgate_16u", 1)},
-    input_vref={"ca": ("tgate_16u", 1), "cb": ("tgate_16u", 1), "cc": ("tgate_16u", 1),
-                "cd": ("tgate_16u", 1)},
-    feedback_out={"cf8": ("tgate_16u", 4), "cf4": ("tgate_16u", 2), "cf2": ("tgate_16u", 1),
+    input_vref={"ca": ("tgate_1u", 2), "cb": ("tgate_1u", 2), "cc": ("tgate_1u", 2),
+                "cd": ("tgate_1u", 2)},
+    feedback_out={"cf8": ("tgate_16u", 7), "cf4": ("tgate_16u", 4), "cf2": ("tgate_16u", 2),
                   "cf1a": ("tgate_16u", 1), "cf1b": ("tgate_16u", 1)},
-    feedback_vref={"cf8": ("tgate_4u", 1), "cf4": ("tgate_4u", 1), "cf2": ("tgate_4u", 1),
-                   "cf1a": ("tgate_4u", 1), "cf1b": ("tgate_4u", 1)},
+    feedback_vref={"cf8": ("tgate_1u", 1), "cf4": ("tgate_1u", 1), "cf2": ("tgate_1u", 1),
+                   "cf1a": ("tgate_1u", 1), "cf1b": ("tgate_1u", 1)},
     reset=("tgate_4u", 1),
     shunt=("tgate_1u", 1),
     boost_switch=("tgate_16u", 1),
@@ -155,3 +157,257 @@ def run_deck(folder, text, expected):
     if missing:
         raise RunError(f"{folder}: no {', '.join(missing)} in the ngspice output")
     return figures
+
+
+def write_variant(folder, choice=None, phi1_units=None, loop=False, edit=None):
+    """Write a netlist of the amplifier with other switch sizes or phi1 tail units."""
+    from cesura import netlist
+    from cesura.pga import amplifier
+    sized = ota_sizing.size() if phi1_units is None else ota_sizing.size(phi1_units=phi1_units)
+    circuit = amplifier.circuit(loop=loop, choice=choice or CHOICE, sized=sized)
+    if edit:
+        edit(circuit)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{circuit.name}.spice"
+    path.write_text(netlist.plain_spice(circuit))
+    return path.resolve()
+
+
+def loop_deck(title, netlist_path, corner, enables, phase, binned=False):
+    """Return an AC deck of cesura_pga_lg that prints the loop's crossover and phase margin.
+
+    The loop is broken between ota and fb by a probe source, and two copies of the
+    amplifier take a voltage and a current injection there, from which the return
+    ratio follows as (Tv Ti - 1) / (Tv + Ti + 2), so that neither side's loading
+    is lost. A 1 GOhm resistor from sum to fb is the DC path of the summing node.
+    """
+    process, vdd, temp, rescap = (CORNERS | CROSSING)[corner]
+    high, low = "{vdd}", "0"
+    phi1, phi2 = (high, low) if phase == "phi1" else (low, high)
+    lines = [f"* {title}", model_lines(process, rescap, binned), f".include {netlist_path}",
+             f".temp {temp:g}", f".param vdd={vdd:g}", ".option klu",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vref vref 0 {VREF:g}", f"Vin vin 0 {VREF:g}",
+             f"Vphi1 phi1 0 {phi1}", f"Vphi2 phi2 0 {phi2}"]
+    lines += enable_sources(enables)
+    for copy in ("v", "i"):
+        lines += [f"Iref{copy} vdd ib{copy} {IBIAS_A:g}",
+                  f"X{copy} vdd vss vin vref ota{copy} fb{copy} sum{copy} ib{copy} phi1 phi2 "
+                  + " ".join(ENABLE_ORDER) + " cesura_pga_lg",
+                  f"Rdc{copy} sum{copy} fb{copy} 1g", f"Cload{copy} fb{copy} 0 {LOAD_F:g}"]
+    lines += ["Vprobev fbv otav dc 0 ac 1", "Vprobei fbi otai dc 0 ac 0", "Iinject 0 fbi dc 0 ac 1",
+              ".control", "op", "let sum_dc = v(sumv)", "print sum_dc", "ac dec 40 100 1g",
+              "let tv = -v(otav) / v(fbv)", "let ti = i(vprobei) / (1 - i(vprobei))",
+              "let t = (tv * ti - 1) / (tv + ti + 2)", "let mt = mag(t)",
+              "let pt = 180 + 180 / pi * cph(t)",
+              "meas ac ugf_hz when mt=1 fall=1", "meas ac pm_deg find pt at=ugf_hz",
+              "meas ac dc_gain find mt at=100", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def boost_on_ota(circuit):
+    """Move the boost capacitor's output plate from fb to ota, for the phi1 loop study.
+
+    With the plate on fb the probe cuts the second stage's local loop through Cb
+    as well, so the return ratio at the probe is that of both loops together.
+    """
+    from cesura.netlist import MIM_MODEL
+
+    for device in circuit.devices:
+        if device.model == MIM_MODEL and device.name.startswith("cb_"):
+            device.nodes = (device.nodes[0], "ota")
+
+
+# On-resistance budget
+
+TGATE_JSON = pathlib.Path("build/characterise/tgate.json")
+CELLS = ("tgate_1u", "tgate_4u", "tgate_16u")
+UNIT_F = mim.unit_capacitance_ff(UNIT_SIDE) * 1e-15
+INPUT_UNITS = {"ca": 32, "cb": 32, "cc": 32, "cd": 32}
+FEEDBACK_UNITS = {"cf8": 16, "cf4": 8, "cf2": 4, "cf1a": 2, "cf1b": 2}
+SIGNOFF_CORNERS = tuple(CORNERS)
+CROSSING_NAME = "ss_1v62_n40c"
+
+# The gain-1 loop crosses over at up to 2.54 MHz (Two-stage Miller OTA, Results)
+GAIN1_CROSSOVER_HZ = 2.54e6
+FEEDBACK_LAG_DEG = 10.0
+# An input switch settles the plate within a small part of the gain-64 settling
+# target of 10 us, and a vref switch within a twentieth of the 29.5 us phase
+INPUT_TAU_S = 0.2e-6
+VREF_TAU_S = 29.5e-6 / 20
+BOOST_LAG_DEG = 3.0
+PHI1_CROSSOVER_HZ = 0.3e6
+SHUNT_TAU_S = 0.1e-6
+SHUNT_NODE_F = 50e-15
+
+
+class BudgetError(Exception):
+    """The characterised gates cannot be read."""
+
+
+def read_gates(path=TGATE_JSON):
+    """Return {condition: {cell: {ron_vref, ron_max}}} from the characterisation file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path} is missing: run 'make characterise' first")
+    try:
+        figures = json.loads(path.read_text())["figures"]
+        table = {condition: {cell: {"ron_vref": float(figures[condition][cell]["ron_vref"]),
+                                    "ron_max": float(figures[condition][cell]["ron_max"])}
+                             for cell in CELLS}
+                 for condition in SIGNOFF_CORNERS + (CROSSING_NAME,)}
+    except (ValueError, KeyError, TypeError) as error:
+        raise BudgetError(f"{path} is garbled: {error!r}") from None
+    for condition, cells in table.items():
+        for cell, values in cells.items():
+            if not all(math.isfinite(v) and v > 0 for v in values.values()):
+                raise BudgetError(f"{path}: {cell} at {condition} has no on-resistance")
+    return table
+
+
+def smallest(gates, condition, figure, capacitance, tau, cells=CELLS):
+    """Return the smallest (cell, count) whose time constant with capacitance is within tau."""
+    options = []
+    for cell in cells:
+        resistance = gates[condition][cell][figure]
+        count = max(1, math.ceil(resistance * capacitance / tau - 1e-9))
+        options.append((count * DRIVE_WEIGHT[cell], -CELLS.index(cell), cell, count))
+    _, _, cell, count = min(options)
+    return cell, count
+
+
+def static_choice(gates):
+    """Choose every switch but the reset from the on-resistance budget at the crossing."""
+    crossing = CROSSING_NAME
+    lag_tau = math.tan(math.radians(FEEDBACK_LAG_DEG)) / (2 * math.pi * GAIN1_CROSSOVER_HZ)
+    boost_tau = math.tan(math.radians(BOOST_LAG_DEG)) / (2 * math.pi * PHI1_CROSSOVER_HZ)
+    worst_signoff = max(SIGNOFF_CORNERS, key=lambda c: gates[c]["tgate_16u"]["ron_vref"])
+    return {
+        "input_vin": {g: smallest(gates, crossing, "ron_max", n * UNIT_F, INPUT_TAU_S)
+                      for g, n in INPUT_UNITS.items()},
+        "input_vref": {g: smallest(gates, crossing, "ron_vref", n * UNIT_F, VREF_TAU_S)
+                       for g, n in INPUT_UNITS.items()},
+        "feedback_out": {g: smallest(gates, crossing, "ron_vref", n * UNIT_F, lag_tau,
+                                     cells=("tgate_16u",))
+                         for g, n in FEEDBACK_UNITS.items()},
+        "feedback_vref": {g: smallest(gates, crossing, "ron_vref", n * UNIT_F, VREF_TAU_S)
+                          for g, n in FEEDBACK_UNITS.items()},
+        "boost_switch": smallest(gates, worst_signoff, "ron_vref", BOOST_PF * 1e-12, boost_tau,
+                                 cells=("tgate_16u",)),
+        "shunt": smallest(gates, crossing, "ron_vref", SHUNT_NODE_F, SHUNT_TAU_S),
+    }
+
+
+def budget_lines(gates, choice):
+    """Return the on-resistance budget as printed lines."""
+    rows = [("input to vin", choice.input_vin, INPUT_UNITS, "ron_max"),
+            ("input to vref", choice.input_vref, INPUT_UNITS, "ron_vref"),
+            ("feedback to output", choice.feedback_out, FEEDBACK_UNITS, "ron_vref"),
+            ("feedback to vref", choice.feedback_vref, FEEDBACK_UNITS, "ron_vref")]
+    lines = [f"{'switch':<20} {'group':<5} {'cell':<10} {'count':>5} {'R crossing':>11} "
+             f"{'R ss 85C':>9} {'tau crossing':>13} {'tau ss 85C':>11}"]
+    for label, table, units, figure in rows:
+        for group, (cell, count) in table.items():
+            capacitance = units[group] * UNIT_F
+            r_cross = gates[CROSSING_NAME][cell][figure] / count
+            r_slow = gates["ss_1v62_85c"][cell][figure] / count
+            lines.append(f"{label:<20} {group:<5} {cell:<10} {count:5d} {r_cross:9.4g} O "
+                         f"{r_slow:7.4g} O {r_cross * capacitance * 1e9:10.3g} ns "
+                         f"{r_slow * capacitance * 1e9:8.3g} ns")
+    return lines
+
+
+# Studies
+
+RUN_FOLDER = pathlib.Path("build/study/switches")
+JOBS = 3
+RESET_CANDIDATES = ("tgate_1u", "tgate_4u", "tgate_16u")
+OFFSET_EXPONENTS = (0, 4, 6)
+OFFSET_LIMIT_V = 0.020
+UNITS_FULL = 7
+PHI1_UNIT_CANDIDATES = (7, 6, 5, 4, 3, 2)
+PHI1_EXPONENTS = (0, 6)
+MARGIN_DEG = 55.0
+SUM_GUARD_V = 0.050
+MISMATCH = {"input pair": ("ota_in_p", 1.10), "pfet load": ("ota_load_o", 1.10)}
+
+
+def run_all(jobs, progress=print):
+    """Run (label, folder, deck, expected) jobs, JOBS at a time, and return {label: figures}."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(job):
+        label, folder, text, expected = job
+        figures = run_deck(folder, text, expected)
+        progress(f"  {label}: " + ", ".join(f"{k} {v:.5g}" for k, v in figures.items()),
+                 flush=True)
+        return label, figures
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        return dict(pool.map(one, jobs))
+
+
+def widen(device_name, factor):
+    def edit(circuit):
+        matches = [d for d in circuit.devices if d.name == device_name]
+        if len(matches) != 1:
+            raise ValueError(f"{device_name} is not one device of {circuit.name}")
+        matches[0].params["w"] = round(matches[0].params["w"] * factor, 3)
+    return edit
+
+
+def offsets(figures):
+    """Return the held output's offset from vref, in V, of the last period of a run."""
+    last = max(int(k[4:]) for k in figures if k.startswith("held"))
+    return figures[f"held{last}"] - VREF
+
+
+def reset_study(folder, progress=print):
+    """Run every reset candidate at every sign-off corner and gain, with vin at vref."""
+    from cesura.pga import amplifier
+
+    jobs = []
+    for cell in RESET_CANDIDATES:
+        choice = replace(CHOICE, reset=(cell, 1))
+        path = write_variant(folder / f"reset_{cell}", choice, phi1_units=UNITS_FULL)
+        for corner in SIGNOFF_CORNERS:
+            for e in OFFSET_EXPONENTS:
+                label = f"reset {cell} {corner} gain {2 ** e}"
+                deck = transient_deck(f"reset offset, {cell}, {corner}, gain {2 ** e}", path,
+                                      corner, amplifier.ENABLES[e], VREF)
+                jobs.append((label, folder / f"reset_{cell}" / f"{corner}_e{e}", deck,
+                             ["held1"]))
+    results = run_all(jobs, progress)
+    table = {cell: {corner: {2 ** e: offsets(results[f"reset {cell} {corner} gain {2 ** e}"])
+                             for e in OFFSET_EXPONENTS} for corner in SIGNOFF_CORNERS}
+             for cell in RESET_CANDIDATES}
+    return table
+
+
+def choose_reset(table, limit=OFFSET_LIMIT_V):
+    """Return the widest candidate whose offset stays within limit at every corner and gain."""
+    passing = [cell for cell in RESET_CANDIDATES
+               if all(abs(v) <= limit for corner in table[cell].values() for v in corner.values())]
+    if not passing:
+        return None
+    return max(passing, key=CELLS.index)
+
+
+def loop_study(folder, reset, unit_candidates, corners=SIGNOFF_CORNERS, binned=False,
+               progress=print):
+    """Run the phi1 loop at gains 1 and 64 and the phi2 loop at gain 1 for each tail choice."""
+    from cesura.pga import amplifier
+
+    jobs = []
+    for units in unit_candidates:
+        choice = replace(CHOICE, reset=reset)
+        path = write_variant(folder / f"loop_{units}", choice, phi1_units=units, loop=True,
+                             edit=boost_on_ota)
+        cases = [("phi1", e) for e in PHI1_EXPONENTS] + [("phi2", 0)]
+        for corner in corners:
+            for phase, e in cases:
+                label = f"loop {units} {corner} {phase} gain {2 ** e}{' binned' if binned else ''}"
+                deck = loop_deck(label, path, corner, amplifier.ENABLES[e], phase, binned)
+                jobs.append((label, folder / f"loop_{units}{'_binned' if binned else ''}"
+                             / f"{corner}_{phase}_e{e}", deck, ["pm_deg", "ugf_hz", "sum_dc"]))
+    return run_all(jobs, progress)

@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv budget cells signoff test unit-tests doc clean check-geometry ring-gap ring-gap-caught \
+.PHONY: all venv budget cells switches signoff test unit-tests doc clean check-geometry ring-gap ring-gap-caught \
 	characterise tables
 
 RING_GAP_CELL := guard_ring_p_6u
@@ -62,6 +62,9 @@ characterise: cells
 	$(PY) -m cesura.mismatch run --out build/characterise/mismatch.json
 	$(PY) -m cesura.capmismatch --out build/characterise/capmismatch.json
 	$(PY) -m cesura.pga.characterise_ota run --out build/characterise/ota.json
+
+switches: cells
+	$(PY) -m cesura.sizing.switches --rst doc/amplifier.rst
 
 # Regenerate the gm/ID tables into the build, for comparison with the committed ones
 tables: $(STAMP)

@@ -38,7 +38,7 @@ BODY_ALLOWANCE = 0.04
 # Tail units left on during phi1, where the lower gm1 keeps the phi1 loop's
 # crossover below the pole of the reset switch and the summing node; the other
 # units are cut off at their drains by an nfet switch that conducts outside phi1
-PHI1_TAIL_UNITS = 2
+PHI1_TAIL_UNITS = 5
 TAIL_SWITCH = (1.0, 0.15)
 
 PAIR_GM_ID = 22.0

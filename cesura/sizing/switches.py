@@ -196,7 +196,7 @@ def loop_deck(title, netlist_path, corner, enables, phase, binned=False):
                   + " ".join(ENABLE_ORDER) + " cesura_pga_lg",
                   f"Rdc{copy} sum{copy} fb{copy} 1g", f"Cload{copy} fb{copy} 0 {LOAD_F:g}"]
     lines += ["Vprobev fbv otav dc 0 ac 1", "Vprobei fbi otai dc 0 ac 0", "Iinject 0 fbi dc 0 ac 1",
-              ".control", "op", "let sum_dc = v(sumv)", "print sum_dc", "ac dec 40 100 1g",
+              ".control", "op", "let sum_dc = v(sumv)", "print sum_dc", "ac dec 20 100 1g",
               "let tv = -v(otav) / v(fbv)", "let ti = i(vprobei) / (1 - i(vprobei))",
               "let t = (tv * ti - 1) / (tv + ti + 2)", "let mt = mag(t)",
               "let pt = 180 + 180 / pi * cph(t)",
@@ -325,7 +325,7 @@ RESET_CANDIDATES = ("tgate_1u", "tgate_4u", "tgate_16u")
 OFFSET_EXPONENTS = (0, 4, 6)
 OFFSET_LIMIT_V = 0.020
 UNITS_FULL = 7
-PHI1_UNIT_CANDIDATES = (7, 6, 5, 4, 3, 2)
+PHI1_UNIT_CANDIDATES = (7, 5, 4)
 PHI1_EXPONENTS = (0, 6)
 MARGIN_DEG = 55.0
 SUM_GUARD_V = 0.050
@@ -411,3 +411,272 @@ def loop_study(folder, reset, unit_candidates, corners=SIGNOFF_CORNERS, binned=F
                 jobs.append((label, folder / f"loop_{units}{'_binned' if binned else ''}"
                              / f"{corner}_{phase}_e{e}", deck, ["pm_deg", "ugf_hz", "sum_dc"]))
     return run_all(jobs, progress)
+
+
+def choose_phi1_units(results, candidates=PHI1_UNIT_CANDIDATES, corners=SIGNOFF_CORNERS,
+                      margin=MARGIN_DEG):
+    """Return the most tail units in phi1 whose loops keep margin at every corner, or None."""
+    passing = []
+    for units in candidates:
+        rows = [figures for label, figures in results.items()
+                if label.startswith(f"loop {units} ") and label.split()[2] in corners]
+        if not rows:
+            raise ValueError(f"no loop runs for {units} tail units")
+        if all(r["pm_deg"] >= margin and abs(r["sum_dc"] - VREF) <= SUM_GUARD_V for r in rows):
+            passing.append(units)
+    return max(passing) if passing else None
+
+
+def final_study(folder, choice, units, progress=print):
+    """Run the chosen design's offsets at every corner and with forced mismatch at tt."""
+    from cesura.pga import amplifier
+
+    jobs = []
+    path = write_variant(folder / "final", choice, phi1_units=units)
+    for corner in SIGNOFF_CORNERS:
+        for e in OFFSET_EXPONENTS:
+            jobs.append((f"final {corner} gain {2 ** e}", folder / "final" / f"{corner}_e{e}",
+                         transient_deck(f"final offset, {corner}, gain {2 ** e}", path, corner,
+                                        amplifier.ENABLES[e], VREF), ["held1"]))
+    for label, (device, factor) in MISMATCH.items():
+        key = label.replace(" ", "_")
+        for tail in (units, UNITS_FULL):
+            mismatched = write_variant(folder / f"mismatch_{key}_{tail}", choice, tail,
+                                       edit=widen(device, factor))
+            for e in (0, 6):
+                jobs.append((f"mismatch {key} {tail} gain {2 ** e}",
+                             folder / f"mismatch_{key}_{tail}" / f"e{e}",
+                             transient_deck(f"forced {label} mismatch, gain {2 ** e}", mismatched,
+                                            "tt", amplifier.ENABLES[e], VREF), ["held1"]))
+    return run_all(jobs, progress)
+
+
+def _stored(path, times=None):
+    """Read a stored study and, from its printout beside it, the time it took."""
+    if not path.is_file():
+        raise BudgetError(f"{path} is missing: run without --reuse")
+    printout = path.with_suffix(".out")
+    match = re.search(r"^wall ([0-9.]+) cpu ([0-9.]+)$", printout.read_text(), re.M) \
+        if printout.is_file() else None
+    if match is None:
+        raise BudgetError(f"{printout} gives no time for {path.name}")
+    if times is not None:
+        times[f"{path.stem} (stored)"] = (float(match.group(1)), float(match.group(2)))
+    return json.loads(path.read_text())
+
+
+def main(argv=None):
+    import argparse
+    import time
+
+    parser = argparse.ArgumentParser(description="Size the amplifier's switches")
+    parser.add_argument("--gates", default=str(TGATE_JSON))
+    parser.add_argument("--out", default=str(RUN_FOLDER))
+    parser.add_argument("--rst", help="write the generated doc section here")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the reset and loop studies from reset.json and loop.json "
+                             "in the run folder instead of running them")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    record = {}
+    times = {}
+
+    def timed(name, work):
+        start, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = work()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        times[name] = (time.time() - start, after.ru_utime + after.ru_stime
+                       - before.ru_utime - before.ru_stime)
+        print(f"{name}: {times[name][0]:.0f} s wall, {times[name][1]:.0f} s CPU", flush=True)
+        return result
+
+    # Budget the static switches at the crossing
+    try:
+        gates = read_gates(args.gates)
+    except BudgetError as error:
+        print(f"switches: {error}")
+        return 1
+    static = static_choice(gates)
+    print("On-resistance budget at the slow-cold crossing (ss, 1.62 V, -40 C)")
+    print("\n".join(budget_lines(gates, CHOICE)))
+    mismatch = [k for k, v in static.items() if getattr(CHOICE, k) != v]
+    if mismatch:
+        print(f"switches: the committed sizes differ from the budget in {', '.join(mismatch)}")
+        return 1
+
+    # Size the reset from its charge at every corner
+    print("Reset candidates, held output offset with vin at vref")
+    reset = (_stored(folder / "reset.json", times) if args.reuse
+             else timed("reset", lambda: reset_study(folder)))
+    chosen = choose_reset(reset)
+    record["reset"] = reset
+    record["reset_choice"] = chosen
+    print(f"reset: {chosen} per side")
+    if chosen is None or (chosen, 1) != CHOICE.reset:
+        print(f"switches: the committed reset {CHOICE.reset} is not the study's {chosen}")
+        return 1
+
+    # Stabilise the phi1 loop around it
+    loops = (_stored(folder / "loop.json", times) if args.reuse
+             else timed("loop", lambda: loop_study(folder, CHOICE.reset, PHI1_UNIT_CANDIDATES)))
+    units = choose_phi1_units(loops)
+    record["loop"] = loops
+    record["phi1_units"] = units
+    print(f"phi1 tail units: {units}")
+    if units != ota_sizing.PHI1_TAIL_UNITS:
+        print(f"switches: the committed phi1 tail units {ota_sizing.PHI1_TAIL_UNITS} are not "
+              f"the study's {units}")
+        return 1
+
+    # Check the chosen design's offsets and its loop at the crossing
+    record["final"] = timed("final", lambda: final_study(folder, CHOICE, units))
+    crossing = {}
+    for binned in (False, True):
+        crossing.update(timed(f"crossing{' binned' if binned else ''}", lambda: loop_study(
+            folder, CHOICE.reset, (units,), corners=(CROSSING_NAME,), binned=binned)))
+    record["crossing"] = crossing
+    record["times"] = times
+    (folder / "switches.json").write_text(json.dumps(record, indent=1))
+    if args.rst:
+        pathlib.Path(args.rst).write_text(render(record, gates))
+        print(f"wrote {args.rst}")
+    return 0
+
+
+# Generated doc section
+
+COMMAND = "python -m cesura.sizing.switches --rst doc/amplifier.rst"
+
+
+def _table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * w for w in widths)
+    lines = [rule, "  ".join(str(c).ljust(w) for c, w in zip(header, widths)), rule]
+    lines += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)) for row in rows]
+    return "\n".join(lines + [rule, ""])
+
+
+def _loop_row(results, prefix, corners):
+    return [f"{results[f'{prefix} {c}'.replace('CORNER', c)]['pm_deg']:.1f}" for c in corners]
+
+
+def render(record, gates):
+    units = record["phi1_units"]
+    reset = record["reset_choice"]
+    corners = list(SIGNOFF_CORNERS)
+    out = [f".. Generated by cesura.sizing.switches ({COMMAND}); do not edit.", "",
+           "Amplifier switches and phi1 loop", "=" * 32, ""]
+    out += ["The switches of cesura_pga are transmission gates of the library. Every switch "
+            "but the reset is sized from the on-resistance budget at the slow-cold crossing "
+            "(ss, 1.62 V, -40 °C) below. The reset T-switch is sized first from its charge, "
+            "and the phi1 loop is then made stable around it by the tail current of phi1. "
+            "Every figure comes from the run named in its section, on the schematic with "
+            "the combined models unless stated.", ""]
+    from cesura.pga import amplifier
+
+    out += ["Each input group's bottom plate is on vin only while phi2 and its enable are "
+            "high (a local NAND and inverter drive its two gates) and on vref otherwise. "
+            "Each feedback group's bottom plate is on the output while its enable is high and "
+            "on vref while it is low, in both phases. The reset is a T-switch of two gates "
+            "closed in phi1, whose middle node is held on vref by a third gate from the "
+            "complement of phi1. The boost capacitor's bottom plates are on the output, and "
+            "its top plate is switched to o1 in phi1 and left floating in phi2. It then "
+            "carries no load in phi2 and follows the output, so it returns to o1 in the next "
+            "phi1 with only the output's change. During phi1 the OTA keeps "
+            f"{units} of its {UNITS_FULL} tail units. The array's dummy ring is on vss.", "",
+            "Gain settings (1 is high):", ""]
+    out += [_table(["e", "Gain"] + list(ENABLE_ORDER),
+                   [[e, amplifier.GAINS[e]] + [amplifier.ENABLES[e][port] for port in ENABLE_ORDER]
+                    for e in sorted(amplifier.ENABLES)])]
+    out += ["On-resistance budget", "-" * 20, "",
+            "The input switches to vin must settle their group within "
+            f"{INPUT_TAU_S * 1e6:g} µs (worst on-resistance from 0 V to vdd), the switches to "
+            f"vref within {VREF_TAU_S * 1e6:.3g} µs, and every feedback switch must keep its "
+            f"lag at the gain-1 crossover ({GAIN1_CROSSOVER_HZ / 1e6:g} MHz) within "
+            f"{FEEDBACK_LAG_DEG:g}°. Resistances are from make characterise (extracted "
+            "gates).", ""]
+    header = ["Switch", "Group", "Cell", "Count", "R crossing (Ω)", "R ss 85 °C (Ω)",
+              "τ crossing (ns)", "τ ss 85 °C (ns)"]
+    table_rows = []
+    for label, table, group_units, figure in (
+            ("input to vin", CHOICE.input_vin, INPUT_UNITS, "ron_max"),
+            ("input to vref", CHOICE.input_vref, INPUT_UNITS, "ron_vref"),
+            ("feedback to output", CHOICE.feedback_out, FEEDBACK_UNITS, "ron_vref"),
+            ("feedback to vref", CHOICE.feedback_vref, FEEDBACK_UNITS, "ron_vref")):
+        for group, (cell, count) in table.items():
+            capacitance = group_units[group] * UNIT_F
+            r_cross = gates[CROSSING_NAME][cell][figure] / count
+            r_slow = gates["ss_1v62_85c"][cell][figure] / count
+            table_rows.append([label, group, cell, count, f"{r_cross:.4g}", f"{r_slow:.4g}",
+                               f"{r_cross * capacitance * 1e9:.3g}",
+                               f"{r_slow * capacitance * 1e9:.3g}"])
+    out += [_table(header, table_rows)]
+    out += [f"The boost capacitor ({CHOICE.boost_units} units of 7 µm, "
+            f"{CHOICE.boost_units * UNIT_F * 1e12:.2f} pF) is switched to o1 by "
+            f"{CHOICE.boost_switch[1]} {CHOICE.boost_switch[0]}, and the middle node of the "
+            f"reset by {CHOICE.shunt[1]} {CHOICE.shunt[0]}.", ""]
+
+    out += ["Reset charge", "-" * 12, "",
+            "Each candidate is one gate per side of the T-switch. The table gives the held "
+            "output's offset from vref with vin at vref at the end of the second period, with "
+            "the full tail current in both phases (PWL clocks with 5 points per 2 ns edge, "
+            "gmin 1e-15 S, gear, 5 µs largest step). The widest candidate within ±20 mV at "
+            f"every corner and gain is chosen: {reset}.", ""]
+    rows = []
+    for cell, table in record["reset"].items():
+        for gain in (1, 16, 64):
+            rows.append([cell, gain] + [f"{table[c][str(gain)] * 1e3:+.1f}"
+                                        if str(gain) in table[c] else
+                                        f"{table[c][gain] * 1e3:+.1f}" for c in corners])
+    out += [_table(["Reset", "Gain"] + [f"{c} (mV)" for c in corners], rows)]
+
+    out += ["Phi1 loop", "-" * 9, "",
+            "The loop is broken between ota and fb of cesura_pga_lg by a probe source and "
+            "read by a voltage and a current injection with .option klu, with a 1 GΩ DC path "
+            "from sum to fb. For this study the boost capacitor's output plate is moved to "
+            "ota, so that the probe cuts only the phi1 loop and not the second stage's own "
+            "loop through Cb. The table gives the phase margin (°) for each number of tail "
+            f"units left on in phi1 (of {UNITS_FULL}), and the most units that keep "
+            f"{MARGIN_DEG:g}° at every corner are chosen: {units}.", ""]
+    rows = []
+    for tail in PHI1_UNIT_CANDIDATES:
+        for phase, gain in (("phi1", 1), ("phi1", 64), ("phi2", 1)):
+            rows.append([tail, f"{phase}, gain {gain}"] +
+                        [f"{record['loop'][f'loop {tail} {c} {phase} gain {gain}']['pm_deg']:.1f}"
+                         for c in corners])
+    out += [_table(["Tail units", "Loop"] + corners, rows)]
+    rows = []
+    for key, results in (("combined", record["crossing"]),):
+        for label, figures in results.items():
+            rows.append([label.replace(f"loop {units} ", ""), f"{figures['pm_deg']:.1f}",
+                         f"{figures['ugf_hz'] / 1e3:.0f}"])
+    out += ["At the slow-cold crossing, with the combined and the binned models:", "",
+            _table(["Run", "Margin (°)", "Crossover (kHz)"], rows)]
+
+    out += ["Offsets of the chosen design", "-" * 28, "",
+            "Held output offset with vin at vref (mV), with the reset and phi1 tail chosen "
+            "above:", ""]
+    rows = [[gain] + [f"{(record['final'][f'final {c} gain {gain}']['held1'] - VREF) * 1e3:+.1f}"
+                      for c in corners] for gain in (1, 16, 64)]
+    out += [_table(["Gain"] + corners, rows)]
+    out += ["A forced mismatch (one device 10 % wider) at tt, with the phi1 tail cut and "
+            "with the full tail in both phases (mV):", ""]
+    rows = []
+    for label in MISMATCH:
+        key = label.replace(" ", "_")
+        for tail in (units, UNITS_FULL):
+            rows.append([label, tail] + [
+                f"{(record['final'][f'mismatch {key} {tail} gain {g}']['held1'] - VREF) * 1e3:+.1f}"
+                for g in (1, 64)])
+    out += [_table(["Mismatch", "Tail units in phi1", "Gain 1", "Gain 64"], rows)]
+    out += ["CPU time", "-" * 8, "",
+            _table(["Runs", "Wall (s)", "CPU (s)"],
+                   [[k, f"{w:.0f}", f"{c:.0f}"] for k, (w, c) in record["times"].items()])]
+    return "\n".join(out)
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main())

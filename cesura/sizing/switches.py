@@ -97,9 +97,8 @@ def model_lines(process, rescap, binned=False):
     library = kit.root() / "libs.tech" / "ngspice" / "sky130.lib.spice"
     if not library.is_file():
         raise FileNotFoundError(f"no binned library {library}")
-    level = kit.RESCAP[rescap]
-    return "\n".join([f".lib {library} {process}",
-                      f".lib {library} res_{level}", f".lib {library} cap_{level}"])
+    # The binned library has no separate resistor and capacitor corners
+    return f".lib {library} {process}"
 
 
 def enable_sources(enables):

@@ -152,7 +152,7 @@ def test_device_counts_per_block():
                                           *choice.input_vref.values(),
                                           *choice.feedback_out.values(),
                                           *choice.feedback_vref.values(), choice.boost_switch)
-    assert counts["rst"] == switch_devices(choice.reset, choice.reset, choice.shunt)
+    assert counts["rst"] == switch_devices(choice.reset, choice.reset_out, choice.shunt)
     assert counts["drv"] == 4 * 6 + 5 * 2
     assert counts["phi1"] == 2
 
@@ -223,8 +223,9 @@ def test_loop_variant_splits_the_output(loop):
     for group in FEEDBACK:
         assert view.reaches(levels, f"b_{group}", ("fb", "ota")) == {"fb"}
     assert view.reaches(levels_for(0, 1, 0), "sum", ("fb", "ota")) == {"fb"}
+    # The boost capacitor compensates the OTA, so it stays on the OTA's side of the break
     boost = [bottom for top, bottom in view.mim if top == "cb_top"]
-    assert set(boost) == {"fb"} and len(boost) == switches.boost_units()
+    assert set(boost) == {"ota"} and len(boost) == switches.boost_units()
     assert sum(units.values()) == 160
 
 

@@ -78,29 +78,45 @@ def test_reset_none_when_every_candidate_fails():
 
 
 def loop_results(margins, sums=None):
+    """Return loop runs of designs {(units, output side): margin} at every corner."""
     results = {}
-    for units, margin in margins.items():
+    for design, margin in margins.items():
+        key = switches.design_key(*design)
         for corner in switches.SIGNOFF_CORNERS:
-            results[f"loop {units} {corner} phi1 gain 1"] = {
-                "pm_deg": margin, "ugf_hz": 1e5, "sum_dc": (sums or {}).get(units, 0.9)}
+            results[f"loop {key} {corner} phi1 gain 1"] = {
+                "pm_deg": margin, "ugf_hz": 1e5, "sum_dc": (sums or {}).get(design, 0.9)}
     return results
 
 
-def test_phi1_units_at_and_just_past_the_margin():
-    results = loop_results({7: 54.99, 5: 55.0, 3: 70.0})
-    assert switches.choose_phi1_units(results, candidates=(7, 5, 3)) == 5
-    results = loop_results({3: 70.0, 5: 55.0, 7: 54.99})
-    assert switches.choose_phi1_units(results, candidates=(3, 5, 7)) == 5
+NARROW, WIDE = ("tgate_4u", 1), ("tgate_16u", 2)
 
 
-def test_phi1_units_refuse_a_summing_node_off_vref():
-    results = loop_results({7: 60.0, 5: 60.0}, sums={7: 0.9501, 5: 0.95})
-    assert switches.choose_phi1_units(results, candidates=(7, 5)) == 5
+def test_phi1_design_at_and_just_past_the_margin():
+    results = loop_results({(7, NARROW): 54.99, (7, WIDE): 55.0, (5, NARROW): 70.0})
+    designs = [(7, NARROW), (7, WIDE), (5, NARROW)]
+    assert switches.choose_phi1_design(results, designs) == (7, WIDE)
+    assert switches.choose_phi1_design(results, list(reversed(designs))) == (7, WIDE)
 
 
-def test_phi1_units_missing_runs_fail():
+def test_phi1_design_prefers_the_full_tail_then_the_narrow_side():
+    results = loop_results({(7, WIDE): 56.0, (6, NARROW): 70.0, (7, ("tgate_16u", 1)): 56.0})
+    designs = [(6, NARROW), (7, ("tgate_16u", 1)), (7, WIDE)]
+    assert switches.choose_phi1_design(results, designs) == (7, ("tgate_16u", 1))
+
+
+def test_phi1_design_refuses_a_summing_node_off_vref():
+    results = loop_results({(7, WIDE): 60.0, (5, WIDE): 60.0}, sums={(7, WIDE): 0.9501})
+    assert switches.choose_phi1_design(results, [(7, WIDE), (5, WIDE)]) == (5, WIDE)
+
+
+def test_phi1_design_none_when_every_design_fails():
+    results = loop_results({(7, WIDE): 50.0})
+    assert switches.choose_phi1_design(results, [(7, WIDE)]) is None
+
+
+def test_phi1_design_missing_runs_fail():
     with pytest.raises(ValueError):
-        switches.choose_phi1_units(loop_results({7: 60.0}), candidates=(7, 5))
+        switches.choose_phi1_design(loop_results({(7, WIDE): 60.0}), [(7, WIDE), (5, WIDE)])
 
 
 def test_offset_reads_the_last_period():

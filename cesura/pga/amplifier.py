@@ -71,10 +71,13 @@ def circuit(loop=False, choice=None, sized=None):
         amp = Circuit(NAME, list(PORTS))
         out, feedback, summing = "vout", "vout", "sum"
 
-    # Place the OTA with its phi1 tail cut
-    amp.include(ota.circuit(sized, phi1_tail=True), "ota",
-                {"vdd": "vdd", "vss": "vss", "inp": "vref", "inn": summing, "out": out,
-                 "ibias": "ibias", "o1": "o1", ota.PHI1_PORT: "phi1b"})
+    # Place the OTA, with a phi1 tail cut where the sizing leaves units off in phi1
+    cut = sized.phi1_units < ota.tail_units(sized)
+    connections = {"vdd": "vdd", "vss": "vss", "inp": "vref", "inn": summing, "out": out,
+                   "ibias": "ibias", "o1": "o1"}
+    if cut:
+        connections[ota.PHI1_PORT] = "phi1b"
+    amp.include(ota.circuit(sized, phi1_tail=cut), "ota", connections)
 
     # Place the array, top plates on the summing node
     connections = {"top": summing, "dummy": DUMMY_NET}
@@ -106,13 +109,14 @@ def circuit(loop=False, choice=None, sized=None):
 
     # Reset the summing node through the T-switch, its middle node on vref outside phi1
     _switch(amp, gates, "rst_sum", choice.reset, summing, "rst_mid", "phi1")
-    _switch(amp, gates, "rst_out", choice.reset, "rst_mid", feedback, "phi1")
+    _switch(amp, gates, "rst_out", choice.reset_out or choice.reset, "rst_mid", feedback, "phi1")
     _switch(amp, gates, "rst_shunt", choice.shunt, "rst_mid", "vref", "phi1b")
 
-    # Place the boost capacitor, bottom plates on the output side
+    # Place the boost capacitor, bottom plates on the OTA's output, since it
+    # compensates the OTA and is no part of the feedback network
     side = spec.side
     for k in range(choice.boost_units):
-        amp.mim(f"cb_{k}", "cb_top", feedback, side, side)
+        amp.mim(f"cb_{k}", "cb_top", out, side, side)
     _switch(amp, gates, "sw_cb", choice.boost_switch, "cb_top", "o1", "phi1")
     return amp
 

@@ -44,6 +44,11 @@ def stack_nets(name, count, top, bottom):
     return list(zip(nodes[:-1], nodes[1:]))
 
 
+def tail_units(sized):
+    """Return the number of tail units that the sizing gives the OTA."""
+    return sum(1 for name in sized.devices if re.sub(r"\d+$", "", name) == "tail")
+
+
 def circuit(sized=None, phi1_tail=False):
     """Return the OTA as a Circuit of kit devices, from the sizing code's result.
 

@@ -35,10 +35,12 @@ MIRROR_VSD = 0.25
 # raised by this allowance.
 BODY_ALLOWANCE = 0.04
 
-# Tail units left on during phi1, where the lower gm1 keeps the phi1 loop's
-# crossover below the pole of the reset switch and the summing node; the other
-# units are cut off at their drains by an nfet switch that conducts outside phi1
-PHI1_TAIL_UNITS = 5
+# Tail units left on during phi1 (of 7). A lower gm1 would keep the phi1 loop's
+# crossover further below the pole of the reset switch and the summing node, but
+# the offset that phi1 stores then differs from the one of phi2, so the study of
+# the switches keeps every unit on; cut units are opened at their drains by an
+# nfet switch that conducts outside phi1
+PHI1_TAIL_UNITS = 7
 TAIL_SWITCH = (1.0, 0.15)
 
 PAIR_GM_ID = 22.0

@@ -35,6 +35,7 @@ class Choice:
     shunt: tuple
     boost_switch: tuple
     boost_units: int = field(default_factory=boost_units)
+    reset_out: tuple | None = None     # output side of the T-switch, if not the same as reset
 
 
 CHOICE = Choice(
@@ -49,6 +50,7 @@ CHOICE = Choice(
     reset=("tgate_4u", 1),
     shunt=("tgate_1u", 1),
     boost_switch=("tgate_16u", 1),
+    reset_out=("tgate_16u", 2),
 )
 
 
@@ -204,19 +206,6 @@ def loop_deck(title, netlist_path, corner, enables, phase, binned=False):
     return "\n".join(lines)
 
 
-def boost_on_ota(circuit):
-    """Move the boost capacitor's output plate from fb to ota, for the phi1 loop study.
-
-    With the plate on fb the probe cuts the second stage's local loop through Cb
-    as well, so the return ratio at the probe is that of both loops together.
-    """
-    from cesura.netlist import MIM_MODEL
-
-    for device in circuit.devices:
-        if device.model == MIM_MODEL and device.name.startswith("cb_"):
-            device.nodes = (device.nodes[0], "ota")
-
-
 # On-resistance budget
 
 TGATE_JSON = pathlib.Path("build/characterise/tgate.json")
@@ -324,7 +313,11 @@ RESET_CANDIDATES = ("tgate_1u", "tgate_4u", "tgate_16u")
 OFFSET_EXPONENTS = (0, 4, 6)
 OFFSET_LIMIT_V = 0.020
 UNITS_FULL = 7
-PHI1_UNIT_CANDIDATES = (7, 5, 4)
+PHI1_UNIT_CANDIDATES = (7, 6, 5)
+
+# The output side of the T-switch may be wider than the summing-node side, because
+# its charge goes to the output and, once phi1 falls, the shunt takes it to vref
+RESET_OUT_CANDIDATES = (("tgate_4u", 1), ("tgate_16u", 1), ("tgate_16u", 2))
 PHI1_EXPONENTS = (0, 6)
 MARGIN_DEG = 55.0
 SUM_GUARD_V = 0.050
@@ -392,38 +385,56 @@ def choose_reset(table, limit=OFFSET_LIMIT_V):
     return max(passing, key=CELLS.index)
 
 
-def loop_study(folder, reset, unit_candidates, corners=SIGNOFF_CORNERS, binned=False,
-               progress=print):
-    """Run the phi1 loop at gains 1 and 64 and the phi2 loop at gain 1 for each tail choice."""
+def design_key(units, reset_out):
+    """Name one phi1 design: its tail units in phi1 and its output-side reset gates."""
+    return f"{units} {reset_out[0]}x{reset_out[1]}"
+
+
+def loop_study(folder, reset, designs, corners=SIGNOFF_CORNERS, binned=False, progress=print):
+    """Run the phi1 loop at gains 1 and 64 and the phi2 loop at gain 1 for each design.
+
+    A design is (tail units in phi1, output-side reset gates).
+    """
     from cesura.pga import amplifier
 
     jobs = []
-    for units in unit_candidates:
-        choice = replace(CHOICE, reset=reset)
-        path = write_variant(folder / f"loop_{units}", choice, phi1_units=units, loop=True,
-                             edit=boost_on_ota)
+    for units, reset_out in designs:
+        key = design_key(units, reset_out)
+        name = key.replace(" ", "_")
+        choice = replace(CHOICE, reset=reset, reset_out=reset_out)
+        path = write_variant(folder / f"loop_{name}", choice, phi1_units=units, loop=True)
         cases = [("phi1", e) for e in PHI1_EXPONENTS] + [("phi2", 0)]
         for corner in corners:
             for phase, e in cases:
-                label = f"loop {units} {corner} {phase} gain {2 ** e}{' binned' if binned else ''}"
+                label = f"loop {key} {corner} {phase} gain {2 ** e}{' binned' if binned else ''}"
                 deck = loop_deck(label, path, corner, amplifier.ENABLES[e], phase, binned)
-                jobs.append((label, folder / f"loop_{units}{'_binned' if binned else ''}"
+                jobs.append((label, folder / f"loop_{name}{'_binned' if binned else ''}"
                              / f"{corner}_{phase}_e{e}", deck, ["pm_deg", "ugf_hz", "sum_dc"]))
     return run_all(jobs, progress)
 
 
-def choose_phi1_units(results, candidates=PHI1_UNIT_CANDIDATES, corners=SIGNOFF_CORNERS,
-                      margin=MARGIN_DEG):
-    """Return the most tail units in phi1 whose loops keep margin at every corner, or None."""
+def design_candidates(units=PHI1_UNIT_CANDIDATES, outputs=RESET_OUT_CANDIDATES):
+    return [(u, out) for u in units for out in outputs]
+
+
+def choose_phi1_design(results, designs, corners=SIGNOFF_CORNERS, margin=MARGIN_DEG):
+    """Return the passing design with the most tail units in phi1, then the narrowest output side.
+
+    Every tail unit cut in phi1 shifts the offset that phi1 stores from the one of phi2,
+    so the full tail comes first. None when no design keeps margin at every corner.
+    """
     passing = []
-    for units in candidates:
+    for units, reset_out in designs:
+        key = design_key(units, reset_out)
         rows = [figures for label, figures in results.items()
-                if label.startswith(f"loop {units} ") and label.split()[2] in corners]
+                if label.startswith(f"loop {key} ") and label.split()[3] in corners]
         if not rows:
-            raise ValueError(f"no loop runs for {units} tail units")
+            raise ValueError(f"no loop runs for {key}")
         if all(r["pm_deg"] >= margin and abs(r["sum_dc"] - VREF) <= SUM_GUARD_V for r in rows):
-            passing.append(units)
-    return max(passing) if passing else None
+            passing.append((units, reset_out))
+    if not passing:
+        return None
+    return max(passing, key=lambda d: (d[0], -RESET_OUT_CANDIDATES.index(d[1])))
 
 
 def final_study(folder, choice, units, progress=print):
@@ -439,7 +450,7 @@ def final_study(folder, choice, units, progress=print):
                                         amplifier.ENABLES[e], VREF), ["held1"]))
     for label, (device, factor) in MISMATCH.items():
         key = label.replace(" ", "_")
-        for tail in (units, UNITS_FULL):
+        for tail in sorted({units, UNITS_FULL}):
             mismatched = write_variant(folder / f"mismatch_{key}_{tail}", choice, tail,
                                        edit=widen(device, factor))
             for e in (0, 6):
@@ -517,15 +528,21 @@ def main(argv=None):
         return 1
 
     # Stabilise the phi1 loop around it
+    designs = design_candidates()
     loops = (_stored(folder / "loop.json", times) if args.reuse
-             else timed("loop", lambda: loop_study(folder, CHOICE.reset, PHI1_UNIT_CANDIDATES)))
-    units = choose_phi1_units(loops)
+             else timed("loop", lambda: loop_study(folder, CHOICE.reset, designs)))
+    chosen_design = choose_phi1_design(loops, designs)
     record["loop"] = loops
+    if chosen_design is None:
+        print("switches: no design keeps the phi1 margin at every corner")
+        return 1
+    units, reset_out = chosen_design
     record["phi1_units"] = units
-    print(f"phi1 tail units: {units}")
-    if units != ota_sizing.PHI1_TAIL_UNITS:
-        print(f"switches: the committed phi1 tail units {ota_sizing.PHI1_TAIL_UNITS} are not "
-              f"the study's {units}")
+    record["reset_out"] = list(reset_out)
+    print(f"phi1: {units} tail units, output-side reset {reset_out[1]} {reset_out[0]}")
+    if (units, reset_out) != (ota_sizing.PHI1_TAIL_UNITS, CHOICE.reset_out):
+        print(f"switches: the committed design ({ota_sizing.PHI1_TAIL_UNITS} units, "
+              f"{CHOICE.reset_out}) is not the study's")
         return 1
 
     # Check the chosen design's offsets and its loop at the crossing
@@ -533,7 +550,8 @@ def main(argv=None):
     crossing = {}
     for binned in (False, True):
         crossing.update(timed(f"crossing{' binned' if binned else ''}", lambda: loop_study(
-            folder, CHOICE.reset, (units,), corners=(CROSSING_NAME,), binned=binned)))
+            folder, CHOICE.reset, [(units, reset_out)], corners=(CROSSING_NAME,),
+            binned=binned)))
     record["crossing"] = crossing
     record["times"] = times
     (folder / "switches.json").write_text(json.dumps(record, indent=1))
@@ -562,6 +580,7 @@ def _loop_row(results, prefix, corners):
 
 def render(record, gates):
     units = record["phi1_units"]
+    reset_out = tuple(record["reset_out"])
     reset = record["reset_choice"]
     corners = list(SIGNOFF_CORNERS)
     out = [f".. Generated by cesura.sizing.switches ({COMMAND}); do not edit.", "",
@@ -569,7 +588,8 @@ def render(record, gates):
     out += ["The switches of cesura_pga are transmission gates of the library. Every switch "
             "but the reset is sized from the on-resistance budget at the slow-cold crossing "
             "(ss, 1.62 V, -40 °C) below. The reset T-switch is sized first from its charge, "
-            "and the phi1 loop is then made stable around it by the tail current of phi1. "
+            "and the phi1 loop is then made stable around it by the output side of the "
+            "T-switch and, if needed, the tail current of phi1. "
             "Every figure comes from the run named in its section, on the schematic with "
             "the combined models unless stated.", ""]
     from cesura.pga import amplifier
@@ -633,22 +653,25 @@ def render(record, gates):
     out += ["Phi1 loop", "-" * 9, "",
             "The loop is broken between ota and fb of cesura_pga_lg by a probe source and "
             "read by a voltage and a current injection with .option klu, with a 1 GΩ DC path "
-            "from sum to fb. For this study the boost capacitor's output plate is moved to "
-            "ota, so that the probe cuts only the phi1 loop and not the second stage's own "
-            "loop through Cb. The table gives the phase margin (°) for each number of tail "
-            f"units left on in phi1 (of {UNITS_FULL}), and the most units that keep "
-            f"{MARGIN_DEG:g}° at every corner are chosen: {units}.", ""]
+            "from sum to fb. The boost capacitor's output plate is on ota, since it "
+            "compensates the OTA, so the probe cuts only the phi1 loop. The table gives the "
+            "phase margin (°) for each number of tail units left on in phi1 (of "
+            f"{UNITS_FULL}) and each output side of the T-switch. The design with the most "
+            f"units, then the narrowest output side, that keeps {MARGIN_DEG:g}° at every "
+            f"corner is chosen: {units} units and {reset_out[1]} {reset_out[0]}.", ""]
     rows = []
-    for tail in PHI1_UNIT_CANDIDATES:
+    for tail, reset_side in design_candidates():
+        key = design_key(tail, reset_side)
         for phase, gain in (("phi1", 1), ("phi1", 64), ("phi2", 1)):
-            rows.append([tail, f"{phase}, gain {gain}"] +
-                        [f"{record['loop'][f'loop {tail} {c} {phase} gain {gain}']['pm_deg']:.1f}"
+            rows.append([tail, f"{reset_side[1]} {reset_side[0]}", f"{phase}, gain {gain}"] +
+                        [f"{record['loop'][f'loop {key} {c} {phase} gain {gain}']['pm_deg']:.1f}"
                          for c in corners])
-    out += [_table(["Tail units", "Loop"] + corners, rows)]
+    out += [_table(["Tail units", "Output side", "Loop"] + corners, rows)]
     rows = []
     for key, results in (("combined", record["crossing"]),):
         for label, figures in results.items():
-            rows.append([label.replace(f"loop {units} ", ""), f"{figures['pm_deg']:.1f}",
+            rows.append([label.replace(f"loop {design_key(units, reset_out)} ", ""),
+                         f"{figures['pm_deg']:.1f}",
                          f"{figures['ugf_hz'] / 1e3:.0f}"])
     out += ["At the slow-cold crossing, with the combined and the binned models:", "",
             _table(["Run", "Margin (°)", "Crossover (kHz)"], rows)]
@@ -664,7 +687,7 @@ def render(record, gates):
     rows = []
     for label in MISMATCH:
         key = label.replace(" ", "_")
-        for tail in (units, UNITS_FULL):
+        for tail in sorted({units, UNITS_FULL}):
             rows.append([label, tail] + [
                 f"{(record['final'][f'mismatch {key} {tail} gain {g}']['held1'] - VREF) * 1e3:+.1f}"
                 for g in (1, 64)])

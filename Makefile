@@ -62,6 +62,7 @@ characterise: cells
 	$(PY) -m cesura.mismatch run --out build/characterise/mismatch.json
 	$(PY) -m cesura.capmismatch --out build/characterise/capmismatch.json
 	$(PY) -m cesura.pga.characterise_ota run --out build/characterise/ota.json
+	$(PY) -m cesura.pga.review --out build/characterise/reset_offset.json
 
 # Regenerate the gm/ID tables into the build, for comparison with the committed ones
 tables: $(STAMP)

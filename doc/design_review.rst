@@ -32,8 +32,12 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - low
      - The input capacitors sit on vref in phi1 and on vin in phi2, so the output
        is vref − G (vin − vref). Benches, models and the datasheet use −G.
-     - Not yet covered. A gain-sign case with two unequal inputs in both orders on
-       the schematic, with the PGA schematic (unbuilt:pga:schematic).
+     - Covered on the schematic by test_gain_sign (tests/test_pga_cases.py, run by
+       make test). It holds vref ∓ 0.2 V and vref ± 0.2 V for one period each,
+       in both orders, at gains 1 and 64 (vin − vref of ±3.125 mV at gain 64).
+       In the run of that test on commit 0168cff with the amplifier netlist of
+       branch h10amp at 2aa5338, tt, every held output moved against its input,
+       and the slopes were −1.000 at gain 1 and −63.990 and −63.989 at gain 64.
    * - 2
      - The phi1 auto-zero loop was unstable
      - In phi1 the OTA drives about 8.6 pF of array and 2 pF of load in unity
@@ -42,8 +46,15 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - high
      - A boost capacitor in parallel with the Miller capacitor during phi1 only.
        The loop bench measures phi1 as well as phi2 at gain 1 against the 55° row.
-     - Not yet covered. The phi1 line of the loop bench at every corner, with the
-       PGA benches (pga:spec:phase_margin).
+     - Covered on the schematic by the loop bench (benches/loop.sp, row
+       phase_margin). In the runs of
+       ``signoff sim signoff/pga.toml loop --schematic`` at the five corners and with ``--samples 40`` at tt, 
+       on commit 0168cff with the amplifier netlist of branch h10amp at 2aa5338, the phi1 line
+       read 91.8° (ff, 1.98 V, −40 °C) to 119.6° (ss, 1.62 V, 85 °C), and 108.0°
+       to 113.9° over the samples. The break at fb also cuts the boost
+       capacitor's own loop, which crosses over near 1.5 MHz. A study deck at tt
+       (not in the repository) that breaks a copy of the netlist at the OTA's
+       input reads the reset loop alone as 80.8° at 92 kHz.
    * - 3
      - Noise frozen at the end of phi1 was missing from the noise budget
      - With a 0.3 pF Miller capacitor the frozen OTA noise is about 126 µV
@@ -63,8 +74,15 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - The bench variant cesura_pga_lg brings out the OTA output, the feedback node
        and the summing node. The bench closes a 1 GΩ DC path and fails when the
        summing node sits more than 50 mV from vref.
-     - Not yet covered. The loop bench on cesura_pga_lg with its operating-point
-       guard (unbuilt:pga:schematic).
+     - Covered on the schematic by the loop bench on cesura_pga_lg (benches/loop.sp
+       with cesura.measure.loop). A 1 GΩ from fb to sum closes the loop at DC,
+       and the post script refuses a run whose summing node sits more than 50 mV
+       from vref (tests/test_loop_measure.py). Over the corners and 40 samples of
+       the runs of row 2 the summing node sat within ±9.3 mV of vref. At tt the
+       phi2 line (77.4° at 2.23 MHz) agrees with the same study deck's break at the
+       OTA's input (78.0° at 2.24 MHz), so neither the sign nor the crossover is
+       off. That comparison is not yet a test that CI runs. The fault no_compensation_cap is not built
+       yet (unbuilt:pga:fault_no_compensation_cap).
    * - 5
      - Switches at vref stop conducting at the slow-cold crossing
      - A gate of a 1 µm NMOS and a 2 µm PMOS at 0.9 V is 19 kΩ at ss, 1.62 V,
@@ -98,8 +116,12 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - medium
      - Disabled capacitors stay on vref in both phases, so the offset is about Vos
        at every gain.
-     - Not yet covered. An offset case at gains 1 and 64 with a forced input
-       offset on the schematic (unbuilt:pga:schematic).
+     - Covered on the schematic by test_forced_offset_is_about_vos_at_both_gains
+       (tests/test_pga_cases.py, run by make test). The test writes a copy of
+       cesura_pga with a 3 mV source in series with the OTA's inverting input and
+       runs it beside the product with vin at vref. In the same run as row 1 the
+       forced offset moved the held output by −2.994 mV at gain 1 and −2.905 mV
+       at gain 64, so the offset is about Vos at both gains and not 16·Vos.
    * - 7
      - THD at gain 64 failed at the plan's OTA gain floors
      - With 86 dB at the centre and 80 dB at vref ± 0.4 V the gain grows 0.41 % at
@@ -143,9 +165,15 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - Budget the net reset charge against the quantizer step at each gain,
        measure the extracted offset per gain over corners and mismatch, carry it
        into the chain model and publish a correction per exponent.
-     - Not yet covered. Not built yet: an offset-per-gain bench with the PGA
-       schematic (unbuilt:pga:schematic) and the offset in the chain model
-       (unbuilt:model:converter).
+     - Covered on the schematic by the reset_offset bench (benches/reset_offset.sp),
+       which make characterise runs at the five corners and over 40 samples at tt
+       (cesura.pga.review). With vin at vref the held output of
+       ``signoff sim signoff/pga.toml reset_offset --schematic --corner tt
+       --samples 0`` sat +3.07, +6.16, +12.34, +24.72 and +49.48 mV from vref at
+       gains 1, 2, 4, 8 and 16 to 64. The charge that gain 64 implies is −10.1 fC,
+       and Q/Cf of that charge predicts every other gain within 0.4 %. The
+       ±20 mV target is missed at gains 8 to 64 (see row 12). Not built yet: the
+       offset in the chain model (unbuilt:model:converter).
    * - R2
      - The noise budget omits kT/C of the array
      - The reset path's noise on the 8.6 pF array is frozen when phi1 ends:
@@ -171,8 +199,15 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - Enables may change only in phi1, with a set-up time before phi1 falls, and
        hold until phi2 ends. A bench changes the gain between samples at that
        limit.
-     - Not yet covered. Not built yet: the gain-change bench with the PGA
-       schematic (unbuilt:pga:schematic), and the timing in the datasheet
+     - Covered on the schematic by test_gain_change_inside_and_after_phi1
+       (tests/test_pga_cases.py, run by make test). The enables go from gain 1 to
+       gain 16 in the second of two periods, either 5 µs before phi1 falls (a
+       set-up time that the test assumes, because none is stated yet) or 50 ns
+       after it falls. In the run of row 1 the change inside phi1 gave a slope
+       of −15.997 (−0.02 %, inside the ±2 % gain row). With a forced 3 mV input
+       offset in a test copy, the output moved −3.06 mV with the change inside
+       phi1 and −47.89 mV (16·Vos) with the late change, which is the offset that
+       the timing rule avoids. The timing is not yet in the datasheet
        (unbuilt:views:datasheet).
    * - 10
      - The MiM mismatch term of the gain budget was about six times too small
@@ -280,8 +315,9 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - high
      - The phi1 crossover is set by Cb and gm1, well below the reset pole, by a
        larger Cb, a lower phi1 tail current or a longer phi1.
-     - Not yet covered. The loop bench's phi1 line at every sign-off corner and the
-       crossing run (pga:spec:phase_margin, unbuilt:pga:crossings).
+     - Partly covered. The phi1 line of the loop bench is met at the five corners
+       and over 40 samples (row 2). The crossing run is not done
+       (unbuilt:pga:crossings).
    * - 20
      - A reset switch wide enough for the phi1 loop gives offsets far beyond ±20 mV
      - With 8 gates a side the output offset at gains 16 to 64 is +203 mV to +243 mV

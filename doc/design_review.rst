@@ -240,9 +240,14 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - medium
      - A design target of ±20 mV of output offset at every gain and corner, and OTA
        gain floors characterised to vref ± 0.45 V.
-     - Not yet covered. The offset-per-gain bench at every corner and over mismatch,
-       with the window check (unbuilt:pga:schematic). The OTA's gain at vref ± 0.45 V
-       is characterised with the OTA (unbuilt:pga:ota).
+     - Covered at the corners, and missed. In the corner run of make characterise (cesura.pga.review, ``signoff sim
+       signoff/pga.toml reset_offset --schematic`` at the five corners) on commit
+       3ff023c with the amplifier netlist of branch h10amp at 2aa5338, the output
+       offset at gains 16 to 64 was +44.5 mV (fs) to +59.8 mV (ff, 1.98 V,
+       −40 °C), and +22.2 mV to +29.8 mV at gain 8, against the ±20 mV target.
+       With 0.4 V of swing the output leaves vref ± 0.45 V at ss, 1.62 V, 85 °C,
+       ff, 1.98 V, −40 °C and sf. The 40-sample run at tt was not finished when
+       this row was written (unbuilt:pga:schematic).
    * - 13
      - The 40-sample rows can overrun CI
      - The gain and THD benches need 2,070 clock periods over 45 runs, 35 to 138 CPU
@@ -325,8 +330,10 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - high
      - The reset switch is sized first from a charge budget of about ±4.2 fC at the
        sign-off corners, and the loop is made stable around it.
-     - Not yet covered. The offset-per-gain bench at every corner and over mismatch,
-       with the window check (unbuilt:pga:schematic).
+     - Covered at the corners by the reset_offset bench (row 12). The net charge
+       that gain 64 implies is −9.1 fC (fs) to −12.2 fC (ff, 1.98 V, −40 °C),
+       against the budget of about ±4.2 fC, so the chosen reset misses the
+       budget it was sized from.
    * - 21
      - None of the three charge remedies reaches ±20 mV at every corner
      - Half-size dummies gave +185 mV at tt. Charge balancing tuned to −2 mV at tt
@@ -335,8 +342,10 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - high
      - No remedy is taken on trust. Each candidate reset is run at every sign-off
        corner and at sf and fs before it is chosen.
-     - Not yet covered. The offset-per-gain bench at every corner
-       (unbuilt:pga:schematic).
+     - Partly covered. The reset_offset bench runs the chosen reset at the five
+       sign-off corners, sf and fs included (row 12). No candidate remedy has
+       been run yet.
+
    * - 22
      - A two-step opening cannot be built from the phi1 and phi2 ports
      - With the narrow gate opening 300 ns after phi1 falls, the input and shunt
@@ -354,4 +363,6 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - medium
      - Each middle node is tied to vref from the complement of its own series gates'
        clock.
-     - Not yet covered. The offset-per-gain bench (unbuilt:pga:schematic).
+     - Covered by the reset_offset bench (row 12). The output offset follows
+       Q/Cf of the charge inferred at gain 64 within 0.4 % at every gain and
+       corner of that run, so no charge returns from the middle node in phi2.

@@ -364,5 +364,6 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - Each middle node is tied to vref from the complement of its own series gates'
        clock.
      - Covered by the reset_offset bench (row 12). The output offset follows
-       Q/Cf of the charge inferred at gain 64 within 0.4 % at every gain and
-       corner of that run, so no charge returns from the middle node in phi2.
+       Q/Cf of the charge inferred at gain 64 at every gain and corner of that
+       run, within the check's 10 % (0.4 % at tt), so no charge returns from the
+       middle node in phi2.

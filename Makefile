@@ -62,6 +62,7 @@ characterise: cells
 	$(PY) -m cesura.mismatch run --out build/characterise/mismatch.json
 	$(PY) -m cesura.capmismatch --out build/characterise/capmismatch.json
 	$(PY) -m cesura.pga.characterise_ota run --out build/characterise/ota.json
+	$(PY) -m cesura.pga.review --out build/characterise/reset_offset.json
 
 switches: cells
 	$(PY) -m cesura.sizing.switches --rst doc/amplifier.rst

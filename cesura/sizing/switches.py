@@ -682,8 +682,9 @@ def render(record, gates):
     rows = [[gain] + [f"{(record['final'][f'final {c} gain {gain}']['held1'] - VREF) * 1e3:+.1f}"
                       for c in corners] for gain in (1, 16, 64)]
     out += [_table(["Gain"] + corners, rows)]
-    out += ["A forced mismatch (one device 10 % wider) at tt, with the phi1 tail cut and "
-            "with the full tail in both phases (mV):", ""]
+    out += ["A forced mismatch (one device 10 % wider) at tt, with the tail units of phi1 "
+            "chosen above and with the full tail (mV). The offset moves by about the same "
+            "at both gains, as Vos does, when phi1 keeps the tail of phi2:", ""]
     rows = []
     for label in MISMATCH:
         key = label.replace(" ", "_")

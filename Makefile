@@ -62,6 +62,7 @@ characterise: cells
 	$(PY) -m cesura.mismatch run --out build/characterise/mismatch.json
 	$(PY) -m cesura.capmismatch --out build/characterise/capmismatch.json
 	$(PY) -m cesura.pga.characterise_ota run --out build/characterise/ota.json
+	$(PY) -m cesura.pga.benchcheck --out build/benchcheck/benchcheck.json
 
 # Regenerate the gm/ID tables into the build, for comparison with the committed ones
 tables: $(STAMP)
@@ -78,6 +79,7 @@ unit-tests: cells
 
 # Run the whole suite after sign-off, because some tests read its figures
 test: budget cells check-geometry ring-gap characterise signoff
+	$(PY) -m cesura.pga.cputime build/signoff/pga
 	$(PY) -m pytest -q
 
 clean:

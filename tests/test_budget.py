@@ -393,9 +393,10 @@ def test_current_branches():
 
 def test_current_just_past_the_limit_fails():
     limits = budget.read_limits()
-    base = sum(b.current_ua for b in budget.current_budget(cascode_ua=0.0))
+    # Leave out the switching branches, whose small terms round the sum past 30.0
+    base = sum(b.current_ua for b in budget.current_budget(cascode_ua=0.0, switching=[]))
     for total, ok in ((30.0, True), (30.01, False)):
-        branches = budget.current_budget(cascode_ua=total - base)
+        branches = budget.current_budget(cascode_ua=total - base, switching=[])
         current = sum(b.current_ua for b in branches)
         [verdict] = budget.judge(limits, {"supply_current": current})
         print(f"{current:.3f} uA: {'met' if verdict.ok else 'exceeded'}")
@@ -488,3 +489,35 @@ def test_main_fails_a_binding_row_over_its_limit(tmp_path):
 
 def test_main_fails_on_garbled_limits(tmp_path):
     assert budget.main(["--limits", str(limits_file(tmp_path, "[[spec]\n"))]) == 2
+
+
+# Switching current
+
+def test_switching_is_c_v_f_of_each_capacitance():
+    unit_ff = budget.kit_mim().unit_ff(7.0)
+    named = {b.name: b.current_ua for b in budget.switching_budget(7.0)}
+    print(named)
+    # Gain 1 moves 32 input and 32 feedback units over 0.4 V
+    assert named["array bottom plates"] == pytest.approx(64 * unit_ff * 1e-15 * 0.4 * 16e3 * 1e6)
+    n_ff = budget.gate_ff_per_um("nfet_01v8")
+    p_ff = budget.gate_ff_per_um("pfet_01v8")
+    gates = 15 * (16 * n_ff + 32 * p_ff) * 1e-15
+    assert named["switch gates"] == pytest.approx(gates * 1.8 * 16e3 * 1e6)
+    assert 1.0 < n_ff < 2.0 and 1.0 < p_ff < 2.0
+
+
+def test_bias_and_switching_add_to_the_total():
+    branches = budget.current_budget()
+    total = sum(b.current_ua for b in branches)
+    assert budget.bias_current_ua(branches) + budget.switching_current_ua(branches) == \
+        pytest.approx(total)
+    assert budget.switching_current_ua(branches) < 0.5
+
+
+@pytest.mark.parametrize("order", [(1, 64), (64, 1)])
+def test_plate_swing_takes_the_larger_gain_in_either_order(monkeypatch, order):
+    networks = {gain: budget.NETWORKS[gain] for gain in order}
+    monkeypatch.setattr(budget, "NETWORKS", networks)
+    swing = budget.plate_swing_units()
+    print(f"gains {order}: {swing:.2f} unit-volts")
+    assert swing == pytest.approx(64 * 0.4)

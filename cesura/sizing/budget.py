@@ -12,6 +12,7 @@ from dataclasses import dataclass, replace
 
 from cesura import cells, kit, pelgrom
 from cesura.primitives import cap_array, matched, mim, tgate
+from cesura.sizing import gmid
 from cesura.report import grid
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -69,8 +70,16 @@ SECOND_POLE_MHZ = 4.0
 PHI2_LOAD_PF = 4.7
 SECOND_GM_ID = 12.0
 REFERENCE_UA = 1.0
-DRIVERS_UA = 0.5
 CASCODE_UA = 1.0
+
+# Switching current at the sample rate, C V f of each switched capacitance
+SAMPLE_RATE_HZ = 16e3
+SUPPLY_V = 1.8
+SWING_V = 0.4
+SWITCH_LENGTH_UM = 0.15
+
+# Count each local inverter's drain junctions as much again as its gates
+DRIVER_DRAIN_FACTOR = 1.0
 
 # Area estimate of the parts not yet drawn
 SWITCH_CELL = "tgate_16u"
@@ -518,15 +527,15 @@ class Branch:
 def current_budget(gbw_mhz=GBW_MHZ, miller_pf=MILLER_PF, first_gm_id=FIRST_GM_ID,
                    second_pole_mhz=SECOND_POLE_MHZ, load_pf=PHI2_LOAD_PF,
                    second_gm_id=SECOND_GM_ID, reference_ua=REFERENCE_UA,
-                   drivers_ua=DRIVERS_UA, cascode_ua=CASCODE_UA):
-    """Return the supply-current branches of the block.
+                   cascode_ua=CASCODE_UA, switching=None):
+    """Return the supply-current branches of the block: the bias branches, then switching.
 
     The tail carries two input devices, each with gm1 = 2 pi GBW Cc. The second stage needs
     gm2 = 2 pi fp2 CL to put its pole above the gain-1 crossover with the design margin.
     """
     gm1 = 2 * math.pi * gbw_mhz * 1e6 * miller_pf * 1e-12
     gm2 = 2 * math.pi * second_pole_mhz * 1e6 * load_pf * 1e-12
-    return [
+    bias = [
         Branch("reference", reference_ua, "ibias, sunk by the block"),
         Branch("first-stage tail", 2 * gm1 / first_gm_id * 1e6,
                f"gm1 {gm1 * 1e6:.1f} µS for {gbw_mhz:g} MHz with Cc {miller_pf:g} pF, "
@@ -534,9 +543,97 @@ def current_budget(gbw_mhz=GBW_MHZ, miller_pf=MILLER_PF, first_gm_id=FIRST_GM_ID
         Branch("second stage", gm2 / second_gm_id * 1e6,
                f"gm2 {gm2 * 1e6:.0f} µS for a {second_pole_mhz:g} MHz pole into "
                f"{load_pf:g} pF, gm/ID {second_gm_id:g}/V"),
-        Branch("switch drivers", drivers_ua, "local inverters at 16 kHz, allowance"),
         Branch("cascode bias", cascode_ua, "replica of the first-stage stack"),
     ]
+    return bias + (switching_budget() if switching is None else switching)
+
+
+BIAS_BRANCHES = ("reference", "first-stage tail", "second stage", "cascode bias")
+
+
+def bias_current_ua(branches):
+    return sum(b.current_ua for b in branches if b.name in BIAS_BRANCHES)
+
+
+def switching_current_ua(branches):
+    return sum(b.current_ua for b in branches if b.name not in BIAS_BRANCHES)
+
+
+@functools.cache
+def gate_ff_per_um(device, corner="tt", length=SWITCH_LENGTH_UM, vds=0.1):
+    """Return the gate capacitance per um of width of a device turned on, from the gm/ID table.
+
+    The strongest inversion that the table holds stands for the whole swing, which books a
+    little more than the integral of cgg from 0 V to the supply.
+    """
+    table = gmid.load(device, corner)
+    low = min(start for start, _ in table.ranges(length, vds))
+    return table.at(length, vds, low + 0.01)["cgg_per_um"] * 1e15
+
+
+def toggling_switches():
+    """Return the switches that change state every period: those of the input groups and the reset.
+
+    The feedback switches follow the enables, which change only with the gain.
+    """
+    inputs = {group for network in NETWORKS.values() for group in network[0]}
+    return 3 * len(inputs) + RESET_GATES
+
+
+def plate_swings():
+    """Return {gain: units times the swing of their bottom plate, in V}.
+
+    An input plate moves from vref to vin and back, 0.4 V / G, and a feedback plate follows the
+    output over 0.4 V.
+    """
+    swings = {}
+    for gain in NETWORKS:
+        units_in, units_fb = network_units(gain)
+        swings[gain] = units_in * SWING_V / gain + units_fb * SWING_V
+    return swings
+
+
+def plate_swing_units():
+    """Return the largest plate swing over the gains, in unit-volts."""
+    return max(plate_swings().values())
+
+
+def switching_budget(side=None, model=None, rate_hz=SAMPLE_RATE_HZ, supply_v=SUPPLY_V):
+    """Return the switching branches, C V f at the sample rate.
+
+    Each switched capacitance is charged and discharged once a period, as the voice-band filter
+    study books its converter's capacitor array and bit lines. The plates are charged from vin
+    and the OTA output, the nfet gates from the clocks, and the pfet gates and the inverters
+    from vdd.
+    """
+    side = side if side is not None else max(SIDES)
+    unit = (model or _nominal_model()).unit_ff(side) * 1e-15
+    spec = next(spec for spec in cells.TGATES if spec.name == SWITCH_CELL)
+    n_ff, p_ff = gate_ff_per_um("nfet_01v8"), gate_ff_per_um("pfet_01v8")
+    count = toggling_switches()
+    gates = count * (spec.nwidth * n_ff + spec.pwidth * p_ff) * 1e-15
+    inverter = tgate.INVERTER[0] * n_ff + tgate.INVERTER[1] * p_ff
+    drivers = count * inverter * (1 + DRIVER_DRAIN_FACTOR) * 1e-15
+    plates = plate_swing_units() * unit
+    return [
+        Branch("array bottom plates", plates * rate_hz * 1e6,
+               f"{plate_swing_units():.1f} unit-volts of {unit * 1e15:.1f} fF units at gain "
+               f"{worst_swing_gain()}, {rate_hz / 1e3:g} kHz"),
+        Branch("switch gates", gates * supply_v * rate_hz * 1e6,
+               f"{count} {SWITCH_CELL} toggling, {gates * 1e12:.2f} pF over {supply_v:g} V"),
+        Branch("switch drivers", drivers * supply_v * rate_hz * 1e6,
+               f"{count} local inverters, {drivers * 1e15:.0f} fF over {supply_v:g} V"),
+    ]
+
+
+def worst_swing_gain():
+    swings = plate_swings()
+    return max(swings, key=lambda gain: (swings[gain], -gain))
+
+
+@functools.cache
+def _nominal_model():
+    return kit_mim()
 
 
 # Area
@@ -766,7 +863,7 @@ def compute(limits, model, binned_pct_um, progress=print):
         noise_row.high, area_ceiling)
     noise = [noise_budget(side, model, boost.boost_pf, temp)
              for temp in sorted({limits.typical_temp, limits.hottest_temp})]
-    branches = current_budget()
+    branches = current_budget(switching=switching_budget(side, model))
     plan = block_floorplan(side, boost.boost_pf, model)
 
     typical = noise[[n.temp_c for n in noise].index(limits.typical_temp)]
@@ -882,8 +979,18 @@ def render(budget):
 
     # Current
     lines += _title("Supply current", "-")
-    rows = [[b.name, f"{b.current_ua:.2f}", b.basis] for b in budget.branches]
-    rows.append(["total", f"{sum(b.current_ua for b in budget.branches):.2f}", ""])
+    lines += _paragraph(
+        f"The bias branches flow at every gain. The switching current is C·V·f of the switched "
+        f"capacitance at {SAMPLE_RATE_HZ / 1e3:g} kHz, each capacitance charged and discharged "
+        f"once a period, as Ultra-low-power voice-band digital filter: power analysis books its "
+        f"converter's capacitor array (section A/D Converter). The array's bottom plates are charged from vin "
+        f"and the OTA output and the nfet gates from the clocks, so in a bench with ideal "
+        f"sources only the pfet gates and the inverters draw from vdd. The budget books all of "
+        f"it against the row.")
+    rows = [[b.name, f"{b.current_ua:.3f}", b.basis] for b in budget.branches]
+    rows.append(["bias branches", f"{bias_current_ua(budget.branches):.3f}", ""])
+    rows.append(["switching", f"{switching_current_ua(budget.branches):.3f}", ""])
+    rows.append(["total", f"{sum(b.current_ua for b in budget.branches):.3f}", ""])
     lines += grid(["Branch", "Current (µA)", "Basis"], rows) + [""]
 
     # Area

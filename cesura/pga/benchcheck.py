@@ -1,0 +1,239 @@
+"""Transient benches against finer simulator settings and the budgets."""
+
+import argparse
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+from cesura import characterise
+from cesura.measure import pga as measure
+from cesura.pga import clocks, cputime
+
+CONFIG = pathlib.Path("signoff/pga.toml")
+LIMITS = "signoff/pga.limits.toml"
+RUN = "make characterise"
+RUNS = pathlib.Path("build/benchcheck")
+OUT = RUNS / "benchcheck.json"
+OTA = pathlib.Path("build/characterise/ota.json")
+BENCHES = ("gain", "settle", "supply")
+CORES = 3
+
+# Differences allowed between the sign-off and the fine settings. Each is well under what
+# the default gmin (about 1 % of gain and 21 us of settling) or a skipped clock edge (6 mV on
+# one held sample) gave on the proxy amplifier.
+TOLERANCES = {"error_pct": 0.02, "vhold_mv": 0.1, "settle_us": 0.5, "idd_pct": 1.0}
+
+# The current budget must hold the bench within this ratio, which a factor of 2 breaks
+CURRENT_RATIO = (0.75, 1.25)
+GAIN_RATIO = (0.5, 2.0)
+
+
+class CheckError(Exception):
+    """A run that cannot be compared."""
+
+
+def fine_config(text, folder):
+    """Return the sign-off configuration with the transient decks taken from folder."""
+    for bench in BENCHES:
+        line = f'deck = "benches/{bench}.sp"'
+        if text.count(line) != 1:
+            raise CheckError(f"{CONFIG} holds {text.count(line)} lines {line}")
+        text = text.replace(line, f'deck = "{folder}/{bench}.sp"')
+    return text
+
+
+def signoff_sim(config, benches, out, cores):
+    """Run signoff sim at tt on the schematic and return its wall and CPU seconds."""
+    command = ["signoff", "sim", str(config), *benches, "--schematic", "--corner", "tt",
+               "--samples", "0", "-j", str(cores), "--out", str(out)]
+    print(" ".join(command), flush=True)
+    start, before = time.monotonic(), os.times()
+    result = subprocess.run(command, capture_output=True, text=True)
+    after = os.times()
+    cpu = (after.children_user - before.children_user
+           + after.children_system - before.children_system)
+    if result.returncode != 0:
+        raise CheckError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    return time.monotonic() - start, cpu
+
+
+def figures(lines):
+    """Return {name: value} of figure lines, keeping the traced names that are printed once."""
+    values = {}
+    for line in lines:
+        name, _, number = line.partition(" = ")
+        if name in values:
+            continue
+        values[name] = float(number)
+    return {name: value for name, value in values.items()
+            if re.search(r"_(g\d+|rise|fall)$", name)}
+
+
+def read_bench(folder, bench, expected):
+    """Return the figures and raw values of one tt run of a bench."""
+    log = pathlib.Path(folder) / "spec" / bench / "tt" / "run.log"
+    if not log.is_file():
+        raise CheckError(f"no run log {log}")
+    text = log.read_text()
+    characterise.check_header(text, expected, log)
+    judge = {"gain": measure.judge_gain, "settle": measure.judge_settle,
+             "supply": measure.judge_supply}[bench]
+    try:
+        values = figures(judge(text))
+        if bench == "gain":
+            raw = measure.parse_values(text, measure.gain_names())
+            values.update({f"vhold_mv_{k}": raw[f"vhold_{k}"] * 1e3
+                           for k in range(1, len(clocks.GAIN_SCHEDULE) + 1)})
+    except measure.BenchError as error:
+        raise CheckError(f"{log}: {error}") from None
+    return values
+
+
+def tolerance(name, value):
+    if name.startswith("error_pct"):
+        return TOLERANCES["error_pct"]
+    if name.startswith("vhold_mv"):
+        return TOLERANCES["vhold_mv"]
+    if name.startswith("settle_us"):
+        return TOLERANCES["settle_us"]
+    if name.startswith("idd_ua"):
+        return abs(value) * TOLERANCES["idd_pct"] / 100
+    raise CheckError(f"no tolerance for {name}")
+
+
+def compare(sign_off, fine):
+    """Return (name, sign-off, fine, allowed, ok) for every figure of the sign-off run."""
+    if set(sign_off) != set(fine):
+        raise CheckError(f"the runs print different figures: "
+                         f"{sorted(set(sign_off) ^ set(fine))[:4]}")
+    rows = []
+    for name in sorted(sign_off):
+        allowed = tolerance(name, fine[name])
+        rows.append((name, sign_off[name], fine[name], allowed,
+                     abs(sign_off[name] - fine[name]) <= allowed))
+    return rows
+
+
+def within(ratio, bounds):
+    return bounds[0] <= ratio <= bounds[1]
+
+
+def current_check(bench_ua, branches):
+    """Return the budget's total and bias currents and whether the bench lies within the ratio."""
+    from cesura.sizing import budget
+
+    total = sum(b.current_ua for b in branches)
+    ratio = bench_ua / total
+    return {"bench_ua": bench_ua, "budget_ua": total, "bias_ua": budget.bias_current_ua(branches),
+            "switching_ua": budget.switching_current_ua(branches), "ratio": ratio,
+            "ok": within(ratio, CURRENT_RATIO)}
+
+
+def finite_gain_pct(ota, gain=clocks.TOP_GAIN):
+    """Return the budget's finite-gain error at one gain with the OTA's gains at tt.
+
+    The held outputs sit near vref + 0.4 V and vref - 0.4 V, so the OTA's gain at the nearest
+    characterised levels (0.45 V from vref) is averaged with its centre gain, in the budget's
+    own formula of 1 / (1 + A beta).
+    """
+    from cesura.sizing import budget
+
+    tt = ota["figures"]["tt"]
+    units_in, units_fb = budget.network_units(gain)
+    beta = units_fb / budget.summing_units()
+    levels = [tt["gain_centre_db"], tt["gain_low_db"], tt["gain_high_db"]]
+    return -sum(budget.finite_gain_pct(level, beta) for level in levels) / len(levels)
+
+
+def gain_check(bench_pct, predicted_pct):
+    ratio = bench_pct / predicted_pct if predicted_pct else float("inf")
+    return {"bench_pct": bench_pct, "budget_pct": predicted_pct, "ratio": ratio,
+            "ok": within(ratio, GAIN_RATIO)}
+
+
+def run(out=OUT):
+    from cesura.sizing import budget
+
+    corners = characterise.read_corners(LIMITS)
+    expected = characterise.expected_run(corners, "tt", [])
+    data = {"run": RUN, "timing": {}}
+
+    # Write the fine decks and their configuration
+    decks = RUNS / "decks"
+    clocks.write(decks, clocks.FINE, f"python -m cesura.pga.clocks --out {decks} --fine")
+    config = RUNS / "pga_fine.toml"
+    config.write_text(fine_config(CONFIG.read_text(), decks))
+
+    # Time each bench alone with the sign-off settings, then run the fine decks together
+    for bench in BENCHES:
+        wall, cpu = signoff_sim(CONFIG, [bench], RUNS / "sign_off" / bench, 1)
+        periods = cputime.PERIODS[bench]
+        data["timing"][bench] = {"wall_s": wall, "cpu_s": cpu, "periods": periods}
+        print(f"  {bench}: {cpu:.1f} s of CPU for {periods} periods, models included",
+              flush=True)
+    wall, cpu = signoff_sim(config, list(BENCHES), RUNS / "fine", CORES)
+    data["timing"]["fine"] = {"wall_s": wall, "cpu_s": cpu}
+
+    # Compare every figure and held sample
+    rows, failed = [], []
+    for bench in BENCHES:
+        sign_off = read_bench(RUNS / "sign_off" / bench, bench, expected)
+        fine = read_bench(RUNS / "fine", bench, expected)
+        for row in compare(sign_off, fine):
+            rows.append(row)
+            name, coarse, finer, allowed, ok = row
+            print(f"  {name}: {coarse:.6g} against {finer:.6g} (within {allowed:.3g}) "
+                  f"{'ok' if ok else 'FAIL'}", flush=True)
+            if not ok:
+                failed.append(name)
+    data["settings"] = [dict(zip(("name", "sign_off", "fine", "allowed", "ok"), row))
+                        for row in rows]
+
+    # Compare the current and gain-error budgets with the sign-off run
+    values = {name: value for name, value, *_ in rows}
+    branches = budget.current_budget()
+    data["current"] = {}
+    for gain in clocks.SUPPLY_WINDOWS:
+        current = current_check(values[f"idd_ua_g{gain}"], branches)
+        data["current"][str(gain)] = current
+        print(f"  supply current at gain {gain} {current['bench_ua']:.3f} uA against the "
+              f"budget's {current['budget_ua']:.3f} uA ({current['bias_ua']:.3f} uA of bias, "
+              f"{current['switching_ua']:.3f} uA switching): ratio {current['ratio']:.3f} "
+              f"{'ok' if current['ok'] else 'FAIL'}", flush=True)
+    ota = json.loads(OTA.read_text())
+    gain = gain_check(values[f"error_pct_g{clocks.TOP_GAIN}"], finite_gain_pct(ota))
+    data["gain"] = gain
+    print(f"  gain error at gain {clocks.TOP_GAIN} {gain['bench_pct']:+.4f} % against the "
+          f"budget's finite-gain term {gain['budget_pct']:+.4f} % with the OTA's tt gains: "
+          f"ratio {gain['ratio']:.2f}", flush=True)
+
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"wrote {out}")
+    if failed:
+        raise CheckError(f"the sign-off settings differ from the fine ones in {', '.join(failed)}")
+    if not all(check["ok"] for check in data["current"].values()):
+        raise CheckError("the supply bench lies outside the current budget")
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    try:
+        run(args.out)
+    except (OSError, KeyError, ValueError, CheckError, characterise.CharacterisationError) \
+            as error:
+        print(f"benchcheck: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+"""Comparison of the transient benches with fine settings and with the budgets."""
+
+import pytest
+
+from cesura.pga import benchcheck
+from cesura.sizing import budget
+
+
+def test_fine_config_takes_the_fine_decks():
+    text = benchcheck.CONFIG.read_text()
+    fine = benchcheck.fine_config(text, "build/benchcheck/decks")
+    for bench in benchcheck.BENCHES:
+        assert f'deck = "build/benchcheck/decks/{bench}.sp"' in fine
+        assert f'deck = "benches/{bench}.sp"' not in fine
+
+
+def test_fine_config_without_a_deck_fails():
+    text = benchcheck.CONFIG.read_text().replace('deck = "benches/settle.sp"', "")
+    with pytest.raises(benchcheck.CheckError, match="settle"):
+        benchcheck.fine_config(text, "x")
+
+
+@pytest.mark.parametrize("name, coarse, fine, ok", [
+    ("error_pct_g64", 0.0311, 0.0110, False), ("error_pct_g64", 0.0290, 0.0110, True),
+    ("vhold_mv_3", 1300.101, 1300.0, False), ("vhold_mv_3", 1300.099, 1300.0, True),
+    ("settle_us_rise", 13.51, 13.0, False), ("settle_us_rise", 13.49, 13.0, True),
+    ("settle_us_fall", 12.49, 13.0, False),
+    ("idd_ua_g1", 14.343, 14.2, False), ("idd_ua_g1", 14.341, 14.2, True),
+])
+def test_just_past_each_tolerance(name, coarse, fine, ok):
+    [row] = benchcheck.compare({name: coarse}, {name: fine})
+    print(row)
+    assert row[-1] is ok
+
+
+def test_findings_seventeen_and_eighteen_are_caught():
+    # Default gmin: gain about 1 % low and settling 28.8 us against 7.7 us
+    rows = benchcheck.compare({"error_pct_g64": -1.0, "settle_us_rise": 28.8},
+                              {"error_pct_g64": 0.0, "settle_us_rise": 7.7})
+    assert not any(row[-1] for row in rows)
+    # A skipped clock edge: one held sample 6 mV off
+    [row] = benchcheck.compare({"vhold_mv_5": 1306.0}, {"vhold_mv_5": 1300.0})
+    assert not row[-1]
+
+
+def test_different_figures_fail():
+    with pytest.raises(benchcheck.CheckError):
+        benchcheck.compare({"settle_us_rise": 10.0}, {"settle_us_fall": 10.0})
+
+
+def test_unknown_figure_fails():
+    with pytest.raises(benchcheck.CheckError):
+        benchcheck.compare({"thd_dbc": -70.0}, {"thd_dbc": -70.0})
+
+
+def test_figures_keep_the_traced_names():
+    values = benchcheck.figures(["slope_g1 = -0.99", "error_pct_g1 = 0.1", "error_pct = 0.1",
+                                 "settle_us_rise = 9.0", "settle_us = 9.0"])
+    assert values == {"slope_g1": -0.99, "error_pct_g1": 0.1, "settle_us_rise": 9.0}
+
+
+def branches(total_bias):
+    switching = [budget.Branch("switch gates", 0.5, "")]
+    return [budget.Branch("reference", total_bias, "")] + switching
+
+
+@pytest.mark.parametrize("bench, ok", [(12.0, True), (11.9, False), (20.0, True), (20.1, False),
+                                       (32.0, False), (8.0, False)])
+def test_current_just_past_the_ratio_and_a_factor_of_two(bench, ok):
+    check = benchcheck.current_check(bench, branches(15.5))
+    print(check)
+    assert check["budget_ua"] == pytest.approx(16.0)
+    assert check["bias_ua"] == pytest.approx(15.5) and check["switching_ua"] == pytest.approx(0.5)
+    assert check["ok"] is ok
+
+
+@pytest.mark.parametrize("bench, predicted, ok", [(-0.02, -0.02, True), (-0.041, -0.02, False),
+                                                  (-0.0099, -0.02, False), (0.02, -0.02, False),
+                                                  (-0.039, -0.02, True)])
+def test_gain_within_a_factor_of_two_of_the_sign(bench, predicted, ok):
+    assert benchcheck.gain_check(bench, predicted)["ok"] is ok
+
+
+def test_finite_gain_from_the_ota_gains():
+    ota = {"figures": {"tt": {"gain_centre_db": 100.0, "gain_low_db": 100.0,
+                              "gain_high_db": 100.0}}}
+    beta = 2 / budget.summing_units()
+    expected = -100 / (1 + 1e5 * beta)
+    assert benchcheck.finite_gain_pct(ota) == pytest.approx(expected)

@@ -1,0 +1,221 @@
+"""Gain error, settling and supply figures of the amplifier's benches."""
+
+import pytest
+
+from cesura.measure import pga
+from cesura.pga import clocks
+
+
+def figures(lines, name):
+    return [float(line.split("=")[1]) for line in lines if line.split("=")[0].strip() == name]
+
+
+def meas(name, value):
+    return f"{name:<20}=  {value:.6e}"
+
+
+# Gain
+
+def gain_log(error_pct=None, skip=(), extra=(), vin_shift=0.0):
+    """Return a gain log of an amplifier with the given slope error per gain and 20 mV offset."""
+    error_pct = error_pct or {}
+    lines = ["Circuit: * run at tt, 1.8 v, 27 c", "No. of Data Rows : 1200"]
+    for k, period in enumerate(clocks.GAIN_SCHEDULE, start=1):
+        gain = period.gain * (1 + error_pct.get(period.gain, 0.0) / 100)
+        out = clocks.VREF + 0.02 - gain * (period.vin - clocks.VREF)
+        for name, value in ((f"vhold_{k}", out), (f"vin_{k}", period.vin + vin_shift)):
+            if name not in skip:
+                lines.append(meas(name, value))
+    return "\n".join(lines + list(extra)) + "\n"
+
+
+def test_exact_gains_give_zero():
+    lines = pga.judge_gain(gain_log())
+    print("\n".join(lines))
+    assert figures(lines, "error_pct") == pytest.approx([0.0] * 7, abs=2e-4)
+    assert figures(lines, "offset_mv_g64") == pytest.approx([20.0], abs=1e-2)
+    assert figures(lines, "slope_g64") == pytest.approx([-64.0], rel=1e-6)
+
+
+def test_seven_lines_in_gain_order():
+    lines = pga.judge_gain(gain_log({1: -1.5, 64: 0.5}))
+    traced = [line.split("=")[0].strip() for line in lines if line.startswith("error_pct_g")]
+    assert traced == [f"error_pct_g{g}" for g in (1, 2, 4, 8, 16, 32, 64)]
+    assert figures(lines, "error_pct") == pytest.approx([-1.5, 0, 0, 0, 0, 0, 0.5], abs=2e-4)
+
+
+@pytest.mark.parametrize("error, past", [(2.01, True), (1.99, False), (-2.01, True),
+                                         (-1.99, False)])
+def test_just_past_two_percent(error, past):
+    lines = pga.judge_gain(gain_log({16: error}))
+    [value] = figures(lines, "error_pct_g16")
+    print(f"slope {error:+.2f} % reads {value:+.5f} %")
+    assert value == pytest.approx(error, abs=2e-4)
+    assert (abs(value) > 2.0) is past
+
+
+def test_non_inverting_amplifier_reads_minus_two_hundred():
+    text = gain_log()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("vhold_"):
+            name, value = line.split("=")
+            line = meas(name.strip(), 2 * clocks.VREF - float(value))
+        lines.append(line)
+    values = figures(pga.judge_gain("\n".join(lines)), "error_pct")
+    print(f"non-inverting: {values}")
+    assert values == pytest.approx([-200.0] * 7, abs=1e-2)
+
+
+def test_missing_held_output_fails():
+    with pytest.raises(pga.BenchError, match="vhold_7"):
+        pga.judge_gain(gain_log(skip=("vhold_7",)))
+
+
+def replaced(text, name, line):
+    return "\n".join(line if row.startswith(f"{name} ") else row for row in text.splitlines())
+
+
+def test_garbled_value_fails():
+    with pytest.raises(pga.BenchError, match="not a number"):
+        pga.judge_gain(replaced(gain_log(), "vhold_3", "vhold_3 = 1.3x"))
+
+
+def test_duplicated_value_fails():
+    with pytest.raises(pga.BenchError, match="printed twice"):
+        pga.judge_gain(gain_log(extra=[meas("vhold_2", 0.5)]))
+
+
+@pytest.mark.parametrize("number", ["nan", "inf", "-inf"])
+def test_non_finite_value_fails(number):
+    with pytest.raises(pga.BenchError, match="finite"):
+        pga.judge_gain(replaced(gain_log(), "vhold_5", f"vhold_5 = {number}"))
+
+
+def test_unreadable_line_fails():
+    with pytest.raises(pga.BenchError, match="unreadable"):
+        pga.judge_gain(gain_log(extra=["vhold_1 = 1.3 volts maybe"]))
+
+
+def test_failed_measure_leaves_it_missing():
+    text = gain_log(skip=("vin_14",), extra=["Error: measure  vin_14  find : out of interval"])
+    with pytest.raises(pga.BenchError, match="vin_14"):
+        pga.judge_gain(text)
+
+
+# The log prints seven digits, so a shift is read to half a microvolt
+@pytest.mark.parametrize("shift, accepted", [(1.4e-6, True), (2.6e-6, False), (-2.6e-6, False)])
+def test_input_just_past_the_schedule(shift, accepted):
+    text = gain_log(vin_shift=shift)
+    if accepted:
+        pga.judge_gain(text)
+    else:
+        with pytest.raises(pga.BenchError, match="vin_1 "):
+            pga.judge_gain(text)
+
+
+def test_gain_pairs_need_both_signs():
+    schedule = (clocks.Period(4, 1), clocks.Period(4, 1))
+    with pytest.raises(pga.BenchError):
+        pga.gain_pairs(schedule)
+    assert pga.gain_pairs((clocks.Period(4, -1), clocks.Period(4, 1))) == {4: (2, 1)}
+
+
+# Settling
+
+def settle_log(rise_us=10.0, fall_us=12.0, step=0.4, skip=(), extra=()):
+    lines = []
+    for k, (period, settled) in enumerate(zip(clocks.SETTLE_SCHEDULE, (rise_us, fall_us)),
+                                          start=1):
+        edge = clocks.phi2_edge(k) * 1e-12
+        start = clocks.VREF + 0.02
+        values = {f"vstart_{k}": start, f"vend_{k}": start + period.sign * step,
+                  f"tsettled_{k}": edge + settled * 1e-6}
+        lines += [meas(name, value) for name, value in values.items() if name not in skip]
+    return "\n".join(lines + list(extra)) + "\n"
+
+
+def test_settling_of_each_step():
+    lines = pga.judge_settle(settle_log(9.5, 12.25))
+    print("\n".join(lines))
+    assert figures(lines, "settle_us_rise") == pytest.approx([9.5], abs=1e-4)
+    assert figures(lines, "settle_us_fall") == pytest.approx([12.25], abs=1e-4)
+    assert figures(lines, "settle_us") == pytest.approx([9.5, 12.25], abs=1e-4)
+
+
+@pytest.mark.parametrize("rise, fall", [(15.01, 14.0), (14.0, 15.01)])
+def test_just_past_fifteen_us_in_either_step(rise, fall):
+    values = figures(pga.judge_settle(settle_log(rise, fall)), "settle_us")
+    print(f"rise {rise} us, fall {fall} us: {values}")
+    assert max(values) == pytest.approx(15.01, abs=1e-4)
+    assert max(values) > 15.0
+
+
+@pytest.mark.parametrize("step, accepted", [(0.301, True), (0.299, False), (0.499, True),
+                                            (0.501, False)])
+def test_step_just_past_full_scale(step, accepted):
+    if accepted:
+        pga.judge_settle(settle_log(step=step))
+    else:
+        with pytest.raises(pga.BenchError, match="not full scale"):
+            pga.judge_settle(settle_log(step=step))
+
+
+def test_step_of_the_wrong_sign_fails():
+    with pytest.raises(pga.BenchError, match="against the sign"):
+        pga.judge_settle(settle_log(step=-0.4))
+
+
+@pytest.mark.parametrize("settled", [0.0, -1.0, 31.2])
+def test_settled_outside_phi2_fails(settled):
+    with pytest.raises(pga.BenchError, match="outside phi2"):
+        pga.judge_settle(settle_log(rise_us=settled))
+
+
+def test_missing_settled_time_fails():
+    with pytest.raises(pga.BenchError, match="tsettled_2"):
+        pga.judge_settle(settle_log(skip=("tsettled_2",)))
+
+
+def test_garbled_settled_time_fails():
+    with pytest.raises(pga.BenchError):
+        pga.judge_settle(settle_log(skip=("tsettled_1",), extra=["tsettled_1 = 4.1e-05s"]))
+
+
+# Supply
+
+def supply_log(g64=-15.0e-6, g1=-14.0e-6, extra=()):
+    return "\n".join([f"iavg_g64            =  {g64:.6e} from=  6.250000e-05 to=  1.250000e-04",
+                      f"iavg_g1             =  {g1:.6e} from=  1.250000e-04 to=  1.875000e-04",
+                      *extra]) + "\n"
+
+
+@pytest.mark.parametrize("g64, g1", [(-30.01e-6, -29e-6), (-29e-6, -30.01e-6)])
+def test_supply_just_past_thirty_ua_at_either_gain(g64, g1):
+    lines = pga.judge_supply(supply_log(g64, g1))
+    values = figures(lines, "idd_ua")
+    print(f"{lines}")
+    assert sorted(values) == pytest.approx([29.0, 30.01], abs=1e-4)
+    assert max(values) > 30.0
+    assert figures(lines, "idd_ua_g64") == pytest.approx([-g64 * 1e6], abs=1e-4)
+
+
+def test_current_into_vdd_fails():
+    with pytest.raises(pga.BenchError, match="flows into vdd"):
+        pga.judge_supply(supply_log(g1=2e-6))
+
+
+def test_missing_current_fails():
+    text = supply_log().splitlines()[0] + "\n"
+    with pytest.raises(pga.BenchError, match="iavg_g1"):
+        pga.judge_supply(text)
+
+
+def test_garbled_current_fails():
+    with pytest.raises(pga.BenchError):
+        pga.judge_supply(supply_log().replace("-1.400000e-05", "-1.4e-05uA"))
+
+
+def test_unexpected_window_fails():
+    with pytest.raises(pga.BenchError, match="unexpected"):
+        pga.judge_supply(supply_log(extra=["iavg_g8 = -1e-05"]))

@@ -249,6 +249,52 @@ with `signoff sim --schematic` at the five corners and at the slow-cold crossing
 `make doc` writes the page Two-stage Miller OTA. `signoff run signoff/pga.toml` ends in `SIGNOFF OPEN`
 until the amplifier's own benches and layout exist.
 
+### The amplifier's transient benches
+
+The benches `gain`, `settle` and `supply` run `cesura_pga` through `signoff run
+signoff/pga.toml` on the schematic, at the five corners and over 40 mismatch samples at
+tt. Their decks are written by cesura/pga/clocks.py (`python -m cesura.pga.clocks --out
+benches`), which also holds the clock timing and the enables of each gain, taken from the
+budget's input and feedback networks. A test requires the committed decks to equal the
+generator's output. Each deck feeds `ibias` from an ideal 1 µA source on vdd, loads `vout`
+with 2 pF and sets `.option gmin=1e-15 method=gear` with a 5 µs largest step. A post
+script (benches/*_post.py, code in cesura/measure/pga.py) reads the raw values that the
+deck prints and fails on a missing, garbled, repeated or non-finite one.
+
+| Bench | Periods | Prints | Row |
+|---|---|---|---|
+| `gain` | 14 | for each gain, the slope of the held output between vin = vref − 0.4 V/G and vref + 0.4 V/G against −G, as `error_pct` (seven lines) and `error_pct_gG`, with `slope_gG` and `offset_mv_gG` | `gain_error` |
+| `settle` | 2 | at gain 64, a step to vref + 0.4 V and one to vref − 0.4 V, each timed from the phi2 rising edge to the last entry into a band of 0.1 % of the step around the value at the end of phi2, as `settle_us` (two lines), `settle_us_rise` and `settle_us_fall` | `settling` |
+| `supply` | 3 | the vdd current, the 1 µA bias included, averaged over the second period (gain 64) and the third (gain 1), as `idd_ua` (two lines), `idd_ua_g64` and `idd_ua_g1` | `supply_current` |
+
+Every period holds one sample and resets it in phi1. The clocks are PWL sources with five
+points in each edge.
+
+| Event | Time from the start of the period |
+|---|---|
+| phi1 rises | 0 to 10 ns (phi1 is already high at time zero, so the operating point has the reset closed) |
+| enables and vin change | 2.00 µs to 2.01 µs |
+| phi1 falls | 31.19 µs to 31.20 µs (set-up time 29.18 µs) |
+| phi2 rises | 31.25 µs to 31.26 µs (non-overlap 50 ns) |
+| held output read | 62.44 µs |
+| phi2 falls | 62.44 µs to 62.45 µs (non-overlap 50 ns to the next phi1) |
+
+`make characterise` runs `python -m cesura.pga.benchcheck`, which compares each bench once
+at tt with a copy of its deck at gmin 1e-16 S and a 100 ns largest step, written by
+`python -m cesura.pga.clocks --fine` into build/benchcheck. Every figure and every held
+sample of the gain bench must agree within 0.02 % of gain error, 0.1 mV of held output,
+0.5 µs of settling and 1 % of current. The same script runs each bench alone to measure its
+CPU time, and compares the supply bench with the current budget (within 0.75 to 1.25 times
+the budget's total) and the gain error at gain 64 with the budget's finite-gain term at the
+OTA's gains at tt. It writes build/benchcheck/benchcheck.json.
+
+After `signoff run signoff/pga.toml`, `make test` runs `python -m cesura.pga.cputime
+build/signoff/pga`, which reads the two times that each deck prints through `rusage` and
+prints, for each bench, its runs, their total, the time a run and the time a clock period.
+The ngspice build on this machine counts these times on the wall clock. Every run has one
+thread (`set num_threads=1` in the configuration's `[spice]` init), so they equal the CPU
+time of a run that had a core to itself and are an upper bound otherwise.
+
 The figures of the last recorded runs are in the pages of doc/: Capacitor array ratio
 errors, Transmission-gate characterisation, Mismatch of the nfet pairs and mirrors,
 Amplifier budgets and Two-stage Miller OTA.

@@ -56,7 +56,7 @@ def test_unknown_figure_fails():
 def test_figures_keep_the_traced_names():
     values = benchcheck.figures(["slope_g1 = -0.99", "error_pct_g1 = 0.1", "error_pct = 0.1",
                                  "settle_us_rise = 9.0", "settle_us = 9.0"])
-    assert values == {"slope_g1": -0.99, "error_pct_g1": 0.1, "settle_us_rise": 9.0}
+    assert values == {"error_pct_g1": 0.1, "settle_us_rise": 9.0}
 
 
 def branches(total_bias):
@@ -82,8 +82,26 @@ def test_gain_within_a_factor_of_two_of_the_sign(bench, predicted, ok):
 
 
 def test_finite_gain_from_the_ota_gains():
-    ota = {"figures": {"tt": {"gain_centre_db": 100.0, "gain_low_db": 100.0,
-                              "gain_high_db": 100.0}}}
     beta = 2 / budget.summing_units()
-    expected = -100 / (1 + 1e5 * beta)
-    assert benchcheck.finite_gain_pct(ota) == pytest.approx(expected)
+    gains = {500: 100.0, 900: 110.0, 1300: 90.0}
+    expected = -(100 / (1 + 1e5 * beta) + 100 / (1 + 10 ** 4.5 * beta)) / 2
+    assert benchcheck.finite_gain_pct(gains, [520.0, 1290.0]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("levels", [[500, 550], [550, 500]])
+def test_nearest_level_in_either_order(levels):
+    assert benchcheck.nearest_level(levels, 540.0) == 550
+    assert benchcheck.nearest_level(levels, 510.0) == 500
+    assert benchcheck.nearest_level(levels, 525.0) == 500
+
+
+def test_steps_are_compared_as_held_outputs():
+    [row] = benchcheck.compare({"step_mv_rise": 400.11}, {"step_mv_rise": 400.0})
+    assert not row[-1]
+
+
+def test_offsets_are_compared_and_slopes_left_to_the_error():
+    values = benchcheck.figures(["slope_g4 = -3.99", "offset_mv_g4 = 12.8"])
+    assert values == {"offset_mv_g4": 12.8}
+    [row] = benchcheck.compare({"offset_mv_g4": 12.91}, {"offset_mv_g4": 12.8})
+    assert not row[-1]

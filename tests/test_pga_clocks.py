@@ -43,7 +43,7 @@ def test_simulator_settings():
         gmin = float(re.search(r"^\.option gmin=(\S+) method=gear$", text, re.M).group(1))
         step = re.search(r"^tran 1u \S+ 0 (\S+)$", text, re.M).group(1)
         print(f"{name}: gmin {gmin:g}, largest step {step}")
-        assert gmin <= 1e-15 and step == "5u"
+        assert gmin <= 1e-15 and step == ("2u" if name == "gain" else "5u")
         assert "pulse" not in text.lower()
         fine = "\n".join(deck(clocks.FINE))
         assert ".option gmin=1e-16 method=gear" in fine and re.search(r"^tran .* 0 100n$", fine, re.M)
@@ -109,7 +109,16 @@ def test_fourteen_periods_for_the_gain_bench():
     assert len(clocks.GAIN_SCHEDULE) == 14
     text = "\n".join(clocks.gain_deck())
     assert len(re.findall(r"^meas tran vhold_\d+ ", text, re.M)) == 14
-    assert "tran 1u 875u 0 5u" in text
+    assert "tran 1u 875u 0 2u" in text
+
+
+def test_settle_grid_covers_each_phi2():
+    lines = clocks.grid_source(clocks.SETTLE_SCHEDULE)
+    times = [float(t[:-1]) for t in re.findall(r"(\d+(?:\.\d+)?u) ", " ".join(lines))]
+    inside = [t for t in times if 31.26 <= t <= 62.44]
+    print(f"{len(times)} grid points, {len(inside)} in the first phi2")
+    assert len(inside) == int((62.44 - 31.26) / 0.5) + 1
+    assert all(b - a <= 0.5 + 1e-9 for a, b in zip(inside, inside[1:]))
 
 
 def test_times_print_exactly():

@@ -141,6 +141,7 @@ def test_settling_of_each_step():
     assert figures(lines, "settle_us_rise") == pytest.approx([9.5], abs=1e-4)
     assert figures(lines, "settle_us_fall") == pytest.approx([12.25], abs=1e-4)
     assert figures(lines, "settle_us") == pytest.approx([9.5, 12.25], abs=1e-4)
+    assert figures(lines, "step_mv_fall") == pytest.approx([-400.0], abs=1e-3)
 
 
 @pytest.mark.parametrize("rise, fall", [(15.01, 14.0), (14.0, 15.01)])
@@ -151,8 +152,8 @@ def test_just_past_fifteen_us_in_either_step(rise, fall):
     assert max(values) > 15.0
 
 
-@pytest.mark.parametrize("step, accepted", [(0.301, True), (0.299, False), (0.499, True),
-                                            (0.501, False)])
+@pytest.mark.parametrize("step, accepted", [(0.201, True), (0.199, False), (0.599, True),
+                                            (0.601, False)])
 def test_step_just_past_full_scale(step, accepted):
     if accepted:
         pga.judge_settle(settle_log(step=step))

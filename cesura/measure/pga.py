@@ -8,7 +8,10 @@ from cesura.pga import clocks
 
 LINE = re.compile(r"^\s*([a-z]+_(?:g)?\d+)\s*=\s*(\S+)(?:\s+(?:at|from)\s*=.*)?\s*$")
 VIN_TOLERANCE = 2e-6
-STEP_RANGE = (0.75 * clocks.SWING, 1.25 * clocks.SWING)
+
+# Accept a step that the output offset moves by up to half the swing, because the offset
+# stored in phi1 shifts the start and the end of the step
+STEP_RANGE = (0.5 * clocks.SWING, 1.5 * clocks.SWING)
 
 
 class BenchError(Exception):
@@ -115,7 +118,9 @@ def judge_settle(text, schedule=clocks.SETTLE_SCHEDULE):
         time = settle_time_us(k, period, values[f"vstart_{k}"], values[f"vend_{k}"],
                               values[f"tsettled_{k}"])
         side = "rise" if period.sign > 0 else "fall"
-        lines += [f"settle_us_{side} = {time:.4f}", f"settle_us = {time:.4f}"]
+        step = (values[f"vend_{k}"] - values[f"vstart_{k}"]) * 1e3
+        lines += [f"step_mv_{side} = {step:.3f}", f"settle_us_{side} = {time:.4f}",
+                  f"settle_us = {time:.4f}"]
     return lines
 
 

@@ -18,7 +18,6 @@ LIMITS = "signoff/pga.limits.toml"
 RUN = "make characterise"
 RUNS = pathlib.Path("build/benchcheck")
 OUT = RUNS / "benchcheck.json"
-OTA = pathlib.Path("build/characterise/ota.json")
 BENCHES = ("gain", "settle", "supply")
 CORES = 3
 
@@ -70,7 +69,7 @@ def figures(lines):
             continue
         values[name] = float(number)
     return {name: value for name, value in values.items()
-            if re.search(r"_(g\d+|rise|fall)$", name)}
+            if re.search(r"_(g\d+|rise|fall)$", name) and not name.startswith("slope_")}
 
 
 def read_bench(folder, bench, expected):
@@ -96,7 +95,7 @@ def read_bench(folder, bench, expected):
 def tolerance(name, value):
     if name.startswith("error_pct"):
         return TOLERANCES["error_pct"]
-    if name.startswith("vhold_mv"):
+    if name.startswith(("vhold_mv", "step_mv", "offset_mv")):
         return TOLERANCES["vhold_mv"]
     if name.startswith("settle_us"):
         return TOLERANCES["settle_us"]
@@ -133,20 +132,34 @@ def current_check(bench_ua, branches):
             "ok": within(ratio, CURRENT_RATIO)}
 
 
-def finite_gain_pct(ota, gain=clocks.TOP_GAIN):
-    """Return the budget's finite-gain error at one gain with the OTA's gains at tt.
+def nearest_level(levels_mv, held_mv):
+    """Return the characterised output level nearest a held output; the lower of two equals."""
+    return min(sorted(levels_mv), key=lambda level: abs(level - held_mv))
 
-    The held outputs sit near vref + 0.4 V and vref - 0.4 V, so the OTA's gain at the nearest
-    characterised levels (0.45 V from vref) is averaged with its centre gain, in the budget's
-    own formula of 1 / (1 + A beta).
+
+def finite_gain_pct(gains_db, held_mv, gain=clocks.TOP_GAIN):
+    """Return the budget's finite-gain error of the slope at one gain, from the OTA's gains.
+
+    Each held output is short of ideal by 1 / (1 + A beta) at the OTA's gain there, so the
+    slope between the two is short by the mean of the two.
     """
     from cesura.sizing import budget
 
-    tt = ota["figures"]["tt"]
     units_in, units_fb = budget.network_units(gain)
     beta = units_fb / budget.summing_units()
-    levels = [tt["gain_centre_db"], tt["gain_low_db"], tt["gain_high_db"]]
-    return -sum(budget.finite_gain_pct(level, beta) for level in levels) / len(levels)
+    errors = [budget.finite_gain_pct(gains_db[nearest_level(gains_db, level)], beta)
+              for level in held_mv]
+    return -sum(errors) / len(errors)
+
+
+def ota_gains(folder, expected):
+    """Return {output level in mV: open-loop gain in dB} of one tt run of ota_gain."""
+    from cesura.pga import characterise_ota
+
+    log = pathlib.Path(folder) / "spec" / "ota_gain" / "tt" / "run.log"
+    values = characterise_ota.read_run(log.parent, expected,
+                                       characterise_ota.FIGURES["ota_gain"])
+    return {mv: values[f"gain_db_{mv}"] for mv in characterise_ota.LEVELS_MV}
 
 
 def gain_check(bench_pct, predicted_pct):
@@ -155,7 +168,7 @@ def gain_check(bench_pct, predicted_pct):
             "ok": within(ratio, GAIN_RATIO)}
 
 
-def run(out=OUT):
+def run(out=OUT, simulate=True):
     from cesura.sizing import budget
 
     corners = characterise.read_corners(LIMITS)
@@ -169,14 +182,15 @@ def run(out=OUT):
     config.write_text(fine_config(CONFIG.read_text(), decks))
 
     # Time each bench alone with the sign-off settings, then run the fine decks together
-    for bench in BENCHES:
+    for bench in BENCHES if simulate else ():
         wall, cpu = signoff_sim(CONFIG, [bench], RUNS / "sign_off" / bench, 1)
         periods = cputime.PERIODS[bench]
         data["timing"][bench] = {"wall_s": wall, "cpu_s": cpu, "periods": periods}
         print(f"  {bench}: {cpu:.1f} s of CPU for {periods} periods, models included",
               flush=True)
-    wall, cpu = signoff_sim(config, list(BENCHES), RUNS / "fine", CORES)
-    data["timing"]["fine"] = {"wall_s": wall, "cpu_s": cpu}
+    if simulate:
+        wall, cpu = signoff_sim(config, list(BENCHES), RUNS / "fine", CORES)
+        data["timing"]["fine"] = {"wall_s": wall, "cpu_s": cpu}
 
     # Compare every figure and held sample
     rows, failed = [], []
@@ -204,12 +218,19 @@ def run(out=OUT):
               f"budget's {current['budget_ua']:.3f} uA ({current['bias_ua']:.3f} uA of bias, "
               f"{current['switching_ua']:.3f} uA switching): ratio {current['ratio']:.3f} "
               f"{'ok' if current['ok'] else 'FAIL'}", flush=True)
-    ota = json.loads(OTA.read_text())
-    gain = gain_check(values[f"error_pct_g{clocks.TOP_GAIN}"], finite_gain_pct(ota))
+    if simulate:
+        signoff_sim(CONFIG, ["ota_gain"], RUNS / "ota", 1)
+    gains = ota_gains(RUNS / "ota", expected)
+    high, low = measure.gain_pairs()[clocks.TOP_GAIN]
+    held = [values[f"vhold_mv_{high}"], values[f"vhold_mv_{low}"]]
+    gain = gain_check(values[f"error_pct_g{clocks.TOP_GAIN}"], finite_gain_pct(gains, held))
+    gain["held_mv"] = held
+    gain["ota_db"] = [gains[nearest_level(gains, level)] for level in held]
     data["gain"] = gain
     print(f"  gain error at gain {clocks.TOP_GAIN} {gain['bench_pct']:+.4f} % against the "
-          f"budget's finite-gain term {gain['budget_pct']:+.4f} % with the OTA's tt gains: "
-          f"ratio {gain['ratio']:.2f}", flush=True)
+          f"budget's finite-gain term {gain['budget_pct']:+.4f} % with the OTA's tt gains of "
+          f"{gain['ota_db'][0]:.1f} dB and {gain['ota_db'][1]:.1f} dB at the held outputs: "
+          f"ratio {gain['ratio']:.2f} {'ok' if gain['ok'] else 'FAIL'}", flush=True)
 
     out = pathlib.Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -225,9 +246,11 @@ def run(out=OUT):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--no-sim", action="store_true",
+                        help="compare the runs already in build/benchcheck, without timing")
     args = parser.parse_args(argv)
     try:
-        run(args.out)
+        run(args.out, simulate=not args.no_sim)
     except (OSError, KeyError, ValueError, CheckError, characterise.CharacterisationError) \
             as error:
         print(f"benchcheck: {error}", file=sys.stderr)

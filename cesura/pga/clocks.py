@@ -36,7 +36,7 @@ GROUP_PINS = {"ca": None, "cb": "ein0", "cc": "ein1", "cd": "ein1", "cf8": "efb0
 
 # Print "Total analysis time (seconds) = ..." and "Total elapsed time (seconds) = ...". This
 # ngspice build counts both on the wall clock, the second from its start, models included.
-CPU_TIME = "rusage time\nrusage totalcputime"
+RUN_TIMES = "rusage time\nrusage totalcputime"
 
 
 class ScheduleError(Exception):
@@ -51,6 +51,14 @@ class Settings:
 
 SIGN_OFF = Settings()
 FINE = Settings(gmin=1e-16, max_step="100n")
+
+# The gain bench takes a 2 us largest step, because at 5 us the held outputs at gains 32 and
+# 64 came out 0.13 mV above a run at 100 ns, an error made in phi1
+GAIN_SIGN_OFF = Settings(max_step="2u")
+
+# Put a time point every 500 ns in phi2 of the settle bench, because the settled time is
+# interpolated between time points, and at 5 us it read 3.6 us to 5.7 us long
+SETTLE_GRID_PS = 500_000
 
 
 @dataclass(frozen=True)
@@ -240,24 +248,41 @@ def header(name, about, command, settings, schedule, notes):
     return lines
 
 
-def gain_deck(settings=SIGN_OFF, command=COMMAND):
+def grid_source(schedule, step=SETTLE_GRID_PS):
+    """Return a source of no load whose PWL points put a time point every step in each phi2."""
+    points = [(0, (0, 0, 0, 1))]
+    for k in range(1, len(schedule) + 1):
+        t, level = phi2_edge(k) + EDGE_PS, 0
+        while t <= hold_time(k):
+            points.append((t, (level, level, 0, 1)))
+            t, level = t + step, 1 - level
+    return ["", "* time grid in phi2"] + pwl_source("Vgrid", "grid", points, analog_level) + \
+        ["Rgrid grid 0 1meg"]
+
+
+def gain_deck(settings=GAIN_SIGN_OFF, command=COMMAND):
     notes = ["Two periods a gain, with vin = vref - 0.4 V / G and vref + 0.4 V / G, from",
-             "gain 1 to 64. The held output and vin are read where phi2 starts to fall."]
+             "gain 1 to 64. The held output and vin are read where phi2 starts to fall.",
+             "The largest step is 2 us, because at 5 us the held outputs at gains 32 and 64",
+             "came out 0.13 mV above those of a run at 100 ns."]
     lines = header("gain", "held output of cesura_pga at every gain, for the slope against -G",
                    command, settings, GAIN_SCHEDULE, notes)
     for k in range(1, len(GAIN_SCHEDULE) + 1):
         at = number(hold_time(k))
         lines.append(f"meas tran vhold_{k} find v(vout) at={at}")
         lines.append(f"meas tran vin_{k} find v(vin) at={at}")
-    return lines + [CPU_TIME, ".endc", ".end", ""]
+    return lines + [RUN_TIMES, ".endc", ".end", ""]
 
 
 def settle_deck(settings=SIGN_OFF, command=COMMAND):
     notes = [f"Two periods at gain {TOP_GAIN} with full-scale inputs of either sign. The",
              "settled time is the last time the output enters a band of 0.1 % of its step",
-             "around its value where phi2 starts to fall."]
+             "around its value where phi2 starts to fall. A source of no load puts a time",
+             "point every 500 ns in phi2, because the time is interpolated between points."]
     lines = header("settle", f"settling of cesura_pga at gain {TOP_GAIN} into {LOAD_PF} pF",
                    command, settings, SETTLE_SCHEDULE, notes)
+    control = lines.index(".control")
+    lines[control - 1:control - 1] = grid_source(SETTLE_SCHEDULE)
     for k in range(1, len(SETTLE_SCHEDULE) + 1):
         edge, end = number(phi2_edge(k)), number(hold_time(k))
         lines += [f"meas tran vstart_{k} find v(vout) at={edge}",
@@ -266,7 +291,7 @@ def settle_deck(settings=SIGN_OFF, command=COMMAND):
                   f"let error_{k} = abs(v(vout) - vend_{k})",
                   f"meas tran tsettled_{k} when error_{k}=$&band_{k} fall=last "
                   f"from={edge} to={end}"]
-    return lines + [CPU_TIME, ".endc", ".end", ""]
+    return lines + [RUN_TIMES, ".endc", ".end", ""]
 
 
 def supply_deck(settings=SIGN_OFF, command=COMMAND):
@@ -278,18 +303,20 @@ def supply_deck(settings=SIGN_OFF, command=COMMAND):
     for gain, k in SUPPLY_WINDOWS.items():
         lines.append(f"meas tran iavg_g{gain} avg i(vdd) from={number(period_start(k))} "
                      f"to={number(period_start(k + 1))}")
-    return lines + [CPU_TIME, ".endc", ".end", ""]
+    return lines + [RUN_TIMES, ".endc", ".end", ""]
 
 
 DECKS = {"gain": gain_deck, "settle": settle_deck, "supply": supply_deck}
 
 
-def write(folder, settings=SIGN_OFF, command=COMMAND):
+def write(folder, settings=None, command=COMMAND):
+    """Write the three decks, each with its own sign-off settings unless settings is given."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, deck in DECKS.items():
         path = folder / f"{name}.sp"
-        path.write_text("\n".join(deck(settings, command)))
+        text = deck(command=command) if settings is None else deck(settings, command)
+        path.write_text("\n".join(text))
         print(f"wrote {path}")
 
 
@@ -299,7 +326,7 @@ def main(argv=None):
     parser.add_argument("--fine", action="store_true",
                         help="gmin 1e-16 S and a 100 ns largest step, for the settings check")
     args = parser.parse_args(argv)
-    settings = FINE if args.fine else SIGN_OFF
+    settings = FINE if args.fine else None
     command = f"python -m cesura.pga.clocks --out {args.out}" + (" --fine" if args.fine else "")
     try:
         write(args.out, settings, command)

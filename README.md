@@ -257,14 +257,16 @@ tt. Their decks are written by cesura/pga/clocks.py (`python -m cesura.pga.clock
 benches`), which also holds the clock timing and the enables of each gain, taken from the
 budget's input and feedback networks. A test requires the committed decks to equal the
 generator's output. Each deck feeds `ibias` from an ideal 1 µA source on vdd, loads `vout`
-with 2 pF and sets `.option gmin=1e-15 method=gear` with a 5 µs largest step. A post
+with 2 pF and sets `.option gmin=1e-15 method=gear` with a 5 µs largest step (2 µs in the
+gain bench, and a time point every 500 ns in phi2 of the settle bench, because the
+comparison below failed at 5 µs). A post
 script (benches/*_post.py, code in cesura/measure/pga.py) reads the raw values that the
 deck prints and fails on a missing, garbled, repeated or non-finite one.
 
 | Bench | Periods | Prints | Row |
 |---|---|---|---|
 | `gain` | 14 | for each gain, the slope of the held output between vin = vref − 0.4 V/G and vref + 0.4 V/G against −G, as `error_pct` (seven lines) and `error_pct_gG`, with `slope_gG` and `offset_mv_gG` | `gain_error` |
-| `settle` | 2 | at gain 64, a step to vref + 0.4 V and one to vref − 0.4 V, each timed from the phi2 rising edge to the last entry into a band of 0.1 % of the step around the value at the end of phi2, as `settle_us` (two lines), `settle_us_rise` and `settle_us_fall` | `settling` |
+| `settle` | 2 | at gain 64, a step to vref + 0.4 V and one to vref − 0.4 V, each timed from the phi2 rising edge to the last entry into a band of 0.1 % of the step around the value at the end of phi2, as `settle_us` (two lines), `settle_us_rise` and `settle_us_fall`, with each step (`step_mv_rise`, `step_mv_fall`) | `settling` |
 | `supply` | 3 | the vdd current, the 1 µA bias included, averaged over the second period (gain 64) and the third (gain 1), as `idd_ua` (two lines), `idd_ua_g64` and `idd_ua_g1` | `supply_current` |
 
 Every period holds one sample and resets it in phi1. The clocks are PWL sources with five
@@ -285,8 +287,9 @@ at tt with a copy of its deck at gmin 1e-16 S and a 100 ns largest step, written
 sample of the gain bench must agree within 0.02 % of gain error, 0.1 mV of held output,
 0.5 µs of settling and 1 % of current. The same script runs each bench alone to measure its
 CPU time, and compares the supply bench with the current budget (within 0.75 to 1.25 times
-the budget's total) and the gain error at gain 64 with the budget's finite-gain term at the
-OTA's gains at tt. It writes build/benchcheck/benchcheck.json.
+the budget's total) and the gain error at gain 64 with the budget's finite-gain term, taken at
+the gains that a tt run of `ota_gain` gives at the two held outputs. It writes
+build/benchcheck/benchcheck.json.
 
 After `signoff run signoff/pga.toml`, `make test` runs `python -m cesura.pga.cputime
 build/signoff/pga`, which reads the two times that each deck prints through `rusage` and

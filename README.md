@@ -261,7 +261,10 @@ with 2 pF and sets `.option gmin=1e-15 method=gear` with a 5 µs largest step (2
 gain bench, and a time point every 500 ns in phi2 of the settle bench, because the
 comparison below failed at 5 µs). A post
 script (benches/*_post.py, code in cesura/measure/pga.py) reads the raw values that the
-deck prints and fails on a missing, garbled, repeated or non-finite one.
+deck prints and fails on a missing, garbled, repeated or non-finite one. The gain post also
+fails when vin is more than 2 µV from the schedule, and the settle post when a step is
+not between 0.2 V and 0.6 V in the sense of its input, because an output offset of more
+than half the swing leaves the range in which the OTA is characterised.
 
 | Bench | Periods | Prints | Row |
 |---|---|---|---|

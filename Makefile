@@ -9,6 +9,7 @@ STAMP := $(VENV)/.installed
 	characterise tables
 
 RING_GAP_CELL := guard_ring_p_6u
+JOBS ?= $(shell nproc)
 RING_GAP_GDS ?= build/ring_gap
 RING_GAP_RECORD ?= build/record
 
@@ -34,7 +35,7 @@ cells: $(STAMP)
 
 signoff: cells
 	signoff run signoff/primitives.toml
-	signoff run signoff/pga.toml
+	signoff run signoff/pga.toml -j $(JOBS)
 
 # Check the built GDS as it is, so that a planted fault is not rebuilt away
 check-geometry:
@@ -63,6 +64,7 @@ characterise: cells
 	$(PY) -m cesura.capmismatch --out build/characterise/capmismatch.json
 	$(PY) -m cesura.pga.characterise_ota run --out build/characterise/ota.json
 	$(PY) -m cesura.pga.review --out build/characterise/reset_offset.json
+	$(PY) -m cesura.pga.benchcheck --out build/benchcheck/benchcheck.json
 
 switches: cells
 	$(PY) -m cesura.sizing.switches --rst doc/amplifier.rst
@@ -82,6 +84,7 @@ unit-tests: cells
 
 # Run the whole suite after sign-off, because some tests read its figures
 test: budget cells check-geometry ring-gap characterise signoff
+	$(PY) -m cesura.pga.cputime build/signoff/pga
 	$(PY) -m pytest -q
 
 clean:

@@ -65,6 +65,7 @@ characterise: cells
 	$(PY) -m cesura.pga.characterise_ota run --out build/characterise/ota.json
 	$(PY) -m cesura.pga.review --out build/characterise/reset_offset.json
 	$(PY) -m cesura.pga.benchcheck --out build/benchcheck/benchcheck.json
+	$(PY) -m cesura.pga.corners --out build/characterise/pga_corners.json
 
 switches: cells
 	$(PY) -m cesura.sizing.switches --rst doc/amplifier.rst

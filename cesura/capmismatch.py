@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import pathlib
 import re
 import sys
@@ -21,7 +22,7 @@ DECK = "benches/caparray.sp"
 ARRAY = "cap_array_pga_7u"
 SAMPLES = 40
 CORNER = "tt"
-CORES = 2
+CORES = os.cpu_count() or 2
 RUN = "make characterise"
 OUT = "build/characterise/capmismatch.json"
 

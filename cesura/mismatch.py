@@ -4,6 +4,7 @@ import argparse
 import hashlib
 import json
 import math
+import os
 import pathlib
 import re
 import statistics
@@ -18,7 +19,7 @@ from cesura.pelgrom import KitError
 CONFIG = "signoff/primitives.toml"
 SAMPLES = 40
 CORNER = "tt"
-CORES = 2
+CORES = os.cpu_count() or 2
 RUN = "make characterise"
 OUT = "build/characterise/mismatch.json"
 

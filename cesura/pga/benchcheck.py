@@ -19,7 +19,7 @@ RUN = "make characterise"
 RUNS = pathlib.Path("build/benchcheck")
 OUT = RUNS / "benchcheck.json"
 BENCHES = ("gain", "settle", "supply")
-CORES = 3
+CORES = os.cpu_count() or 2
 
 # Differences allowed between the sign-off and the fine settings. Each is well under what
 # the default gmin (about 1 % of gain and 21 us of settling) or a skipped clock edge (6 mV on

@@ -4,6 +4,7 @@ import argparse
 import hashlib
 import json
 import math
+import os
 import pathlib
 import re
 import statistics
@@ -19,7 +20,7 @@ LIMITS = "signoff/pga.limits.toml"
 RUN = "make characterise"
 OUT = "build/characterise/ota.json"
 RUNS = pathlib.Path("build/characterise/ota")
-CORES = 3
+CORES = os.cpu_count() or 2
 SAMPLES = 40
 
 # Sign-off corners, then the slow-cold crossing

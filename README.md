@@ -20,8 +20,8 @@ sign-off configuration after extraction.
 | `diff_pair_n_2u`, `_4u`, `_12u` | interdigitated nfet_01v8 pair of 2/0.5 µm, 4/0.15 µm and 12/1 µm a side, in the unit order abba (abbaabba for the 12 µm pair), with a dummy finger at each end, in a p-tap guard ring on `vss`; the 12/1 µm pair is the amplifier's input pair | `d_a`, `d_b`, `g_a`, `g_b`, `s`, `vss` |
 | `mirror_n_1to1`, `_1to2`, `_1to4` | nfet_01v8 current mirror of ratio 1:1, 1:2 and 1:4 from unit fingers of 2/1 µm, with the reference (r) diode-connected, in the unit orders roor, oro and ooroo, with a dummy finger at each end, in a p-tap guard ring on `vss` | `d_ref`, `d_out`, `vss` |
 | `cesura_ota` | the amplifier's two-stage Miller OTA, sized by gm/ID in code (cesura/sizing/ota.py); netlist only, no layout yet | `vdd`, `vss`, `inp`, `inn`, `out`, `ibias` (1 µA sunk), `o1` (first-stage output, for the boost capacitor) |
-| `cesura_pga` | the controlled-gain amplifier: `cesura_ota`, `cap_array_pga_7u` (dummy ring on `vss`), the input and feedback switches with their local NAND and inverter drivers, the reset T-switch, the boost capacitor and the phi1 tail cut; netlist only (cesura/pga/amplifier.py, sizes from cesura/sizing/switches.py) | `vdd`, `vss`, `vin`, `vref`, `vout`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
-| `cesura_pga_lg` | the loop-gain variant of `cesura_pga` from the same generator: the OTA output (`ota`) and the feedback side (`fb`: feedback switches, reset output end, boost capacitor's output plate) are apart, and the summing node is a pin | `vdd`, `vss`, `vin`, `vref`, `ota`, `fb`, `sum`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
+| `cesura_pga` | the controlled-gain amplifier: `cesura_ota`, `cap_array_pga_7u` (dummy ring on `vss`), the input and feedback switches with their local NAND and inverter drivers, the reset T-switch (one tgate_4u on the summing node's side, two tgate_16u on the output's side, a tgate_1u shunt to vref) and the 14.5 pF boost capacitor; netlist only (cesura/pga/amplifier.py, sizes from cesura/sizing/switches.py) | `vdd`, `vss`, `vin`, `vref`, `vout`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
+| `cesura_pga_lg` | the loop-gain variant of `cesura_pga` from the same generator: the OTA output (`ota`, with the boost capacitor's output plate) and the feedback side (`fb`: feedback switches and the reset's output end) are apart, and the summing node is a pin | `vdd`, `vss`, `vin`, `vref`, `ota`, `fb`, `sum`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
 | `tgate_1u`, `tgate_4u`, `tgate_16u` | transmission gate of 1/2 µm, 4/8 µm and 16/32 µm (nfet/pfet width, L = 0.15 µm) with its own inverter; the 16/32 µm gate is the PGA's switch | `a`, `b`, `en`, `vdd`, `vss` |
 
 In every array each group holds an even number of units, placed as pairs that are
@@ -56,12 +56,12 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 |---|---|
 | `make` | creates the virtual environment, prints the amplifier's budgets, builds every netlist and layout, runs `signoff run signoff/primitives.toml` and writes the ratio table in doc/ |
 | `make budget` | computes the amplifier's gain-error, noise, current and area budgets, chooses the capacitor unit and the boost capacitor, prints every table, writes doc/budget.rst and fails when a binding row's budget exceeds its limit |
-| `make test` | the budgets, the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and every test, some of which read its figures; this is the CI command |
+| `make test` | the budgets, the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and `signoff run signoff/pga.toml`, the CPU time of the amplifier's benches and every test, some of which read their figures; this is the CI command |
 | `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
 | `make switches` | after `make characterise`, prints the switches' on-resistance budget at the slow-cold crossing, runs the reset-charge and phi1-loop studies of the amplifier (three ngspice runs at a time in build/study/switches) and writes doc/amplifier.rst |
 | `make tables` | regenerates the gm/ID tables into build/sizing/tables |
-| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes build/characterise/mismatch.json, runs 40 mismatch samples of the `caparray` bench and writes build/characterise/capmismatch.json, then runs the OTA's benches on its schematic and writes build/characterise/ota.json |
+| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes build/characterise/mismatch.json, runs 40 mismatch samples of the `caparray` bench and writes build/characterise/capmismatch.json, runs the OTA's benches on its schematic and writes build/characterise/ota.json, then runs the amplifier's reset-offset bench at the five corners and over 40 samples, compares the transient benches with finer settings and the budgets, and judges the amplifier's rows at the five corners |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
 sky130-hdl21 7.0.0. Netlists are written through Hdl21 and sky130-hdl21. If Hdl21
@@ -255,8 +255,10 @@ until the amplifier's own benches and layout exist.
 ### The amplifier's transient benches
 
 The benches `gain`, `settle` and `supply` run `cesura_pga` through `signoff run
-signoff/pga.toml` on the schematic, at the five corners and over 40 mismatch samples at
-tt. Their decks are written by cesura/pga/clocks.py (`python -m cesura.pga.clocks --out
+signoff/pga.toml` on the schematic over 40 mismatch samples at tt, since their rows carry
+samples = 40. For such a row signoff runs none of the five corners, so `make characterise`
+runs these benches and `loop` at the five corners with `signoff sim --schematic` and
+fails on a figure outside its locked row (cesura/pga/corners.py). Their decks are written by cesura/pga/clocks.py (`python -m cesura.pga.clocks --out
 benches`), which also holds the clock timing and the enables of each gain, taken from the
 budget's input and feedback networks. A test requires the committed decks to equal the
 generator's output. Each deck feeds `ibias` from an ideal 1 µA source on vdd, loads `vout`
@@ -304,6 +306,24 @@ The ngspice build on this machine counts these times on the wall clock. Every ru
 thread (`set num_threads=1` in the configuration's `[spice]` init), so they equal the CPU
 time of a run that had a core to itself and are an upper bound otherwise.
 
+### The loop bench and the review cases
+
+The `loop` bench runs `cesura_pga_lg` with the clocks and enables held at DC, once in the
+phi2 state at gain 1 and once in the phi1 state with the reset closed, and breaks the
+loop between `ota` and `fb` by a voltage and then a current injection. It prints `pm_deg`
+for each state (`pm_phi2_g1_deg`, `pm_phi1_deg`) for the row `phase_margin`. A 1 GΩ
+resistor from `fb` to `sum` gives the summing node its DC path, the post script
+(cesura/measure/loop.py) refuses a run whose summing node sits more than 50 mV from vref,
+and the deck uses `.option klu`.
+
+The `reset_offset` bench holds vin at vref and prints the held output's offset at every
+gain (`offset_mv_g1` … `offset_mv_g64`). `make characterise` runs it at the five corners
+and over 40 samples at tt (cesura/pga/review.py), infers the reset's net charge at gain 64,
+checks the other gains against Q/Cf and holds each offset to the ±20 mV design target,
+with offset plus 0.4 V of swing inside vref ± 0.45 V. The tests in tests/test_pga_cases.py
+run the gain sign at gains 1 and 64, a forced 3 mV input offset (written into a copy of the
+netlist) and a gain change inside phi1 and just after it.
+
 The figures of the last recorded runs are in the pages of doc/: Capacitor array ratio
 errors, Transmission-gate characterisation, Mismatch of the nfet pairs and mirrors,
-Amplifier budgets and Two-stage Miller OTA.
+Amplifier budgets, Two-stage Miller OTA and Amplifier switches and phi1 loop.

@@ -7,8 +7,8 @@ that part stands on the pending list (signoff/pending) until it is built.
 
 Findings 1 to 9 come from the first review of the plan. R1 to R3 are the cases of
 the second review, which were found by reading the plan and the specification.
-R1 and R3 need the amplifier, which is not built, so they hold by reasoning only.
-R2 was run on the switch and the array's capacitance alone.
+R1 and R3 are run on the amplifier's schematic. R2 was run on the switch and the
+array's capacitance alone.
 
 Findings 10 to 15 come from the review of the revised plan, after the kit's MiM
 mismatch was measured. Findings 16 to 18 come from a simulation of a proxy
@@ -33,11 +33,10 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - The input capacitors sit on vref in phi1 and on vin in phi2, so the output
        is vref − G (vin − vref). Benches, models and the datasheet use −G.
      - Covered on the schematic by test_gain_sign (tests/test_pga_cases.py, run by
-       make test). It holds vref ∓ 0.2 V and vref ± 0.2 V for one period each,
-       in both orders, at gains 1 and 64 (vin − vref of ±3.125 mV at gain 64).
-       In the run of that test on commit 0168cff with the amplifier netlist of
-       branch h10amp at 2aa5338, tt, every held output moved against its input,
-       and the slopes were −1.000 at gain 1 and −63.990 and −63.989 at gain 64.
+       make test). It holds vref ∓ 0.2 V and vref ± 0.2 V for one period each, in
+       both orders, at gains 1 and 64 (vin − vref of ±3.125 mV at gain 64). In its
+       run on commit 9fef0a9 at tt every held output moved against its input, with
+       slopes of −1.000 at gain 1 and −63.990 at gain 64 in both orders.
    * - 2
      - The phi1 auto-zero loop was unstable
      - In phi1 the OTA drives about 8.6 pF of array and 2 pF of load in unity
@@ -47,14 +46,14 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - A boost capacitor in parallel with the Miller capacitor during phi1 only.
        The loop bench measures phi1 as well as phi2 at gain 1 against the 55° row.
      - Covered on the schematic by the loop bench (benches/loop.sp, row
-       phase_margin). In the runs of
-       ``signoff sim signoff/pga.toml loop --schematic`` at the five corners and with ``--samples 40`` at tt, 
-       on commit 0168cff with the amplifier netlist of branch h10amp at 2aa5338, the phi1 line
-       read 91.8° (ff, 1.98 V, −40 °C) to 119.6° (ss, 1.62 V, 85 °C), and 108.0°
-       to 113.9° over the samples. The break at fb also cuts the boost
-       capacitor's own loop, which crosses over near 1.5 MHz. A study deck at tt
-       (not in the repository) that breaks a copy of the netlist at the OTA's
-       input reads the reset loop alone as 80.8° at 92 kHz.
+       phase_margin). In make test on commit 9fef0a9 (the chosen reset of one
+       tgate_4u on the summing node's side and two tgate_16u on the output's side,
+       the full tail in phi1), signoff run gave 57.5° to 78.8° over the two lines and
+       the 40 samples at tt, and make characterise (cesura.pga.corners) gave at least
+       57.3° (ss, 1.62 V, 85 °C) at the five corners; the phi1 line is the lower one.
+       The boost capacitor's output plate is on the OTA's side of the break, so the
+       bench reads the phi1 loop alone. A second reading of the margin by another
+       break is not yet a test that CI runs.
    * - 3
      - Noise frozen at the end of phi1 was missing from the noise budget
      - With a 0.3 pF Miller capacitor the frozen OTA noise is about 126 µV
@@ -75,14 +74,11 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
        and the summing node. The bench closes a 1 GΩ DC path and fails when the
        summing node sits more than 50 mV from vref.
      - Covered on the schematic by the loop bench on cesura_pga_lg (benches/loop.sp
-       with cesura.measure.loop). A 1 GΩ from fb to sum closes the loop at DC,
-       and the post script refuses a run whose summing node sits more than 50 mV
-       from vref (tests/test_loop_measure.py). Over the corners and 40 samples of
-       the runs of row 2 the summing node sat within ±9.3 mV of vref. At tt the
-       phi2 line (77.4° at 2.23 MHz) agrees with the same study deck's break at the
-       OTA's input (78.0° at 2.24 MHz), so neither the sign nor the crossover is
-       off. That comparison is not yet a test that CI runs. The fault no_compensation_cap is not built
-       yet (unbuilt:pga:fault_no_compensation_cap).
+       with cesura.measure.loop). A 1 GΩ from fb to sum closes the loop at DC, and
+       the post script refuses a run whose summing node sits more than 50 mV from
+       vref (tests/test_loop_measure.py), which no run of make test on commit 9fef0a9
+       did. The fault no_compensation_cap is not built yet
+       (unbuilt:pga:fault_no_compensation_cap).
    * - 5
      - Switches at vref stop conducting at the slow-cold crossing
      - A gate of a 1 µm NMOS and a 2 µm PMOS at 0.9 V is 19 kΩ at ss, 1.62 V,
@@ -107,8 +103,7 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
        earlier form of the bench read about 9 pA for the same current with the
        default gmin of 1e-12 S, so the 6.7 pA of the review is likely gmin
        current. The switch sizing of the PGA and its
-       crossing runs are not yet covered (unbuilt:pga:schematic,
-       unbuilt:pga:crossings).
+       crossing runs are in row 19 (unbuilt:pga:crossings).
    * - 6
      - The auto-zero did not cancel the offset at high gain
      - Disabled feedback capacitors carried C·Vos from phi1 into phi2, so the
@@ -119,9 +114,9 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - Covered on the schematic by test_forced_offset_is_about_vos_at_both_gains
        (tests/test_pga_cases.py, run by make test). The test writes a copy of
        cesura_pga with a 3 mV source in series with the OTA's inverting input and
-       runs it beside the product with vin at vref. In the same run as row 1 the
-       forced offset moved the held output by −2.994 mV at gain 1 and −2.905 mV
-       at gain 64, so the offset is about Vos at both gains and not 16·Vos.
+       runs it beside the product with vin at vref. In its run on commit 9fef0a9 the
+       forced offset moved the held output by −2.995 mV at gain 1 and −2.960 mV at
+       gain 64, so the offset is about Vos at both gains and not 16·Vos.
    * - 7
      - THD at gain 64 failed at the plan's OTA gain floors
      - With 86 dB at the centre and 80 dB at vref ± 0.4 V the gain grows 0.41 % at
@@ -153,8 +148,8 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - high
      - One clock period per held value (14 for the gain bench, 16 per gain for
        THD), a CPU-minute budget, and every bench's CPU time printed by CI.
-     - Not yet covered for the PGA benches (unbuilt:pga:schematic). CI prints its
-       whole time today.
+     - Covered, and missed: the CPU time of every run of the amplifier's transient
+       benches is printed by make test, and it is over the 2-core budget (row 13).
    * - R1
      - Reset-switch charge gives an offset that changes with gain
      - A net charge Q gives −Q/Cf at the output: 0.6 mV at gain 1 and 9.4 mV at
@@ -167,13 +162,11 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
        into the chain model and publish a correction per exponent.
      - Covered on the schematic by the reset_offset bench (benches/reset_offset.sp),
        which make characterise runs at the five corners and over 40 samples at tt
-       (cesura.pga.review). With vin at vref the held output of
-       ``signoff sim signoff/pga.toml reset_offset --schematic --corner tt
-       --samples 0`` sat +3.07, +6.16, +12.34, +24.72 and +49.48 mV from vref at
-       gains 1, 2, 4, 8 and 16 to 64. The charge that gain 64 implies is −10.1 fC,
-       and Q/Cf of that charge predicts every other gain within 0.4 %. The
-       ±20 mV target is missed at gains 8 to 64 (see row 12). Not built yet: the
-       offset in the chain model (unbuilt:model:converter).
+       (cesura.pga.review). At tt the held output sat +0.46, +0.95, +1.94, +4.02 and
+       +8.24 mV from vref at gains 1, 2, 4, 8 and 16 to 64, a charge of −1.68 fC, and
+       Q/Cf of that charge predicts every other gain within the check's 10 %. The
+       figures at every corner are in row 12. Not built yet: the offset in the chain
+       model (unbuilt:model:converter).
    * - R2
      - The noise budget omits kT/C of the array
      - The reset path's noise on the 8.6 pF array is frozen when phi1 ends:
@@ -201,14 +194,13 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
        limit.
      - Covered on the schematic by test_gain_change_inside_and_after_phi1
        (tests/test_pga_cases.py, run by make test). The enables go from gain 1 to
-       gain 16 in the second of two periods, either 5 µs before phi1 falls (a
-       set-up time that the test assumes, because none is stated yet) or 50 ns
-       after it falls. In the run of row 1 the change inside phi1 gave a slope
-       of −15.997 (−0.02 %, inside the ±2 % gain row). With a forced 3 mV input
-       offset in a test copy, the output moved −3.06 mV with the change inside
-       phi1 and −47.89 mV (16·Vos) with the late change, which is the offset that
-       the timing rule avoids. The timing is not yet in the datasheet
-       (unbuilt:views:datasheet).
+       gain 16 in the second of two periods, either 5 µs before phi1 falls (a set-up
+       time that the test assumes, because none is stated yet) or 50 ns after it
+       falls. In its run on commit 9fef0a9 the change inside phi1 gave a slope of
+       −15.997 (−0.02 %). With a forced 3 mV input offset in a test copy, the output
+       moved −3.29 mV with the change inside phi1 and −47.92 mV (16·Vos) with the
+       late change, which is the offset that the timing rule avoids. The timing is
+       not yet in the datasheet (unbuilt:views:datasheet).
    * - 10
      - The MiM mismatch term of the gain budget was about six times too small
      - The kit's model gives each unit 2.8 %·µm/√(W·L), not 0.47 %·µm. Sixty samples
@@ -217,8 +209,15 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - high
      - 7 µm units (about 105 fF), so that CF1a is about 0.28 % and the worst of 40
        samples about 0.8 %.
-     - Not yet covered. The budget's mismatch term against a 40-sample caparray run
-       on the chosen array (unbuilt:pga:gain_budget).
+     - Covered, with a listed miss. The kit holds two figures for the same device:
+       its binned library gives 2.8 %·µm, and the combined models that signoff loads
+       give 0.47 %·µm. The budget books the larger (Amplifier budgets), which picks 7
+       µm units and raises the OTA's edge-gain floor to 85.5 dB. A 40-sample caparray
+       run of cap_array_pga_7u at tt (make characterise) gives σ(CA/CF1a) of 0.040 %,
+       against 0.048 % from the combined models' formula, which a test holds within a
+       factor of 1.4. Against the budget's booked 0.285 % it is a listed miss,
+       because the samples follow the combined models. The gain bench over 40 samples
+       gives at most 0.12 % of gain error.
    * - 11
      - The boost capacitor over the OTA and switches couples into the feedback
        capacitor
@@ -240,14 +239,18 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - medium
      - A design target of ±20 mV of output offset at every gain and corner, and OTA
        gain floors characterised to vref ± 0.45 V.
-     - Covered at the corners, and missed. In the corner run of make characterise (cesura.pga.review, ``signoff sim
-       signoff/pga.toml reset_offset --schematic`` at the five corners) on commit
-       3ff023c with the amplifier netlist of branch h10amp at 2aa5338, the output
-       offset at gains 16 to 64 was +44.5 mV (fs) to +59.8 mV (ff, 1.98 V,
-       −40 °C), and +22.2 mV to +29.8 mV at gain 8, against the ±20 mV target.
-       With 0.4 V of swing the output leaves vref ± 0.45 V at ss, 1.62 V, 85 °C,
-       ff, 1.98 V, −40 °C and sf. The 40-sample run at tt was not finished when
-       this row was written (unbuilt:pga:schematic).
+     - Covered on the schematic and met. In make test on commit 9fef0a9 (the chosen
+       reset of one tgate_4u on the summing node's side and two tgate_16u on the
+       output's side, the full tail in phi1), make characterise ran the reset_offset
+       bench (cesura.pga.review) at the five corners and over 40 samples at tt. At
+       gains 16 to 64 the held output sat +3.9 mV (ss, 1.62 V, 85 °C) to +14.6 mV
+       (ff, 1.98 V, −40 °C) from vref, and +0.2 mV to +0.8 mV at gain 1; over the
+       samples the worst was +12.8 mV at gains 16 to 64 and −6.5 mV at gain 1, within
+       the ±20 mV target, and offset plus 0.4 V of swing stays inside vref ± 0.45 V.
+       A symmetric tgate_4u T-switch with two of the seven tail units cut in phi1 had
+       given +16 mV to +29 mV, and one that cut the tail shifted the stored offset
+       with mismatch, which is why the tail stays whole (Amplifier switches and phi1
+       loop).
    * - 13
      - The 40-sample rows can overrun CI
      - The gain and THD benches need 2,070 clock periods over 45 runs, 35 to 138 CPU
@@ -255,8 +258,14 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - medium
      - The cost of one period is measured on the first extracted netlist and printed,
        and the benches are split so that the runs spread over the cores.
-     - Not yet covered. The CPU time per bench and per period printed by CI, with the
-       PGA benches (unbuilt:pga:schematic).
+     - Covered, and missed. make test prints the time of every run of the gain,
+       settle and supply benches after signoff run (cesura.pga.cputime), and make
+       characterise times each bench alone at tt. On commit 9fef0a9 one period cost
+       4.2 s (gain), 7.8 s (settle) and 5.2 s (supply), models and netlist loading
+       included, against about 2.9 s that a 2-core machine allows. The three benches
+       took 101 minutes of single-threaded time over their 40 samples, and the whole
+       make test 37 minutes on this 8-core machine with 183 minutes of CPU, so the
+       50-minute budget of a 2-core machine is missed.
    * - 14
      - The phi2 noise term was half of what the OTA gives
      - With nf of 2, Cc of 0.3 pF and β of 2/164 the phi2 term is 23 µV at the input
@@ -291,17 +300,24 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - The reset is a T-switch whose middle node is held on vref in phi2, and what
        capacitance remains between the summing node and the output is extracted and
        booked.
-     - Not yet covered. The gain bench at gain 64 after extraction and the extracted
-       capacitance between the summing node and the output (unbuilt:pga:schematic,
-       unbuilt:pga:layout).
+     - Partly covered. On the schematic the T-switch keeps the gain-64 slope at
+       −63.990 (row 1), and the gain bench's error at gain 64 is −0.017 % at tt and
+       at most 0.12 % over 40 samples in make test on commit 9fef0a9. Not yet covered
+       after extraction, with the capacitance between the summing node and the output
+       (unbuilt:pga:layout).
    * - 17
      - ngspice's default gmin makes the floating summing node leak
      - With gmin at 1e-12 S the output drifted by about 0.1 mV/µs in phi2 at gain 64,
        so settling read 28.8 µs and the gain about 1 % low.
      - high
      - Every transient bench sets gmin to 1e-15 S or lower.
-     - Not yet covered. Each transient bench against a run at gmin 1e-16 S
-       (unbuilt:pga:schematic).
+     - Covered for the gain, settle and supply benches. Every deck sets gmin to 1e-15
+       S, and make characterise (cesura.pga.benchcheck) runs each once at tt with a
+       copy at gmin 1e-16 S and a 100 ns largest step. In make test on commit 9fef0a9
+       every figure and held sample agreed within 0.02 % of gain error, 0.1 mV of
+       held output, 0.5 µs of settling and 1 % of current (settling 7.39 µs against
+       7.39 µs). The reset_offset bench and the decks of the review cases are not
+       compared yet.
    * - 18
      - PULSE clock edges give wrong samples
      - The time step skipped most of a 2 ns phi1 edge and moved that period's output
@@ -309,8 +325,12 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - medium
      - PWL clocks with several points inside each edge, gear integration and a 5 µs
        largest step.
-     - Not yet covered. Each transient bench against a run at a 100 ns largest step
-       (unbuilt:pga:schematic).
+     - Covered for the gain, settle and supply benches. Their clocks are PWL sources
+       with five points in each 10 ns edge, written by cesura.pga.clocks, with gear
+       integration, and the comparison of row 17 at a 100 ns largest step holds. The
+       gain bench needed a 2 µs largest step and the settle bench a time point every
+       500 ns in phi2 to agree. The reset_offset bench and the decks of the review
+       cases are not compared yet.
    * - 19
      - The phi1 loop misses 55° at the slow-cold crossing for any practical reset
        switch
@@ -320,9 +340,14 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - high
      - The phi1 crossover is set by Cb and gm1, well below the reset pole, by a
        larger Cb, a lower phi1 tail current or a longer phi1.
-     - Partly covered. The phi1 line of the loop bench is met at the five corners
-       and over 40 samples (row 2). The crossing run is not done
-       (unbuilt:pga:crossings).
+     - Covered on the schematic at the sign-off corners. The switch study (Amplifier
+       switches and phi1 loop, make switches) keeps the whole tail in phi1 and widens
+       the output side of the T-switch to two tgate_16u, which gives 57.7° to 62.0°
+       in phi1 at gain 1 and 55.2° to 60.3° at gain 64 at the five corners. At the
+       slow-cold crossing the phi1 line reads 83.6° at gain 1 and 56.1° at gain 64
+       with the combined models (91.3° and 72.7° with the binned ones), but the phi2
+       line at gain 1 reads 33.8° (18.7° binned) at a crossover near 14 MHz, which is
+       not explained yet (unbuilt:pga:crossings).
    * - 20
      - A reset switch wide enough for the phi1 loop gives offsets far beyond ±20 mV
      - With 8 gates a side the output offset at gains 16 to 64 is +203 mV to +243 mV
@@ -330,10 +355,11 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - high
      - The reset switch is sized first from a charge budget of about ±4.2 fC at the
        sign-off corners, and the loop is made stable around it.
-     - Covered at the corners by the reset_offset bench (row 12). The net charge
-       that gain 64 implies is −9.1 fC (fs) to −12.2 fC (ff, 1.98 V, −40 °C),
-       against the budget of about ±4.2 fC, so the chosen reset misses the
-       budget it was sized from.
+     - Covered at the corners by the reset_offset bench (row 12). The net charge that
+       gain 64 implies is −0.78 fC (ss, 1.62 V, 85 °C) to −2.97 fC (ff, 1.98 V, −40
+       °C), within the budget of about ±4.2 fC. The switch study ran one gate a side
+       of tgate_1u, tgate_4u and tgate_16u at every sign-off corner first, and the
+       tgate_16u reset gave +52 mV at ff, 1.98 V, −40 °C.
    * - 21
      - None of the three charge remedies reaches ±20 mV at every corner
      - Half-size dummies gave +185 mV at tt. Charge balancing tuned to −2 mV at tt
@@ -342,10 +368,9 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - high
      - No remedy is taken on trust. Each candidate reset is run at every sign-off
        corner and at sf and fs before it is chosen.
-     - Partly covered. The reset_offset bench runs the chosen reset at the five
-       sign-off corners, sf and fs included (row 12). No candidate remedy has
-       been run yet.
-
+     - Covered in part. The reset candidates and the chosen reset are run at the five
+       sign-off corners, sf and fs included (rows 12 and 20), and the chosen one over
+       40 samples. No charge-cancelling remedy is used, and none has been run.
    * - 22
      - A two-step opening cannot be built from the phi1 and phi2 ports
      - With the narrow gate opening 300 ns after phi1 falls, the input and shunt
@@ -354,8 +379,8 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - high
      - A two-step reset has its own sequence inside the block with a delayed phi2, or
        an early clock at the port with a minimum delay stated and benched.
-     - Not yet covered. A bench at the stated minimum delay, if a two-step reset is
-       chosen (unbuilt:pga:schematic).
+     - Not needed: the chosen reset opens in one step when phi1 falls, with its
+       output side wider than its summing-node side (row 19).
    * - 23
      - A T-switch middle node tied from phi2 floats between the phases
      - The middle node rose 67 mV at tt and 110 mV at ss, 85 °C, and its return to
@@ -363,7 +388,6 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - medium
      - Each middle node is tied to vref from the complement of its own series gates'
        clock.
-     - Covered by the reset_offset bench (row 12). The output offset follows
-       Q/Cf of the charge inferred at gain 64 at every gain and corner of that
-       run, within the check's 10 % (0.4 % at tt), so no charge returns from the
-       middle node in phi2.
+     - Covered by the reset_offset bench (row 12). The output offset follows Q/Cf of
+       the charge inferred at gain 64 at every gain and corner of that run, within
+       the check's 10 %, so no charge returns from the middle node in phi2.

@@ -103,10 +103,10 @@ verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means 
 everything that failed is listed in `signoff/pending`, the one list of unmet figures
 and unbuilt parts, which CI prints.
 
-The primitive library is signed off. All 21 cells passed DRC, LVS, extraction, the
+The primitive library is signed off. All 22 cells passed DRC, LVS, extraction, the
 cap_ratio and mirror_ratio rows at the five corners and both faults, and
 `signoff run signoff/primitives.toml` (signoff 1.6c) ended in `SIGNOFF PASS` in the
-`make test` of `.ci/run` on a clean clone of commit b45901b.
+`make test` of `.ci/run` on a clean clone of commit b267ed6.
 
 The limits files `signoff/*.limits.toml` are copies of the locked specification and
 are never edited.

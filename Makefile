@@ -65,7 +65,6 @@ characterise: cells
 	$(PY) -m cesura.pga.characterise_ota run --out build/characterise/ota.json
 	$(PY) -m cesura.pga.review --out build/characterise/reset_offset.json
 	$(PY) -m cesura.pga.benchcheck --out build/benchcheck/benchcheck.json
-	$(PY) -m cesura.pga.corners --out build/characterise/pga_corners.json
 
 switches: cells
 	$(PY) -m cesura.sizing.switches --rst doc/amplifier.rst
@@ -85,7 +84,6 @@ unit-tests: cells
 
 # Run the whole suite after sign-off, because some tests read its figures
 test: budget cells check-geometry ring-gap characterise signoff
-	$(PY) -m cesura.pga.cputime build/signoff/pga
 	$(PY) -m pytest -q
 
 clean:

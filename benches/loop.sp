@@ -73,5 +73,7 @@ let dc_phi1_db = db(t[0])
 print dc_phi1_db
 meas ac ugf_phi1_hz when m=1 fall=1
 meas ac pm_phi1_deg find p at=ugf_phi1_hz
+rusage time
+rusage totalcputime
 .endc
 .end

@@ -15,8 +15,8 @@ def test_fine_config_takes_the_fine_decks():
 
 
 def test_fine_config_without_a_deck_fails():
-    text = benchcheck.CONFIG.read_text().replace('deck = "benches/settle.sp"', "")
-    with pytest.raises(benchcheck.CheckError, match="settle"):
+    text = benchcheck.CONFIG.read_text().replace('deck = "benches/clocked.sp"', "")
+    with pytest.raises(benchcheck.CheckError, match="clocked"):
         benchcheck.fine_config(text, "x")
 
 
@@ -74,11 +74,64 @@ def test_current_just_past_the_ratio_and_a_factor_of_two(bench, ok):
     assert check["ok"] is ok
 
 
+BOOKED = 0.433
+
+
 @pytest.mark.parametrize("bench, predicted, ok", [(-0.02, -0.02, True), (-0.041, -0.02, False),
                                                   (-0.0099, -0.02, False), (0.02, -0.02, False),
                                                   (-0.039, -0.02, True)])
 def test_gain_within_a_factor_of_two_of_the_sign(bench, predicted, ok):
-    assert benchcheck.gain_check(bench, predicted)["ok"] is ok
+    assert benchcheck.gain_check(bench, predicted, BOOKED)["ok"] is ok
+
+
+def test_low_ota_gain_fails_against_the_booked_term():
+    # An OTA of 78 dB at both held outputs predicts its own -1.02 %, within the ratio
+    predicted = benchcheck.finite_gain_pct({500: 78.0, 1300: 78.0}, [500.0, 1300.0])
+    booked = benchcheck.booked_finite_pct(85.5)
+    check = benchcheck.gain_check(-1.02, predicted, booked)
+    print(f"predicted {predicted:+.3f} %, booked {booked:.3f} %: {check}")
+    assert predicted == pytest.approx(-1.02, abs=0.01)
+    assert booked == pytest.approx(0.433, abs=0.001)
+    assert check["ratio_ok"] and not check["booked_ok"] and not check["ok"]
+
+
+@pytest.mark.parametrize("bench, ok", [(-0.432, True), (-0.434, False), (0.434, False)])
+def test_just_past_the_booked_term(bench, ok):
+    assert benchcheck.gain_check(bench, bench, 0.433)["booked_ok"] is ok
+
+
+def verdict_data(ratio):
+    gain = benchcheck.gain_check(-0.0166 * ratio, -0.0166, BOOKED)
+    return {"current": {"64": {"ok": True}}, "gain": gain}
+
+
+@pytest.mark.parametrize("ratio, ok", [(3.05, False), (1.0, True), (1.99, True), (2.01, False)])
+def test_gain_ratio_past_two_fails_the_check(ratio, ok):
+    data = verdict_data(ratio)
+    if ok:
+        benchcheck.verdict([], data)
+    else:
+        with pytest.raises(benchcheck.CheckError, match="gain error"):
+            benchcheck.verdict([], data)
+
+
+def test_failed_comparison_exits_non_zero(monkeypatch):
+    def failing(out, simulate):
+        benchcheck.verdict([], verdict_data(3.05))
+    monkeypatch.setattr(benchcheck, "run", failing)
+    assert benchcheck.main([]) == 1
+
+
+def test_two_values_under_one_name_fail():
+    with pytest.raises(benchcheck.CheckError, match="settle_us_rise"):
+        benchcheck.figures(["settle_us_rise = 9.0", "settle_us_rise = 9.5"])
+    assert benchcheck.figures(["settle_us_rise = 9.0", "settle_us_rise = 9.0"]) == \
+        {"settle_us_rise": 9.0}
+
+
+def test_empty_comparison_fails():
+    with pytest.raises(benchcheck.CheckError, match="no figures"):
+        benchcheck.compare({}, {})
 
 
 def test_finite_gain_from_the_ota_gains():

@@ -28,6 +28,7 @@ def test_committed_decks_are_the_generator_output():
         committed = (ROOT / "benches" / f"{name}.sp").read_text()
         print(f"checking benches/{name}.sp")
         assert committed == "\n".join(deck())
+    assert not (ROOT / "benches" / "gain.sp").exists()
 
 
 def test_title_first_then_the_generator():
@@ -38,15 +39,45 @@ def test_title_first_then_the_generator():
 
 
 def test_simulator_settings():
-    for name, deck in clocks.DECKS.items():
-        text = "\n".join(deck())
-        gmin = float(re.search(r"^\.option gmin=(\S+) method=gear$", text, re.M).group(1))
-        step = re.search(r"^tran 1u \S+ 0 (\S+)$", text, re.M).group(1)
-        print(f"{name}: gmin {gmin:g}, largest step {step}")
-        assert gmin <= 1e-15 and step == ("2u" if name == "gain" else "5u")
-        assert "pulse" not in text.lower()
-        fine = "\n".join(deck(clocks.FINE))
-        assert ".option gmin=1e-16 method=gear" in fine and re.search(r"^tran .* 0 100n$", fine, re.M)
+    text = "\n".join(clocks.clocked_deck())
+    gmin = float(re.search(r"^\.option gmin=(\S+) method=gear$", text, re.M).group(1))
+    steps = re.findall(r"^tran 1u (\S+) 0 (\S+)$", text, re.M)
+    print(f"gmin {gmin:g}, analyses {steps}")
+    assert gmin <= 1e-15
+    assert steps == [("875u", "2u"), ("125u", "1u")]
+    assert "pulse" not in text.lower()
+    fine = "\n".join(clocks.clocked_deck(clocks.FINE))
+    assert ".option gmin=1e-16 method=gear" in fine
+    assert re.findall(r"^tran 1u \S+ 0 (\S+)$", fine, re.M) == ["100n", "100n"]
+
+
+def test_one_model_read_for_every_analysis():
+    text = "\n".join(clocks.clocked_deck())
+    assert text.count(".control") == 1 and text.count(".end\n") <= 1
+    assert len(re.findall(r"^tran ", text, re.M)) == len(clocks.CLOCKED)
+
+
+def test_each_analysis_gives_every_source_its_schedule():
+    lines = clocks.clocked_deck()
+    control = lines.index(".control")
+    sources = clocks.unit_sources(clocks.SETTLE_SCHEDULE, grid=True)
+    altered = [line for line in lines[control:] if line.startswith("alter @")]
+    assert len(altered) == len(sources) * (len(clocks.CLOCKED) - 1)
+    second = lines.index("* settle")
+    for name in sources:
+        assert any(line.startswith(f"alter @{name.lower()}[pwl] = [ ")
+                   for line in lines[control:second])
+    vin = next(line for line in altered if line.startswith("alter @vin["))
+    values = [float(word) for word in vin.split("[", 2)[2].strip(" ]").split()]
+    print(vin)
+    assert values[1::2][0] == pytest.approx(clocks.SETTLE_SCHEDULE[0].vin)
+    assert values[1::2][-1] == pytest.approx(clocks.SETTLE_SCHEDULE[1].vin)
+
+
+def test_logic_pins_follow_vdd():
+    text = "\n".join(clocks.clocked_deck())
+    for pin in ("phi1", "phi2") + clocks.ENABLE_PINS:
+        assert f"E{pin} {pin} 0 {pin}u 0 {{vdd}}" in text
 
 
 def test_clocks_never_overlap():
@@ -105,20 +136,34 @@ def test_inputs_give_the_full_swing():
         assert abs(out - clocks.VREF) == pytest.approx(0.4)
 
 
-def test_fourteen_periods_for_the_gain_bench():
+def test_fourteen_periods_of_gain_steps_read_twice():
     assert len(clocks.GAIN_SCHEDULE) == 14
-    text = "\n".join(clocks.gain_deck())
+    text = "\n".join(clocks.clocked_deck())
     assert len(re.findall(r"^meas tran vhold_\d+ ", text, re.M)) == 14
-    assert "tran 1u 875u 0 2u" in text
+    assert len(re.findall(r"^meas tran vlate_\d+ ", text, re.M)) == 14
+    assert "meas tran vlate_14 find v(vout) at=874.999u" in text
+    assert "meas tran vhold_14 find v(vout) at=874.94u" in text
+
+
+def test_late_reading_falls_between_phi2_and_phi1():
+    phi1, phi2 = clocks.clock_points(3, 1), clocks.clock_points(3, 2)
+    for k in (1, 2):
+        t = clocks.late_time(k)
+        assert value_at(phi1, t) == 0 and value_at(phi2, t) == 0
+        assert t > clocks.hold_time(k) + clocks.EDGE_PS
 
 
 def test_settle_grid_covers_each_phi2():
-    lines = clocks.grid_source(clocks.SETTLE_SCHEDULE)
-    times = [float(t[:-1]) for t in re.findall(r"(\d+(?:\.\d+)?u) ", " ".join(lines))]
+    points = clocks.grid_points(clocks.SETTLE_SCHEDULE)
+    times = [t / 1e6 for t, _ in points]
     inside = [t for t in times if 31.26 <= t <= 62.44]
     print(f"{len(times)} grid points, {len(inside)} in the first phi2")
     assert len(inside) == int((62.44 - 31.26) / 0.5) + 1
     assert all(b - a <= 0.5 + 1e-9 for a, b in zip(inside, inside[1:]))
+
+
+def test_gain_steps_have_no_grid():
+    assert clocks.unit_sources(clocks.GAIN_SCHEDULE)["Vgrid"][1] == [(0, (0, 0, 0, 1))]
 
 
 def test_times_print_exactly():
@@ -129,9 +174,14 @@ def test_times_print_exactly():
 
 def test_bad_sign_fails():
     with pytest.raises(clocks.ScheduleError):
-        clocks.sources((clocks.Period(1, 0),))
+        clocks.unit_sources((clocks.Period(1, 0),))
 
 
 def test_empty_schedule_fails():
     with pytest.raises(clocks.ScheduleError):
-        clocks.sources(())
+        clocks.unit_sources(())
+
+
+def test_supply_window_needs_a_repeated_gain():
+    with pytest.raises(clocks.ScheduleError, match="64"):
+        clocks.supply_windows((clocks.Period(1, 1), clocks.Period(1, -1), clocks.Period(64, 1)))

@@ -16,14 +16,15 @@ def meas(name, value):
 
 # Gain
 
-def gain_log(error_pct=None, skip=(), extra=(), vin_shift=0.0):
+def gain_log(error_pct=None, skip=(), extra=(), vin_shift=0.0, late_mv=0.0):
     """Return a gain log of an amplifier with the given slope error per gain and 20 mV offset."""
     error_pct = error_pct or {}
     lines = ["Circuit: * run at tt, 1.8 v, 27 c", "No. of Data Rows : 1200"]
     for k, period in enumerate(clocks.GAIN_SCHEDULE, start=1):
         gain = period.gain * (1 + error_pct.get(period.gain, 0.0) / 100)
         out = clocks.VREF + 0.02 - gain * (period.vin - clocks.VREF)
-        for name, value in ((f"vhold_{k}", out), (f"vin_{k}", period.vin + vin_shift)):
+        for name, value in ((f"vhold_{k}", out), (f"vlate_{k}", out + late_mv * 1e-3),
+                            (f"vin_{k}", period.vin + vin_shift)):
             if name not in skip:
                 lines.append(meas(name, value))
     return "\n".join(lines + list(extra)) + "\n"
@@ -185,38 +186,81 @@ def test_garbled_settled_time_fails():
 
 # Supply
 
-def supply_log(g64=-15.0e-6, g1=-14.0e-6, extra=()):
-    return "\n".join([f"iavg_g64            =  {g64:.6e} from=  6.250000e-05 to=  1.250000e-04",
-                      f"iavg_g1             =  {g1:.6e} from=  1.250000e-04 to=  1.875000e-04",
-                      *extra]) + "\n"
+def supply_log(currents=None, extra=(), skip=()):
+    """Return the supply lines of a clocked log, 15 uA at every gain unless given."""
+    currents = currents or {}
+    lines = []
+    for gain, k in clocks.SUPPLY_WINDOWS.items():
+        if gain in skip:
+            continue
+        value = currents.get(gain, -15.0e-6)
+        lines.append(f"iavg_g{gain:<17}=  {value:.6e} from=  {clocks.period_start(k) * 1e-12:.6e} "
+                     f"to=  {clocks.period_start(k + 1) * 1e-12:.6e}")
+    return "\n".join(lines + list(extra)) + "\n"
+
+
+def test_a_window_for_every_gain_without_an_enable_change():
+    assert sorted(clocks.SUPPLY_WINDOWS) == list(clocks.GAINS)
+    for gain, k in clocks.SUPPLY_WINDOWS.items():
+        assert clocks.GAIN_SCHEDULE[k - 1].gain == clocks.GAIN_SCHEDULE[k - 2].gain == gain
 
 
 @pytest.mark.parametrize("g64, g1", [(-30.01e-6, -29e-6), (-29e-6, -30.01e-6)])
 def test_supply_just_past_thirty_ua_at_either_gain(g64, g1):
-    lines = pga.judge_supply(supply_log(g64, g1))
+    lines = pga.judge_supply(supply_log({64: g64, 1: g1}))
     values = figures(lines, "idd_ua")
     print(f"{lines}")
-    assert sorted(values) == pytest.approx([29.0, 30.01], abs=1e-4)
+    assert sorted(values)[-2:] == pytest.approx([29.0, 30.01], abs=1e-4)
     assert max(values) > 30.0
     assert figures(lines, "idd_ua_g64") == pytest.approx([-g64 * 1e6], abs=1e-4)
 
 
 def test_current_into_vdd_fails():
     with pytest.raises(pga.BenchError, match="flows into vdd"):
-        pga.judge_supply(supply_log(g1=2e-6))
+        pga.judge_supply(supply_log({1: 2e-6}))
 
 
 def test_missing_current_fails():
-    text = supply_log().splitlines()[0] + "\n"
     with pytest.raises(pga.BenchError, match="iavg_g1"):
-        pga.judge_supply(text)
+        pga.judge_supply(supply_log(skip=(1,)))
 
 
 def test_garbled_current_fails():
     with pytest.raises(pga.BenchError):
-        pga.judge_supply(supply_log().replace("-1.400000e-05", "-1.4e-05uA"))
+        pga.judge_supply(supply_log({1: -1.4e-5}).replace("-1.400000e-05", "-1.4e-05uA"))
 
 
 def test_unexpected_window_fails():
     with pytest.raises(pga.BenchError, match="unexpected"):
-        pga.judge_supply(supply_log(extra=["iavg_g8 = -1e-05"]))
+        pga.judge_supply(supply_log(extra=["iavg_g3 = -1e-05"]))
+
+
+# The whole clocked run
+
+def clocked_log(**gain):
+    return gain_log(**gain) + supply_log() + settle_log()
+
+
+def test_clocked_run_gives_every_figure():
+    lines = pga.judge_clocked(clocked_log(error_pct={64: 0.5}, late_mv=-0.3))
+    print("\n".join(lines))
+    assert len(figures(lines, "error_pct")) == 7
+    assert len(figures(lines, "idd_ua")) == 7
+    assert len(figures(lines, "settle_us")) == 2
+    assert figures(lines, "error_pct_g64") == pytest.approx([0.5], abs=2e-4)
+    assert figures(lines, "hold_move_mv_g1") == pytest.approx([-0.3], abs=1e-3)
+
+
+def test_hold_move_takes_the_larger_of_two_in_either_order():
+    values = {"vhold_1": 1.3, "vlate_1": 1.3002, "vhold_2": 0.5, "vlate_2": 0.4995}
+    assert pga.hold_move_mv(values, (1, 2)) == pytest.approx(-0.5)
+    assert pga.hold_move_mv(values, (2, 1)) == pytest.approx(-0.5)
+    values["vlate_2"] = 0.5001
+    assert pga.hold_move_mv(values, (2, 1)) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("part", ["vlate_3", "iavg_g16", "tsettled_1"])
+def test_clocked_run_missing_a_reading_fails(part):
+    lines = [line for line in clocked_log().splitlines() if not line.startswith(f"{part} ")]
+    with pytest.raises(pga.BenchError, match=part):
+        pga.judge_clocked("\n".join(lines))

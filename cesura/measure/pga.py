@@ -45,7 +45,8 @@ def parse_values(text, names):
 # Gain
 
 def gain_names(schedule=clocks.GAIN_SCHEDULE):
-    return [f"{kind}_{k}" for k in range(1, len(schedule) + 1) for kind in ("vhold", "vin")]
+    return [f"{kind}_{k}" for k in range(1, len(schedule) + 1)
+            for kind in ("vhold", "vlate", "vin")]
 
 
 def gain_pairs(schedule=clocks.GAIN_SCHEDULE):
@@ -70,9 +71,14 @@ def slope_error_pct(gain, vin_high, vin_low, out_high, out_low):
     return slope, (slope / -gain - 1) * 100
 
 
-def judge_gain(text, schedule=clocks.GAIN_SCHEDULE):
-    """Return the figure lines of one gain run, or raise BenchError."""
-    values = parse_values(text, gain_names(schedule))
+def hold_move_mv(values, periods):
+    """Return the move of the held output from phi2's fall to phi1's rise, the largest of periods."""
+    moves = [(values[f"vlate_{k}"] - values[f"vhold_{k}"]) * 1e3 for k in periods]
+    return max(moves, key=abs)
+
+
+def gain_lines(values, schedule=clocks.GAIN_SCHEDULE):
+    """Return the figure lines of the gain steps from their raw values."""
 
     # Refuse a run whose inputs are not the schedule's
     for k, period in enumerate(schedule, start=1):
@@ -84,9 +90,15 @@ def judge_gain(text, schedule=clocks.GAIN_SCHEDULE):
         slope, error = slope_error_pct(gain, values[f"vin_{high}"], values[f"vin_{low}"],
                                        values[f"vhold_{high}"], values[f"vhold_{low}"])
         offset = ((values[f"vhold_{high}"] + values[f"vhold_{low}"]) / 2 - clocks.VREF) * 1e3
+        move = hold_move_mv(values, (high, low))
         lines += [f"slope_g{gain} = {slope:.7g}", f"offset_mv_g{gain} = {offset:.4f}",
+                  f"hold_move_mv_g{gain} = {move:.4f}",
                   f"error_pct_g{gain} = {error:.5f}", f"error_pct = {error:.5f}"]
     return lines
+
+
+def judge_gain(text, schedule=clocks.GAIN_SCHEDULE):
+    return gain_lines(parse_values(text, gain_names(schedule)), schedule)
 
 
 # Settling
@@ -111,8 +123,7 @@ def settle_time_us(k, period, start, end, settled):
     return (settled - edge) * 1e6
 
 
-def judge_settle(text, schedule=clocks.SETTLE_SCHEDULE):
-    values = parse_values(text, settle_names(schedule))
+def settle_lines(values, schedule=clocks.SETTLE_SCHEDULE):
     lines = []
     for k, period in enumerate(schedule, start=1):
         time = settle_time_us(k, period, values[f"vstart_{k}"], values[f"vend_{k}"],
@@ -124,16 +135,19 @@ def judge_settle(text, schedule=clocks.SETTLE_SCHEDULE):
     return lines
 
 
+def judge_settle(text, schedule=clocks.SETTLE_SCHEDULE):
+    return settle_lines(parse_values(text, settle_names(schedule)), schedule)
+
+
 # Supply current
 
 def supply_names(windows=clocks.SUPPLY_WINDOWS):
     return [f"iavg_g{gain}" for gain in windows]
 
 
-def judge_supply(text, windows=clocks.SUPPLY_WINDOWS):
-    values = parse_values(text, supply_names(windows))
+def supply_lines(values, windows=clocks.SUPPLY_WINDOWS):
     lines = []
-    for gain in windows:
+    for gain in sorted(windows):
         current = -values[f"iavg_g{gain}"] * 1e6
         if current <= 0:
             raise BenchError(f"gain {gain}: {current:g} uA flows into vdd")
@@ -141,6 +155,21 @@ def judge_supply(text, windows=clocks.SUPPLY_WINDOWS):
     return lines
 
 
-def main(bench):
-    judge = {"gain": judge_gain, "settle": judge_settle, "supply": judge_supply}[bench]
-    return run_post(bench, judge, BenchError)
+def judge_supply(text, windows=clocks.SUPPLY_WINDOWS):
+    return supply_lines(parse_values(text, supply_names(windows)), windows)
+
+
+# The clocked bench
+
+def clocked_names():
+    return gain_names() + supply_names() + settle_names()
+
+
+def judge_clocked(text):
+    """Return the figure lines of one clocked run, or raise BenchError."""
+    values = parse_values(text, clocked_names())
+    return gain_lines(values) + supply_lines(values) + settle_lines(values)
+
+
+def main():
+    return run_post("clocked", judge_clocked, BenchError)

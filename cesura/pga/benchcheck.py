@@ -18,7 +18,7 @@ LIMITS = "signoff/pga.limits.toml"
 RUN = "make characterise"
 RUNS = pathlib.Path("build/benchcheck")
 OUT = RUNS / "benchcheck.json"
-BENCHES = ("gain", "settle", "supply")
+BENCHES = ("clocked",)
 CORES = os.cpu_count() or 2
 
 # Differences allowed between the sign-off and the fine settings. Each is well under what
@@ -61,41 +61,40 @@ def signoff_sim(config, benches, out, cores):
 
 
 def figures(lines):
-    """Return {name: value} of figure lines, keeping the traced names that are printed once."""
+    """Return {name: value} of the traced figure lines; a name printed twice must agree."""
     values = {}
     for line in lines:
         name, _, number = line.partition(" = ")
-        if name in values:
-            continue
-        values[name] = float(number)
+        value = float(number)
+        if name in values and values[name] != value:
+            raise CheckError(f"{name} printed as {values[name]:g} and as {value:g}")
+        values[name] = value
     return {name: value for name, value in values.items()
             if re.search(r"_(g\d+|rise|fall)$", name) and not name.startswith("slope_")}
 
 
 def read_bench(folder, bench, expected):
-    """Return the figures and raw values of one tt run of a bench."""
+    """Return the figures and raw held outputs of one tt run of a bench."""
     log = pathlib.Path(folder) / "spec" / bench / "tt" / "run.log"
     if not log.is_file():
         raise CheckError(f"no run log {log}")
     text = log.read_text()
     characterise.check_header(text, expected, log)
-    judge = {"gain": measure.judge_gain, "settle": measure.judge_settle,
-             "supply": measure.judge_supply}[bench]
     try:
-        values = figures(judge(text))
-        if bench == "gain":
-            raw = measure.parse_values(text, measure.gain_names())
-            values.update({f"vhold_mv_{k}": raw[f"vhold_{k}"] * 1e3
-                           for k in range(1, len(clocks.GAIN_SCHEDULE) + 1)})
+        values = figures(measure.judge_clocked(text))
+        raw = measure.parse_values(text, measure.clocked_names())
     except measure.BenchError as error:
         raise CheckError(f"{log}: {error}") from None
+    for k in range(1, len(clocks.GAIN_SCHEDULE) + 1):
+        values[f"vhold_mv_{k}"] = raw[f"vhold_{k}"] * 1e3
+        values[f"vlate_mv_{k}"] = raw[f"vlate_{k}"] * 1e3
     return values
 
 
 def tolerance(name, value):
     if name.startswith("error_pct"):
         return TOLERANCES["error_pct"]
-    if name.startswith(("vhold_mv", "step_mv", "offset_mv")):
+    if name.startswith(("vhold_mv", "vlate_mv", "step_mv", "offset_mv", "hold_move_mv")):
         return TOLERANCES["vhold_mv"]
     if name.startswith("settle_us"):
         return TOLERANCES["settle_us"]
@@ -106,6 +105,8 @@ def tolerance(name, value):
 
 def compare(sign_off, fine):
     """Return (name, sign-off, fine, allowed, ok) for every figure of the sign-off run."""
+    if not sign_off:
+        raise CheckError("no figures to compare")
     if set(sign_off) != set(fine):
         raise CheckError(f"the runs print different figures: "
                          f"{sorted(set(sign_off) ^ set(fine))[:4]}")
@@ -162,10 +163,25 @@ def ota_gains(folder, expected):
     return {mv: values[f"gain_db_{mv}"] for mv in characterise_ota.LEVELS_MV}
 
 
-def gain_check(bench_pct, predicted_pct):
+def gain_check(bench_pct, predicted_pct, booked_pct):
+    """Judge the gain error at the top gain against the OTA's own gains and the booked term.
+
+    The ratio to the prediction from the OTA's gains catches a factor of 2 or a wrong sign;
+    the booked term, at the budget's edge floor, catches an OTA whose own gain is low.
+    """
     ratio = bench_pct / predicted_pct if predicted_pct else float("inf")
     return {"bench_pct": bench_pct, "budget_pct": predicted_pct, "ratio": ratio,
-            "ok": within(ratio, GAIN_RATIO)}
+            "booked_pct": booked_pct, "ratio_ok": within(ratio, GAIN_RATIO),
+            "booked_ok": abs(bench_pct) <= booked_pct,
+            "ok": within(ratio, GAIN_RATIO) and abs(bench_pct) <= booked_pct}
+
+
+def booked_finite_pct(edge_db, gain=clocks.TOP_GAIN):
+    """Return the budget's finite-gain term at one gain, booked at the OTA's edge floor."""
+    from cesura.sizing import budget
+
+    units_in, units_fb = budget.network_units(gain)
+    return budget.finite_gain_pct(edge_db, units_fb / budget.summing_units())
 
 
 def run(out=OUT, simulate=True):
@@ -223,24 +239,36 @@ def run(out=OUT, simulate=True):
     gains = ota_gains(RUNS / "ota", expected)
     high, low = measure.gain_pairs()[clocks.TOP_GAIN]
     held = [values[f"vhold_mv_{high}"], values[f"vhold_mv_{low}"]]
-    gain = gain_check(values[f"error_pct_g{clocks.TOP_GAIN}"], finite_gain_pct(gains, held))
+    edge_db = budget.ota_edge_floor_db()
+    gain = gain_check(values[f"error_pct_g{clocks.TOP_GAIN}"], finite_gain_pct(gains, held),
+                      booked_finite_pct(edge_db))
+    gain["edge_floor_db"] = edge_db
     gain["held_mv"] = held
     gain["ota_db"] = [gains[nearest_level(gains, level)] for level in held]
     data["gain"] = gain
     print(f"  gain error at gain {clocks.TOP_GAIN} {gain['bench_pct']:+.4f} % against the "
           f"budget's finite-gain term {gain['budget_pct']:+.4f} % with the OTA's tt gains of "
           f"{gain['ota_db'][0]:.1f} dB and {gain['ota_db'][1]:.1f} dB at the held outputs: "
-          f"ratio {gain['ratio']:.2f} {'ok' if gain['ok'] else 'FAIL'}", flush=True)
+          f"ratio {gain['ratio']:.2f} {'ok' if gain['ratio_ok'] else 'FAIL'}; against the "
+          f"booked term {gain['booked_pct']:.4f} % at the {edge_db:g} dB edge floor "
+          f"{'ok' if gain['booked_ok'] else 'FAIL'}", flush=True)
 
     out = pathlib.Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1) + "\n")
     print(f"wrote {out}")
+    verdict(failed, data)
+    return data
+
+
+def verdict(failed, data):
+    """Raise CheckError for any comparison that failed."""
     if failed:
         raise CheckError(f"the sign-off settings differ from the fine ones in {', '.join(failed)}")
     if not all(check["ok"] for check in data["current"].values()):
         raise CheckError("the supply bench lies outside the current budget")
-    return data
+    if not data["gain"]["ok"]:
+        raise CheckError(f"the gain error at gain {clocks.TOP_GAIN} disagrees with the budget")
 
 
 def main(argv=None):

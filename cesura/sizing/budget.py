@@ -98,8 +98,8 @@ BOOST_FLOOR_PF = 12.0
 BOOST_STEP_PF = 0.5
 BOOST_CEILING_PF = 60.0
 
-ROWS = {"gain_error": "%", "supply_current": "uA", "area": "um2", "noise": "uV rms",
-        "dynamic_range": "bit"}
+ROWS = {"gain_error": "%", "gain_error_mc": "%", "supply_current": "uA", "area": "um2",
+        "noise": "uV rms", "dynamic_range": "bit"}
 
 
 class BudgetError(Exception):
@@ -179,12 +179,16 @@ def read_limits(path=LIMITS):
             raise BudgetError(f"{path}: row {name}: samples = {samples!r}")
         rows[name] = Row(name, low, high, unit, bool(spec.get("stretch", False)), samples)
 
-    # The worst-sample factor holds for one sample count only
-    if rows["gain_error"].samples != WORST_SAMPLES:
-        raise BudgetError(f"{path}: gain_error has {rows['gain_error'].samples} samples; the "
-                          f"worst case of {WORST_SIGMAS} sigma is for {WORST_SAMPLES}")
-    if rows["gain_error"].low is None or rows["gain_error"].high is None:
-        raise BudgetError(f"{path}: gain_error needs both bounds")
+    # The worst-sample factor holds for one sample count only, that of the mismatch row
+    if rows["gain_error_mc"].samples != WORST_SAMPLES:
+        raise BudgetError(f"{path}: gain_error_mc has {rows['gain_error_mc'].samples} samples; "
+                          f"the worst case of {WORST_SIGMAS} sigma is for {WORST_SAMPLES}")
+    for name in ("gain_error", "gain_error_mc"):
+        if rows[name].low is None or rows[name].high is None:
+            raise BudgetError(f"{path}: {name} needs both bounds")
+    if (rows["gain_error"].low, rows["gain_error"].high) != \
+            (rows["gain_error_mc"].low, rows["gain_error_mc"].high):
+        raise BudgetError(f"{path}: gain_error and gain_error_mc have different limits")
 
     temps, typical = [], []
     for corner in data.get("corner", []):

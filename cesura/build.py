@@ -6,6 +6,7 @@ import pathlib
 import sys
 
 from cesura import cells, netlist
+from cesura.pga import amplifier
 
 
 def main(argv=None):
@@ -30,7 +31,7 @@ def main(argv=None):
               f"{box.width():.2f} x {box.height():.2f} um")
 
     # Write the amplifier's cells, which have no layout yet
-    for circuit in cells.netlist_cells():
+    for circuit in amplifier.netlist_cells():
         (out / "netlist" / f"{circuit.name}.spice").write_text(writer(circuit))
         print(f"built {circuit.name}: {len(circuit.devices)} devices, netlist only")
     return 0

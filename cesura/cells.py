@@ -61,14 +61,6 @@ def primitive_cells():
         yield matched.build_mirror(spec)
 
 
-def netlist_cells():
-    """Yield the circuits of the amplifier's cells that have a netlist and no layout yet."""
-    from cesura.pga import amplifier, ota
-
-    yield ota.circuit()
-    yield from amplifier.circuits()
-
-
 def names():
     return list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES + PAIRS + MIRRORS]
 

@@ -6,9 +6,8 @@ import re
 import pytest
 
 from cesura import netlist
-from cesura.pga import amplifier
+from cesura.pga import amplifier, sizes
 from cesura.sizing import ota as ota_sizing
-from cesura.sizing import switches
 
 BUILT = pathlib.Path("build/netlist")
 KIT_MODELS = {netlist.NFET_MODEL, netlist.PFET_MODEL, netlist.MIM_MODEL}
@@ -140,10 +139,10 @@ def test_device_counts_per_block():
     print(counts)
     array_units = 160 + 2 * (16 + 2) + 2 * 10
     assert counts["arr"] == array_units
-    assert counts["cb"] == switches.boost_units() == 142
+    assert counts["cb"] == sizes.boost_units() == 142
     assert counts["ota"] == 57 + 7 - ota_sizing.PHI1_TAIL_UNITS
     tgate_devices = {"tgate_1u": 1 + 1 + 2, "tgate_4u": 2 + 4 + 2, "tgate_16u": 8 + 16 + 2}
-    choice = switches.CHOICE
+    choice = sizes.CHOICE
 
     def switch_devices(*selections):
         return sum(tgate_devices[cell] * count for cell, count in selections)
@@ -225,7 +224,7 @@ def test_loop_variant_splits_the_output(loop):
     assert view.reaches(levels_for(0, 1, 0), "sum", ("fb", "ota")) == {"fb"}
     # The boost capacitor compensates the OTA, so it stays on the OTA's side of the break
     boost = [bottom for top, bottom in view.mim if top == "cb_top"]
-    assert set(boost) == {"ota"} and len(boost) == switches.boost_units()
+    assert set(boost) == {"ota"} and len(boost) == sizes.boost_units()
     assert sum(units.values()) == 160
 
 

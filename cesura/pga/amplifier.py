@@ -2,10 +2,9 @@
 
 from cesura import cells
 from cesura.netlist import Circuit
-from cesura.pga import logic, ota
+from cesura.pga import logic, ota, sizes
 from cesura.primitives import cap_array, tgate
 from cesura.sizing import ota as ota_sizing
-from cesura.sizing import switches as sizing
 
 NAME = "cesura_pga"
 LOOP_NAME = "cesura_pga_lg"
@@ -54,13 +53,13 @@ def _switch(circuit, gates, name, choice, a, b, en):
 
 def _driver_widths(widths, choice):
     cell, count = choice
-    scale = max(1, count * sizing.DRIVE_WEIGHT[cell])
+    scale = max(1, count * sizes.DRIVE_WEIGHT[cell])
     return tuple(round(w * scale, 2) for w in widths)
 
 
 def circuit(loop=False, choice=None, sized=None):
     """Return cesura_pga, or with loop its loop-gain variant cesura_pga_lg, as kit devices."""
-    choice = choice or sizing.CHOICE
+    choice = choice or sizes.CHOICE
     sized = sized or ota_sizing.size()
     gates = _tgates()
     array, spec = _array()
@@ -125,3 +124,9 @@ def circuits():
     """Yield both cells."""
     yield circuit()
     yield circuit(loop=True)
+
+
+def netlist_cells():
+    """Yield the circuits of the amplifier's cells that have a netlist and no layout yet."""
+    yield ota.circuit()
+    yield from circuits()

@@ -6,52 +6,15 @@ import pathlib
 import re
 import resource
 import subprocess
-from dataclasses import dataclass, field, replace
+from dataclasses import replace
 
-from cesura import kit
+from cesura import kit, netlist
+from cesura.pga import amplifier
+from cesura.pga.sizes import BOOST_PF, CHOICE, DRIVE_WEIGHT, UNIT_SIDE
 from cesura.primitives import mim
 from cesura.sizing import ota as ota_sizing
 
 ENABLE_ORDER = ["ein0", "ein1", "efb0", "efb1", "efb2", "efb3", "efb4"]
-
-# Load of each cell's en input on a driver, in tgate_16u
-DRIVE_WEIGHT = {"tgate_1u": 1 / 16, "tgate_4u": 1 / 4, "tgate_16u": 1}
-
-UNIT_SIDE = 7.0
-BOOST_PF = 14.5
-
-
-def boost_units(boost_pf=BOOST_PF, side=UNIT_SIDE):
-    return round(boost_pf * 1e3 / mim.unit_capacitance_ff(side))
-
-
-@dataclass(frozen=True)
-class Choice:
-    input_vin: dict
-    input_vref: dict
-    feedback_out: dict
-    feedback_vref: dict
-    reset: tuple
-    shunt: tuple
-    boost_switch: tuple
-    boost_units: int = field(default_factory=boost_units)
-    reset_out: tuple | None = None     # output side of the T-switch, if not the same as reset
-
-
-CHOICE = Choice(
-    input_vin={"ca": ("tgate_16u", 1), "cb": ("tgate_16u", 1), "cc": ("tgate_16u", 1),
-               "cd": ("tgate_16u", 1)},
-    input_vref={"ca": ("tgate_1u", 2), "cb": ("tgate_1u", 2), "cc": ("tgate_1u", 2),
-                "cd": ("tgate_1u", 2)},
-    feedback_out={"cf8": ("tgate_16u", 7), "cf4": ("tgate_16u", 4), "cf2": ("tgate_16u", 2),
-                  "cf1a": ("tgate_16u", 1), "cf1b": ("tgate_16u", 1)},
-    feedback_vref={"cf8": ("tgate_1u", 1), "cf4": ("tgate_1u", 1), "cf2": ("tgate_1u", 1),
-                   "cf1a": ("tgate_1u", 1), "cf1b": ("tgate_1u", 1)},
-    reset=("tgate_4u", 1),
-    shunt=("tgate_1u", 1),
-    boost_switch=("tgate_16u", 1),
-    reset_out=("tgate_16u", 2),
-)
 
 
 # Simulation conditions
@@ -162,8 +125,6 @@ def run_deck(folder, text, expected):
 
 def write_variant(folder, choice=None, phi1_units=None, loop=False, edit=None):
     """Write a netlist of the amplifier with other switch sizes or phi1 tail units."""
-    from cesura import netlist
-    from cesura.pga import amplifier
     sized = ota_sizing.size() if phi1_units is None else ota_sizing.size(phi1_units=phi1_units)
     circuit = amplifier.circuit(loop=loop, choice=choice or CHOICE, sized=sized)
     if edit:
@@ -356,8 +317,6 @@ def offsets(figures):
 
 def reset_study(folder, progress=print):
     """Run every reset candidate at every sign-off corner and gain, with vin at vref."""
-    from cesura.pga import amplifier
-
     jobs = []
     for cell in RESET_CANDIDATES:
         choice = replace(CHOICE, reset=(cell, 1))
@@ -395,8 +354,6 @@ def loop_study(folder, reset, designs, corners=SIGNOFF_CORNERS, binned=False, pr
 
     A design is (tail units in phi1, output-side reset gates).
     """
-    from cesura.pga import amplifier
-
     jobs = []
     for units, reset_out in designs:
         key = design_key(units, reset_out)
@@ -439,8 +396,6 @@ def choose_phi1_design(results, designs, corners=SIGNOFF_CORNERS, margin=MARGIN_
 
 def final_study(folder, choice, units, progress=print):
     """Run the chosen design's offsets at every corner and with forced mismatch at tt."""
-    from cesura.pga import amplifier
-
     jobs = []
     path = write_variant(folder / "final", choice, phi1_units=units)
     for corner in SIGNOFF_CORNERS:
@@ -592,8 +547,6 @@ def render(record, gates):
             "T-switch and, if needed, the tail current of phi1. "
             "Every figure comes from the run named in its section, on the schematic with "
             "the combined models unless stated.", ""]
-    from cesura.pga import amplifier
-
     out += ["Each input group's bottom plate is on vin only while phi2 and its enable are "
             "high (a local NAND and inverter drive its two gates) and on vref otherwise. "
             "Each feedback group's bottom plate is on the output while its enable is high and "

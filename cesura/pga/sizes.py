@@ -1,0 +1,45 @@
+"""Chosen sizes of the amplifier"""
+
+from dataclasses import dataclass, field
+
+from cesura.primitives import mim
+
+# Load of each cell's en input on a driver, in tgate_16u
+DRIVE_WEIGHT = {"tgate_1u": 1 / 16, "tgate_4u": 1 / 4, "tgate_16u": 1}
+
+UNIT_SIDE = 7.0
+BOOST_PF = 14.5
+
+
+def boost_units(boost_pf=BOOST_PF, side=UNIT_SIDE):
+    return round(boost_pf * 1e3 / mim.unit_capacitance_ff(side))
+
+
+@dataclass(frozen=True)
+class Choice:
+    input_vin: dict
+    input_vref: dict
+    feedback_out: dict
+    feedback_vref: dict
+    reset: tuple
+    shunt: tuple
+    boost_switch: tuple
+    boost_units: int = field(default_factory=boost_units)
+    reset_out: tuple | None = None     # output side of the T-switch, if not the same as reset
+
+
+# Keep these in step with make switches, which fails when its budget or studies differ
+CHOICE = Choice(
+    input_vin={"ca": ("tgate_16u", 1), "cb": ("tgate_16u", 1), "cc": ("tgate_16u", 1),
+               "cd": ("tgate_16u", 1)},
+    input_vref={"ca": ("tgate_1u", 2), "cb": ("tgate_1u", 2), "cc": ("tgate_1u", 2),
+                "cd": ("tgate_1u", 2)},
+    feedback_out={"cf8": ("tgate_16u", 7), "cf4": ("tgate_16u", 4), "cf2": ("tgate_16u", 2),
+                  "cf1a": ("tgate_16u", 1), "cf1b": ("tgate_16u", 1)},
+    feedback_vref={"cf8": ("tgate_1u", 1), "cf4": ("tgate_1u", 1), "cf2": ("tgate_1u", 1),
+                   "cf1a": ("tgate_1u", 1), "cf1b": ("tgate_1u", 1)},
+    reset=("tgate_4u", 1),
+    shunt=("tgate_1u", 1),
+    boost_switch=("tgate_16u", 1),
+    reset_out=("tgate_16u", 2),
+)

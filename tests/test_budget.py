@@ -247,6 +247,42 @@ def test_missing_limits_fail(tmp_path):
         budget.read_limits(tmp_path / "pga.limits.toml")
 
 
+def with_stretch(row, value):
+    """Return the limits with the stretch key of one row set to value, or removed for None."""
+    blocks = LIMITS_TEXT.split("[[spec]]\n")
+    matches = [k for k, block in enumerate(blocks) if block.startswith(f'name = "{row}"\n')]
+    assert len(matches) == 1, f"no single row {row} in the limits"
+    lines = [line for line in blocks[matches[0]].splitlines(keepends=True)
+             if not line.startswith("stretch")]
+    if value is not None:
+        lines.insert(1, f"stretch = {value}\n")
+    blocks[matches[0]] = "".join(lines)
+    return "[[spec]]\n".join(blocks)
+
+
+NOT_BOOLEAN = ['"false"', "1", '"no"', "0"]
+
+
+@pytest.mark.parametrize("value", NOT_BOOLEAN)
+@pytest.mark.parametrize("row", ["area", "noise"])
+def test_stretch_that_is_not_a_boolean_fails(tmp_path, row, value):
+    with pytest.raises(budget.BudgetError, match=f"row {row}: stretch = "):
+        budget.read_limits(limits_file(tmp_path, with_stretch(row, value)))
+
+
+@pytest.mark.parametrize("value", NOT_BOOLEAN)
+def test_main_fails_on_a_stretch_that_is_not_a_boolean(tmp_path, capsys, value):
+    assert budget.main(["--limits", str(limits_file(tmp_path, with_stretch("area", value)))]) == 2
+    assert "row area: stretch = " in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value, stretch", [("true", True), ("false", False), (None, False)])
+@pytest.mark.parametrize("row", ["area", "noise"])
+def test_stretch_true_false_or_missing_passes(tmp_path, row, value, stretch):
+    limits = budget.read_limits(limits_file(tmp_path, with_stretch(row, value)))
+    assert limits.rows[row].stretch is stretch
+
+
 # Gain error
 
 def test_gain_terms_at_gain_64():

@@ -177,7 +177,11 @@ def read_limits(path=LIMITS):
         samples = spec.get("samples")
         if samples is not None and (isinstance(samples, bool) or not isinstance(samples, int)):
             raise BudgetError(f"{path}: row {name}: samples = {samples!r}")
-        rows[name] = Row(name, low, high, unit, bool(spec.get("stretch", False)), samples)
+        # Take only a TOML boolean, because a string such as "false" is truthy
+        stretch = spec.get("stretch", False)
+        if not isinstance(stretch, bool):
+            raise BudgetError(f"{path}: row {name}: stretch = {stretch!r} is not true or false")
+        rows[name] = Row(name, low, high, unit, stretch, samples)
 
     # The worst-sample factor holds for one sample count only
     if rows["gain_error"].samples != WORST_SAMPLES:

@@ -13,7 +13,8 @@ JOBS ?= $(shell nproc)
 RING_GAP_GDS ?= build/ring_gap
 RING_GAP_RECORD ?= build/record
 
-all: budget cells check-geometry signoff characterise doc
+# Write the docs from the committed results of make characterise, without running it
+all: budget cells check-geometry signoff doc
 
 venv: $(STAMP)
 
@@ -58,11 +59,12 @@ ring-gap-caught:
 	  || { echo "ring-gap: the checker failed without finding the ring open"; exit 1; }
 	@echo "ring-gap: the checker found the ring of $(RING_GAP_CELL) open"
 
+# Commit what the first four write into doc/results, with the docs that make doc writes from it
 characterise: cells
-	$(PY) -m cesura.characterise --out build/characterise/tgate.json
-	$(PY) -m cesura.mismatch run --out build/characterise/mismatch.json
-	$(PY) -m cesura.capmismatch --out build/characterise/capmismatch.json
-	$(PY) -m cesura.pga.characterise_ota run --out build/characterise/ota.json
+	$(PY) -m cesura.characterise --out doc/results/tgate.json
+	$(PY) -m cesura.mismatch run --out doc/results/mismatch.json
+	$(PY) -m cesura.capmismatch --out doc/results/capmismatch.json
+	$(PY) -m cesura.pga.characterise_ota run --out doc/results/ota.json
 	$(PY) -m cesura.pga.review --out build/characterise/reset_offset.json
 	$(PY) -m cesura.pga.benchcheck --out build/benchcheck/benchcheck.json
 	$(PY) -m cesura.pga.corners --out build/characterise/pga_corners.json
@@ -76,15 +78,16 @@ tables: $(STAMP)
 
 doc: $(STAMP)
 	$(PY) -m cesura.report caparray build/signoff/primitives/report.json doc/cap_ratio.rst
-	$(PY) -m cesura.report tgate build/characterise/tgate.json doc/tgate.rst
-	$(PY) -m cesura.mismatch doc build/characterise/mismatch.json doc/mismatch.rst
-	$(PY) -m cesura.pga.characterise_ota doc build/characterise/ota.json doc/ota.rst
+	$(PY) -m cesura.report tgate doc/results/tgate.json doc/tgate.rst
+	$(PY) -m cesura.mismatch doc doc/results/mismatch.json doc/mismatch.rst
+	$(PY) -m cesura.pga.characterise_ota doc doc/results/ota.json doc/ota.rst
 
 unit-tests: cells
 	$(PY) -m pytest -q -m "not signed"
 
-# Run the whole suite after sign-off, because some tests read its figures
-test: budget cells check-geometry ring-gap characterise signoff
+# Run the whole suite after sign-off, because some tests read its figures; the
+# characterisation's figures come from doc/results, which a test holds to the build
+test: budget cells check-geometry ring-gap signoff
 	$(PY) -m cesura.pga.cputime build/signoff/pga
 	$(PY) -m pytest -q
 

@@ -1,7 +1,6 @@
 """Mismatch of the amplifier's capacitor array."""
 
 import argparse
-import json
 import math
 import os
 import pathlib
@@ -9,10 +8,10 @@ import re
 import sys
 from dataclasses import dataclass
 
-from cesura import cells, kit, report
+from cesura import cells, kit, report, results
 from cesura.measure import run_timed
 from cesura.measure.caparray import BenchError, parse_capacitances
-from cesura.mismatch import MismatchError, deck_hash, signoff_version, spread
+from cesura.mismatch import MismatchError, signoff_version, spread
 from cesura.pelgrom import KitError, subckt_body
 
 CONFIG = "signoff/primitives.toml"
@@ -23,8 +22,7 @@ ARRAY = "cap_array_pga_7u"
 SAMPLES = 40
 CORNER = "tt"
 CORES = os.cpu_count() or 2
-RUN = "make characterise"
-OUT = "build/characterise/capmismatch.json"
+OUT = results.path("capmismatch")
 
 # Gain 16, the second input group of gain 32, and the two smallest groups
 RATIOS = (("ca", "cf1a"), ("cb", "cf1a"), ("cf1a", "cf1b"))
@@ -193,6 +191,12 @@ def characterise(out, samples=SAMPLES):
     if spec is None:
         raise CapMismatchError(f"{ARRAY} is not in the library")
 
+    # Hash the deck, every cell that it runs and the corners before the run, because
+    # each instance draws its mismatch in turn, so another cell moves this array's draws
+    out = pathlib.Path(out)
+    names = list(cells.UNIT_SIDES) + [array.name for array in cells.ARRAYS]
+    inputs = results.hashes([DECK, LIMITS] + results.cell_inputs(names))
+
     # Run and read every sample
     logs, wall, cpu = run_samples(samples)
     measured = [group_capacitances(text, spec.name, spec.groups) for text in logs]
@@ -211,25 +215,24 @@ def characterise(out, samples=SAMPLES):
         print(f"  {a}/{b}: sigma {row['sigma_pct']:.4f} % of the mean {row['mean']:.5f}, "
               f"kit formula {row['formula_pct']:.4f} %", flush=True)
 
-    data = {"run": RUN, "config": CONFIG, "bench": BENCH, "array": spec.name, "side_um": spec.side,
-            "corner": CORNER, "samples": samples, "netlists": "extracted",
-            "signoff": signoff_version(), "deck": deck_hash(DECK),
-            "kit": {"coefficient_um": model.coefficient, "offset_um": model.offset_um,
-                    "unit_sigma_pct": 100 * model.unit_sigma(spec.side)},
-            "timing": {"wall_s": wall, "cpu_s": cpu}, "groups": groups, "ratios": ratios}
-    out = pathlib.Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(data, indent=1) + "\n")
-    print(f"wrote {out}")
+    figures = {"config": CONFIG, "bench": BENCH, "array": spec.name, "side_um": spec.side,
+               "corner": CORNER, "samples": samples, "netlists": "extracted",
+               "signoff": signoff_version(),
+               "kit": {"coefficient_um": model.coefficient, "offset_um": model.offset_um,
+                       "unit_sigma_pct": 100 * model.unit_sigma(spec.side)},
+               "groups": groups, "ratios": ratios}
+    written = results.write(out.stem, f"build/venv/bin/python -m cesura.capmismatch --out {out}",
+                            inputs, figures, folder=out.parent)
+    print(f"wrote {written}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     try:
         characterise(args.out)
-    except (OSError, KeyError, ValueError, CapMismatchError) as error:
+    except (OSError, KeyError, ValueError, CapMismatchError, results.ResultError) as error:
         print(f"capmismatch: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,6 @@
 
 import argparse
 import decimal
-import json
 import math
 import pathlib
 import re
@@ -11,10 +10,13 @@ import subprocess
 import sys
 import tomllib
 
+from cesura import results
 from cesura.measure import finite_figure, positive_figure
 
 CONFIG = "signoff/primitives.toml"
 LIMITS = "signoff/primitives.limits.toml"
+DECK = "benches/tgate.sp"
+OUT = results.path("tgate")
 RUNS = pathlib.Path("build/signoff/primitives.sim.tgate/spec/tgate")
 
 # Sign-off corners, then the crossings where the switches are weakest and leakiest
@@ -180,11 +182,14 @@ def main(argv=None):
     from cesura import cells
 
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/characterise/tgate.json")
+    parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
     names = [spec.name for spec in cells.TGATES]
     table = {}
     try:
+        # Hash the deck, the gates' netlists and layouts and the corners before the run
+        inputs = results.hashes([DECK, LIMITS] + results.cell_inputs(names))
         corners = read_corners(LIMITS)
         for label, corner, at in CONDITIONS:
             expected = expected_run(corners, corner, at)
@@ -194,14 +199,14 @@ def main(argv=None):
                              f"{table[label][n]['leak_pa']:.4g}" for n in names)
             print(f"  {label}: on-resistance at vref {vref} ohm, off current {leak} pA",
                   flush=True)
-    except (OSError, KeyError, ValueError, CharacterisationError) as error:
+        written = results.write(
+            out.stem, f"build/venv/bin/python -m cesura.characterise --out {out}", inputs,
+            {"config": CONFIG, "netlists": "extracted",
+             "conditions": [c[0] for c in CONDITIONS], "figures": table}, folder=out.parent)
+    except (OSError, KeyError, ValueError, CharacterisationError, results.ResultError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"conditions": [c[0] for c in CONDITIONS], "figures": table},
-                              indent=1) + "\n")
-    print(f"wrote {out}")
+    print(f"wrote {written}")
     return 0
 
 

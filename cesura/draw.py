@@ -74,4 +74,7 @@ class Canvas:
         return self.cell.dbbox()
 
     def write(self, path):
-        self.layout.write(str(path))
+        # Write no timestamps, so that the same cell gives the same bytes in every build
+        options = kdb.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)

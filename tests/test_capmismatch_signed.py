@@ -1,6 +1,5 @@
 """Capacitor array mismatch of make characterise against the kit's MiM formula."""
 
-import json
 import math
 import pathlib
 import re
@@ -9,11 +8,11 @@ import subprocess
 
 import pytest
 
-from cesura import capmismatch, cells, kit
+from cesura import capmismatch, cells, kit, results
 
 pytestmark = pytest.mark.signed
 
-TABLE = pathlib.Path("build/characterise/capmismatch.json")
+TABLE = results.path("capmismatch")
 
 # Accept a factor of 1.4 either way. Forty samples give a standard deviation
 # to about 11 % (one standard error), so 1.4 is three standard errors and a
@@ -26,9 +25,10 @@ SIDES = [5.0, 7.0]
 
 
 def figures():
-    if not TABLE.is_file():
-        pytest.fail("no capacitor mismatch figures: run 'make characterise' first")
-    data = json.loads(TABLE.read_text())
+    try:
+        data = results.read(TABLE)
+    except results.ResultError as error:
+        pytest.fail(f"{error}: run 'make characterise' and commit doc/results")
     assert data["samples"] == 40 and data["corner"] == "tt"
     assert data["array"] == "cap_array_pga_7u" and data["netlists"] == "extracted"
     return data

@@ -1,13 +1,12 @@
 """Transmission-gate characterisation parsing."""
 
-import json
 import os
 import pathlib
 import sys
 
 import pytest
 
-from cesura import characterise
+from cesura import characterise, results
 
 CELLS = ["tgate_1u", "tgate_16u"]
 
@@ -264,6 +263,9 @@ def fake_signoff(tmp_path, monkeypatch, root):
     (work / "signoff").mkdir(parents=True)
     (work / "signoff/primitives.limits.toml").write_text(
         (root / "signoff/primitives.limits.toml").read_text())
+    for name in [characterise.DECK] + results.cell_inputs(["tgate_1u", "tgate_4u", "tgate_16u"]):
+        (work / name).parent.mkdir(parents=True, exist_ok=True)
+        (work / name).write_text(f"stand-in {name}\n")
     monkeypatch.chdir(work)
     monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
 
@@ -278,7 +280,11 @@ def fake_signoff(tmp_path, monkeypatch, root):
 
 def test_each_condition_reads_its_own_run(fake_signoff):
     code, out = fake_signoff("own")
-    data = json.loads(out.read_text())
+    data = results.read(out)
+    print(f"command {data['command']}, {len(data['inputs'])} inputs")
+    assert data["command"].endswith(f"-m cesura.characterise --out {out}")
+    assert "benches/tgate.sp" in data["inputs"] and "build/gds/tgate_16u.gds" in data["inputs"]
+    assert results.stale(data) == {}
     vref = {c: data["figures"][c]["tgate_16u"]["ron_vref"] for c in data["conditions"]}
     print(f"exit {code}, ron_vref of tgate_16u by condition: {vref}")
     assert code == 0
@@ -305,6 +311,14 @@ def test_a_run_that_writes_nothing_fails(fake_signoff):
 def test_a_run_of_another_condition_fails(fake_signoff, mode):
     code, out = fake_signoff(mode)
     print(f"signoff writes {mode}: exit {code}")
+    assert code == 1
+    assert not out.exists()
+
+
+def test_a_missing_input_fails(fake_signoff):
+    pathlib.Path("build/gds/tgate_4u.gds").unlink()
+    code, out = fake_signoff("own")
+    print(f"no layout of tgate_4u: exit {code}")
     assert code == 1
     assert not out.exists()
 

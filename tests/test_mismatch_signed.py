@@ -1,6 +1,5 @@
 """Mismatch figures of make characterise against Pelgrom estimates."""
 
-import json
 import math
 import pathlib
 import re
@@ -9,11 +8,11 @@ import subprocess
 
 import pytest
 
-from cesura import cells, kit, pelgrom
+from cesura import cells, kit, pelgrom, results
 
 pytestmark = pytest.mark.signed
 
-TABLE = pathlib.Path("build/characterise/mismatch.json")
+TABLE = results.path("mismatch")
 
 # Accept a factor of 1.4 either way. Forty samples give a standard deviation
 # to about 11 % (one standard error), so 1.4 is three standard errors and a
@@ -26,9 +25,10 @@ GEOMETRIES = [(0.5, 0.5), (1.0, 0.15), (1.5, 1.0), (2.0, 1.0)]
 
 
 def figures():
-    if not TABLE.is_file():
-        pytest.fail("no mismatch figures: run 'make characterise' first")
-    data = json.loads(TABLE.read_text())
+    try:
+        data = results.read(TABLE)
+    except results.ResultError as error:
+        pytest.fail(f"{error}: run 'make characterise' and commit doc/results")
     assert data["samples"] == 40 and data["corner"] == "tt"
     return data
 

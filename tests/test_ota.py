@@ -1,21 +1,20 @@
 """OTA generator, sizing and characterisation parsing"""
 
 import dataclasses
-import json
 import math
 import pathlib
 import re
 
 import pytest
 
-from cesura import characterise, netlist
+from cesura import characterise, netlist, results
 from cesura.characterise import CharacterisationError
 from cesura.pga import characterise_ota as bench
 from cesura.pga import ota
 from cesura.sizing import ota as sizing
 
 BUILT = pathlib.Path("build/netlist/cesura_ota.spice")
-RESULTS = pathlib.Path("build/characterise/ota.json")
+RESULTS = results.path("ota")
 KIT_MODELS = {netlist.NFET_MODEL, netlist.PFET_MODEL, netlist.MIM_MODEL}
 
 
@@ -290,11 +289,16 @@ def test_offset_spread_needs_two_samples():
 
 # Prediction against the benches
 
+def committed():
+    try:
+        return results.read(RESULTS)
+    except results.ResultError as error:
+        pytest.fail(f"{error}: run 'make characterise' and commit doc/results")
+
+
 @pytest.mark.signed
 def test_predicted_gain_and_unity_gain_frequency_at_tt(sized):
-    if not RESULTS.is_file():
-        pytest.fail(f"{RESULTS} is not written: run 'make characterise' first")
-    measured = json.loads(RESULTS.read_text())["figures"]["tt"]
+    measured = committed()["figures"]["tt"]
     print(f"DC gain: predicted {sized.gain_db:.1f} dB, bench {measured['gain_centre_db']:.1f} dB")
     print(f"unity-gain frequency: predicted {sized.gbw_hz / 1e6:.2f} MHz, "
           f"bench {measured['gbw_hz'] / 1e6:.2f} MHz")
@@ -308,9 +312,7 @@ def test_predicted_gain_and_unity_gain_frequency_at_tt(sized):
 @pytest.mark.xfail(strict=True, reason="the OTA's noise factor is about 6, not the budget's 2, "
                    "so the phi2 term is about 1.8 times the estimate")
 def test_phi2_noise_term_against_the_budget_at_tt(sized):
-    if not RESULTS.is_file():
-        pytest.fail(f"{RESULTS} is not written: run 'make characterise' first")
-    measured = json.loads(RESULTS.read_text())["figures"]["tt"]["vn_phi2_in_uv"]
+    measured = committed()["figures"]["tt"]["vn_phi2_in_uv"]
     estimate = sizing.phi2_noise_estimate(sized) * 1e6
     print(f"phi2 noise at gain 64: estimate {estimate:.1f} uV, bench {measured:.1f} uV")
     assert 1 / math.sqrt(2) < measured / estimate < math.sqrt(2)
@@ -339,9 +341,7 @@ def test_benches_use_the_budgets_boost_capacitor(budget, deck):
 
 @pytest.mark.signed
 def test_reset_switch_noise_against_the_budget_at_tt(budget):
-    if not RESULTS.is_file():
-        pytest.fail(f"{RESULTS} is not written: run 'make characterise' first")
-    measured = json.loads(RESULTS.read_text())["figures"]["tt"]["vn_reset_uv"]
+    measured = committed()["figures"]["tt"]["vn_reset_uv"]
     estimate = bench.reset_budget_uv(budget)
     print(f"reset switch's share on the summing node: budget {estimate:.1f} uV, "
           f"bench {measured:.1f} uV")
@@ -355,9 +355,7 @@ def test_reset_switch_noise_against_the_budget_at_tt(budget):
                    "bias mirror reach the summing node unfiltered, so the OTA's phase-one share "
                    "is several times the budget's nf of 2 over Cc plus Cb")
 def test_frozen_ota_noise_against_the_budget_at_tt(budget):
-    if not RESULTS.is_file():
-        pytest.fail(f"{RESULTS} is not written: run 'make characterise' first")
-    tt = json.loads(RESULTS.read_text())["figures"]["tt"]
+    tt = committed()["figures"]["tt"]
     measured = math.sqrt(tt["vn_phi1_t_uv"] ** 2 - tt["vn_reset_uv"] ** 2)
     estimate = bench.frozen_budget_uv(budget)
     print(f"OTA's phase-one share on the summing node: budget {estimate:.1f} uV, "

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from cesura import cells, kit
+from cesura import cells, kit, results
 from cesura.primitives import mim
 
 pytestmark = pytest.mark.signed
@@ -30,6 +30,13 @@ def wiring_between(netlist, a, b):
         if len(words) == 4 and words[0].upper().startswith("C") and {words[1], words[2]} == {a, b}:
             total += float(words[3]) * 1e15
     return total
+
+
+def tgate_result():
+    try:
+        return results.read(results.path("tgate"))
+    except results.ResultError as error:
+        pytest.fail(f"{error}: run 'make characterise' and commit doc/results")
 
 
 def bench_figure(corner, name, bench="caparray"):
@@ -63,13 +70,9 @@ def test_tgate_resistance_against_an_rc_time_constant(tmp_path):
     # time constant gives the on-resistance by a second, independent analysis.
     # Start from the operating point: with uic the device charges are not in
     # equilibrium and the node moves before the step, which halves the reading.
-    import json
     import subprocess
 
-    table = pathlib.Path("build/characterise/tgate.json")
-    if not table.is_file():
-        pytest.fail("no characterisation: run 'make characterise' first")
-    swept = json.loads(table.read_text())["figures"]["tt"]["tgate_16u"]["ron_vref"]
+    swept = tgate_result()["figures"]["tt"]["tgate_16u"]["ron_vref"]
     netlist = RUN / "netlists" / "tgate_16u.spice"
     if not netlist.is_file():
         pytest.fail("no extracted tgate_16u: run 'make signoff' first")
@@ -139,12 +142,7 @@ def test_mirror_output_against_the_schematic_devices(tmp_path):
 def test_switch_resistance_matches_the_plan_review():
     # The review of the plan read a 1/2 um gate at 0.9 V as 19 kOhm at
     # ss, 1.62 V, 85 C and about 780 kOhm at ss, 1.62 V, -40 C
-    import json
-
-    table = pathlib.Path("build/characterise/tgate.json")
-    if not table.is_file():
-        pytest.fail("no characterisation: run 'make characterise' first")
-    figures = json.loads(table.read_text())["figures"]
+    figures = tgate_result()["figures"]
     hot = figures["ss_1v62_85c"]["tgate_1u"]["ron_vref"]
     cold = figures["ss_1v62_n40c"]["tgate_1u"]["ron_vref"]
     print(f"tgate_1u at vref: {hot:.0f} ohm hot, {cold:.0f} ohm cold")
@@ -188,16 +186,12 @@ def test_tgate_off_current_against_the_channel_currents(tmp_path):
     # is its channel current alone, without the junction and GIDL currents to
     # the bulk, and it has no sign, so each device is placed with its drain
     # (nfet) or source (pfet) on a, the higher terminal, where it flows a to b.
-    import json
     import subprocess
 
     from cesura import cells
     from cesura.primitives import tgate
 
-    table = pathlib.Path("build/characterise/tgate.json")
-    if not table.is_file():
-        pytest.fail("no characterisation: run 'make characterise' first")
-    bench = json.loads(table.read_text())["figures"]["ff_1v62_85c"]
+    bench = tgate_result()["figures"]["ff_1v62_85c"]
     lines = ["* tgate switch devices, off", kit.models("ff", "low"), ".temp 85",
              ".option gmin=1e-15", "Vdd vdd 0 1.62", "Va a 0 0.81", "Vb b 0 0.71"]
     devices = {}
@@ -246,13 +240,9 @@ def test_tgate_junction_leakage_against_a_droop(tmp_path):
     # b's starting voltage, so that C dV/dt gives the current by a second
     # analysis at ff, 1.62 V, 85 C. The pfet's junction in its n-well dominates
     # at mid-rail, so b rises.
-    import json
     import subprocess
 
-    table = pathlib.Path("build/characterise/tgate.json")
-    if not table.is_file():
-        pytest.fail("no characterisation: run 'make characterise' first")
-    bench = json.loads(table.read_text())["figures"]["ff_1v62_85c"]["tgate_16u"]["junction_pa"]
+    bench = tgate_result()["figures"]["ff_1v62_85c"]["tgate_16u"]["junction_pa"]
     netlist = RUN / "netlists" / "tgate_16u.spice"
     if not netlist.is_file():
         pytest.fail("no extracted tgate_16u: run 'make signoff' first")

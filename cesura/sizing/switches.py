@@ -208,7 +208,7 @@ def loop_deck(title, netlist_path, corner, enables, phase, binned=False):
 
 # On-resistance budget
 
-TGATE_JSON = pathlib.Path("build/characterise/tgate.json")
+TGATE_JSON = pathlib.Path("doc/results/tgate.json")
 CELLS = ("tgate_1u", "tgate_4u", "tgate_16u")
 UNIT_F = mim.unit_capacitance_ff(UNIT_SIDE) * 1e-15
 INPUT_UNITS = {"ca": 32, "cb": 32, "cc": 32, "cd": 32}

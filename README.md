@@ -54,20 +54,48 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 
 | Command | Does |
 |---|---|
-| `make` | creates the virtual environment, prints the amplifier's budgets, builds every netlist and layout, runs `signoff run signoff/primitives.toml` and writes the ratio table in doc/ |
+| `make` | creates the virtual environment, prints the amplifier's budgets, builds every netlist and layout, runs the geometric checks and both sign-off configurations, and writes the pages of doc/ from the sign-off run and the committed results, leaving `git status` clean |
 | `make budget` | computes the amplifier's gain-error, noise, current and area budgets, chooses the capacitor unit and the boost capacitor, prints every table, writes doc/budget.rst and fails when a binding row's budget exceeds its limit |
-| `make test` | the budgets, the same build, the geometric checks, the ring_gap check, the characterisation, the whole `signoff run signoff/primitives.toml` and `signoff run signoff/pga.toml`, the CPU time of the amplifier's benches and every test, some of which read their figures; this is the CI command |
+| `make test` | the budgets, the same build, the geometric checks, the ring_gap check, the whole `signoff run signoff/primitives.toml` and `signoff run signoff/pga.toml`, the CPU time of the amplifier's benches and every test, some of which read their figures or the committed results; this is the CI command |
 | `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
-| `make switches` | after `make characterise`, prints the switches' on-resistance budget at the slow-cold crossing, runs the reset-charge and phi1-loop studies of the amplifier (three ngspice runs at a time in build/study/switches) and writes doc/amplifier.rst |
+| `make switches` | from the committed tgate result, prints the switches' on-resistance budget at the slow-cold crossing, runs the reset-charge and phi1-loop studies of the amplifier (three ngspice runs at a time in build/study/switches) and writes doc/amplifier.rst |
 | `make tables` | regenerates the gm/ID tables into build/sizing/tables |
-| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes build/characterise/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes build/characterise/mismatch.json, runs 40 mismatch samples of the `caparray` bench and writes build/characterise/capmismatch.json, runs the OTA's benches on its schematic and writes build/characterise/ota.json, then runs the amplifier's reset-offset bench at the five corners and over 40 samples, compares the transient benches with finer settings and the budgets, and judges the amplifier's rows at the five corners |
+| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes doc/results/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes doc/results/mismatch.json, runs 40 mismatch samples of the `caparray` bench and writes doc/results/capmismatch.json, runs the OTA's benches on its schematic and writes doc/results/ota.json, then runs the amplifier's reset-offset bench at the five corners and over 40 samples, compares the transient benches with finer settings and the budgets, and judges the amplifier's rows at the five corners |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
 sky130-hdl21 7.0.0. Netlists are written through Hdl21 and sky130-hdl21. If Hdl21
 fails to install, the Makefile says so and the same generators write plain SPICE
 (`python -m cesura.build --plain` forces that writer); the unit tests check that both
 writers give the same devices.
+
+### Committed results
+
+The characterisation takes minutes on several cores and no row of the
+specification reads it, so `make test` does not run it. `make characterise` writes
+each result into doc/results as NAME.json, and you commit it together with the pages
+that `make doc` writes from it. A result holds the command that refreshes it, the
+sha256 of every file that decides its figures, and the figures. It holds no date and
+no run time, so a rerun on the same files writes the same bytes. The run times are
+only printed. The module `cesura.results` hashes, writes and checks the results.
+
+| Result | Hashed inputs |
+|---|---|
+| `tgate` | benches/tgate.sp, the netlists and GDS of the three gates, signoff/primitives.limits.toml |
+| `mismatch` | benches/pair_offset.sp and benches/mirror_error.sp, the netlists and GDS of the three pairs and three mirrors, signoff/primitives.limits.toml |
+| `capmismatch` | benches/caparray.sp, the netlists and GDS of the three units and four arrays, signoff/primitives.limits.toml |
+| `ota` | the decks of `ota_gain`, `ota_loop`, `ota_noise` and `ota_offset`, the schematics of `cesura_ota` and `tgate_16u`, signoff/pga.limits.toml |
+
+Every cell that a deck instantiates is hashed, not only the one that is read,
+because each instance draws its mismatch in turn and another cell moves the draws.
+The GDS is written without timestamps, so an unchanged cell gives the same bytes in
+every build. The kit, the tools and the Python code that reads the logs are not
+hashed. tests/test_results_fresh.py fails when a committed input differs from the
+current build, and names the result, the input and the command that refreshes it.
+`make doc` refuses a stale result in the same way, and the page Capacitor array ratio
+errors is written only from a sign-off report whose caparray inputs match the build.
+The generated pages carry the command and the hashes of their inputs, and never a
+date or a run time.
 
 ### Geometric checks
 

@@ -81,6 +81,22 @@ def caparray_inputs(report):
     return inputs
 
 
+def row_status(report, name):
+    """Return the status of one row of the spec check in report.json.
+
+    The run's verdict is not used, because it also holds checks that depend on
+    the machine, such as the comparison with the locked specification.
+    """
+    checks = report.get("checks")
+    spec = checks.get("spec") if isinstance(checks, dict) else None
+    items = spec.get("items") if isinstance(spec, dict) else None
+    found = [item.get("status") for item in items or [] if isinstance(item, dict)
+             and item.get("name") == name]
+    if len(found) != 1 or not isinstance(found[0], str) or not found[0].strip():
+        raise ReportError(f"report.json gives no single status of the {name} row")
+    return found[0].strip()
+
+
 def render(report, corners, table):
     inputs = caparray_inputs(report)
     lines = [
@@ -95,9 +111,10 @@ def render(report, corners, table):
         "",
     ]
     lines += textwrap.wrap(
-        f"Run: ``{SIGNOFF_COMMAND}`` (signoff {report['version']}), verdict "
-        f"{report['verdict']}, bench deck sha256 {inputs[CAPARRAY_DECK][:12]}. The inputs "
-        "of the caparray bench are listed at the end.", 80) + [""]
+        f"Run: ``{SIGNOFF_COMMAND}`` (signoff {report['version']}), in which the cap_ratio "
+        f"row's status is {row_status(report, 'cap_ratio')}. The bench deck's sha256 is "
+        f"{inputs[CAPARRAY_DECK][:12]}, and the inputs of the caparray bench are listed at "
+        "the end.", 80) + [""]
     header = ["Array", "Group", "Units"] + corners
     rows = []
     for spec in cells.ARRAYS:

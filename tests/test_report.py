@@ -14,8 +14,10 @@ def fake_run(tmp_path, corners, drop=None):
     (folder).mkdir()
     inputs = {"benches/caparray.sp": "ab" * 32, "benches/ktc.sp": "ef" * 32}
     inputs.update({name: "cd" * 32 for name in results.cell_inputs(CAP_CELLS + ["tgate_1u"])})
+    checks = {"spec": {"items": [{"name": "cap_ratio", "status": "pass"},
+                                 {"name": "mirror_ratio", "status": "fail"}]}}
     (folder / "report.json").write_text(json.dumps(
-        {"version": "x", "verdict": "OPEN", "inputs": inputs}))
+        {"version": "x", "verdict": "OPEN", "checks": checks, "inputs": inputs}))
     for k, corner in enumerate(corners):
         run = folder / "spec" / "caparray" / corner
         run.mkdir(parents=True)
@@ -175,7 +177,7 @@ def test_deck_hash_is_printed(tmp_path, root):
     data, names, table = report.collect(path, root / "signoff/primitives.limits.toml")
     text = report.render(data, names, table)
     print("deck hash abababababab in the run line")
-    assert "bench deck sha256 abababababab." in " ".join(text.split())
+    assert "deck's sha256 is abababababab," in " ".join(text.split())
 
 
 def tgate_figures(conditions, change=None):
@@ -309,3 +311,33 @@ def test_tgate_page_from_a_stale_result_fails(tmp_path, monkeypatch, capsys):
     print(error)
     assert code == 1 and not (tmp_path / "stale.rst").exists()
     assert "benches/tgate.sp changed" in error and "'make characterise'" in error
+
+
+def test_ratio_page_gives_the_rows_status_not_the_verdict(tmp_path, root):
+    corners = report.corner_names(root / "signoff/primitives.limits.toml")
+    path = fake_run(tmp_path, corners)
+    data, names, table = report.collect(path, root / "signoff/primitives.limits.toml")
+    text = " ".join(report.render(data, names, table).split())
+    print(text[:400])
+    assert "cap_ratio row's status is pass." in text
+    assert "OPEN" not in text and "fail" not in text
+
+
+@pytest.mark.parametrize("checks", [None, {}, {"spec": {"items": []}},
+                                    {"spec": {"items": [{"name": "cap_ratio", "status": "pass"},
+                                                        {"name": "cap_ratio", "status": "fail"}]}},
+                                    {"spec": {"items": [{"name": "cap_ratio", "status": ""}]}},
+                                    {"spec": {"items": [{"name": "mirror_ratio", "status": "pass"}]}}])
+def test_ratio_page_without_one_row_status_fails(tmp_path, root, checks):
+    corners = report.corner_names(root / "signoff/primitives.limits.toml")
+    path = fake_run(tmp_path, corners)
+    data = json.loads(path.read_text())
+    if checks is None:
+        del data["checks"]
+    else:
+        data["checks"] = checks
+    path.write_text(json.dumps(data))
+    print(f"checks {checks!r}")
+    data, names, table = report.collect(path, root / "signoff/primitives.limits.toml")
+    with pytest.raises(report.ReportError, match="cap_ratio"):
+        report.render(data, names, table)

@@ -59,14 +59,14 @@ ring-gap-caught:
 	  || { echo "ring-gap: the checker failed without finding the ring open"; exit 1; }
 	@echo "ring-gap: the checker found the ring of $(RING_GAP_CELL) open"
 
-# Commit what the first four write into doc/results, with the docs that make doc writes from it
+# Commit what these write into doc/results, with the docs that make doc writes from it
 characterise: cells
 	$(PY) -m cesura.characterise --out doc/results/tgate.json
 	$(PY) -m cesura.mismatch run --out doc/results/mismatch.json
 	$(PY) -m cesura.capmismatch --out doc/results/capmismatch.json
 	$(PY) -m cesura.pga.characterise_ota run --out doc/results/ota.json
-	$(PY) -m cesura.pga.review --out build/characterise/reset_offset.json
-	$(PY) -m cesura.pga.benchcheck --out build/benchcheck/benchcheck.json
+	$(PY) -m cesura.pga.review
+	$(PY) -m cesura.pga.benchcheck
 
 switches: cells
 	$(PY) -m cesura.sizing.switches --rst doc/amplifier.rst
@@ -87,6 +87,7 @@ unit-tests: cells
 # Run the whole suite after sign-off, because some tests read its figures; the
 # characterisation's figures come from doc/results, which a test holds to the build
 test: budget cells check-geometry ring-gap signoff
+	$(PY) -m cesura.pga.offsets build/signoff/pga
 	$(PY) -m pytest -q
 
 clean:

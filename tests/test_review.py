@@ -1,5 +1,7 @@
 """Reset-offset post-processing"""
 
+import pathlib
+
 import pytest
 
 from cesura.characterise import CharacterisationError
@@ -79,14 +81,32 @@ def test_targets(offset, target, window):
     assert any("swing" in line for line in found) is window
 
 
-@pytest.mark.parametrize("offsets", [{"a": 3.0, "b": -7.0}, {"b": -7.0, "a": 3.0}])
-def test_worst_is_the_largest_magnitude_in_either_order(offsets):
-    assert review.worst(offsets) == ("b", -7.0)
+def fake_runs(monkeypatch, tmp_path, offset_ff):
+    """Stand the bench's runs in for signoff, with one offset at ff and 5 mV elsewhere."""
+    monkeypatch.setattr(review, "signoff_sim", lambda *args, **kwargs: (1.0, 1.0))
+    monkeypatch.setattr(review, "only_folders", lambda folder, names: None)
+    monkeypatch.setattr(review.results, "hashes", lambda paths: {"benches/reset_offset.sp": "0" * 64})
+    monkeypatch.setattr(review.results, "stale", lambda result, root=".": {})
+
+    def read_run(folder, expected):
+        steps = {gain: step * 5.0 / 49.49 for gain, step in STEPS.items()}
+        if pathlib.Path(folder).name == "ff_1v98_n40c":
+            steps = {gain: step * offset_ff / 49.49 for gain, step in STEPS.items()}
+        return figures(steps, stored_mv=0.0)
+    monkeypatch.setattr(review, "read_run", read_run)
+    (tmp_path / "pending").write_text("")
+    return tmp_path / "reset_offset.json", tmp_path / "pending"
 
 
-def test_worst_of_nothing_fails():
-    with pytest.raises(CharacterisationError):
-        review.worst({})
+@pytest.mark.parametrize("offset, fails", [(20.5, True), (19.9, False)])
+def test_characterisation_fails_on_a_target_miss(monkeypatch, tmp_path, offset, fails):
+    out, pending = fake_runs(monkeypatch, tmp_path, offset)
+    if fails:
+        with pytest.raises(CharacterisationError, match="miss"):
+            review.run(out, samples=2, pending=pending)
+    else:
+        review.run(out, samples=2, pending=pending)
+    assert out.is_file()
 
 
 @pytest.mark.parametrize("step, passes", [(0.299, True), (0.301, False), (-0.299, True),

@@ -1,7 +1,6 @@
 """Transient benches against finer simulator settings and the budgets."""
 
 import argparse
-import json
 import os
 import pathlib
 import re
@@ -9,7 +8,7 @@ import subprocess
 import sys
 import time
 
-from cesura import characterise
+from cesura import characterise, results
 from cesura.measure import pga as measure
 from cesura.pga import clocks, cputime
 
@@ -17,7 +16,13 @@ CONFIG = pathlib.Path("signoff/pga.toml")
 LIMITS = "signoff/pga.limits.toml"
 RUN = "make characterise"
 RUNS = pathlib.Path("build/benchcheck")
-OUT = RUNS / "benchcheck.json"
+OUT = results.path("benchcheck")
+COMMAND = "python -m cesura.pga.benchcheck"
+
+# What decides the figures: the decks (the fine and KLU decks are written by clocks.py), the
+# schematics and the corners
+INPUTS = ["benches/clocked.sp", "benches/ota_gain.sp", "cesura/pga/clocks.py", LIMITS,
+          "build/netlist/cesura_pga.spice", "build/netlist/cesura_ota.spice"]
 BENCHES = ("clocked",)
 CORES = os.cpu_count() or 2
 
@@ -184,44 +189,53 @@ def booked_finite_pct(edge_db, gain=clocks.TOP_GAIN):
     return budget.finite_gain_pct(edge_db, units_fb / budget.summing_units())
 
 
+def variant(name, settings):
+    """Write the clocked deck with other settings and a configuration that runs it."""
+    decks = RUNS / name
+    clocks.write(decks, settings, f"python -m cesura.pga.clocks --out {decks} ({name})")
+    config = RUNS / f"pga_{name}.toml"
+    config.write_text(fine_config(CONFIG.read_text(), decks))
+    return config
+
+
+def compared(sign_off, other, label):
+    """Return the comparison rows and the names that failed, printing each."""
+    rows, failed = compare(sign_off, other), []
+    for name, coarse, finer, allowed, ok in rows:
+        print(f"  {label} {name}: {coarse:.6g} against {finer:.6g} (within {allowed:.3g}) "
+              f"{'ok' if ok else 'FAIL'}", flush=True)
+        if not ok:
+            failed.append(name)
+    return rows, failed
+
+
 def run(out=OUT, simulate=True):
     from cesura.sizing import budget
 
     corners = characterise.read_corners(LIMITS)
     expected = characterise.expected_run(corners, "tt", [])
-    data = {"run": RUN, "timing": {}}
+    inputs = results.hashes(INPUTS)
+    fine = variant("fine", clocks.FINE)
+    klu = variant("klu", clocks.Settings(klu=True))
 
-    # Write the fine decks and their configuration
-    decks = RUNS / "decks"
-    clocks.write(decks, clocks.FINE, f"python -m cesura.pga.clocks --out {decks} --fine")
-    config = RUNS / "pga_fine.toml"
-    config.write_text(fine_config(CONFIG.read_text(), decks))
-
-    # Time each bench alone with the sign-off settings, then run the fine decks together
-    for bench in BENCHES if simulate else ():
-        wall, cpu = signoff_sim(CONFIG, [bench], RUNS / "sign_off" / bench, 1)
-        periods = cputime.PERIODS[bench]
-        data["timing"][bench] = {"wall_s": wall, "cpu_s": cpu, "periods": periods}
-        print(f"  {bench}: {cpu:.1f} s of CPU for {periods} periods, models included",
-              flush=True)
+    # Time the sign-off and KLU decks alone, then run the fine deck
     if simulate:
-        wall, cpu = signoff_sim(config, list(BENCHES), RUNS / "fine", CORES)
-        data["timing"]["fine"] = {"wall_s": wall, "cpu_s": cpu}
+        for label, config in (("sign_off", CONFIG), ("klu", klu), ("fine", fine)):
+            wall, cpu = signoff_sim(config, list(BENCHES), RUNS / "runs" / label, 1)
+            print(f"  {label}: {cpu:.1f} s of CPU, {wall:.1f} s of wall time, models included",
+                  flush=True)
+    sign_off = read_bench(RUNS / "runs" / "sign_off", BENCHES[0], expected)
 
-    # Compare every figure and held sample
-    rows, failed = [], []
-    for bench in BENCHES:
-        sign_off = read_bench(RUNS / "sign_off" / bench, bench, expected)
-        fine = read_bench(RUNS / "fine", bench, expected)
-        for row in compare(sign_off, fine):
-            rows.append(row)
-            name, coarse, finer, allowed, ok = row
-            print(f"  {name}: {coarse:.6g} against {finer:.6g} (within {allowed:.3g}) "
-                  f"{'ok' if ok else 'FAIL'}", flush=True)
-            if not ok:
-                failed.append(name)
-    data["settings"] = [dict(zip(("name", "sign_off", "fine", "allowed", "ok"), row))
-                        for row in rows]
+    # Compare every figure and held output with the fine settings and with KLU
+    rows, failed = compared(sign_off, read_bench(RUNS / "runs" / "fine", BENCHES[0], expected),
+                            "fine")
+    klu_rows, klu_failed = compared(sign_off,
+                                    read_bench(RUNS / "runs" / "klu", BENCHES[0], expected), "klu")
+    data = {"settings": [dict(zip(("name", "sign_off", "fine", "allowed", "ok"), row))
+                         for row in rows],
+            "klu": {"agrees": not klu_failed, "differ": klu_failed,
+                    "rows": [dict(zip(("name", "default", "klu", "allowed", "ok"), row))
+                             for row in klu_rows]}}
 
     # Compare the current and gain-error budgets with the sign-off run
     values = {name: value for name, value, *_ in rows}
@@ -253,10 +267,7 @@ def run(out=OUT, simulate=True):
           f"booked term {gain['booked_pct']:.4f} % at the {edge_db:g} dB edge floor "
           f"{'ok' if gain['booked_ok'] else 'FAIL'}", flush=True)
 
-    out = pathlib.Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(data, indent=1) + "\n")
-    print(f"wrote {out}")
+    print(f"wrote {results.write('benchcheck', COMMAND, inputs, data, pathlib.Path(out).parent)}")
     verdict(failed, data)
     return data
 
@@ -279,8 +290,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         run(args.out, simulate=not args.no_sim)
-    except (OSError, KeyError, ValueError, CheckError, characterise.CharacterisationError) \
-            as error:
+    except (OSError, KeyError, ValueError, CheckError, characterise.CharacterisationError,
+            results.ResultError) as error:
         print(f"benchcheck: {error}", file=sys.stderr)
         return 1
     return 0

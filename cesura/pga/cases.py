@@ -8,33 +8,31 @@ import time
 
 from cesura import kit
 from cesura.measure import finite_figure
-from cesura.pga.review import GAINS
+from cesura.pga import clocks as port
 
 NETLIST = pathlib.Path("build/netlist/cesura_pga.spice")
 CELL = "cesura_pga"
 FORCED_CELL = "cesura_pga_vos"
 INPUT_DEVICE = "xota_in_n"
 SUMMING_NET = "sum"
-VREF = 0.9
-PERIOD_US = 62.5
+VREF = port.VREF
+GAINS = port.GAINS
 TIMEOUT_S = 900
 
-# Clock edges: phi1 falls at 30 us, phi2 is high from 30.25 us to 62 us, then
-# phi1 rises again at 62.5 us; every edge lasts 2 ns with five points on it
-PHI1_FALL_US = 30.0
-PHI2_RISE_US = 30.25
-PHI2_FALL_US = 62.0
-EDGE_NS = 2.0
+# The port clock of every bench
+PERIOD_US = port.PERIOD_PS / 1e6
+PHI1_FALL_US = port.PHI1_FALL_PS / 1e6
+PHI2_RISE_US = port.PHI2_RISE_PS / 1e6
+PHI2_FALL_US = port.PHI2_FALL_PS / 1e6
+EDGE_NS = port.EDGE_PS / 1000
 SAMPLE_BEFORE_US = 0.1
 
 # Gain changes of case R3: inside phi1 at the set-up limit, and just after phi1 falls
 SETUP_US = 5.0
 LATE_NS = 50.0
 
-ENABLE_PORTS = ("ein0", "ein1", "efb0", "efb1", "efb2", "efb3", "efb4")
-ENABLES = {1: (0, 0, 1, 1, 1, 1, 1), 2: (0, 0, 1, 0, 0, 0, 0), 4: (0, 0, 0, 1, 0, 0, 0),
-           8: (0, 0, 0, 0, 1, 0, 0), 16: (0, 0, 0, 0, 0, 1, 0), 32: (1, 0, 0, 0, 0, 1, 0),
-           64: (1, 1, 0, 0, 0, 1, 0)}
+ENABLE_PORTS = port.ENABLE_PINS
+ENABLES = {gain: tuple(int(port.enables(gain)[pin]) for pin in ENABLE_PORTS) for gain in GAINS}
 
 
 class CaseError(Exception):
@@ -42,11 +40,12 @@ class CaseError(Exception):
 
 
 def edge(start_us, low_to_high):
-    """Return the five PWL points of one edge that starts at start_us."""
+    """Return the PWL points of one edge that starts at start_us."""
     points = []
-    for k in range(5):
-        level = k / 4 if low_to_high else 1 - k / 4
-        time_us = start_us + k * EDGE_NS / 4 / 1000
+    steps = port.EDGE_POINTS - 1
+    for k in range(port.EDGE_POINTS):
+        level = k / steps if low_to_high else 1 - k / steps
+        time_us = start_us + k * EDGE_NS / steps / 1000
         points.append(f"{time_us:.6f}u {{{level:g}*vdd}}")
     return points
 

@@ -9,9 +9,11 @@ from cesura.sizing.budget import NETWORKS
 
 COMMAND = "python -m cesura.pga.clocks --out benches"
 
-# Clock timing in picoseconds from the start of a period
+# The port clock in picoseconds from the start of a period. Edges are 2 ns, the slowest that
+# the port takes: the reset leaves more charge on a slower phi1 edge, and 10 ns edges moved the
+# output offset from +14.5 mV to +25.9 mV at ff, 1.98 V, -40 C.
 PERIOD_PS = 62_500_000
-EDGE_PS = 10_000
+EDGE_PS = 2_000
 EDGE_POINTS = 5
 NON_OVERLAP_PS = 50_000
 PHI1_FALL_PS = 31_190_000
@@ -371,7 +373,45 @@ def clocked_deck(settings=None, command=COMMAND, analyses=CLOCKED):
     return lines + [RUN_TIMES, ".endc", ".end", ""]
 
 
-DECKS = {"clocked": clocked_deck}
+# Reset offset
+
+OFFSET_READ_PS = 100_000
+
+
+def reset_offset_deck(settings=None, command=COMMAND):
+    """Return the lines of the reset-offset bench: each gain's first period with vin at vref."""
+    settings = settings or SIGN_OFF
+    notes = ["One period a gain with vin at vref, each from its own operating point with",
+             "phi1 high. The output is read 100 ns before phi1 falls (the offset that the",
+             "reset stores) and where phi2 starts to fall; the enables are DC levels of vdd",
+             "set before each run."]
+    lines = header("reset_offset", "output offset of cesura_pga at every gain with vin at vref, "
+                   "from the reset switch's charge", command, settings, notes)
+    lines[lines.index("Ibias vdd ibias 1u") + 1:lines.index("Ibias vdd ibias 1u") + 1] = \
+        ["Vin vin 0 {vref}"]
+    lines += ["", "* clocks"]
+    lines += pwl_source("Vphi1u", "phi1u", clock_points(1, 1), analog_level)
+    lines += pwl_source("Vphi2u", "phi2u", clock_points(1, 2), analog_level)
+    lines += ["", "* enables, scaled from vdd"]
+    first = enables(GAINS[0])
+    lines += [f"E{pin} {pin} 0 vdd 0 {int(first[pin])}" for pin in ENABLE_PINS]
+    lines += [f"E{pin} {pin} 0 {pin}u 0 {{vdd}}" for pin in ("phi1", "phi2")]
+    lines += ["", ".control"]
+    stop = number(PERIOD_PS - NON_OVERLAP_PS)
+    for gain in GAINS:
+        step = settings.max_step or "2u"
+        lines.append(f"* gain {gain}")
+        lines += [f"alter e{pin.lower()} gain = {int(on)}" for pin, on in enables(gain).items()]
+        lines += [f"tran 10n {stop} 0 {step}",
+                  f"meas tran phi1_g{gain} find v(vout) at={number(PHI1_FALL_PS - OFFSET_READ_PS)}",
+                  f"meas tran phi2_g{gain} find v(vout) at={number(HOLD_PS)}",
+                  f"let offset_mv_g{gain} = (phi2_g{gain} - {VREF:g}) * 1000",
+                  f"let step_mv_g{gain} = (phi2_g{gain} - phi1_g{gain}) * 1000",
+                  f"print offset_mv_g{gain} step_mv_g{gain}"]
+    return lines + [RUN_TIMES, ".endc", ".end", ""]
+
+
+DECKS = {"clocked": clocked_deck, "reset_offset": reset_offset_deck}
 
 
 def write(folder, settings=None, command=COMMAND):

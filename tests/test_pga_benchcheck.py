@@ -122,6 +122,11 @@ def test_failed_comparison_exits_non_zero(monkeypatch):
     assert benchcheck.main([]) == 1
 
 
+def test_untraced_names_may_repeat_with_other_values():
+    assert benchcheck.figures(["error_pct = 0.1", "error_pct = 0.2", "error_pct_g1 = 0.1"]) == \
+        {"error_pct_g1": 0.1}
+
+
 def test_two_values_under_one_name_fail():
     with pytest.raises(benchcheck.CheckError, match="settle_us_rise"):
         benchcheck.figures(["settle_us_rise = 9.0", "settle_us_rise = 9.5"])

@@ -1,20 +1,18 @@
-"""The amplifier's transient benches against fine settings and the budgets, from make characterise."""
+"""The clocked bench against fine settings, KLU and the budgets, from the committed result."""
 
-import json
-import pathlib
+import re
 
 import pytest
 
-pytestmark = pytest.mark.signed
+from cesura import results
+from cesura.pga import clocks
 
-CHECK = pathlib.Path("build/benchcheck/benchcheck.json")
+pytestmark = pytest.mark.signed
 
 
 @pytest.fixture(scope="module")
 def check():
-    if not CHECK.is_file():
-        pytest.fail(f"no {CHECK}: run 'make characterise' first")
-    return json.loads(CHECK.read_text())
+    return results.read(results.path("benchcheck"))
 
 
 def test_sign_off_settings_agree_with_fine_ones(check):
@@ -31,7 +29,7 @@ def test_supply_current_within_its_budget(check):
         print(f"gain {gain}: {current['bench_ua']:.3f} uA against {current['budget_ua']:.3f} uA "
               f"({current['bias_ua']:.3f} uA bias, {current['switching_ua']:.3f} uA switching)")
         assert current["ok"]
-    assert set(check["current"]) == {"1", "64"}
+    assert set(check["current"]) == {str(gain) for gain in clocks.GAINS}
 
 
 def test_gain_error_at_gain_64_against_the_budget(check):
@@ -39,3 +37,16 @@ def test_gain_error_at_gain_64_against_the_budget(check):
     print(f"bench {gain['bench_pct']:+.4f} %, budget's finite-gain term {gain['budget_pct']:+.4f} % "
           f"at {gain['ota_db']} dB, ratio {gain['ratio']:.2f}")
     assert gain["ok"]
+
+
+def test_klu_is_set_only_where_it_agrees(check):
+    klu = check["klu"]
+    print(f"KLU against the default solver: {'agrees' if klu['agrees'] else 'differs in'} "
+          f"{', '.join(klu['differ'])}")
+    for row in klu["rows"]:
+        if not row["ok"]:
+            print(f"  {row['name']}: {row['default']:.6g} against {row['klu']:.6g}")
+    text = "\n".join(clocks.clocked_deck())
+    uses_klu = bool(re.search(r"^\.option .*\bklu\b", text, re.M))
+    assert len(klu["rows"]) > 30
+    assert uses_klu == klu["agrees"]

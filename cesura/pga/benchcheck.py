@@ -65,17 +65,23 @@ def signoff_sim(config, benches, out, cores):
     return time.monotonic() - start, cpu
 
 
+def traced(name):
+    """Tell whether a figure's name names one gain or step, so that it is printed once."""
+    return bool(re.search(r"_(g\d+|rise|fall)$", name)) and not name.startswith("slope_")
+
+
 def figures(lines):
-    """Return {name: value} of the traced figure lines; a name printed twice must agree."""
+    """Return {name: value} of the traced figure lines; a traced name printed twice must agree."""
     values = {}
     for line in lines:
         name, _, number = line.partition(" = ")
+        if not traced(name):
+            continue
         value = float(number)
         if name in values and values[name] != value:
             raise CheckError(f"{name} printed as {values[name]:g} and as {value:g}")
         values[name] = value
-    return {name: value for name, value in values.items()
-            if re.search(r"_(g\d+|rise|fall)$", name) and not name.startswith("slope_")}
+    return values
 
 
 def read_bench(folder, bench, expected):
@@ -189,12 +195,40 @@ def booked_finite_pct(edge_db, gain=clocks.TOP_GAIN):
     return budget.finite_gain_pct(edge_db, units_fb / budget.summing_units())
 
 
-def variant(name, settings):
-    """Write the clocked deck with other settings and a configuration that runs it."""
-    decks = RUNS / name
-    clocks.write(decks, settings, f"python -m cesura.pga.clocks --out {decks} ({name})")
+def corners_only(limits=LIMITS):
+    """Return the limits' kind, kit and corners as TOML, without the specification's rows.
+
+    signoff sim exits non-zero on a row that a bench does not measure yet, so the
+    characterisation runs under a configuration that holds no row.
+    """
+    import tomllib
+
+    data = tomllib.loads(pathlib.Path(limits).read_text())
+    lines = [f'kind = "{data["kind"]}"', f'kit = "{data["kit"]}"']
+    for corner in data["corner"]:
+        lines += ["", "[[corner]]"]
+        for key, value in corner.items():
+            if isinstance(value, bool) or not isinstance(value, (str, int, float)):
+                raise CheckError(f"corner {corner.get('name')}: {key} = {value!r}")
+            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value!r}")
+    return "\n".join(lines) + "\n"
+
+
+def variant(name, settings=None):
+    """Write a configuration without rows that runs the clocked deck, with other settings if given."""
+    RUNS.mkdir(parents=True, exist_ok=True)
+    corners = RUNS / "corners.toml"
+    corners.write_text(corners_only())
+    text = CONFIG.read_text()
+    if text.count(f'include = "{LIMITS}"') != 1:
+        raise CheckError(f"{CONFIG} does not include {LIMITS} once")
+    text = text.replace(f'include = "{LIMITS}"', f'include = "{corners}"')
+    if settings is not None:
+        decks = RUNS / name
+        clocks.write(decks, settings, f"python -m cesura.pga.clocks --out {decks} ({name})")
+        text = fine_config(text, decks)
     config = RUNS / f"pga_{name}.toml"
-    config.write_text(fine_config(CONFIG.read_text(), decks))
+    config.write_text(text)
     return config
 
 
@@ -215,12 +249,12 @@ def run(out=OUT, simulate=True):
     corners = characterise.read_corners(LIMITS)
     expected = characterise.expected_run(corners, "tt", [])
     inputs = results.hashes(INPUTS)
-    fine = variant("fine", clocks.FINE)
+    plain, fine = variant("sign_off"), variant("fine", clocks.FINE)
     klu = variant("klu", clocks.Settings(klu=True))
 
     # Time the sign-off and KLU decks alone, then run the fine deck
     if simulate:
-        for label, config in (("sign_off", CONFIG), ("klu", klu), ("fine", fine)):
+        for label, config in (("sign_off", plain), ("klu", klu), ("fine", fine)):
             wall, cpu = signoff_sim(config, list(BENCHES), RUNS / "runs" / label, 1)
             print(f"  {label}: {cpu:.1f} s of CPU, {wall:.1f} s of wall time, models included",
                   flush=True)
@@ -249,7 +283,7 @@ def run(out=OUT, simulate=True):
               f"{current['switching_ua']:.3f} uA switching): ratio {current['ratio']:.3f} "
               f"{'ok' if current['ok'] else 'FAIL'}", flush=True)
     if simulate:
-        signoff_sim(CONFIG, ["ota_gain"], RUNS / "ota", 1)
+        signoff_sim(plain, ["ota_gain"], RUNS / "ota", 1)
     gains = ota_gains(RUNS / "ota", expected)
     high, low = measure.gain_pairs()[clocks.TOP_GAIN]
     held = [values[f"vhold_mv_{high}"], values[f"vhold_mv_{low}"]]

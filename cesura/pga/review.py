@@ -117,9 +117,8 @@ def run(out=OUT, samples=SAMPLES, pending=PENDING):
         if errors:
             raise CharacterisationError(f"{corner}: " + "; ".join(errors))
         table[corner] = dict(values, charge_fc=charge_fc(values, unit_ff))
-        row = ", ".join(f"{values[f'offset_mv_g{g}']:+.2f}" for g in GAINS)
-        print(f"  {corner}: offset {row} mV at gains {', '.join(map(str, GAINS))}; "
-              f"charge {table[corner]['charge_fc']:+.2f} fC", flush=True)
+        print(f"  {corner}: charge {table[corner]['charge_fc']:+.2f} fC from the step at gain "
+              f"{CHARGE_GAIN}", flush=True)
 
     # Run the samples at tt
     wall, cpu = signoff_sim([BENCH], RUNS / "samples", "tt", samples=samples)

@@ -56,12 +56,12 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 |---|---|
 | `make` | creates the virtual environment, prints the amplifier's budgets, builds every netlist and layout, runs the geometric checks and both sign-off configurations, and writes the pages of doc/ from the sign-off run and the committed results, leaving `git status` clean |
 | `make budget` | computes the amplifier's gain-error, noise, current and area budgets, chooses the capacitor unit and the boost capacitor, prints every table, writes doc/budget.rst and fails when a binding row's budget exceeds its limit |
-| `make test` | the budgets, the same build, the geometric checks, the ring_gap check, the whole `signoff run signoff/primitives.toml` and `signoff run signoff/pga.toml`, the CPU time of the amplifier's benches and every test, some of which read their figures or the committed results; this is the CI command |
+| `make test` | the budgets, the same build, the geometric checks, the ring_gap check, the whole `signoff run signoff/primitives.toml` and `signoff run signoff/pga.toml`, the offset check on the amplifier's clocked runs and every test, some of which read their figures or the committed results; this is the CI command |
 | `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
 | `make switches` | from the committed tgate result, prints the switches' on-resistance budget at the slow-cold crossing, runs the reset-charge and phi1-loop studies of the amplifier (three ngspice runs at a time in build/study/switches) and writes doc/amplifier.rst |
 | `make tables` | regenerates the gm/ID tables into build/sizing/tables |
-| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes doc/results/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes doc/results/mismatch.json, runs 40 mismatch samples of the `caparray` bench and writes doc/results/capmismatch.json, runs the OTA's benches on its schematic and writes doc/results/ota.json, then runs the amplifier's reset-offset bench at the five corners and over 40 samples, compares the transient benches with finer settings and the budgets, and judges the amplifier's rows at the five corners |
+| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes doc/results/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes doc/results/mismatch.json, runs 40 mismatch samples of the `caparray` bench and writes doc/results/capmismatch.json, runs the OTA's benches on its schematic and writes doc/results/ota.json, then runs the amplifier's reset-offset bench at the five corners and over 40 samples and writes doc/results/reset_offset.json, and compares the clocked bench with finer settings, KLU and the budgets and writes doc/results/benchcheck.json |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
 sky130-hdl21 7.0.0. Netlists are written through Hdl21 and sky130-hdl21. If Hdl21
@@ -282,57 +282,75 @@ until the amplifier's own benches and layout exist.
 
 ### The amplifier's transient benches
 
-The benches `gain`, `settle` and `supply` run `cesura_pga` through `signoff run
-signoff/pga.toml` on the schematic over 40 mismatch samples at tt, since their rows carry
-samples = 40. For such a row signoff runs none of the five corners, so `make characterise`
-runs these benches and `loop` at the five corners with `signoff sim --schematic` and
-fails on a figure outside its locked row (cesura/pga/corners.py). Their decks are written by cesura/pga/clocks.py (`python -m cesura.pga.clocks --out
-benches`), which also holds the clock timing and the enables of each gain, taken from the
-budget's input and feedback networks. A test requires the committed decks to equal the
-generator's output. Each deck feeds `ibias` from an ideal 1 µA source on vdd, loads `vout`
-with 2 pF and sets `.option gmin=1e-15 method=gear` with a 5 µs largest step (2 µs in the
-gain bench, and a time point every 500 ns in phi2 of the settle bench, because the
-comparison below failed at 5 µs). A post
-script (benches/*_post.py, code in cesura/measure/pga.py) reads the raw values that the
-deck prints and fails on a missing, garbled, repeated or non-finite one. The gain post also
-fails when vin is more than 2 µV from the schedule, and the settle post when a step is
-not between 0.2 V and 0.6 V in the sense of its input, because an output offset of more
-than half the swing leaves the range in which the OTA is characterised.
+One transient bench, `clocked`, gives the gain error, settling and supply current of
+`cesura_pga` (and will give THD), so that each corner or sample reads the models once.
+`signoff run signoff/pga.toml` runs it at the five corners for the rows `gain_error`,
+`settling` and `supply_current` and over 40 mismatch samples at tt for their `_mc` rows.
+Its deck is written by cesura/pga/clocks.py (`python -m cesura.pga.clocks --out benches`),
+which also holds the port clock, the schedules and the enables of each gain, taken from the
+budget's input and feedback networks, and a test requires the committed deck to equal the
+generator's output. The deck feeds `ibias` from an ideal 1 µA source on vdd, loads `vout`
+with 2 pF and sets `.option gmin=1e-15 method=gear`. Its clock and enable sources run from
+0 to 1 and drive the pins through voltage-controlled sources of gain vdd, and each analysis
+after the first gives them its own schedule with `alter`.
 
-| Bench | Periods | Prints | Row |
-|---|---|---|---|
-| `gain` | 14 | for each gain, the slope of the held output between vin = vref − 0.4 V/G and vref + 0.4 V/G against −G, as `error_pct` (seven lines) and `error_pct_gG`, with `slope_gG` and `offset_mv_gG` | `gain_error` |
-| `settle` | 2 | at gain 64, a step to vref + 0.4 V and one to vref − 0.4 V, each timed from the phi2 rising edge to the last entry into a band of 0.1 % of the step around the value at the end of phi2, as `settle_us` (two lines), `settle_us_rise` and `settle_us_fall`, with each step (`step_mv_rise`, `step_mv_fall`) | `settling` |
-| `supply` | 3 | the vdd current, the 1 µA bias included, averaged over the second period (gain 64) and the third (gain 1), as `idd_ua` (two lines), `idd_ua_g64` and `idd_ua_g1` | `supply_current` |
+| Analysis | Periods | Largest step | Prints | Rows |
+|---|---|---|---|---|
+| gain steps | 14 | 2 µs | for each gain, the slope of the held output between vin = vref − 0.4 V/G and vref + 0.4 V/G against −G, as `error_pct` (seven lines) and `error_pct_gG`, with `slope_gG` and `offset_mv_gG`; the move of the held output from phi2's fall to 1 ns before phi1 rises, the larger of the gain's two periods, as `hold_move_mv_gG`; the vdd current, the 1 µA bias included, over the second period of each gain, as `idd_ua` (seven lines) and `idd_ua_gG` | `gain_error`, `supply_current` |
+| settling step | 2 | 1 µs, and a time point every 500 ns in phi2 | at gain 64, a step to vref + 0.4 V and one to vref − 0.4 V, each timed from the phi2 rising edge to the last entry into a band of 0.1 % of the step around the value at the end of phi2, as `settle_us` (two lines), `settle_us_rise` and `settle_us_fall`, with each step (`step_mv_rise`, `step_mv_fall`) | `settling` |
 
-Every period holds one sample and resets it in phi1. The clocks are PWL sources with five
-points in each edge.
+The post script (benches/clocked_post.py, code in cesura/measure/pga.py) reads the raw
+values that the deck prints and fails on a missing, garbled, repeated or non-finite one. It
+also fails when vin is more than 2 µV from the schedule, and when a settling step is not
+between 0.2 V and 0.6 V in the sense of its input, because an output offset of more than
+half the swing leaves the range in which the OTA is characterised. The second period of
+each gain is the current's window, because it is a whole period from phi1's rise with no
+enable change inside it.
+
+Every period holds one sample and resets it in phi1. The clocks at the port have one form,
+which every bench of the amplifier uses: PWL sources with five points in each edge.
 
 | Event | Time from the start of the period |
 |---|---|
-| phi1 rises | 0 to 10 ns (phi1 is already high at time zero, so the operating point has the reset closed) |
-| enables and vin change | 2.00 µs to 2.01 µs |
-| phi1 falls | 31.19 µs to 31.20 µs (set-up time 29.18 µs) |
-| phi2 rises | 31.25 µs to 31.26 µs (non-overlap 50 ns) |
-| held output read | 62.44 µs |
-| phi2 falls | 62.44 µs to 62.45 µs (non-overlap 50 ns to the next phi1) |
+| phi1 rises | 0 to 2 ns (phi1 is already high at time zero, so the operating point has the reset closed) |
+| enables and vin change | 2.000 µs to 2.002 µs |
+| phi1 falls | 31.190 µs to 31.192 µs (set-up time 29.188 µs) |
+| phi2 rises | 31.242 µs to 31.244 µs (non-overlap 50 ns) |
+| held output read | 62.448 µs, and again at 62.499 µs |
+| phi2 falls | 62.448 µs to 62.450 µs (non-overlap 50 ns to the next phi1) |
 
-`make characterise` runs `python -m cesura.pga.benchcheck`, which compares each bench once
-at tt with a copy of its deck at gmin 1e-16 S and a 100 ns largest step, written by
-`python -m cesura.pga.clocks --fine` into build/benchcheck. Every figure and every held
-sample of the gain bench must agree within 0.02 % of gain error, 0.1 mV of held output,
-0.5 µs of settling and 1 % of current. The same script runs each bench alone to measure its
-CPU time, and compares the supply bench with the current budget (within 0.75 to 1.25 times
-the budget's total) and the gain error at gain 64 with the budget's finite-gain term, taken at
-the gains that a tt run of `ota_gain` gives at the two held outputs. It writes
-build/benchcheck/benchcheck.json.
+The edges are 2 ns, the slowest that the port takes, because the reset leaves more charge
+on the summing node on a slower phi1 edge. With 10 ns edges the output offset at gains 16
+to 64 was +14.11 mV at tt and +25.94 mV at ff, 1.98 V, −40 °C, against +8.24 mV and
++14.55 mV with 2 ns edges (doc/offset_study.rst).
 
-After `signoff run signoff/pga.toml`, `make test` runs `python -m cesura.pga.cputime
-build/signoff/pga`, which reads the two times that each deck prints through `rusage` and
-prints, for each bench, its runs, their total, the time a run and the time a clock period.
-The ngspice build on this machine counts these times on the wall clock. Every run has one
-thread (`set num_threads=1` in the configuration's `[spice]` init), so they equal the CPU
-time of a run that had a core to itself and are an upper bound otherwise.
+After `signoff run signoff/pga.toml`, `make test` runs `python -m cesura.pga.offsets
+build/signoff/pga`, which reads `offset_mv_gG` from the clocked bench's post log of every
+corner and sample in signoff's run folder. It fails when an offset plus 0.4 V of swing
+leaves vref ± 0.45 V, the range in which the OTA's gain floors are characterised. It also
+fails on an offset beyond the ±20 mV design target, unless signoff/pending names the reset
+offset with that best figure (`reset offset … best figure +25.94 mV`), and on such a listing
+once every offset meets the target.
+
+`make characterise` runs `python -m cesura.pga.benchcheck`, which runs the clocked bench at
+tt three times: with the sign-off settings, with gmin 1e-16 S and a 100 ns largest step, and
+with KLU in place of the default solver. Every figure and every held output must agree with
+the fine run within 0.02 % of gain error, 0.1 mV of held output, 0.5 µs of settling and 1 %
+of current. The KLU run is compared with the same tolerances, and the deck sets KLU only if
+it agrees (a signed test holds this). The script also compares the supply current with the
+current budget (within 0.75 to 1.25 times the budget's total) and the gain error at gain 64
+with the budget's finite-gain term, both from the gains that a tt run of `ota_gain` gives at
+the two held outputs (within a factor of 2) and as booked at the budget's edge floor (no
+larger). It writes doc/results/benchcheck.json and exits non-zero on any failed comparison.
+
+At the end of `.ci/run`, `python -m cesura.pga.cputime build/signoff/pga` reads the two times
+that each deck prints through `rusage` and prints, for each bench, its runs, their total, the
+time a run and a clock period and the worst run, then the model reads and clock periods that
+the rows ask of a whole run against the budget that a 2-core machine can carry. A test holds
+those counts. The ngspice build on this machine counts these times on the wall clock. Every
+run has one thread (`set num_threads=1` in the configuration's `[spice]` init), so they equal
+the CPU time of a run that had a core to itself and are an upper bound otherwise. `.ci/run`
+then prints its own user and system CPU time.
 
 ### The loop bench and the review cases
 
@@ -344,11 +362,13 @@ resistor from `fb` to `sum` gives the summing node its DC path, the post script
 (cesura/measure/loop.py) refuses a run whose summing node sits more than 50 mV from vref,
 and the deck uses `.option klu`.
 
-The `reset_offset` bench holds vin at vref and prints the held output's offset at every
-gain (`offset_mv_g1` … `offset_mv_g64`). `make characterise` runs it at the five corners
-and over 40 samples at tt (cesura/pga/review.py), infers the reset's net charge at gain 64,
-checks the other gains against Q/Cf and holds each offset to the ±20 mV design target,
-with offset plus 0.4 V of swing inside vref ± 0.45 V. The tests in tests/test_pga_cases.py
+The `reset_offset` bench, written by cesura/pga/clocks.py with the port clock, holds vin at
+vref and prints the held output's offset at every gain (`offset_mv_g1` … `offset_mv_g64`),
+each gain from its own operating point. No row reads it. `make characterise` runs it at the
+five corners and over 40 samples at tt (cesura/pga/review.py), infers the reset's net charge
+at gain 64, checks the other gains against Q/Cf, holds each offset to the window and the
+target as the offset check does, writes doc/results/reset_offset.json and exits non-zero on
+a miss. The tests in tests/test_pga_cases.py
 run the gain sign at gains 1 and 64, a forced 3 mV input offset (written into a copy of the
 netlist) and a gain change inside phi1 and just after it.
 

@@ -1,12 +1,14 @@
-"""Output offset under the two bench clocks"""
+"""Output offset under the port clock and the earlier gain clock"""
 
 import argparse
 import json
 import os
 import pathlib
 import re
+import subprocess
 import sys
 import textwrap
+import time
 import tomllib
 from dataclasses import dataclass
 
@@ -16,9 +18,10 @@ from cesura.measure import finite_figure, run_timed
 from cesura.measure import pga as measure
 from cesura.pga import cputime, review
 from cesura.pga.characterise_ota import deck_hash
-from cesura.pga.clocks import (EDGE_POINTS, EDGE_PS, NON_OVERLAP_PS, PERIOD_PS, PHI1_FALL_PS,
+from cesura.pga.clocks import (EDGE_POINTS, EDGE_PS, HOLD_PS, PERIOD_PS, PHI1_FALL_PS,
                                PHI2_FALL_PS, PHI2_RISE_PS, SET_PS, SWING, VREF, Period,
                                clock_points, enables, level_points, number, pwl_source)
+from cesura.pga.offsets import TARGET_MV
 from cesura.sizing import budget
 
 COMMAND = "python -m cesura.pga.offset_study --out doc/offset_study.rst"
@@ -30,6 +33,8 @@ DECKS = STUDY / "decks"
 STUDY_CONFIG = DECKS / "offset_study.toml"
 RUNS = STUDY / "runs"
 REFERENCE = STUDY / "reference"
+PENDING = pathlib.Path("signoff/pending")
+DESIGN = "pga"
 OUT = "doc/offset_study.rst"
 CORES = os.cpu_count() or 2
 
@@ -40,9 +45,15 @@ MAX_STEP = "2u"
 VIN_TOLERANCE = 2e-6
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAMILIES = ("vout_", "vin_", "vreset_", "offset_mv_")
+OFFSET_NAMES = tuple(f"offset_mv_g{gain}" for gain in GAINS)
+
+# Largest difference allowed between the clocked bench's printed offset and the intercept
+# of its held outputs, which it prints to 0.1 uV
+AGREEMENT_MV = 1e-3
 
 TT = "tt"
 FF = "ff_1v98_n40c"
+CORNERS = (TT, FF)
 
 
 class StudyError(Exception):
@@ -66,25 +77,54 @@ class Timing:
         return self.phi2_rise_ps - self.phi1_fall_ps - self.edge_ps
 
 
-# The port clock, and the committed reset-offset deck's clock with its read time, end and print
-# step
-PORT = Timing(EDGE_PS, PHI1_FALL_PS, PHI2_RISE_PS, PHI2_FALL_PS, PHI2_FALL_PS, PERIOD_PS, "1u")
-RESET = Timing(2_000, 30_000_000, 30_250_000, 62_000_000, 61_900_000, 61_950_000, "10n")
+def clock(edge_ps, non_overlap_ps, phi1_fall_ps=PHI1_FALL_PS, period_ps=PERIOD_PS):
+    """Return a clock built as the port's is, read where phi2 starts to fall.
+
+    phi2 rises an edge and the non-overlap after phi1 falls, and falls as long before the
+    period ends.
+    """
+    phi2_fall_ps = period_ps - non_overlap_ps - edge_ps
+    return Timing(edge_ps, phi1_fall_ps, phi1_fall_ps + edge_ps + non_overlap_ps, phi2_fall_ps,
+                  phi2_fall_ps, period_ps, "1u")
 
 
-def port_split(edge_ps, non_overlap_ps):
-    """Return the port clock with other edges and non-overlap, phi1 and the read unchanged."""
-    return Timing(edge_ps, PHI1_FALL_PS, PHI1_FALL_PS + edge_ps + non_overlap_ps, PHI2_FALL_PS,
-                  PHI2_FALL_PS, PERIOD_PS, "1u")
+def with_edges(base, edge_ps):
+    return clock(edge_ps, base.non_overlap_ps, base.phi1_fall_ps, base.stop_ps)
+
+
+def with_non_overlap(base, non_overlap_ps):
+    return clock(base.edge_ps, non_overlap_ps, base.phi1_fall_ps, base.stop_ps)
+
+
+def ns(ps):
+    return f"{ps / 1000:g} ns"
+
+
+def clock_label(timing):
+    return f"{ns(timing.edge_ps)}, {ns(timing.non_overlap_ps)}"
+
+
+PORT = Timing(EDGE_PS, PHI1_FALL_PS, PHI2_RISE_PS, PHI2_FALL_PS, HOLD_PS, PERIOD_PS, "1u")
+
+# Keep the gain bench's clock of commit c0aacc4 here, because the clock generator no longer
+# gives it
+EARLIER = Timing(10_000, 31_190_000, 31_250_000, 62_440_000, 62_440_000, 62_500_000, "1u")
+
+# Offset at gain 16 that the gain bench read with that clock, in this study's runs at c0aacc4
+EARLIER_GAIN_BENCH_MV = {TT: 14.11, FF: 25.94}
+
+WIDE_NON_OVERLAP_PS = 250_000
+PORT_WIDE = with_non_overlap(PORT, WIDE_NON_OVERLAP_PS)
+EARLIER_WIDE = with_non_overlap(EARLIER, WIDE_NON_OVERLAP_PS)
 
 
 @dataclass(frozen=True)
 class Variant:
     """One study deck: its clocks and, for each gain, its analyses as chains of periods.
 
-    A period is (sign, tag): sign 0 holds vin at vref, and ±1 is the gain bench's period whose
-    output is vref ± 0.4 V. A tagged period is read where the timing reads it. A variant with
-    one timing a chain selects that chain's clocks in each analysis.
+    A period is (sign, tag): sign 0 holds vin at vref, and ±1 is the clocked bench's period
+    whose output is vref ± 0.4 V. A tagged period is read where the timing reads it. A variant
+    with one timing a chain selects that chain's clocks in each analysis.
     """
 
     name: str
@@ -102,24 +142,21 @@ class Variant:
 
 FIRST = (((0, "p1"),),)
 SWEEP_EDGES_NS = (1, 2, 5, 10, 20)
+SWEEP = tuple(with_edges(PORT, edge * 1000) for edge in SWEEP_EDGES_NS)
 VARIANTS = (
-    Variant("first_reset",
-            "first period with the committed reset-offset deck's clock", (RESET,), FIRST),
-    Variant("first_reset_edges",
-            "first period with 2 ns edges and 248 ns non-overlap on the port's phi1",
-            (port_split(2_000, 248_000),), FIRST),
-    Variant("first_edge_2ns",
-            "first period with the port clock but 2 ns edges",
-            (port_split(2_000, NON_OVERLAP_PS),), FIRST),
-    Variant("first_gap_250ns",
-            "first period with the port clock but 250 ns non-overlap",
-            (port_split(EDGE_PS, 250_000),), FIRST),
-    Variant("first_port",
-            "first period with the port clock", (PORT,), FIRST),
+    Variant("first_port", "first period with the port clock", (PORT,), FIRST),
+    Variant("first_port_wide",
+            f"first period with the port clock's edges and {ns(WIDE_NON_OVERLAP_PS)} non-overlap",
+            (PORT_WIDE,), FIRST),
+    Variant("first_earlier_wide",
+            f"first period with the earlier clock's edges and {ns(WIDE_NON_OVERLAP_PS)} "
+            f"non-overlap", (EARLIER_WIDE,), FIRST),
+    Variant("first_earlier", "first period with the earlier gain bench's clock", (EARLIER,),
+            FIRST),
     Variant("edge_sweep",
-            "first period with the port clock and edges of 1 to 20 ns",
-            tuple(port_split(ns * 1000, NON_OVERLAP_PS) for ns in SWEEP_EDGES_NS),
-            tuple(((0, f"{ns}ns"),) for ns in SWEEP_EDGES_NS)),
+            f"first period with the port clock's phi1 and non-overlap and edges of "
+            f"{SWEEP_EDGES_NS[0]} to {SWEEP_EDGES_NS[-1]} ns", SWEEP,
+            tuple(((0, f"{edge}ns"),) for edge in SWEEP_EDGES_NS)),
     Variant("steady",
             "three periods at vin = vref with the port clock", (PORT,),
             (((0, "p1"), (0, "p2"), (0, "p3")),)),
@@ -132,12 +169,8 @@ VARIANTS = (
 )
 BY_NAME = {variant.name: variant for variant in VARIANTS}
 
-# Variants run again at the corner of the largest offset
-FF_VARIANTS = ("first_reset", "first_edge_2ns", "first_port", "edge_sweep", "steady",
-               "intercept")
-
-# Committed benches run beside the study as its end points
-REFERENCE_BENCHES = ("reset_offset", "gain")
+# Benches of the sign-off run beside the study as its end points
+REFERENCE_BENCHES = ("reset_offset", "clocked")
 
 
 # Waveforms
@@ -410,7 +443,10 @@ def read_log(folder, bench, corner):
         raise StudyError(f"no run log {log}")
     text = log.read_text()
     corners = characterise.read_corners(LIMITS)
-    characterise.check_header(text, characterise.expected_run(corners, corner, []), log)
+    try:
+        characterise.check_header(text, characterise.expected_run(corners, corner, []), log)
+    except CharacterisationError as error:
+        raise StudyError(str(error)) from None
     return log, text
 
 
@@ -422,38 +458,110 @@ def read_variant(folder, variant, corner):
         raise StudyError(f"{log}: {error}") from None
 
 
-def read_reference(folder, corner):
-    """Return {bench: {gain: {"offset": mV}}} of the committed reset-offset and gain benches."""
-    found, logs = {}, {}
+def read_reset_offset(folder, corner):
+    """Return {gain: mV} of the reset-offset bench, with its log."""
     log, text = read_log(folder, "reset_offset", corner)
-    values = review.parse_log(text)
-    found["reset_offset"] = {g: {"offset": values[f"offset_mv_g{g}"]} for g in GAINS}
-    logs["reset_offset"] = (log, text)
-    log, text = read_log(folder, "gain", corner)
     try:
-        lines = measure.judge_gain(text)
-    except measure.BenchError as error:
+        values = review.parse_log(text)
+    except CharacterisationError as error:
         raise StudyError(f"{log}: {error}") from None
-    values = parse_figures("\n".join(line for line in lines if line.startswith("offset_mv_")),
-                           [f"offset_mv_g{g}" for g in GAINS])
-    raw = measure.parse_values(text, measure.gain_names())
-    for gain, (high, low) in measure.gain_pairs().items():
+    return {gain: values[f"offset_mv_g{gain}"] for gain in GAINS}, log, text
+
+
+def clocked_offsets(post_text, run_text):
+    """Return {gain: mV} that the clocked bench's post script printed.
+
+    Each must agree with the intercept of the two held outputs in the run's own log.
+    """
+    printed = parse_figures(post_text, OFFSET_NAMES)
+    try:
+        raw = measure.parse_values(run_text, measure.gain_names())
+        pairs = measure.gain_pairs()
+    except measure.BenchError as error:
+        raise StudyError(str(error)) from None
+    found = {}
+    for gain in GAINS:
+        if gain not in pairs:
+            raise StudyError(f"the clocked bench holds no pair of outputs at gain {gain}")
+        high, low = pairs[gain]
         again = intercept_mv([(1, raw[f"vhold_{high}"]), (-1, raw[f"vhold_{low}"])])
-        if abs(again - values[f"offset_mv_g{gain}"]) > 1e-3:
-            raise StudyError(f"{log}: gain {gain} offset {values[f'offset_mv_g{gain}']} mV, "
-                             f"the intercept of its held outputs {again:.4f} mV")
-    found["gain"] = {g: {"offset": values[f"offset_mv_g{g}"]} for g in GAINS}
-    logs["gain"] = (log, text)
-    return found, logs
+        offset = printed[f"offset_mv_g{gain}"]
+        if abs(again - offset) > AGREEMENT_MV:
+            raise StudyError(f"gain {gain} offset {offset} mV printed, the intercept of its "
+                             f"held outputs {again:.4f} mV")
+        found[gain] = offset
+    return found
+
+
+def read_clocked(folder, corner):
+    """Return {gain: mV} of the clocked bench, with its log."""
+    log, text = read_log(folder, "clocked", corner)
+    post = log.parent / "post.log"
+    if not post.is_file():
+        raise StudyError(f"no post log {post}")
+    try:
+        return clocked_offsets(post.read_text(), text), log, text
+    except StudyError as error:
+        raise StudyError(f"{log.parent}: {error}") from None
 
 
 # Runs
 
+ROW_LINE = re.compile(r"^row (\S+), (.*)$")
+UNPRINTED = re.compile(r"^not measured: .*\bno line '\w+ = number' was printed")
+
+
+def excused_rows(output, pending_text, design=DESIGN):
+    """Return the rows that a failed signoff sim owes only to figures its benches do not print.
+
+    Such a row must be on the pending list for the schematic. Any other row that is not met,
+    or an output without such a row, fails.
+    """
+    listed = {line.split()[0] for line in pending_text.splitlines()
+              if line.strip() and not line.lstrip().startswith("#")}
+    rows, problems = [], []
+    for line in output.splitlines():
+        match = ROW_LINE.match(line.strip())
+        if not match or match.group(2).startswith("met"):
+            continue
+        name, status = match.groups()
+        if UNPRINTED.match(status) and f"{design}:spec:{name}/schematic" in listed:
+            rows.append(name)
+        else:
+            problems.append(line.strip())
+    if problems:
+        raise StudyError("signoff sim: " + "; ".join(problems))
+    if not rows:
+        raise StudyError("signoff sim failed without a row to put it down to")
+    return rows
+
+
 def signoff_sim(config, benches, out, corner, cores):
-    """Run signoff sim on the schematic at one corner and return its wall and CPU seconds."""
+    """Run signoff sim on the schematic at one corner.
+
+    Return its wall and CPU seconds and the rows that its failed exit was put down to.
+    """
     command = ["signoff", "sim", str(config), *benches, "--schematic", "--corner", corner,
                "--samples", "0", "-j", str(min(cores, len(benches))), "--out", str(out)]
-    return run_timed(command, StudyError)
+    print(" ".join(command), flush=True)
+    start, before = time.monotonic(), os.times()
+    result = subprocess.run(command, capture_output=True, text=True)
+    after = os.times()
+    wall = time.monotonic() - start
+    cpu = (after.children_user - before.children_user
+           + after.children_system - before.children_system)
+
+    # Accept a failed exit that pending, unprinted rows alone explain
+    rows = []
+    if result.returncode != 0:
+        try:
+            rows = excused_rows(result.stdout, PENDING.read_text())
+        except StudyError as error:
+            raise StudyError(f"{' '.join(command)} failed ({error}):\n"
+                             f"{result.stdout}{result.stderr}") from None
+        print(f"  exit {result.returncode} from rows not measured and pending: "
+              f"{', '.join(rows)}", flush=True)
+    return wall, cpu, rows
 
 
 def run_seconds(logs):
@@ -477,71 +585,103 @@ def columns(name, table):
     return found
 
 
-def corner_variants(corner):
-    return [BY_NAME[name] for name in FF_VARIANTS] if corner == FF else list(VARIANTS)
-
-
 def run_corner(corner, cores, simulate):
-    """Run, or read, the study's decks and the two committed benches at one corner."""
-    variants = corner_variants(corner)
+    """Run, or read, the study's decks and the two sign-off benches at one corner."""
     out, reference = RUNS / corner, REFERENCE / corner
     timing = {}
     if simulate:
-        benches = [f"offset_{variant.name}" for variant in variants]
+        benches = [f"offset_{variant.name}" for variant in VARIANTS]
         timing["study"] = signoff_sim(STUDY_CONFIG, benches, out, corner, cores)
         timing["reference"] = signoff_sim(CONFIG, REFERENCE_BENCHES, reference, corner, cores)
+
+    # Read the study's decks
     figures, runs, logs = {}, {}, {}
-    for variant in variants:
+    for variant in VARIANTS:
         table, log, text = read_variant(out, variant, corner)
         for column, values in columns(variant.name, table).items():
             figures[column] = values
             runs[column] = log.parent
         logs[f"offset_{variant.name}"] = (log, text)
-    try:
-        found, reference_logs = read_reference(reference, corner)
-    except CharacterisationError as error:
-        raise StudyError(str(error)) from None
-    for bench, table in found.items():
-        figures[bench] = {gain: row["offset"] for gain, row in table.items()}
-        runs[bench] = reference_logs[bench][0].parent
-    # Time every run but the committed reset-offset deck, which prints no run time
-    logs["gain"] = reference_logs["gain"]
+
+    # Read the two benches
+    for bench, read in (("reset_offset", read_reset_offset), ("clocked", read_clocked)):
+        values, log, text = read(reference, corner)
+        figures[bench] = values
+        runs[bench] = log.parent
+        logs[bench] = (log, text)
+
     seconds = run_seconds(logs)
     for bench, spent in sorted(seconds.items()):
         print(f"  {corner} {bench}: {spent:.1f} s elapsed in ngspice", flush=True)
-    for name, (wall, cpu) in timing.items():
+    for name, (wall, cpu, _) in timing.items():
         print(f"  {corner} {name} runs: wall {wall:.1f} s, CPU {cpu:.1f} s", flush=True)
-    row = ", ".join(f"{column} {values[GAIN]:+.2f}" for column, values in figures.items())
+    row = ", ".join(f"{column} {values[GAIN]:+.3f}" for column, values in figures.items())
     print(f"  {corner} gain {GAIN}: {row} mV", flush=True)
     return {"figures": figures, "runs": {c: str(path) for c, path in runs.items()},
-            "seconds": seconds, "timing": {name: {"wall_s": wall, "cpu_s": cpu}
-                                           for name, (wall, cpu) in timing.items()}}
+            "seconds": seconds,
+            "timing": {name: {"wall_s": wall, "cpu_s": cpu, "excused_rows": rows}
+                       for name, (wall, cpu, rows) in timing.items()}}
 
 
 # Page
 
-FIRST_COLUMNS = (("reset_offset", "Reset-offset bench"), ("first_reset", "Reset-offset clock"),
-                 ("first_reset_edges", "2 ns, 248 ns"), ("first_edge_2ns", "2 ns, 50 ns"),
-                 ("first_gap_250ns", "10 ns, 250 ns"), ("first_port", "Port clock"))
+FIRST_COLUMNS = (("reset_offset", "Reset-offset bench"), ("first_port", "Port clock"),
+                 ("first_port_wide", clock_label(PORT_WIDE)),
+                 ("first_earlier_wide", clock_label(EARLIER_WIDE)),
+                 ("first_earlier", "Earlier clock"))
 CHAIN_COLUMNS = (("steady_p1", "Period 1"), ("steady_p2", "Period 2"), ("steady_p3", "Period 3"),
                  ("history_after_high", "After +0.4 V"), ("history_after_low", "After -0.4 V"),
-                 ("intercept", "Intercept"), ("gain", "Gain bench"))
-SWEEP_COLUMNS = tuple((f"edge_sweep_{ns}ns", f"{ns} ns") for ns in SWEEP_EDGES_NS)
+                 ("intercept", "Intercept"), ("clocked", "Clocked bench"))
+SWEEP_COLUMNS = tuple((f"edge_sweep_{edge}ns", f"{edge} ns") for edge in SWEEP_EDGES_NS)
 LABELS = dict(FIRST_COLUMNS + CHAIN_COLUMNS + SWEEP_COLUMNS)
 
-# Path from one bench to the other, each column with what changes from the one before
-PATH = (("reset_offset", None),
-        ("first_reset", "a 2 µs largest step in place of 5 µs"),
-        ("first_reset_edges", "the port's phi1 length, print step and read time"),
-        ("first_edge_2ns", "50 ns non-overlap in place of 248 ns"),
-        ("first_port", "10 ns edges in place of 2 ns"),
-        ("steady_p1", "the same first period in a three-period analysis"),
-        ("steady_p3", "period 3 in place of period 1"),
-        ("intercept", "the intercept of two signed outputs in place of vin = vref"),
-        ("gain", "the gain bench's chain, with another gain in the period before"))
+# Clocks of the first-period decks, by column
+CLOCKS = (("first_port", PORT), ("first_port_wide", PORT_WIDE),
+          ("first_earlier_wide", EARLIER_WIDE), ("first_earlier", EARLIER))
 
-# Single-clock decks that the edge sweep repeats
-SWEEP_TWINS = (("edge_sweep_2ns", "first_edge_2ns"), ("edge_sweep_10ns", "first_port"))
+
+@dataclass(frozen=True)
+class Cause:
+    """One change between two columns; causes of one kind change the same thing."""
+
+    kind: str
+    change: str
+    setting: str
+    start: str
+    end: str
+
+    def text(self):
+        return f"{self.change}, {self.setting}" if self.setting else self.change
+
+
+EDGES = f"{ns(EARLIER.edge_ps)} edges in place of {ns(PORT.edge_ps)}"
+WIDE = f"{ns(WIDE_NON_OVERLAP_PS)} non-overlap in place of {ns(PORT.non_overlap_ps)}"
+CAUSES = (
+    Cause("deck", "the study's deck, with its own print step and end, in place of the "
+          "reset-offset bench", "", "reset_offset", "first_port"),
+    Cause("edges", EDGES, f"with {ns(PORT.non_overlap_ps)} non-overlap", "first_port",
+          "first_earlier"),
+    Cause("edges", EDGES, f"with {ns(WIDE_NON_OVERLAP_PS)} non-overlap", "first_port_wide",
+          "first_earlier_wide"),
+    Cause("non-overlap", WIDE, f"with {ns(PORT.edge_ps)} edges", "first_port", "first_port_wide"),
+    Cause("non-overlap", WIDE, f"with {ns(EARLIER.edge_ps)} edges", "first_earlier",
+          "first_earlier_wide"),
+    Cause("chain", "the same first period in a three-period analysis", "", "first_port",
+          "steady_p1"),
+    Cause("period", "period 3 in place of period 1", "", "steady_p1", "steady_p3"),
+    Cause("history", "a period before that held vref + 0.4 V in place of vref", "", "steady_p2",
+          "history_after_high"),
+    Cause("history", "a period before that held vref - 0.4 V in place of vref", "", "steady_p2",
+          "history_after_low"),
+    Cause("intercept", "the intercept of two signed outputs in place of vin = vref", "",
+          "steady_p3", "intercept"),
+    Cause("bench", "the clocked bench's chain, with another gain in the period before", "",
+          "intercept", "clocked"),
+)
+
+# Columns held to the design target, with their names in the page
+TARGET_COLUMNS = (("first_earlier", "the earlier clock's first period"),
+                  ("reset_offset", "the reset-offset bench"), ("clocked", "the clocked bench"))
 
 CORNER_TITLES = {TT: "tt", FF: "ff, 1.98 V, -40 °C"}
 WIDTH = 88
@@ -564,81 +704,95 @@ def grid(header, rows):
     return out + [rule]
 
 
+def column(figures, name):
+    if name not in figures:
+        raise StudyError(f"no run gives column {name}")
+    return figures[name]
+
+
 def gain_table(figures, columns):
     """Return the lines of a table of the offset at every gain, one column a run."""
-    present = [(column, label) for column, label in columns if column in figures]
-    if not present:
-        return []
-    rows = [[str(gain)] + [signed(figures[column][gain], 2) for column, _ in present]
+    rows = [[str(gain)] + [signed(column(figures, name)[gain], 2) for name, _ in columns]
             for gain in GAINS]
-    return grid(["Gain"] + [label for _, label in present], rows) + [""]
+    return grid(["Gain"] + [label for _, label in columns], rows) + [""]
 
 
-def steps(figures, gain=GAIN):
-    """Return [(change, from, to, mV)] along the path, over the columns that ran."""
-    found, last, changes = [], None, []
-    for column, change in PATH:
-        if change:
-            changes.append(change)
-        if column not in figures:
-            continue
-        if last is not None:
-            found.append((" and ".join(changes), last, column,
-                          figures[column][gain] - figures[last][gain]))
-        last, changes = column, []
-    return found
+def causes(figures, gain=GAIN):
+    """Return [(cause, mV)] of every cause at one gain."""
+    return [(cause, column(figures, cause.end)[gain] - column(figures, cause.start)[gain])
+            for cause in CAUSES]
+
+
+def largest_cause(found):
+    """Return the kind of the cause of largest magnitude, the first of equals."""
+    return max(found, key=lambda item: abs(item[1]))[0].kind
+
+
+def sweep_twins(figures):
+    """Return the largest difference between a sweep column and a deck of the same clock."""
+    differences = []
+    for edge, timing in zip(SWEEP_EDGES_NS, SWEEP):
+        for name, twin in CLOCKS:
+            if twin == timing:
+                differences += [abs(column(figures, f"edge_sweep_{edge}ns")[gain]
+                                    - column(figures, name)[gain]) for gain in GAINS]
+    return max(differences) if differences else None
+
+
+def rises(values):
+    return all(later > earlier for earlier, later in zip(values, values[1:]))
 
 
 def findings(figures, corner, gain=GAIN):
     """Return the paragraph that states what the runs at one corner show at one gain."""
-    found = steps(figures, gain)
-    total = figures["gain"][gain] - figures["reset_offset"][gain]
-    change, _, _, largest = max(found, key=lambda step: abs(step[3]))
-    rest = [abs(step[3]) for step in found if step[0] != change]
-    text = (f"At {CORNER_TITLES[corner]} and gain {gain} the gain bench reads "
-            f"{signed(figures['gain'][gain], 2)} mV and the reset-offset bench "
-            f"{signed(figures['reset_offset'][gain], 2)} mV, {signed(total, 2)} mV apart. Of the "
-            f"steps between them, the one to {change} moves the offset most, by "
-            f"{signed(largest, 3)} mV, and none of the other {len(rest)} moves it by more than "
-            f"{max(rest):.3f} mV.")
-    if "first_gap_250ns" in figures and "first_reset_edges" in figures:
-        edges = figures["first_gap_250ns"][gain] - figures["first_reset_edges"][gain]
-        gap = figures["first_port"][gain] - figures["first_gap_250ns"][gain]
-        text += (f" Taken in the other order, 10 ns edges move it by {signed(edges, 3)} mV with "
-                 f"250 ns of non-overlap, and 50 ns of non-overlap then moves it by "
-                 f"{signed(gap, 3)} mV.")
-    if "history_after_high" in figures:
-        history = [figures[f"history_after_{side}"][gain] - figures["steady_p2"][gain]
-                   for side in ("high", "low")]
-        text += (f" A period at vin = vref reads {signed(history[0], 3)} mV from period 2 of "
-                 f"the three when the period before held the output at vref + 0.4 V, and "
-                 f"{signed(history[1], 3)} mV when it held vref - 0.4 V.")
-    sweep = [figures[column][gain] for column, _ in SWEEP_COLUMNS if column in figures]
-    if len(sweep) == len(SWEEP_COLUMNS):
-        twins = max(abs(figures[a][g] - figures[b][g]) for a, b in SWEEP_TWINS for g in GAINS
-                    if a in figures and b in figures)
-        text += (f" With the port clock and edges of "
-                 f"{', '.join(map(str, SWEEP_EDGES_NS[:-1]))} and {SWEEP_EDGES_NS[-1]} ns, the "
-                 f"offset is {', '.join(signed(value, 2) for value in sweep[:-1])} and "
-                 f"{signed(sweep[-1], 2)} mV. The sweep's 2 ns and 10 ns columns read up to "
-                 f"{twins:.2f} mV from the decks with one clock source that repeat those clocks, "
-                 f"so differences of that size are not resolved by these runs.")
+    reset, clocked = column(figures, "reset_offset")[gain], column(figures, "clocked")[gain]
+    text = (f"At {CORNER_TITLES[corner]} and gain {gain} the reset-offset bench reads "
+            f"{signed(reset, 2)} mV and the clocked bench {signed(clocked, 2)} mV, "
+            f"{signed(clocked - reset, 3)} mV apart. The first period reads "
+            f"{signed(column(figures, 'first_port')[gain], 2)} mV with the port clock and "
+            f"{signed(column(figures, 'first_earlier')[gain], 2)} mV with the earlier clock.")
+
+    # Name the largest kind of change, then bound the rest
+    found = causes(figures, gain)
+    kind = largest_cause(found)
+    same = [(cause, delta) for cause, delta in found if cause.kind == kind]
+    others = [abs(delta) for cause, delta in found if cause.kind != kind]
+    amounts = " and ".join(f"{signed(delta, 3)} mV {cause.setting}".rstrip()
+                           for cause, delta in same)
+    text += (f" Of the causes below, {same[0][0].change} moves the offset most, by {amounts}, "
+             f"and no change of another kind moves it by more than {max(others):.3f} mV.")
+
+    sweep = [column(figures, name)[gain] for name, _ in SWEEP_COLUMNS]
+    edges = ", ".join(map(str, SWEEP_EDGES_NS[:-1])) + f" and {SWEEP_EDGES_NS[-1]} ns"
+    values = ", ".join(signed(value, 2) for value in sweep[:-1]) + f" and {signed(sweep[-1], 2)}"
+    trend = "rises" if rises(sweep) else "does not rise"
+    text += (f" With edges of {edges} on the port clock's phi1 and non-overlap, the offset is "
+             f"{values} mV, which {trend} with every slower edge.")
+    twins = sweep_twins(figures)
+    if twins is not None:
+        text += (f" The sweep's columns read up to {twins:.2f} mV from the decks of one clock "
+                 f"source that repeat their clocks, so differences of that size are not "
+                 f"resolved by these runs.")
     return paragraph(text)
 
 
+def worst(values):
+    """Return the value of largest magnitude, the first of equals."""
+    return max(values, key=abs)
+
+
 def target_note(data):
-    """Return a note on the port clock's offsets beyond the design target, or nothing."""
+    """Return a note on the columns whose offset is beyond the design target, or nothing."""
     over = []
-    for corner in (TT, FF):
-        figures = data["corners"][corner]["figures"]
-        worst = max(abs(value) for value in figures["gain"].values())
-        if worst > review.TARGET_MV:
-            over.append(f"{signed(worst, 2)} mV at {CORNER_TITLES[corner]}")
+    for name, label in TARGET_COLUMNS:
+        for corner in CORNERS:
+            value = worst(column(data["corners"][corner]["figures"], name).values())
+            if abs(value) > TARGET_MV:
+                over.append(f"{label} reaches {signed(value, 2)} mV at {CORNER_TITLES[corner]}")
     if not over:
         return []
-    return [paragraph(f"Note that with the port clock the gain bench's offset reaches "
-                      f"{' and '.join(over)}, beyond the ±{review.TARGET_MV:g} mV design target "
-                      f"that the reset-offset bench is held to."), ""]
+    return [paragraph(f"Note that {' and '.join(over)}, beyond the ±{TARGET_MV:g} mV design "
+                      f"target."), ""]
 
 
 def variant_columns(variant):
@@ -648,72 +802,130 @@ def variant_columns(variant):
     return [variant.name] if len(tags) == 1 else [f"{variant.name}_{tag}" for tag in tags]
 
 
-def column_bench(column):
+def column_bench(name):
     """Return the bench whose run made a column."""
-    if column in REFERENCE_BENCHES:
-        return column
+    if name in REFERENCE_BENCHES:
+        return name
     for variant in VARIANTS:
-        if column in variant_columns(variant):
+        if name in variant_columns(variant):
             return f"offset_{variant.name}"
-    raise StudyError(f"no bench makes column {column}")
+    raise StudyError(f"no bench makes column {name}")
+
+
+def us(ps):
+    return f"{ps / 1e6:g}"
+
+
+def clocks_table():
+    rows = [[LABELS[name], ns(timing.edge_ps), ns(timing.non_overlap_ps),
+             us(timing.phi1_fall_ps), us(timing.phi2_rise_ps), us(timing.phi2_fall_ps)]
+            for name, timing in CLOCKS]
+    return grid(["Clock", "Edges", "Non-overlap", "phi1 falls (µs)", "phi2 rises (µs)",
+                 "phi2 falls (µs)"], rows)
 
 
 def runs_table(data):
     """Return the lines of the table that names the run of each column."""
     filled = {}
-    for column, label in LABELS.items():
-        filled.setdefault(column_bench(column), []).append(label)
-    rows = []
-    for variant in VARIANTS:
-        bench = f"offset_{variant.name}"
-        ran = [corner for corner in (TT, FF) if variant in corner_variants(corner)]
-        rows.append([bench, ", ".join(filled[bench]), variant.about, data["decks"][variant.name],
-                     ", ".join(ran)])
-    for bench in REFERENCE_BENCHES:
-        rows.append([bench, ", ".join(filled[bench]), f"the committed {bench} bench",
-                     data["references"][bench], f"{TT}, {FF}"])
-    return grid(["Bench", "Columns", "Runs", "Deck sha256", "Corners"], rows)
+    for name, label in LABELS.items():
+        filled.setdefault(column_bench(name), []).append(label)
+    rows = [[f"offset_{variant.name}", ", ".join(filled[f"offset_{variant.name}"]),
+             variant.about, data["decks"][variant.name]] for variant in VARIANTS]
+    rows += [[bench, ", ".join(filled[bench]), f"the sign-off's {bench} bench",
+              data["references"][bench]] for bench in REFERENCE_BENCHES]
+    return grid(["Bench", "Columns", "Runs", "Deck sha256"], rows)
+
+
+def earlier_bench(data):
+    """Return the paragraph on the earlier gain bench and this study's deck of its clock."""
+    now = {corner: column(data["corners"][corner]["figures"], "first_earlier")[GAIN]
+           for corner in CORNERS}
+    return paragraph(
+        f"The gain bench before the clocked bench ran the earlier clock, with "
+        f"{ns(EARLIER.edge_ps)} edges, and read {signed(EARLIER_GAIN_BENCH_MV[TT], 2)} mV at "
+        f"{CORNER_TITLES[TT]} and {signed(EARLIER_GAIN_BENCH_MV[FF], 2)} mV at "
+        f"{CORNER_TITLES[FF]} at gain {GAIN}, in this study's runs at commit c0aacc4. The "
+        f"study's deck of that clock (offset_first_earlier) now reads {signed(now[TT], 2)} and "
+        f"{signed(now[FF], 2)} mV. The reset-offset bench ran {ns(PORT.edge_ps)} edges and read "
+        f"less, and the study found that the edge rate alone explained the difference. The "
+        f"port clock was therefore given {ns(PORT.edge_ps)} edges, and both benches now run "
+        f"at it.")
+
+
+def excused_note(data):
+    """Return the sentence on rows that a reference run failed on and the study accepted."""
+    found = {}
+    for corner in CORNERS:
+        for run in data["corners"][corner].get("timing", {}).values():
+            for row in run["excused_rows"]:
+                found.setdefault(row, []).append(CORNER_TITLES[corner])
+    if not found:
+        return ""
+    rows = " and ".join(f"the {row} row at {' and '.join(corners)}"
+                        for row, corners in found.items())
+    return (f" The ``signoff sim`` command exits with a failure for {rows}, because the "
+            f"clocked bench does not "
+            f"print its figure yet and the row is on the pending list. The study accepts a "
+            f"failed exit for such a row and for nothing else.")
 
 
 def page(data):
     """Return the generated page."""
+    title = "Output offset and the clock edge"
     lines = [f".. Generated by cesura.pga.offset_study ({data['run']}); do not edit.",
              "",
-             "Output offset under the two bench clocks",
-             "========================================",
+             title,
+             "=" * len(title),
              "",
              paragraph("The reset of cesura_pga closes in phi1 and opens when phi1 falls, and "
                        "the charge that it leaves on the summing node moves the held output by "
                        "-Q/Cf in phi2. With vin at vref, the held output's distance from vref is "
-                       "the amplifier's output offset. The reset-offset bench reads it in the "
-                       "first period from the operating point, with 2 ns clock edges and 248 ns "
-                       "of non-overlap. The gain bench reads it as the mean of two held outputs "
-                       "at vin = vref -/+ 0.4 V/G in a chain of periods with the port clock "
-                       "(10 ns edges, 50 ns non-overlap). The runs on this page take one bench "
-                       "into the other a step at a time, so you can see which step moves the "
-                       "offset."),
+                       "the amplifier's output offset. A slower phi1 edge leaves more of the "
+                       "reset's charge on the summing node, so the offset rises with the edge "
+                       f"time. The port clock's edges are {ns(PORT.edge_ps)}, which the port "
+                       "states as the slowest edge that it takes, and every bench runs at the "
+                       "port clock. Your clock must therefore have edges of "
+                       f"{ns(PORT.edge_ps)} or shorter."),
+             "",
+             paragraph("The reset-offset bench reads the offset in the first period from the "
+                       "operating point. The clocked bench reads it as the mean of two held "
+                       "outputs at vin = vref -/+ 0.4 V/G in a chain of periods. The boost "
+                       "capacitor carries the last held output into the next phi1, so runs "
+                       "that follow a period at vref + 0.4 V or vref - 0.4 V show whether that "
+                       "history moves the offset. The runs on this "
+                       "page compare the two benches, take the port clock into the earlier gain "
+                       "bench's clock a step at a time, and sweep the edge time, so you can see "
+                       "which change moves the offset. The clocks of the first-period runs are:"),
              ""]
-    for corner in (TT, FF):
+    lines += clocks_table() + [""]
+    lines += [paragraph(f"Every clock has a period of {us(PERIOD_PS)} µs, {EDGE_POINTS} points "
+                        f"an edge, and phi1 high at time zero. The two clocks of "
+                        f"{ns(WIDE_NON_OVERLAP_PS)} widen the non-overlap at both ends of phi2."),
+              ""]
+    lines += [earlier_bench(data), ""]
+    for corner in CORNERS:
         lines += [findings(data["corners"][corner]["figures"], corner), ""]
     lines += target_note(data)
 
     lines += ["Runs", "----", "",
               paragraph(f"Every figure comes from one ngspice run a bench and corner on the "
-                        f"schematic of cesura_pga (netlist sha256 {data['netlist']}), started by "
-                        f"``{data['run']}``. The study's decks run as ``signoff sim "
-                        f"{STUDY_CONFIG} BENCH... --schematic --corner CORNER --samples 0`` into "
-                        f"{RUNS}/CORNER, and the committed reset_offset and gain benches run as "
-                        f"``signoff sim {CONFIG} reset_offset gain`` with the same options into "
-                        f"{REFERENCE}/CORNER. Each study deck holds one analysis for each gain "
-                        f"and chain of periods, sets gmin to 1e-15 S with gear integration and "
-                        f"takes a {MAX_STEP[:-1]} µs largest step. Each held output is read where "
-                        f"phi2 starts to fall, or at 61.9 µs with the reset-offset clock as in "
-                        f"its bench. The table names the bench that fills each column of the "
-                        f"tables below."),
+                        f"schematic of cesura_pga (netlist sha256 {data['netlist']}), at "
+                        f"{TT} and {FF}, started by ``{data['run']}``. The study's decks run as "
+                        f"``signoff sim {STUDY_CONFIG} BENCH... --schematic --corner CORNER "
+                        f"--samples 0`` into {RUNS}/CORNER, and the sign-off's reset_offset and "
+                        f"clocked benches run as ``signoff sim {CONFIG} reset_offset clocked`` "
+                        f"with the same options into {REFERENCE}/CORNER. Each study deck holds "
+                        f"one analysis for each gain and chain of periods, sets gmin to 1e-15 S "
+                        f"with gear integration and takes a {MAX_STEP[:-1]} µs largest step, as "
+                        f"the benches do. Each held output is read where phi2 starts to fall. "
+                        f"The clocked bench's offset is the figure that its post script prints, "
+                        f"and it must agree with the intercept of the held outputs in the run's "
+                        f"log within {AGREEMENT_MV * 1000:g} µV.{excused_note(data)} The table "
+                        f"names the bench that fills each column of the tables below."),
               ""]
     lines += runs_table(data) + [""]
 
-    for corner in (TT, FF):
+    for corner in CORNERS:
         figures = data["corners"][corner]["figures"]
         title = f"Offset at {CORNER_TITLES[corner]}"
         lines += [title, "-" * len(title), "",
@@ -721,21 +933,21 @@ def page(data):
         lines += gain_table(figures, FIRST_COLUMNS)
         lines += ["Output offset in mV, periods in a chain with the port clock:", ""]
         lines += gain_table(figures, CHAIN_COLUMNS)
-        lines += ["Output offset in mV, first period with the port clock and other edges:", ""]
+        lines += ["Output offset in mV, first period with the port clock's phi1 and "
+                  "non-overlap and other edges:", ""]
         lines += gain_table(figures, SWEEP_COLUMNS)
 
-    title = f"From one bench to the other at gain {GAIN}"
+    title = f"Causes at gain {GAIN}"
     lines += [title, "-" * len(title), "",
-              paragraph("Each row changes one thing from the run above it. Fewer runs were "
-                        "made at ff, so a row there takes in the changes of the rows that it "
-                        "spans."),
+              paragraph("Each row changes one thing between two runs and gives the change of "
+                        "the offset."),
               ""]
     rows = []
-    for corner in (TT, FF):
-        for change, start, end, delta in steps(data["corners"][corner]["figures"]):
-            rows.append([CORNER_TITLES[corner], change, f"{LABELS[start]} to {LABELS[end]}",
-                         signed(delta, 3)])
-    lines += grid(["Corner", "Change", "Columns", "Offset change (mV)"], rows)
+    for corner in CORNERS:
+        for cause, delta in causes(data["corners"][corner]["figures"]):
+            rows.append([CORNER_TITLES[corner], cause.text(), LABELS[cause.start],
+                         LABELS[cause.end], signed(delta, 3)])
+    lines += grid(["Corner", "Change", "From", "To", "Offset change (mV)"], rows)
     return "\n".join(lines) + "\n"
 
 
@@ -745,7 +957,7 @@ def validate(config):
 
 
 def study(out=OUT, cores=CORES, simulate=True):
-    """Write the decks, run them at tt and at the largest offset's corner, and write the page."""
+    """Write the decks, run them and the two benches at tt and ff_1v98_n40c, and write the page."""
     command = f"python -m cesura.pga.offset_study --out {out}"
     decks = write_decks(command=command)
     STUDY_CONFIG.write_text(study_config(CONFIG.read_text(), decks, command))
@@ -755,8 +967,14 @@ def study(out=OUT, cores=CORES, simulate=True):
     data = {"run": command, "netlist": deck_hash(NETLIST),
             "decks": {name: deck_hash(path) for name, path in decks.items()},
             "references": {bench: deck_hash(f"benches/{bench}.sp") for bench in REFERENCE_BENCHES},
-            "corners": {corner: run_corner(corner, cores, simulate) for corner in (TT, FF)}}
+            "corners": {corner: run_corner(corner, cores, simulate) for corner in CORNERS}}
     record = STUDY / "offset_study.json"
+
+    # Keep the timing and accepted exits of the runs that are read again
+    before = json.loads(record.read_text()) if not simulate and record.is_file() else {}
+    if all(before.get(key) == data[key] for key in ("netlist", "decks", "references")):
+        for corner in CORNERS:
+            data["corners"][corner]["timing"] = before["corners"][corner]["timing"]
     record.write_text(json.dumps(data, indent=1) + "\n")
     print(f"wrote {record}", flush=True)
     out = pathlib.Path(out)
@@ -774,7 +992,7 @@ def main(argv=None):
                         help="read the runs already in build/study/offset")
     args = parser.parse_args(argv)
     try:
-        data = study(args.out, args.jobs, simulate=not args.no_sim)
+        study(args.out, args.jobs, simulate=not args.no_sim)
     except (OSError, StudyError, CharacterisationError) as error:
         print(f"offset_study: {error}", file=sys.stderr)
         return 1

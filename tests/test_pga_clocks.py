@@ -142,7 +142,7 @@ def test_fourteen_periods_of_gain_steps_read_twice():
     assert len(re.findall(r"^meas tran vhold_\d+ ", text, re.M)) == 14
     assert len(re.findall(r"^meas tran vlate_\d+ ", text, re.M)) == 14
     assert "meas tran vlate_14 find v(vout) at=874.999u" in text
-    assert "meas tran vhold_14 find v(vout) at=874.94u" in text
+    assert "meas tran vhold_14 find v(vout) at=874.948u" in text
 
 
 def test_late_reading_falls_between_phi2_and_phi1():
@@ -156,9 +156,11 @@ def test_late_reading_falls_between_phi2_and_phi1():
 def test_settle_grid_covers_each_phi2():
     points = clocks.grid_points(clocks.SETTLE_SCHEDULE)
     times = [t / 1e6 for t, _ in points]
-    inside = [t for t in times if 31.26 <= t <= 62.44]
+    start = (clocks.PHI2_RISE_PS + clocks.EDGE_PS) / 1e6
+    end = clocks.HOLD_PS / 1e6
+    inside = [t for t in times if start <= t <= end]
     print(f"{len(times)} grid points, {len(inside)} in the first phi2")
-    assert len(inside) == int((62.44 - 31.26) / 0.5) + 1
+    assert len(inside) == int((end - start) / 0.5) + 1
     assert all(b - a <= 0.5 + 1e-9 for a, b in zip(inside, inside[1:]))
 
 

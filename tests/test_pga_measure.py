@@ -168,7 +168,7 @@ def test_step_of_the_wrong_sign_fails():
         pga.judge_settle(settle_log(step=-0.4))
 
 
-@pytest.mark.parametrize("settled", [0.0, -1.0, 31.2])
+@pytest.mark.parametrize("settled", [0.0, -1.0, 31.21])
 def test_settled_outside_phi2_fails(settled):
     with pytest.raises(pga.BenchError, match="outside phi2"):
         pga.judge_settle(settle_log(rise_us=settled))

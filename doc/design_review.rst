@@ -13,6 +13,8 @@ array's capacitance alone.
 Findings 10 to 15 come from the review of the revised plan, after the kit's MiM
 mismatch was measured. Findings 16 to 18 come from a simulation of a proxy
 amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
+Findings 24 to 26 come from the review of the amplifier's schematic, and 27 to 31
+from the review of the revised plan with its corner rows and CI budget.
 
 .. list-table::
    :header-rows: 1
@@ -391,3 +393,107 @@ amplifier, and 19 to 23 from the review of the reset switch and the phi1 loop.
      - Covered by the reset_offset bench (row 12). The output offset follows Q/Cf of
        the charge inferred at gain 64 at every gain and corner of that run, within
        the check's 10 %, so no charge returns from the middle node in phi2.
+   * - 24
+     - The phi2 loop at gain 1 is under-damped at the slow-cold crossing
+     - The unused input groups sit on vref through two tgate_1u of about 392 kΩ, so
+       above about 124 kHz their plates float and the crossover moves from about 2.5
+       MHz to 12 MHz. The loop bench reads 35.5°.
+     - high
+     - The OTA is compensated for a feedback factor near 1 in phi2, or the plate
+       switches keep the feedback factor flat past the crossover at the crossing.
+     - Not yet covered. The loop bench at both crossings comes with the switch and OTA
+       changes, and the miss stands on the pending list (unbuilt:pga:crossings).
+   * - 25
+     - Bias branches of the OTA run away from their sized points
+     - The vcp stack is sized for 0.25 µA and sunk by 0.5 µA, and the source of the Rz
+       bias is in triode at tt, ss 85 °C and fs.
+     - medium
+     - Each bias branch is sized at the current it carries, and a sizing check prints
+       Vds − Vdsat of every saturated device at the corners and crossings.
+     - Not yet covered. The sizing check comes with the OTA's bias changes.
+   * - 26
+     - The held output moves within the non-overlap
+     - The input plates return to vref on phi2 itself, so vout moves by −11 mV 50 ns
+       after phi2 falls (gain 1, ss, 85 °C).
+     - medium
+     - The plates stay on vin until phi1 rises, and the datasheet states the window in
+       which vout is valid.
+     - Measured, not yet mended. The clocked bench reads every held output on phi2's
+       fall and 1 ns before phi1 rises and prints the larger move of each gain
+       (hold_move_mv_gG). On the schematic the move is +150 mV at gain 1 and +17.6 mV
+       at gain 64 at tt. The plate timing changes with the switches.
+   * - 27
+     - A design target made a CI gate on an unchanged circuit
+     - The ±20 mV offset target, judged from the gain bench's offsets, likely reads
+       +20.5 mV to +24.5 mV at ff, 1.98 V, −40 °C.
+     - high
+     - The check fails on the window (offset plus 0.4 V inside vref ± 0.45 V), and on a
+       miss of the target unless the miss stands on the pending list with its best
+       figure.
+     - Covered by the offset check (cesura.pga.offsets) in make test, on the clocked
+       bench's offsets of every corner and sample. With the 10 ns edges of the earlier
+       gain bench the offset was +25.94 mV at ff, 1.98 V, −40 °C; the port clock has 2
+       ns edges, and the offsets are +3.88 mV to +14.55 mV at gains 16 to 64 at the
+       five corners and at most +12.76 mV over 40 samples (doc/offset_study.rst gives
+       the edge sweep).
+   * - 28
+     - The THD comparisons could neither be made nor fail
+     - No THD line in the budget, and harmonics of 22 µV to 2 µV against held outputs
+       certified to 0.1 mV.
+     - high
+     - make budget gains a THD line, and harmonics are compared only above a floor set
+       by a fine-settings run.
+     - Not yet covered. The THD analysis of the clocked bench stands on the pending
+       list (pga:spec:thd/schematic).
+   * - 29
+     - The area fallback cut the boost capacitor that the phi1 loop needs
+     - Cutting Cb by about 2.2 pF costs about 4° of the phi1 margin at ss, 1.62 V, 85
+       °C.
+     - high
+     - Cb never shrinks below what the phi1 loop needs; make budget fails instead.
+     - Not yet covered. The drawn OTA area enters the floorplan with the OTA layout
+       (unbuilt:pga:layout).
+   * - 30
+     - The CI plan could not fit two cores
+     - After THD one netlist needs 2,385 periods and about 225 model reads before the
+       loop, the faults and the extraction.
+     - high
+     - One clocked bench gives every transient figure, so a corner or sample reads the
+       models once, and the budget is kept in counts held by a test.
+     - Covered by the clocked bench and the counts test (tests/test_pga_cputime.py):
+       the locked rows ask 90 model reads and 720 clock periods of a whole run, against
+       225 and 2,970 with THD and the faults. .ci/run prints each bench's runs, periods
+       and CPU time and its own CPU time.
+   * - 31
+     - The must-holds let findings 24 and 26 pass unmended
+     - A developer could list 35.5° and print an 11 mV difference and meet every line.
+     - high
+     - The held output agrees within 0.4 mV between phi2's fall and phi1's rise at
+       every gain, corner and sample, and the phi2 margin reaches 55° at the slow-cold
+       crossing with the combined models.
+     - Not yet covered. Both readings are printed by the clocked bench; the 0.4 mV gate
+       and the crossing run come with the switch changes (unbuilt:pga:crossings).
+
+Audit of the own checks, second round
+-------------------------------------
+
+Each fault below is a test that fails on the code of commit c0aacc4 and passes now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Fault
+     - Test
+   * - The reset-offset characterisation printed a miss of its ±20 mV target and exited 0
+     - tests/test_review.py (characterisation fails on a target miss), tests/test_pga_offsets.py
+   * - The fine-settings comparison printed a gain-error ratio of 3.05 as FAIL and exited 0
+     - tests/test_pga_benchcheck.py (gain ratio past two fails the check, failed comparison exits non-zero)
+   * - The finite-gain prediction came from the OTA bench's own gain, so 78 dB with −1.02 % passed
+     - tests/test_pga_benchcheck.py (low OTA gain fails against the booked term)
+   * - The budget read ``stretch = "false"`` as true
+     - tests/test_budget.py (stretch that is not a boolean)
+   * - The fine-settings figures kept the first of two values, and an empty comparison passed
+     - tests/test_pga_benchcheck.py (two values under one name, empty comparison)
+   * - The CPU-time summary judged the mean time per period
+     - tests/test_pga_cputime.py (one slow run is over the target in either order)

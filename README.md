@@ -299,6 +299,13 @@ after the first gives them its own schedule with `alter`.
 | gain steps | 14 | 2 µs | for each gain, the slope of the held output between vin = vref − 0.4 V/G and vref + 0.4 V/G against −G, as `error_pct` (seven lines) and `error_pct_gG`, with `slope_gG` and `offset_mv_gG`; the move of the held output from phi2's fall to 1 ns before phi1 rises, the larger of the gain's two periods, as `hold_move_mv_gG`; the vdd current, the 1 µA bias included, over the second period of each gain, as `idd_ua` (seven lines) and `idd_ua_gG` | `gain_error`, `supply_current` |
 | settling step | 2 | 1 µs, and a time point every 500 ns in phi2 | at gain 64, a step to vref + 0.4 V and one to vref − 0.4 V, each timed from the phi2 rising edge to the last entry into a band of 0.1 % of the step around the value at the end of phi2, as `settle_us` (two lines), `settle_us_rise` and `settle_us_fall`, with each step (`step_mv_rise`, `step_mv_fall`) | `settling` |
 
+The bench was compared once at tt on the schematic with the three benches that it replaced
+(gain, settle and supply of commit c0aacc4, whose clock then had 10 ns edges), run with
+`signoff sim` beside this deck at the same clock. Every slope, offset and settling figure
+agreed to the printed digits, and the current at gain 64 read 15.435 µA in both. The current
+at gain 1 read 15.397 µA against 15.724 µA, because the old window held the change of every
+enable from gain 64 to gain 1.
+
 The post script (benches/clocked_post.py, code in cesura/measure/pga.py) reads the raw
 values that the deck prints and fails on a missing, garbled, repeated or non-finite one. It
 also fails when vin is more than 2 µV from the schedule, and when a settling step is not

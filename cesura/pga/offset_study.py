@@ -20,7 +20,8 @@ from cesura.pga import cputime, review
 from cesura.pga.characterise_ota import deck_hash
 from cesura.pga.clocks import (EDGE_POINTS, EDGE_PS, HOLD_PS, PERIOD_PS, PHI1_FALL_PS,
                                PHI2_FALL_PS, PHI2_RISE_PS, SET_PS, SWING, VREF, Period,
-                               clock_points, enables, level_points, number, pwl_source)
+                               analog_level, clock_level, clock_points, enables, level_points,
+                               number, pwl_source)
 from cesura.pga.offsets import TARGET_MV
 from cesura.sizing import budget
 
@@ -197,17 +198,8 @@ def clock_waves(timing, periods, phase):
     return single_period_clock(timing, phase)
 
 
-def logic_level(low, high, i, steps):
-    fraction = (low * (steps - i) + high * i) / steps
-    if fraction == 0:
-        return "0"
-    if fraction == 1:
-        return "{vdd}"
-    return f"{{{fraction:g}*vdd}}"
-
-
-def input_level(low, high, i, steps):
-    return f"{(low * (steps - i) + high * i) / steps:.9g}"
+logic_level = clock_level
+input_level = analog_level
 
 
 # Decks

@@ -1,7 +1,6 @@
 """Output offset of the amplifier at every gain, corner and sample"""
 
 import argparse
-import math
 import pathlib
 import re
 import sys
@@ -9,6 +8,7 @@ import tomllib
 
 from cesura import characterise
 from cesura.characterise import CharacterisationError
+from cesura.measure import finite_figure
 from cesura.pga import clocks
 
 BENCH = "clocked"
@@ -47,13 +47,7 @@ def read_offsets(text, where):
         name, number = match.groups()
         if name in values:
             raise OffsetError(f"{where}: {name} printed twice")
-        try:
-            value = float(number)
-        except ValueError:
-            raise OffsetError(f"{where}: not a number: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise OffsetError(f"{where}: not a finite figure: {line.strip()}")
-        values[name] = value
+        values[name] = finite_figure(number, f"{where}: {line}", OffsetError)
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise OffsetError(f"{where}: not printed: {', '.join(missing)}")

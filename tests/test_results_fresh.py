@@ -9,7 +9,7 @@ from cesura import results
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # Results that make characterise commits; others may be added beside them
-EXPECTED = {"tgate", "mismatch", "capmismatch", "ota"}
+EXPECTED = {"tgate", "mismatch", "capmismatch", "ota", "reset_offset", "benchcheck"}
 
 COMMITTED = sorted((ROOT / results.FOLDER).glob("*.json"))
 

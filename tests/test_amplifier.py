@@ -141,7 +141,7 @@ def test_device_counts_per_block():
     assert counts["arr"] == array_units
     assert counts["cb"] == sizes.boost_units() == 142
     assert counts["ota"] == 57 + 7 - ota_sizing.PHI1_TAIL_UNITS
-    tgate_devices = {"tgate_1u": 1 + 1 + 2, "tgate_4u": 2 + 4 + 2, "tgate_16u": 8 + 16 + 2}
+    tgate_devices = {"tgate_1u": 1 + 1 + 2, "tgate_4u": 1 + 2 + 2, "tgate_16u": 4 + 8 + 2}
     choice = sizes.CHOICE
 
     def switch_devices(*selections):

@@ -27,6 +27,6 @@ def test_amplifier_switch_size_is_built():
 
 
 @pytest.mark.parametrize("width, count, finger", [
-    (1.0, 1, 1.0), (2.0, 1, 2.0), (2.01, 2, 1.005), (4.0, 2, 2.0), (32.0, 16, 2.0)])
+    (1.0, 1, 1.0), (4.0, 1, 4.0), (4.01, 2, 2.005), (8.0, 2, 4.0), (32.0, 8, 4.0)])
 def test_fingers(width, count, finger):
     assert tgate.fingers(width) == (count, pytest.approx(finger))

@@ -7,7 +7,10 @@ from cesura.draw import Canvas
 from cesura.netlist import Circuit
 from cesura.primitives.mos import BUS, TAP, draw_mos, draw_tap_strip, mos_length, via1
 
-FINGER = 2.0             # widest finger of the switch devices, um
+# Keep the switch fingers at 4 um. Wider ones stretch the cell into a strip that
+# is larger than the gate of 2 um fingers, and 4 um lies inside one width bin of
+# the kit's models, away from the bin edges at 3 um and 5 um.
+FINGER = 4.0             # widest finger of the switch devices, um
 INVERTER = (0.42, 0.84)  # nfet and pfet widths of the local inverter
 INVERTER_LENGTH = 0.15
 ROW_GAP = 0.6            # between the nfet row's drain bus and the pfet row's source bus

@@ -44,8 +44,24 @@ sources fall to a met1 bus below it. The mirror's gate rises on met2 to the `d_r
 bus, and its source bus is tied to the ring on met2.
 
 A guard ring is drawn as four contacted tap strips that close on tap, li and met1.
-The transmission gate conducts when `en` is high. Its switch fingers are 2 µm wide
-at most, and a local inverter of 0.42/0.84 µm drives the pfet gate.
+The transmission gate conducts when `en` is high. Its switch nfet and pfet are drawn
+as fingers of 4 µm at most, in a row of nfet fingers below a row of pfet fingers,
+and a local inverter of 0.42/0.84 µm beside the rows drives the pfet gate.
+
+| Cell | nfet fingers | pfet fingers | Devices | Size |
+|---|---|---|---|---|
+| `tgate_1u` | 1 of 1 µm | 1 of 2 µm | 4 | 5.25 µm by 8.90 µm |
+| `tgate_4u` | 1 of 4 µm | 2 of 4 µm | 5 | 5.69 µm by 13.90 µm |
+| `tgate_16u` | 4 of 4 µm | 8 of 4 µm | 14 | 8.32 µm by 13.90 µm |
+
+Every finger is a device in the netlist and in the extracted netlist, so the finger
+width sets most of the amplifier's device count. Wider fingers are not used, because
+the rows are stacked and the cell grows in height faster than it shrinks in width.
+With 8 µm fingers `tgate_16u` would be 6.57 µm by 21.91 µm, a quarter larger, and the
+amplifier's area budget would then choose a smaller boost capacitor. A finger of
+4 µm also lies inside one width bin of the kit's models. The model parameters change
+from one width bin to the next, so the finger width moves the on-resistance, most at
+the slow-cold crossing (*Transmission-gate characterisation*).
 
 ## Building and testing
 

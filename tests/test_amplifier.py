@@ -6,7 +6,7 @@ import re
 import pytest
 
 from cesura import netlist
-from cesura.pga import amplifier, sizes
+from cesura.pga import amplifier, ota, sizes
 from cesura.sizing import ota as ota_sizing
 
 BUILT = pathlib.Path("build/netlist")
@@ -140,7 +140,9 @@ def test_device_counts_per_block():
     array_units = 160 + 2 * (16 + 2) + 2 * 10
     assert counts["arr"] == array_units
     assert counts["cb"] == sizes.boost_units() == 142
-    assert counts["ota"] == 57 + 7 - ota_sizing.PHI1_TAIL_UNITS
+    sized = ota_sizing.size()
+    assert counts["ota"] == (len(ota.circuit(sized).devices) + ota.tail_units(sized)
+                             - ota_sizing.PHI1_TAIL_UNITS)
     tgate_devices = {"tgate_1u": 1 + 1 + 2, "tgate_4u": 2 + 4 + 2, "tgate_16u": 8 + 16 + 2}
     choice = sizes.CHOICE
 

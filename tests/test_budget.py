@@ -423,8 +423,23 @@ def test_current_branches():
     branches = budget.current_budget()
     named = {b.name: b.current_ua for b in branches}
     assert named["first-stage tail"] == pytest.approx(2 * 2 * math.pi * 9e6 * 0.6e-12 / 19 * 1e6)
-    assert named["second stage"] == pytest.approx(2 * math.pi * 4e6 * 4.7e-12 / 12 * 1e6)
-    assert 14 < sum(named.values()) < 16.5
+    assert named["second stage"] == pytest.approx(2 * math.pi * 5e6 * 4.7e-12 / 12 * 1e6)
+    assert named["cascode bias"] == pytest.approx(4 * 0.5)
+    assert 17 < sum(named.values()) < 20
+
+
+def test_current_table_states_the_rise(tmp_path):
+    page = tmp_path / "budget.rst"
+    assert budget.main(["--rst", str(page)]) == 0
+    text = page.read_text()
+    earlier = budget.bias_current_ua(budget.current_budget(
+        second_pole_mhz=budget.EARLIER_SECOND_POLE_MHZ, cascode_ua=budget.EARLIER_CASCODE_UA,
+        switching=[]))
+    now = budget.bias_current_ua(budget.current_budget(switching=[]))
+    rise = f"by {now - earlier:.3f} µA, from {earlier:.3f} µA to {now:.3f} µA"
+    print(rise)
+    assert 3.0 < now - earlier < 4.0
+    assert rise in " ".join(text.split())
 
 
 def test_current_just_past_the_limit_fails():
@@ -466,6 +481,15 @@ def test_area_just_past_the_limit_fails():
 def test_array_box_is_the_generators():
     width, height = budget.array_box(7.0)
     assert (width, height) == pytest.approx((160.19, 112.46), abs=0.01)
+
+
+def test_ota_area_books_the_bias_filter_capacitor():
+    model = budget.kit_mim()
+    booked = budget.ota_area_um2(7.0, model)
+    without = budget.ota_area_um2(7.0, model, filter_pf=0.0)
+    print(f"OTA {booked:.0f} um2, {without:.0f} um2 without the filter capacitor")
+    assert booked - without == pytest.approx(budget.mim_area_um2(budget.BIAS_FILTER_PF, 7.0, model))
+    assert budget.BIAS_FILTER_PF > 0
 
 
 def test_empty_floorplan_part_fails():

@@ -21,14 +21,16 @@ RUNS = pathlib.Path("build/characterise/ota")
 CORES = os.cpu_count() or 2
 SAMPLES = 40
 
-# Sign-off corners, then the slow-cold crossing
+# Sign-off corners, then the slow-cold and the fast-hot crossing
 CORNERS = ("tt", "ss_1v62_85c", "ff_1v98_n40c", "sf", "fs")
-CROSSING = ("ss_1v62_n40c", "ss_1v62_85c", ("temp=-40",))
-CONDITIONS = [(corner, corner, ()) for corner in CORNERS] + [CROSSING]
+CROSSINGS = (("ss_1v62_n40c", "ss_1v62_85c", ("temp=-40",)),
+             ("ff_1v98_85c", "ff_1v98_n40c", ("temp=85",)))
+CONDITIONS = [(corner, corner, ()) for corner in CORNERS] + list(CROSSINGS)
 
 LEVELS_MV = tuple(range(300, 1501, 50))
 GAIN_FIGURES = ("idd_ua", "vcn_v", "vcp_v", "o1_v", "vds_tail_v", "vds_in_v", "vds_casc_v",
-                "out_centre_v", "rz_kohm", "gm2_us") + tuple(f"gain_db_{mv}" for mv in LEVELS_MV)
+                "out_centre_v", "rz_kohm", "gm2_us", "rf_mohm") + tuple(
+                    f"gain_db_{mv}" for mv in LEVELS_MV)
 FIGURES = {
     "ota_gain": GAIN_FIGURES,
     "ota_loop": ("ugf_g1_hz", "ugf_g64_hz", "ugf_phi1_hz", "gbw_hz", "pm_g1_deg", "pm_g64_deg",
@@ -44,17 +46,31 @@ DECKS = {bench: f"benches/{bench}.sp" for bench in FIGURES}
 # The schematics that the decks instantiate
 CELLS = ("cesura_ota", "tgate_16u")
 
-# Design targets of the OTA
+# Design targets of the OTA; the supply current is held to the sizing's within
+# the tolerance
 VREF_MV = 900
 EDGE_MV = 450
 GAIN_CENTRE_DB = 90.0
 GAIN_EDGE_DB = 84.0
 GBW_HZ = 9e6
 PM_DEG = 65.0
-CURRENT_UA = (14.0, 16.0)
+CURRENT_TOLERANCE = 0.05
 VCN_V = (1.01, 1.20)
 LOW_SUPPLY = 1.62
 CENTRE_TOLERANCE_V = 0.01
+
+# Saturation margin Vds - Vdsat of every device that the sizing holds in
+# saturation, at the centre operating point of every condition
+MARGIN_MV = 50.0
+MARGIN_LINE = re.compile(r"^\s*sat_mv_(\w+)\s*=\s*(\S+)\s*$")
+
+# Devices allowed under the margin, as {(condition, device): reason}; a listed
+# device that keeps its margin fails too
+LISTED_MARGINS = {}
+
+# Lists of devices in the gain bench, by what the loop over them reads
+DECK_LISTS = {"gm2_us": "fingers", "rf_mohm": "filter", "nfet_01v8[vdsat]": "margin n",
+              "pfet_01v8[vdsat]": "margin p"}
 
 def parse_log(text, figures):
     """Return {figure: value} from one run log, every figure printed exactly once."""
@@ -88,6 +104,150 @@ def read_run(folder, expected, figures):
     text = log.read_text()
     characterise.check_header(text, expected, log)
     return parse_log(text, figures)
+
+
+def read_margins(text, names):
+    """Return {device: Vds - Vdsat in mV} from one gain-bench log, every named device once.
+
+    A margin printed for a device that is not named fails, as does a missing,
+    repeated or garbled one.
+    """
+    found = {}
+    for line in text.splitlines():
+        if not line.lstrip().startswith("sat_mv_"):
+            continue
+        match = MARGIN_LINE.match(line)
+        if not match:
+            raise CharacterisationError(f"unreadable line: {line.strip()}")
+        name, number = match.groups()
+        if name not in names:
+            raise CharacterisationError(f"margin of {name}, which the sizing does not hold in "
+                                        "saturation")
+        if name in found:
+            raise CharacterisationError(f"sat_mv_{name} printed twice")
+        found[name] = finite_figure(number, line, CharacterisationError)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacterisationError(f"no operating-point margin of {', '.join(missing[:5])}")
+    return {name: found[name] for name in names}
+
+
+def deck_lists(text):
+    """Return {list: [device, ...]} of the device loops in the gain bench's deck.
+
+    Each loop is named by what its body reads (DECK_LISTS); a loop that reads
+    none of them, or two loops of one name, fail.
+    """
+    lists = {}
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        match = re.match(r"^\s*foreach\s+dev\s+(.+)$", line)
+        if not match:
+            continue
+        body = []
+        for inner in lines[k + 1:]:
+            if inner.strip() == "end":
+                break
+            body.append(inner)
+        else:
+            raise CharacterisationError(f"the loop over {match.group(1).split()[0]} has no end")
+        kinds = {name for key, name in DECK_LISTS.items() if key in "\n".join(body)}
+        if len(kinds) != 1:
+            raise CharacterisationError(f"the loop over {match.group(1).split()[0]} reads "
+                                        f"{len(kinds)} known figures")
+        kind = kinds.pop()
+        if kind in lists and not kind.startswith("margin"):
+            raise CharacterisationError(f"two loops over the {kind}")
+        lists.setdefault(kind, []).extend(match.group(1).split())
+    return lists
+
+
+def expected_lists(sized):
+    """Return the device lists that the gain bench must hold for a sizing."""
+    names = list(sized.devices)
+    saturated = sized.saturated()
+    return {"fingers": [n for n in names if re.fullmatch(r"drive\d+", n)],
+            "filter": [n for n in names if re.fullmatch(r"rf\d+", n)],
+            "margin n": [n for n in saturated if sized.devices[n].kind == "n"],
+            "margin p": [n for n in saturated if sized.devices[n].kind == "p"]}
+
+
+def check_deck(text, sized):
+    """Fail unless the gain bench's device loops name exactly the sizing's devices."""
+    found, expected = deck_lists(text), expected_lists(sized)
+    for kind, names in expected.items():
+        listed = found.get(kind, [])
+        if sorted(listed) != sorted(names) or len(set(listed)) != len(listed):
+            missing = sorted(set(names) - set(listed))
+            extra = sorted(set(listed) - set(names))
+            raise CharacterisationError(f"the gain bench's {kind} list differs from the sizing: "
+                                        f"missing {missing[:5]}, extra {extra[:5]}")
+
+
+def worst_margin(margins):
+    """Return (device, mV) of the smallest margin; of equal margins, the first name in order."""
+    if not margins:
+        raise CharacterisationError("no margins to judge")
+    name = min(margins, key=lambda device: (margins[device], device))
+    return name, margins[name]
+
+
+def judge_margins(table, names, conditions, target=MARGIN_MV, listed=None):
+    """Return ({condition: (worst device, mV)}, failures) of the saturation margins.
+
+    table is {condition: {device: mV}}. Every condition must hold exactly the
+    named devices. A device under the target fails unless listed for that
+    condition, and a listed device that keeps its margin fails too.
+    """
+    listed = LISTED_MARGINS if listed is None else listed
+    missing = [label for label in conditions if label not in table]
+    if missing:
+        raise CharacterisationError(f"no margins at {', '.join(missing)}")
+    worst, failures = {}, []
+    for label in conditions:
+        margins = table[label]
+        if sorted(margins) != sorted(names):
+            raise CharacterisationError(f"the margins at {label} are not those of the devices "
+                                        "that the sizing holds in saturation")
+        worst[label] = worst_margin(margins)
+        for name in names:
+            short = margins[name] < target
+            if short and (label, name) not in listed:
+                failures.append(f"{label}: {name} keeps {margins[name]:.1f} mV, under "
+                                f"{target:g} mV")
+            elif not short and (label, name) in listed:
+                failures.append(f"{label}: {name} is listed but keeps {margins[name]:.1f} mV")
+    for label, name in listed:
+        if label not in conditions or name not in names:
+            failures.append(f"{label}: {name} is listed but not judged")
+    return worst, failures
+
+
+def margin_report(table, names, conditions):
+    """Return the margins as printed lines: a row for each device, then the worst of each."""
+    width = max(len(name) for name in names)
+    lines = [f"  {'device':<{width}} " + " ".join(f"{label:>14}" for label in conditions)]
+    for name in names:
+        lines.append(f"  {name:<{width}} "
+                     + " ".join(f"{table[label][name]:14.1f}" for label in conditions))
+    worst = [worst_margin(table[label]) for label in conditions]
+    lines.append(f"  {'worst':<{width}} "
+                 + " ".join(f"{f'{name} {value:.0f}':>14}" for name, value in worst))
+    return lines
+
+
+def group_margins(margins):
+    """Return {group: (device, mV)} of the smallest margin in each group of devices."""
+    groups = {}
+    for name, value in margins.items():
+        groups.setdefault(re.sub(r"\d+$", "", name), {})[name] = value
+    return {group: worst_margin(members) for group, members in groups.items()}
+
+
+def current_window(sized):
+    """Return the supply-current target in uA: the sizing's total within the tolerance."""
+    total = sum(sized.currents.values()) * 1e6
+    return total * (1 - CURRENT_TOLERANCE), total * (1 + CURRENT_TOLERANCE)
 
 
 def only_folders(folder, names):
@@ -129,8 +289,8 @@ def output_range(gains, floor=GAIN_EDGE_DB):
     return levels[low], levels[high]
 
 
-def summarise(gain, loop, noise):
-    """Return the figures of one condition from its three runs."""
+def summarise(gain, loop, noise, margins):
+    """Return the figures of one condition from its three runs and the gain run's margins."""
     if abs(gain["out_centre_v"] - VREF_MV / 1000) > CENTRE_TOLERANCE_V:
         raise CharacterisationError(f"the output sat at {gain['out_centre_v']} V, not at vref")
     for name, hertz in (("f_1k_hz", 1e3), ("f_100k_hz", 1e5)):
@@ -145,14 +305,15 @@ def summarise(gain, loop, noise):
             "idd_ua": gain["idd_ua"], "vcn_v": gain["vcn_v"], "vcp_v": gain["vcp_v"],
             "o1_v": gain["o1_v"], "vds_tail_v": gain["vds_tail_v"],
             "vds_in_v": gain["vds_in_v"], "vds_casc_v": gain["vds_casc_v"],
-            "rz_kohm": gain["rz_kohm"], "gm2_us": gain["gm2_us"],
+            "rz_kohm": gain["rz_kohm"], "gm2_us": gain["gm2_us"], "rf_mohm": gain["rf_mohm"],
             **{name: loop[name] for name in FIGURES["ota_loop"]},
             "vn_1k_nv": noise["vn_1k_nv"], "vn_100k_nv": noise["vn_100k_nv"],
             "vn_phi1_uv": noise["vn_phi1_uv"], "vn_phi1_t_uv": noise["vn_phi1_t_uv"],
-            "vn_reset_uv": noise["vn_reset_uv"], "vn_phi2_in_uv": noise["vn_phi2_in_uv"]}
+            "vn_reset_uv": noise["vn_reset_uv"], "vn_phi2_in_uv": noise["vn_phi2_in_uv"],
+            "margins_mv": dict(margins)}
 
 
-def misses(label, figures, supply, edge_db=GAIN_EDGE_DB):
+def misses(label, figures, supply, current_ua, edge_db=GAIN_EDGE_DB):
     """Return the design targets that one condition misses, a line each."""
     found = []
     if figures["gain_centre_db"] < GAIN_CENTRE_DB:
@@ -163,7 +324,7 @@ def misses(label, figures, supply, edge_db=GAIN_EDGE_DB):
         found.append(f"{label}: unity-gain frequency {figures['gbw_hz'] / 1e6:.2f} MHz")
     if figures["pm_g1_deg"] < PM_DEG:
         found.append(f"{label}: phase margin {figures['pm_g1_deg']:.1f}° at gain 1")
-    if not CURRENT_UA[0] <= figures["idd_ua"] <= CURRENT_UA[1]:
+    if not current_ua[0] <= figures["idd_ua"] <= current_ua[1]:
         found.append(f"{label}: supply current {figures['idd_ua']:.2f} µA")
     if math.isclose(supply, LOW_SUPPLY) and not VCN_V[0] <= figures["vcn_v"] <= VCN_V[1]:
         found.append(f"{label}: NMOS cascode bias {figures['vcn_v']:.3f} V")
@@ -181,66 +342,110 @@ def deck_hash(path):
 
 
 def run(out, samples=SAMPLES):
-    """Run every bench at every condition and the offset samples, and write the figures."""
+    """Run every bench at every condition and the offset samples, and write the figures.
+
+    Return the result; raise CharacterisationError after writing it when a
+    device misses its saturation margin unlisted.
+    """
+    from cesura.sizing import ota as ota_sizing
+
     corners = characterise.read_corners(LIMITS)
+    sized = ota_sizing.size()
+    names = sized.saturated()
     timing = {}
+
+    # Hold the gain bench's device lists to the sizing before anything runs
+    check_deck(pathlib.Path(DECKS["ota_gain"]).read_text(), sized)
 
     # Hash the decks, the schematics and the corners before the run
     out = pathlib.Path(out)
     inputs = results.hashes(list(DECKS.values()) + [LIMITS]
                             + results.cell_inputs(CELLS, layout=False))
 
-    # Run the sign-off corners, then the crossing
+    # Run the sign-off corners, then each crossing
     timing["corners"] = signoff_sim(BENCHES, RUNS / "corners", ",".join(CORNERS))
-    timing["crossing"] = signoff_sim(BENCHES, RUNS / "crossing", CROSSING[1], CROSSING[2])
+    for label, corner, at in CROSSINGS:
+        timing[label] = signoff_sim(BENCHES, RUNS / label, corner, at)
 
     table = {}
     for label, corner, at in CONDITIONS:
-        group = RUNS / ("crossing" if at else "corners") / "spec"
+        group = RUNS / (label if at else "corners") / "spec"
         folder = characterise.folder_name(corner, list(at))
         expected = characterise.expected_run(corners, corner, list(at))
         runs = {}
         for bench in BENCHES:
-            names = ([characterise.folder_name(CROSSING[1], list(CROSSING[2]))] if at
-                     else list(CORNERS))
-            only_folders(group / bench, names)
+            only_folders(group / bench, [folder] if at else list(CORNERS))
             runs[bench] = read_run(group / bench / folder, expected, FIGURES[bench])
-        table[label] = summarise(runs["ota_gain"], runs["ota_loop"], runs["ota_noise"])
+        text = (group / "ota_gain" / folder / "run.log").read_text()
+        margins = read_margins(text, names)
+        table[label] = summarise(runs["ota_gain"], runs["ota_loop"], runs["ota_noise"], margins)
         table[label]["vdd"] = expected["vdd"]
         row = table[label]
+        device, margin = worst_margin(margins)
         print(f"  {label}: A {row['gain_centre_db']:.1f} dB, edges {row['gain_low_db']:.1f}/"
               f"{row['gain_high_db']:.1f} dB, GBW {row['gbw_hz'] / 1e6:.2f} MHz, PM "
               f"{row['pm_g1_deg']:.1f}/{row['pm_g64_deg']:.1f}/{row['pm_phi1_deg']:.1f} deg, "
-              f"{row['idd_ua']:.2f} uA", flush=True)
+              f"{row['idd_ua']:.2f} uA, least margin {margin:.0f} mV ({device})", flush=True)
+
+    # Print and judge the saturation margins
+    labels = [c[0] for c in CONDITIONS]
+    margins = {label: table[label]["margins_mv"] for label in labels}
+    print(f"saturation margin Vds - Vdsat in mV, target {MARGIN_MV:g} mV")
+    print("\n".join(margin_report(margins, names, labels)), flush=True)
+    _, failures = judge_margins(margins, names, labels)
 
     # Run the offset samples at tt
     timing["offset"] = signoff_sim(["ota_offset"], RUNS / "offset", "tt", samples=samples)
-    names = [f"tt_sample_{k}" for k in range(1, samples + 1)]
+    sample_names = [f"tt_sample_{k}" for k in range(1, samples + 1)]
     folder = RUNS / "offset" / "spec" / "ota_offset"
-    only_folders(folder, names)
+    only_folders(folder, sample_names)
     expected = characterise.expected_run(corners, "tt", [])
     offsets = [read_run(folder / name, expected, FIGURES["ota_offset"])["vos_mv"]
-               for name in names]
+               for name in sample_names]
     mean, sigma = offset_spread(offsets)
     print(f"  offset over {samples} samples: mean {mean:+.3f} mV, sigma {sigma:.3f} mV", flush=True)
     for group, (wall, cpu) in timing.items():
         print(f"  {group}: {wall:.1f} s, CPU {cpu:.1f} s", flush=True)
 
     figures = {"config": CONFIG, "netlists": "schematic", "samples": samples,
-               "conditions": [c[0] for c in CONDITIONS], "figures": table,
+               "conditions": labels, "figures": table,
                "offset": {"vos_mv": offsets, "mean_mv": mean, "sigma_mv": sigma}}
     written = results.write(
         out.stem, f"build/venv/bin/python -m cesura.pga.characterise_ota run --out {out}",
         inputs, figures, folder=out.parent)
     print(f"wrote {written}")
+    if failures:
+        raise CharacterisationError("saturation margin missed:\n" + "\n".join(failures))
     return results.read(written)
+
+
+def judge_result(data, sized):
+    """Print the saturation margins of a result and return its failures, a line each."""
+    labels = data["conditions"]
+    if labels != [c[0] for c in CONDITIONS]:
+        raise CharacterisationError(f"the result holds the conditions {labels}, not "
+                                    f"{[c[0] for c in CONDITIONS]}")
+    names = sized.saturated()
+    table = {}
+    for label in labels:
+        margins = data.get("figures", {}).get(label, {}).get("margins_mv")
+        if not isinstance(margins, dict):
+            raise CharacterisationError(f"the result holds no margins at {label}")
+        table[label] = margins
+    _, failures = judge_margins(table, names, labels)
+    print(f"saturation margin Vds - Vdsat in mV, target {MARGIN_MV:g} mV")
+    print("\n".join(margin_report(table, names, labels)))
+    for line in failures:
+        print(f"MISS {line}")
+    return failures
 
 
 # Documentation
 
 CONDITION_NAMES = {"tt": "tt, 1.8 V, 27 °C", "ss_1v62_85c": "ss, 1.62 V, 85 °C",
                    "ff_1v98_n40c": "ff, 1.98 V, −40 °C", "sf": "sf, 1.8 V, 27 °C",
-                   "fs": "fs, 1.8 V, 27 °C", "ss_1v62_n40c": "ss, 1.62 V, −40 °C"}
+                   "fs": "fs, 1.8 V, 27 °C", "ss_1v62_n40c": "ss, 1.62 V, −40 °C",
+                   "ff_1v98_85c": "ff, 1.98 V, 85 °C"}
 
 
 def render(data, sizing=None, budget=None):
@@ -255,6 +460,10 @@ def render(data, sizing=None, budget=None):
     inputs = results.inputs_of(data, "the OTA result")
     figures = data["figures"]
     conditions = data["conditions"]
+    current = current_window(sizing)
+    fingers = len(expected_lists(sizing)["fingers"])
+    mirror_ratio = sum(1 for name in sizing.devices if re.fullmatch(r"sink\d+", name)) / sum(
+        1 for name in sizing.devices if re.fullmatch(r"bias\d+", name))
     lines = [
         ".. Generated by cesura.pga.characterise_ota (make doc) from make characterise; "
         "do not edit.",
@@ -266,10 +475,10 @@ def render(data, sizing=None, budget=None):
     lines += textwrap.wrap(
         "cesura_ota is the amplifier's OTA: an nfet input pair in weak inversion with "
         "nfet cascodes into a low-voltage cascode pfet mirror, a pfet common-source "
-        "second stage with an nfet sink, and a MiM Miller capacitor behind an nfet "
-        "nulling resistor in triode. Every width and length comes from the gm/ID sizing "
-        "code (cesura.sizing.ota) and the library's gm/ID tables. The figures below are "
-        "from its schematic.", 80)
+        "second stage of equal fingers with an nfet sink, and a MiM Miller capacitor behind "
+        "an nfet nulling resistor in triode. Every width and length comes from the gm/ID "
+        "sizing code (cesura.sizing.ota) and the library's gm/ID tables. The figures below "
+        "are from its schematic.", 80)
     lines += ["", "Ports", "-----", ""]
     lines += report.grid(["Port", "Description"], [
         ["vdd, vss", "supply, 1.62 V to 1.98 V"],
@@ -286,13 +495,22 @@ def render(data, sizing=None, budget=None):
         "nulling resistor.", 80)
     lines += ["", "Bias", "----", ""]
     lines += textwrap.wrap(
-        "The reference is mirrored by nfet units of one size to the tail, the second-stage "
-        "sink and the bias branches. The nfet cascode gate is a diode stack that stands on "
-        "the pair's own tail node, so it follows the input devices' gate voltage over the "
-        "corners. The pfet cascode gate is a pfet diode stack from vdd. The nulling "
-        "resistor's gate is a diode stack on a replica node that a copy of the second "
-        "stage holds one driver source-gate voltage below vdd, as o1 is, so its resistance "
-        "follows 1/gm of the second stage.", 80)
+        "The reference flows into a diode of two nfet units. A low-pass filter of nfets in "
+        "triode, with their gates on vdd, and a MiM capacitor carries the diode's gate "
+        "voltage to every mirrored unit: the tail, the sink and the sinks of the bias "
+        f"branches. It keeps the diode's noise, which the sink mirror multiplies by "
+        f"{mirror_ratio:g}, off the output above the filter's corner.", 80)
+    lines += [""] + textwrap.wrap(
+        f"The second stage is a row of {fingers} equal pfet fingers of one unit's current. "
+        "One more finger as a diode holds a replica node at o1, and two fingers with their "
+        "gates on the replica node feed the bias branches of the nfet cascode and of the "
+        "nulling resistor. The nfet cascode gate is a diode that stands on the pair's own "
+        "tail node, so it follows the input devices' gate voltage over the corners, and "
+        "its branch returns through a unit of its own at the tail node. The pfet cascode "
+        "gate is a pfet diode stack from vdd. The nulling resistor's gate is a diode in "
+        "weak inversion on the replica node, so its resistance follows 1/gm of the second "
+        "stage, which is close to weak inversion too. Every bias branch carries one unit "
+        "or one finger and is sized for that current.", 80)
     lines += ["", "Sizes", "-----", ""]
     groups = {}
     for device in sizing.devices.values():
@@ -308,9 +526,13 @@ def render(data, sizing=None, budget=None):
                           "gm/ID (1/V)", "Reason"], rows)
     lines += [""] + textwrap.wrap(
         "A count above one is a set of equal devices in parallel (the current-source "
-        "units) or in series (the diode stacks).", 80)
-    lines += ["", f"The Miller capacitor is one cap_mim_m3_1 of {sizing.cc_side:.2f} µm by "
-                  f"{sizing.cc_side:.2f} µm ({sizing.cc_f * 1e15:.0f} fF)."]
+        "units and the second-stage fingers) or in series (the diode stacks and the "
+        "filter).", 80)
+    lines += [""] + textwrap.wrap(
+        f"The Miller capacitor is one cap_mim_m3_1 of {sizing.cc_side:.2f} µm by "
+        f"{sizing.cc_side:.2f} µm ({sizing.cc_f * 1e15:.0f} fF), and the filter capacitor "
+        f"one of {sizing.cf_side:.2f} µm by {sizing.cf_side:.2f} µm "
+        f"({sizing.cf_f * 1e15:.0f} fF).", 80)
     lines += ["", "Benches", "-------", ""]
     lines += textwrap.wrap(
         "Every bench runs with signoff sim on the schematic. The DC gain is read at 1 Hz "
@@ -330,10 +552,21 @@ def render(data, sizing=None, budget=None):
         "sample rate. The phi2 noise is the output noise of the gain-64 network (2 units "
         "of feedback, 128 of input on a grounded vin) from 16 kHz to 1 GHz, divided by "
         "64. The supply current includes the 1 µA reference.", 80)
+    lines += [""] + textwrap.wrap(
+        "At the centre operating point the gain bench also prints Vds − Vdsat of every "
+        "device that the sizing code holds in saturation, from the models' operating "
+        "point, with the second stage's gm summed over its fingers and the filter's "
+        "resistance summed over its devices. A test holds the bench's device lists to the "
+        "sizing code. The stacked members of a diode and the triode devices are not "
+        f"judged. A device that keeps less than {MARGIN_MV:g} mV fails the run unless it is "
+        "listed in cesura.pga.characterise_ota, and so does a listed device that keeps its "
+        "margin. The unit tests judge the committed result in the same way.", 80)
+    crossings = ", ".join(f"at {corner} with ``{' '.join('--at ' + a for a in at)}``"
+                          for _, corner, at in CROSSINGS)
     run = (f"Run: ``{data['command']}``, which runs ``signoff sim {data['config']} ota_gain "
-           "ota_loop ota_noise --schematic`` at the five corners and at ss_1v62_85c with "
-           f"``--at temp=-40``, and ``ota_offset --samples {data['samples']}`` at tt. Its "
-           "inputs are listed at the end.")
+           f"ota_loop ota_noise --schematic`` at the five corners, {crossings}, and "
+           f"``ota_offset --samples {data['samples']}`` at tt. Its inputs are listed at the "
+           "end.")
     lines += [""] + textwrap.wrap(run, 80)
     lines += ["", "Results", "-------", ""]
     header = ["Figure", "Target"] + [CONDITION_NAMES[c] for c in conditions]
@@ -341,6 +574,7 @@ def render(data, sizing=None, budget=None):
     def row(name, target, key, form, scale=1.0):
         return [name, target] + [form.format(figures[c][key] * scale) for c in conditions]
 
+    rz_target = ota_sizing.RZ_FACTOR * (1 + ota_sizing.LOAD_F / ota_sizing.CC_F)
     rows = [
         row("DC gain at vref (dB)", "≥ 90", "gain_centre_db", "{:.1f}"),
         row("DC gain at vref − 0.45 V (dB)", f"≥ {edge_db:g}", "gain_low_db", "{:.1f}"),
@@ -354,13 +588,15 @@ def render(data, sizing=None, budget=None):
         row("Loop crossover, gain 64 (kHz)", "", "ugf_g64_hz", "{:.0f}", 1e-3),
         row("Phase margin, phi1 (°)", "", "pm_phi1_deg", "{:.1f}"),
         row("Loop crossover, phi1 (kHz)", "", "ugf_phi1_hz", "{:.0f}", 1e-3),
-        row("Supply current (µA)", "14 to 16", "idd_ua", "{:.2f}"),
+        row("Supply current (µA)", f"{current[0]:.1f} to {current[1]:.1f}", "idd_ua", "{:.2f}"),
         row("NMOS cascode bias (V)", "1.01 to 1.20 at 1.62 V", "vcn_v", "{:.3f}"),
         row("First-stage output o1 (V)", "", "o1_v", "{:.3f}"),
         row("Input device drain-source (V)", "", "vds_in_v", "{:.3f}"),
         row("NMOS cascode drain-source (V)", "", "vds_casc_v", "{:.3f}"),
+        row("Least saturation margin (mV)", f"≥ {MARGIN_MV:g}", "idd_ua", "{:.0f}"),
         row("Nulling resistor (kΩ)", "", "rz_kohm", "{:.1f}"),
-        row("Rz × gm2", f"{1 + 4.7 / (sizing.cc_f * 1e12):.1f}", "rz_kohm", "{:.1f}"),
+        row("Rz × gm2", f"{rz_target:.1f}", "rz_kohm", "{:.1f}"),
+        row("Bias filter resistance (MΩ)", "", "rf_mohm", "{:.2f}"),
         row("Input noise at 1 kHz (nV/√Hz)", "", "vn_1k_nv", "{:.0f}"),
         row("Input noise at 100 kHz (nV/√Hz)", "", "vn_100k_nv", "{:.0f}"),
         row("Noise frozen in phi1, ideal reset (µV rms)", "", "vn_phi1_uv", "{:.1f}"),
@@ -384,21 +620,48 @@ def render(data, sizing=None, budget=None):
     product = next(line for line in rows if line[0] == "Rz × gm2")
     product[2:] = [f"{figures[c]['rz_kohm'] * figures[c]['gm2_us'] * 1e-3:.1f}"
                    for c in conditions]
+    least = next(line for line in rows if line[0].startswith("Least saturation"))
+    least[2:] = [f"{value:.0f} ({name})" for name, value in
+                 (worst_margin(figures[c]["margins_mv"]) for c in conditions)]
     lines += report.grid(header, rows)
     offset = data["offset"]
     lines += [""] + textwrap.wrap(
         f"The input offset over {data['samples']} mismatch samples at tt has a standard "
         f"deviation of {offset['sigma_mv']:.2f} mV and a mean of {offset['mean_mv']:+.3f} mV.", 80)
+
+    # Margins by group of devices
+    lines += ["", "Saturation margins", "------------------", ""]
+    lines += textwrap.wrap(
+        "The table gives Vds − Vdsat in mV of each group of devices that the sizing code "
+        "holds in saturation, the least of its members, against the target of "
+        f"{MARGIN_MV:g} mV.", 80)
+    lines += [""]
+    grouped = {c: group_margins(figures[c]["margins_mv"]) for c in conditions}
+    rows = [[group, str(len([n for n in sizing.saturated()
+                             if re.sub(r"\d+$", "", n) == group]))]
+            + [f"{grouped[c][group][1]:.0f}" for c in conditions]
+            for group in grouped[conditions[0]]]
+    lines += report.grid(["Group", "Devices"] + [CONDITION_NAMES[c] for c in conditions], rows)
+
     lines += ["", "Targets not reached", "-------------------", ""]
     missed = []
     for label in conditions:
-        missed += misses(CONDITION_NAMES[label], figures[label], figures[label]["vdd"], edge_db)
+        missed += misses(CONDITION_NAMES[label], figures[label], figures[label]["vdd"],
+                         current, edge_db)
+    table = {c: figures[c]["margins_mv"] for c in conditions}
+    _, failures = judge_margins(table, sizing.saturated(), conditions)
+    missed += [f"saturation margin, {line}" for line in failures]
+    missed += [f"saturation margin at {label}: {name} is listed: {reason}"
+               for (label, name), reason in LISTED_MARGINS.items()]
+    tt = figures["tt"]
+    frozen = math.sqrt(max(tt["vn_phi1_t_uv"] ** 2 - tt["vn_reset_uv"] ** 2, 0.0))
+    if frozen > frozen_budget_uv(budget):
+        missed.append(f"phase-one noise at tt: the OTA's share {frozen:.1f} µV against "
+                      f"{frozen_budget_uv(budget):.1f} µV in the budget")
     if missed:
         lines += [f"- {line}" for line in missed]
     else:
         lines += ["Every design target above is reached at every condition."]
-    tt = figures["tt"]
-    frozen = math.sqrt(max(tt["vn_phi1_t_uv"] ** 2 - tt["vn_reset_uv"] ** 2, 0.0))
     lines += [""] + textwrap.wrap(
         f"The edge-gain target of {edge_db:g} dB is the floor that the gain budget sets for "
         f"{budget.side:g} µm units (Amplifier budgets). The phase-one noise is read on the "
@@ -410,18 +673,19 @@ def render(data, sizing=None, budget=None):
         f"{reset_budget_uv(budget):.1f} µV of kT/C on the summing node in the budget, a "
         "little less with the loop closed as expected. The OTA's own share is then "
         f"{frozen:.0f} µV, against {frozen_budget_uv(budget):.1f} µV in the budget. In a "
-        "noise-summary run of the phi1 configuration at tt, the second-stage driver, the "
-        "bias diode (mirrored 1:20 into the sink), the nfet cascodes and the input pair gave "
-        "the largest shares, because above the phi1 crossover the second stage's noise "
-        "reaches the output unfiltered by the loop.", 80)
+        "noise-summary run of the phi1 configuration at tt, the input pair gave the largest "
+        "share, then the filter's own resistance, the sink units, the pfet load and the "
+        "second-stage fingers, and the reference diode only a few percent. The kit's models "
+        "give an nfet in weak inversion about twice the channel noise of 2qI, and the "
+        "second stage's noise reaches the summing node unfiltered by the loop above the "
+        "phi1 crossover, so the budget's noise factor of 2 is not reached.", 80)
     ratio = figures["tt"]["vn_phi2_in_uv"] / (ota_sizing.phi2_noise_estimate(sizing) * 1e6)
     lines += [""] + textwrap.wrap(
         f"The phi2 noise term at tt is {ratio:.1f} times the budget's estimate with a "
         "noise factor of 2, so the OTA's own noise factor is about "
         f"{2 * ratio ** 2:.0f}. In a noise-summary run of the gain-64 network at tt, "
-        "the input pair gave the largest share, about equally from thermal and flicker "
-        "noise above the sample rate, and the pfet load the next, which the budget's "
-        "factor of 2 leaves out.", 80)
+        "the input pair gave three quarters, mostly thermal noise, and the pfet load most "
+        "of the rest, which the budget's factor of 2 leaves out.", 80)
     lines += [""] + textwrap.wrap(
         "The phi1 margin is read with an ideal reset. The reset T-switch and its "
         "resistance at the slow-cold crossing will lower it, so the amplifier's loop "
@@ -462,10 +726,17 @@ def main(argv=None):
     command = commands.add_parser("doc", help="write the OTA's page of the documentation")
     command.add_argument("source")
     command.add_argument("target")
+    command = commands.add_parser("margins", help="judge the saturation margins of a result")
+    command.add_argument("source", nargs="?", default=str(OUT))
     args = parser.parse_args(argv)
     try:
         if args.command == "run":
             run(args.out)
+        elif args.command == "margins":
+            from cesura.sizing import ota as ota_sizing
+
+            if judge_result(results.read(args.source), ota_sizing.size()):
+                return 1
         else:
             data = results.read(args.source)
             text = render(data)

@@ -20,20 +20,24 @@ CONNECTIONS = {
     "load_d": ("m1", "x1", "vdd", "vdd"),
     "load_o": ("m2", "x1", "vdd", "vdd"),
     "drive": ("out", "o1", "vdd", "vdd"),
-    "sink": ("out", "ibias", "vss", "vss"),
+    "sink": ("out", "vbn", "vss", "vss"),
     "bias": ("ibias", "ibias", "vss", "vss"),
-    "tail": ("tail", "ibias", "vss", "vss"),
-    "sink_vcp": ("vcp", "ibias", "vss", "vss"),
-    "sink_rep": ("rep", "ibias", "vss", "vss"),
+    "tail": ("tail", "vbn", "vss", "vss"),
+    "sink_vcn": ("tail", "vbn", "vss", "vss"),
+    "sink_vcp": ("vcp", "vbn", "vss", "vss"),
+    "sink_rep": ("rep", "vbn", "vss", "vss"),
     "rep_diode": ("rep", "rep", "vdd", "vdd"),
     "src_vcn": ("vcn", "rep", "vdd", "vdd"),
     "src_rz": ("vrz", "rep", "vdd", "vdd"),
     "rz": ("zc", "vrz", "o1", "vss"),
 }
+
+# Series chains: (kind, top, bottom, body, gate); a diode's gate is its diode end
 STACKS = {
-    "vcp_diode": ("p", "vdd", "vcp", "vdd"),
-    "vcn_diode": ("n", "vcn", "tail", "vss"),
-    "rz_diode": ("n", "vrz", "rep", "vss"),
+    "vcp_diode": ("p", "vdd", "vcp", "vdd", None),
+    "vcn_diode": ("n", "vcn", "tail", "vss", None),
+    "rz_diode": ("n", "vrz", "rep", "vss", None),
+    "rf": ("n", "ibias", "vbn", "vss", "vdd"),
 }
 
 
@@ -76,15 +80,17 @@ def circuit(sized=None, phi1_tail=False):
             ota.mos(device.name, device.kind, node, gate, source, body, device.width,
                     device.length)
 
-    # Place the bias diode stacks, each with one gate on its diode end
-    for stack, (kind, top, bottom, body) in STACKS.items():
+    # Place the series chains, a diode's gate on its diode end
+    for stack, (kind, top, bottom, body, gate) in STACKS.items():
         members = groups[stack]
         nets = stack_nets(stack, len(members), top, bottom)
-        gate = bottom if kind == "p" else top
+        gate = gate or (bottom if kind == "p" else top)
         for device, (upper, lower) in zip(members, nets):
             drain, source = (lower, upper) if kind == "p" else (upper, lower)
             ota.mos(device.name, kind, drain, gate, source, body, device.width, device.length)
 
-    # Place the Miller capacitor behind the nulling resistor, bottom plate on the output
+    # Place the Miller capacitor behind the nulling resistor, bottom plate on the
+    # output, and the filter capacitor on the mirrored gates
     ota.mim("cc", "zc", "out", sized.cc_side, sized.cc_side)
+    ota.mim("cf", "vbn", "vss", sized.cf_side, sized.cf_side)
     return ota

@@ -63,14 +63,22 @@ MILLER_PF = 0.6
 FULL_SCALE_V = 0.4
 QUANTIZER_BITS = 9
 
-# Current branches, input pair in weak inversion
+# Current branches, input pair in weak inversion. The second pole keeps the phi1
+# loop's margin with the OTA's gm1, and each of the four bias branches (the two
+# cascode gates, the replica node and the nulling resistor's gate) has a unit.
 GBW_MHZ = 9.0
 FIRST_GM_ID = 19.0
-SECOND_POLE_MHZ = 4.0
+SECOND_POLE_MHZ = 5.0
 PHI2_LOAD_PF = 4.7
 SECOND_GM_ID = 12.0
 REFERENCE_UA = 1.0
-CASCODE_UA = 1.0
+BIAS_UNIT_UA = 0.5
+BIAS_BRANCHES_COUNT = 4
+CASCODE_UA = BIAS_UNIT_UA * BIAS_BRANCHES_COUNT
+
+# The bias branches before each had a unit of its own, for the current table
+EARLIER_SECOND_POLE_MHZ = 4.0
+EARLIER_CASCODE_UA = 1.0
 
 # Switching current at the sample rate, C V f of each switched capacitance
 SAMPLE_RATE_HZ = 16e3
@@ -81,7 +89,9 @@ SWITCH_LENGTH_UM = 0.15
 # Count each local inverter's drain junctions as much again as its gates
 DRIVER_DRAIN_FACTOR = 1.0
 
-# Area estimate of the parts not yet drawn
+# Area estimate of the parts not yet drawn; the OTA's bias-line filter capacitor
+# is booked with its Miller capacitor
+BIAS_FILTER_PF = 0.4
 SWITCH_CELL = "tgate_16u"
 RESET_GATES = 3
 OTA_CELL = "diff_pair_n_12u"
@@ -551,7 +561,9 @@ def current_budget(gbw_mhz=GBW_MHZ, miller_pf=MILLER_PF, first_gm_id=FIRST_GM_ID
         Branch("second stage", gm2 / second_gm_id * 1e6,
                f"gm2 {gm2 * 1e6:.0f} µS for a {second_pole_mhz:g} MHz pole into "
                f"{load_pf:g} pF, gm/ID {second_gm_id:g}/V"),
-        Branch("cascode bias", cascode_ua, "replica of the first-stage stack"),
+        Branch("cascode bias", cascode_ua,
+               f"{BIAS_BRANCHES_COUNT} branches of a {BIAS_UNIT_UA:g} µA unit: the two cascode "
+               "gates, the replica node and the nulling resistor's gate"),
     ]
     return bias + (switching_budget() if switching is None else switching)
 
@@ -710,9 +722,10 @@ def switch_count():
     return 3 * len(inputs) + 2 * len(feedback) + RESET_GATES
 
 
-def ota_area_um2(side, model, miller_pf=MILLER_PF):
-    """Return the OTA estimate: cells the size of the input pair, wired, and its Miller capacitor."""
-    return OTA_CELLS * cell_area(OTA_CELL) * OTA_WIRING + mim_area_um2(miller_pf, side, model)
+def ota_area_um2(side, model, miller_pf=MILLER_PF, filter_pf=BIAS_FILTER_PF):
+    """Return the OTA estimate: cells the size of the input pair, wired, and its capacitors."""
+    return (OTA_CELLS * cell_area(OTA_CELL) * OTA_WIRING
+            + mim_area_um2(miller_pf + filter_pf, side, model))
 
 
 def floorplan(array, ota_um2, boost_um2, switches_um2, ring_um=RING_UM, channel_um=CHANNEL_UM):
@@ -1000,6 +1013,14 @@ def render(budget):
     rows.append(["switching", f"{switching_current_ua(budget.branches):.3f}", ""])
     rows.append(["total", f"{sum(b.current_ua for b in budget.branches):.3f}", ""])
     lines += grid(["Branch", "Current (µA)", "Basis"], rows) + [""]
+    earlier = bias_current_ua(current_budget(second_pole_mhz=EARLIER_SECOND_POLE_MHZ,
+                                             cascode_ua=EARLIER_CASCODE_UA, switching=[]))
+    now = bias_current_ua(budget.branches)
+    lines += _paragraph(
+        f"Each bias branch of the OTA has a unit of its own, and the second pole is raised "
+        f"from {EARLIER_SECOND_POLE_MHZ:g} MHz to {SECOND_POLE_MHZ:g} MHz to keep the phi1 "
+        f"loop's margin with the OTA's larger gm1. Together they raise the bias branches by "
+        f"{now - earlier:.3f} µA, from {earlier:.3f} µA to {now:.3f} µA.")
 
     # Area
     lines += _title("Area and floorplan", "-")
@@ -1008,7 +1029,8 @@ def render(budget):
         f"capacitors are taken at the kit's {model.density['nom']:g} fF/µm², enlarged by the "
         f"array's pitch overhead ({(mim.unit_pitch(side) / side) ** 2:.3f}). The OTA is estimated "
         f"as {OTA_CELLS} cells the size of {OTA_CELL} with {OTA_WIRING:g} times their area for "
-        f"wiring, plus its Miller capacitor. The switches are {switch_count()} cells of "
+        f"wiring, plus its Miller capacitor and the {BIAS_FILTER_PF:g} pF capacitor of its "
+        f"bias-line filter. The switches are {switch_count()} cells of "
         f"{SWITCH_CELL} (3 for each input group, 2 for each feedback group and "
         f"{RESET_GATES} for the reset T-switch). A strip as wide as the array holds the OTA, the "
         f"boost capacitor and the switches below a {CHANNEL_UM:g} µm routing channel, and a "

@@ -266,19 +266,32 @@ current is checked in simulation.
 
 `cesura_ota` is written by cesura/pga/ota.py from the sizes that cesura/sizing/ota.py
 computes from the gm/ID tables (`python -m cesura.sizing.ota` prints them with their
-reasons and the predicted DC gain and unity-gain frequency). signoff/pga.toml lists it
-with its schematic and `layout = ""`, and holds its characterisation benches, which no
-row of the specification reads yet: `ota_gain` (DC gain with the output held from
-0.30 V to 1.50 V, supply current and bias voltages), `ota_loop` (loop gain with the phi2
-networks of gains 1 and 64 and with the phi1 load and the budget's boost capacitor),
-`ota_noise` (input-referred density, the noise frozen on the array in phi1 with an ideal
-reset and with the planned reset T-switch of two tgate_16u, the switch's own share,
-and the phi2 noise at gain 64) and `ota_offset` (input offset in unity feedback). It
-also lists `tgate_16u`, which the phase-one noise bench uses. `make characterise` runs the first three
-with `signoff sim --schematic` at the five corners and at the slow-cold crossing
-(`--corner ss_1v62_85c --at temp=-40`) and the offset bench over 40 samples at tt, and
-`make doc` writes the page Two-stage Miller OTA. `signoff run signoff/pga.toml` ends in `SIGNOFF OPEN`
-until the amplifier's own benches and layout exist.
+reasons and the predicted DC gain and unity-gain frequency). Every nfet current source is
+a unit of 0.5 µA and the second stage is a row of pfet fingers of the same current, so
+each bias branch carries one unit or one finger and is sized for it. A replica finger
+holds the bias of the nulling resistor at o1, and the mirrored gates sit behind a filter
+of nfets in triode and a MiM capacitor, which the budget books in the floorplan.
+signoff/pga.toml lists the OTA with its schematic and `layout = ""`, and holds its
+characterisation benches, which no row of the specification reads yet: `ota_gain` (DC
+gain with the output held from 0.30 V to 1.50 V, supply current, bias voltages and the
+saturation margin Vds − Vdsat of every device that the sizing holds in saturation),
+`ota_loop` (loop gain with the phi2 networks of gains 1 and 64 and with the phi1 load and
+the budget's boost capacitor), `ota_noise` (input-referred density, the noise frozen on
+the array in phi1 with an ideal reset and with the planned reset T-switch of two
+tgate_16u, the switch's own share, and the phi2 noise at gain 64) and `ota_offset` (input
+offset in unity feedback). It also lists `tgate_16u`, which the phase-one noise bench
+uses. The device lists of `ota_gain` are held to the sizing code by a test.
+
+`make characterise` runs the first three with `signoff sim --schematic` at the five
+corners and at the two crossings, slow-cold (`--corner ss_1v62_85c --at temp=-40`) and
+fast-hot (`--corner ff_1v98_n40c --at temp=85`), and the offset bench over 40 samples at
+tt. It prints the saturation margins with the worst device of each condition, writes the
+result and exits non-zero when a device keeps less than 50 mV unless cesura/pga/
+characterise_ota.py lists it. `python -m cesura.pga.characterise_ota margins` judges the
+committed result in the same way, and so does a unit test, because CI does not run the
+characterisation. `make doc` writes the page Two-stage Miller OTA. `signoff run
+signoff/pga.toml` ends in `SIGNOFF OPEN` until the amplifier's own benches and layout
+exist.
 
 ### The amplifier's transient benches
 

@@ -147,12 +147,18 @@ def test_device_counts_per_block():
     def switch_devices(*selections):
         return sum(tgate_devices[cell] * count for cell, count in selections)
 
+    hold_devices = len(choice.input_hold)
     assert counts["sw"] == switch_devices(*choice.input_vin.values(),
                                           *choice.input_vref.values(),
                                           *choice.feedback_out.values(),
-                                          *choice.feedback_vref.values(), choice.boost_switch)
+                                          *choice.feedback_vref.values(),
+                                          choice.boost_switch) + hold_devices
     assert counts["rst"] == switch_devices(choice.reset, choice.reset_out, choice.shunt)
-    assert counts["drv"] == 4 * 6 + 5 * 2
+
+    # Latch, two NANDs and two inverters a input group, an inverter a input enable and a
+    # feedback group
+    input_enables = {e for e in amplifier.INPUT_GROUPS.values() if e != "vdd"}
+    assert counts["drv"] == 8 + 4 * 12 + len(input_enables) * 2 + 5 * 2
     assert counts["phi1"] == 2
 
 
@@ -171,13 +177,15 @@ def test_phase_two_networks_give_the_gain(pga, exponent):
     levels = levels_for(exponent, 0, 1)
     cin = cf = 0
     for group in INPUTS + FEEDBACK:
-        reached = view.reaches(levels, f"b_{group}", ("vin", "vref", "vout"))
+        reached = view.reaches(levels, f"b_{group}", ("vin", "vref", "vout", "vss"))
         if group in inputs:
             assert reached == {"vin"}, (group, reached)
             cin += units[f"b_{group}"]
         elif group in feedback:
             assert reached == {"vout"}, (group, reached)
             cf += units[f"b_{group}"]
+        elif group in INPUTS:
+            assert reached == {"vss"}, (group, reached)
         else:
             assert reached == {"vref"}, (group, reached)
     print(f"e {exponent}: Cin {cin} units, Cf {cf} units, gain {cin / cf:g}")
@@ -189,9 +197,11 @@ def test_phase_two_networks_give_the_gain(pga, exponent):
 def test_phase_one_holds_inputs_on_vref(pga, exponent):
     _, _, feedback = GAIN_TABLE[exponent]
     view = Switches(pga[1])
+    inputs = GAIN_TABLE[exponent][1]
     levels = levels_for(exponent, 1, 0)
     for group in INPUTS:
-        assert view.reaches(levels, f"b_{group}", ("vin", "vref", "vout")) == {"vref"}
+        expected = {"vref"} if group in inputs else {"vss"}
+        assert view.reaches(levels, f"b_{group}", ("vin", "vref", "vout", "vss")) == expected
     for group in FEEDBACK:
         expected = {"vout"} if group in feedback else {"vref"}
         assert view.reaches(levels, f"b_{group}", ("vin", "vref", "vout")) == expected
@@ -243,3 +253,72 @@ def test_enable_table_matches_the_gain_table():
                        if enables[port]}
         assert (on_inputs, on_feedback) == (inputs, feedback)
         assert amplifier.GAINS[exponent] == gain
+
+
+# Plate timing through the non-overlaps
+
+LATCH = ("phi2_held", "phi2_held_b")
+
+
+def step(view, levels, phi1, phi2):
+    """Return the latch's levels after the clocks move to phi1, phi2 from the given levels."""
+    levels = dict(levels, phi1=phi1, phi2=phi2)
+    find = view.groups(levels)
+    settled = {}
+    for net in LATCH:
+        if find(net) == find("vdd"):
+            settled[net] = 1
+        elif find(net) == find("vss"):
+            settled[net] = 0
+        else:
+            settled[net] = levels.get(net)
+    return dict(levels, **settled)
+
+
+def test_latch_holds_phi2_until_phi1_rises(pga):
+    view = Switches(pga[1])
+    levels = dict(amplifier.ENABLES[6])
+    sequence = [((1, 0), 0), ((0, 0), 0), ((0, 1), 1), ((0, 0), 1), ((1, 0), 0), ((0, 0), 0)]
+    for (phi1, phi2), held in sequence:
+        levels = step(view, levels, phi1, phi2)
+        print(f"phi1 {phi1} phi2 {phi2}: phi2_held {levels['phi2_held']}, "
+              f"phi2_held_b {levels['phi2_held_b']}")
+        assert (levels["phi2_held"], levels["phi2_held_b"]) == (held, 1 - held)
+
+
+@pytest.mark.parametrize("exponent", [0, 5, 6])
+@pytest.mark.parametrize("held", [0, 1])
+def test_plates_through_the_non_overlap(pga, exponent, held):
+    # After phi1 falls the latch is clear and the plates stay on vref; after phi2 falls it
+    # is set and they stay on vin while the output is sampled
+    view = Switches(pga[1])
+    inputs = GAIN_TABLE[exponent][1]
+    levels = dict(levels_for(exponent, 0, 0), phi2_held=held, phi2_held_b=1 - held)
+    for group in INPUTS:
+        reached = view.reaches(levels, f"b_{group}", ("vin", "vref", "vout", "vss"))
+        expected = ({"vin"} if held else {"vref"}) if group in inputs else {"vss"}
+        print(f"gain {2 ** exponent}, latch {held}: {group} on {sorted(reached)}")
+        assert reached == expected
+    assert view.reaches(levels, "sum", ("vout", "vref", "vin")) == set()
+
+
+def hold_devices(devices, group):
+    return [(nodes, params) for model, nodes, params in devices
+            if model == netlist.NFET_MODEL and nodes[2] == "vss" and nodes[0] == f"b_{group}"]
+
+
+@pytest.mark.parametrize("group", ["cb", "cc", "cd"])
+def test_disabled_plate_is_held_by_one_nfet_on_the_enable(pga, group):
+    (nodes, params), = hold_devices(pga[1], group)
+    print(f"{group}: {nodes}, {params}")
+    assert nodes[1] == f"{amplifier.INPUT_GROUPS[group]}_b"
+    assert params["w"] == sizes.CHOICE.input_hold[group] and params["l"] == sizes.HOLD_LENGTH
+    view = Switches(pga[1])
+    for exponent, held in ((0, True), (6, False)):
+        for phi1, phi2 in ((1, 0), (0, 1)):
+            find = view.groups(levels_for(exponent, phi1, phi2))
+            assert (find(nodes[1]) == find("vdd")) is held
+
+
+def test_enabled_group_has_no_hold(pga):
+    assert hold_devices(pga[1], "ca") == []

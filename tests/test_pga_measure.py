@@ -16,14 +16,19 @@ def meas(name, value):
 
 # Gain
 
-def gain_log(error_pct=None, skip=(), extra=(), vin_shift=0.0, late_mv=0.0):
-    """Return a gain log of an amplifier with the given slope error per gain and 20 mV offset."""
+def gain_log(error_pct=None, skip=(), extra=(), vin_shift=0.0, late_mv=0.0, moves=None):
+    """Return a gain log of an amplifier with the given slope error per gain and 20 mV offset.
+
+    moves gives the held output's move in mV of single periods, counted from 1.
+    """
     error_pct = error_pct or {}
+    moves = moves or {}
     lines = ["Circuit: * run at tt, 1.8 v, 27 c", "No. of Data Rows : 1200"]
     for k, period in enumerate(clocks.GAIN_SCHEDULE, start=1):
         gain = period.gain * (1 + error_pct.get(period.gain, 0.0) / 100)
         out = clocks.VREF + 0.02 - gain * (period.vin - clocks.VREF)
-        for name, value in ((f"vhold_{k}", out), (f"vlate_{k}", out + late_mv * 1e-3),
+        move = moves.get(k, late_mv)
+        for name, value in ((f"vhold_{k}", out), (f"vlate_{k}", out + move * 1e-3),
                             (f"vin_{k}", period.vin + vin_shift)):
             if name not in skip:
                 lines.append(meas(name, value))
@@ -59,7 +64,7 @@ def test_non_inverting_amplifier_reads_minus_two_hundred():
     text = gain_log()
     lines = []
     for line in text.splitlines():
-        if line.startswith("vhold_"):
+        if line.startswith(("vhold_", "vlate_")):
             name, value = line.split("=")
             line = meas(name.strip(), 2 * clocks.VREF - float(value))
         lines.append(line)
@@ -264,3 +269,45 @@ def test_clocked_run_missing_a_reading_fails(part):
     lines = [line for line in clocked_log().splitlines() if not line.startswith(f"{part} ")]
     with pytest.raises(pga.BenchError, match=part):
         pga.judge_clocked("\n".join(lines))
+
+
+# Held output through the non-overlap
+
+PAIRS = pga.gain_pairs()
+
+
+@pytest.mark.parametrize("gain", [1, 64])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("which", [0, 1])
+def test_hold_move_just_past_the_limit_fails(gain, sign, which):
+    # The larger move sits in the gain's first or second period, the other one moves less
+    # and the other way
+    big, small = PAIRS[gain][which], PAIRS[gain][1 - which]
+    moves = {big: sign * 0.401, small: -sign * 0.2}
+    print(f"gain {gain}: periods {big} and {small} move {moves[big]:+.3f} and "
+          f"{moves[small]:+.3f} mV")
+    with pytest.raises(pga.BenchError, match=f"gain {gain}: the held output moves"):
+        pga.judge_gain(gain_log(moves=moves))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("which", [0, 1])
+def test_hold_move_just_within_the_limit_passes(sign, which):
+    big, small = PAIRS[16][which], PAIRS[16][1 - which]
+    lines = pga.judge_gain(gain_log(moves={big: sign * 0.399, small: -sign * 0.2}))
+    assert figures(lines, "hold_move_mv_g16") == pytest.approx([sign * 0.399], abs=1e-4)
+
+
+def test_hold_check_at_the_limit():
+    pga.check_hold(1, 0.4)
+    pga.check_hold(1, -0.4)
+    with pytest.raises(pga.BenchError):
+        pga.check_hold(1, 0.40001)
+    with pytest.raises(pga.BenchError):
+        pga.check_hold(1, -0.40001)
+
+
+def test_hold_move_of_the_old_plate_timing_fails():
+    # The input plates returned to vref on phi2's fall and moved the output by 150 mV
+    with pytest.raises(pga.BenchError, match="gain 1"):
+        pga.judge_clocked(clocked_log(moves={PAIRS[1][1]: 150.0}))

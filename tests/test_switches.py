@@ -1,6 +1,7 @@
 """Switch sizing: budget reading and the choices of the studies"""
 
 import json
+import math
 
 import pytest
 
@@ -9,7 +10,8 @@ from cesura.sizing import switches
 
 def gate_file(tmp_path, scale=1.0):
     figures = {}
-    for condition in switches.SIGNOFF_CORNERS + (switches.CROSSING_NAME,):
+    for condition in (switches.SIGNOFF_CORNERS
+                      + (switches.CROSSING_NAME, switches.LEAK_CONDITION[0])):
         figures[condition] = {cell: {"ron_vref": scale * r, "ron_max": 1.2 * scale * r}
                               for cell, r in (("tgate_1u", 8e5), ("tgate_4u", 2e5),
                                               ("tgate_16u", 5e4))}
@@ -121,3 +123,152 @@ def test_phi1_design_missing_runs_fail():
 
 def test_offset_reads_the_last_period():
     assert switches.offsets({"held0": 1.5, "held1": 0.91, "sum1": 0.9}) == pytest.approx(0.01)
+
+
+# Hold switches of the disabled input groups
+
+def hold_table(hold=800.0, hot=1.0):
+    """Return hold runs at every condition, with the hot corner's resistances scaled by hot."""
+    return {condition: {w: (hot if condition == "ss_1v62_85c" else 1.0) * hold / w
+                        for w in switches.HOLD_WIDTHS}
+            for condition in switches.CONDITIONS}
+
+
+def test_hold_width_at_and_just_past_the_limit():
+    capacitance = 3e-12
+    limit = switches.HOLD_TAU_S / capacitance
+    print(f"hold limit {limit:.1f} ohm on {capacitance * 1e12:g} pF")
+    assert switches.choose_hold(hold_table(hold=limit), capacitance) == 1.0
+    assert switches.choose_hold(hold_table(hold=limit * 1.001), capacitance) == 2.0
+    assert switches.choose_hold(hold_table(hold=limit * 4.001), capacitance) is None
+
+
+def test_hold_width_takes_the_worst_condition():
+    capacitance = 3e-12
+    limit = switches.HOLD_TAU_S / capacitance
+    assert switches.choose_hold(hold_table(hold=limit / 1.5, hot=1.501), capacitance) == 2.0
+    assert switches.choose_hold(hold_table(hold=limit / 1.5, hot=1.499), capacitance) == 1.0
+
+
+def test_hold_limit_is_a_decade_above_the_crossover():
+    pole = 1 / (2 * math.pi * switches.HOLD_TAU_S)
+    print(f"hold pole {pole / 1e6:.1f} MHz, {switches.HOLD_TAU_S * 1e9:.2f} ns")
+    assert pole == pytest.approx(10 * switches.GAIN1_CROSSOVER_HZ)
+
+
+@pytest.mark.parametrize("leak, fails", [({"leak_hold": 2e-11}, False),
+                                         ({"other": 2e-11}, True),
+                                         ({"leak_hold": "x"}, True),
+                                         ({"leak_hold": 0.0}, True),
+                                         ({"leak_hold": float("nan")}, True),
+                                         (None, True)])
+def test_leak_run_is_read_or_fails(leak, fails):
+    figures = {} if leak is None else {"leak": leak}
+    if fails:
+        with pytest.raises(switches.BudgetError):
+            switches.read_leak(figures)
+    else:
+        assert switches.read_leak(figures) == 2e-11
+
+
+def test_hold_runs_are_read():
+    figures = {c: {"r_hold0": 800, "r_hold1": 400, "r_hold2": 200} for c in switches.CONDITIONS}
+    figures["leak"] = {"leak_hold": 2e-11}
+    holds = switches.read_holds(figures)
+    assert holds["tt"][2.0] == 400 and "leak" not in holds
+
+
+@pytest.mark.parametrize("damage", ["missing condition", "missing figure", "garbled", "zero",
+                                    "infinite"])
+def test_broken_hold_runs_fail(damage):
+    figures = {c: {"r_hold0": 800, "r_hold1": 400, "r_hold2": 200} for c in switches.CONDITIONS}
+    if damage == "missing condition":
+        del figures["ff_1v98_85c"]
+    elif damage == "missing figure":
+        del figures["tt"]["r_hold2"]
+    elif damage == "garbled":
+        figures["tt"]["r_hold1"] = "4oo"
+    elif damage == "zero":
+        figures["tt"]["r_hold1"] = 0.0
+    else:
+        figures["tt"]["r_hold1"] = float("inf")
+    with pytest.raises(switches.BudgetError):
+        switches.read_holds(figures)
+
+
+def test_budget_gives_the_committed_holds(tmp_path):
+    gates = switches.read_gates(gate_file(tmp_path))
+    capacitance = 32 * switches.UNIT_F
+    limit = switches.HOLD_TAU_S / capacitance
+    static = switches.static_choice(gates, hold_table(hold=limit * 1.01))
+    print(static["input_hold"])
+    assert static["input_hold"] == {"cb": 2.0, "cc": 2.0, "cd": 2.0}
+
+
+def test_transient_deck_runs_on_the_port_clock():
+    deck = switches.transient_deck("t", "x.spice", "tt", switches.amplifier.ENABLES[0], 0.9)
+    print(deck[-400:])
+    assert "meas tran held1 find v(vout) at=124.948u" in deck
+    assert "Vphi1 phi1 0 pwl(" in deck and "Vphi2 phi2 0 pwl(" in deck
+    assert "{0.5*vdd}" in deck
+
+
+# Figures of the crossings
+
+def test_worst_in_either_order():
+    assert switches.worst([0.1, -0.3, 0.2]) == -0.3
+    assert switches.worst([-0.3, 0.1, 0.2]) == -0.3
+    assert switches.worst([0.3, -0.3]) == 0.3
+    assert switches.worst([-0.3, 0.3]) == 0.3
+
+
+def post_log(tmp_path, lines):
+    path = tmp_path / "post.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_post_log_is_read(tmp_path):
+    path = post_log(tmp_path, ["a_g1 = 1.5", "b = -2e-3", "other = 7"])
+    assert switches.read_post(path, ["a_g1", "b"]) == {"a_g1": 1.5, "b": -2e-3}
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["a_g1 = 1.5"], "no b"),
+    (["a_g1 = 1.5", "b = 1", "b = 1"], "twice"),
+    (["a_g1 = 1.5", "b = 1.x"], "not a number"),
+    (["a_g1 = 1.5", "b = nan"], "finite"),
+    ([], "no a_g1"),
+])
+def test_broken_post_log_fails(tmp_path, lines, message):
+    with pytest.raises(switches.RunError, match=message):
+        switches.read_post(post_log(tmp_path, lines), ["a_g1", "b"])
+
+
+def test_missing_post_log_fails(tmp_path):
+    with pytest.raises(switches.RunError, match="missing"):
+        switches.read_post(tmp_path / "post.log", ["a"])
+
+
+def crossing_figures(error=0.1, settle=(9.0, 10.0), move=0.0, pm=(70.0, 80.0)):
+    clocked = {}
+    for g in switches.GAINS:
+        clocked.update({f"error_pct_g{g}": error if g == 64 else 0.01, f"offset_mv_g{g}": g / 4,
+                        f"hold_move_mv_g{g}": move if g == 2 else 0.0,
+                        f"idd_ua_g{g}": 15 + g / 100})
+    clocked["settle_us_rise"], clocked["settle_us_fall"] = settle
+    loop = {"phi2_g1": {"pm_deg": pm[0], "ugf_hz": 2e6}, "phi1": {"pm_deg": pm[1], "ugf_hz": 1e5}}
+    return {"command": "signoff sim", "clocked": clocked, "loop": loop}
+
+
+def test_crossing_rows_take_the_worst_in_either_order():
+    signoff = {"ss_1v62_n40c": crossing_figures(error=-0.5, settle=(12.0, 10.0), move=-0.01),
+               "ff_1v98_85c": crossing_figures(error=0.4, settle=(9.0, 11.0), move=0.02)}
+    rows = {row[0]: row[1:] for row in switches.crossing_rows(signoff)}
+    print(rows)
+    assert rows["gain error (%)"][:2] == ["-0.500", "+0.400"]
+    assert rows["settling (µs)"][:2] == ["12.00", "11.00"]
+    assert rows["supply current (µA)"][:2] == ["15.64", "15.64"]
+    assert rows["offset (mV)"][:2] == ["+16.00", "+16.00"]
+    assert rows["hold move (mV)"][:2] == ["-0.0100", "+0.0200"]
+    assert rows["phase margin, phi2 gain 1 (°)"][:2] == ["70.0", "70.0"]

@@ -9,6 +9,10 @@ from cesura.pga import clocks
 LINE = re.compile(r"^\s*([a-z]+_(?:g)?\d+)\s*=\s*(\S+)(?:\s+(?:at|from)\s*=.*)?\s*$")
 VIN_TOLERANCE = 2e-6
 
+# The quantizer samples the held output, so both readings of a gain must agree within a
+# quarter of the 9-bit step over the 0.8 V swing
+HOLD_MOVE_LIMIT_MV = 0.4
+
 # Accept a step that the output offset moves by up to half the swing, because the offset
 # stored in phi1 shifts the start and the end of the step
 STEP_RANGE = (0.5 * clocks.SWING, 1.5 * clocks.SWING)
@@ -77,6 +81,13 @@ def hold_move_mv(values, periods):
     return max(moves, key=abs)
 
 
+def check_hold(gain, move, limit=HOLD_MOVE_LIMIT_MV):
+    """Refuse a held output that moves by more than limit (mV) before phi1 rises."""
+    if abs(move) > limit:
+        raise BenchError(f"gain {gain}: the held output moves {move:+.4f} mV between its two "
+                         f"readings, more than {limit:g} mV")
+
+
 def gain_lines(values, schedule=clocks.GAIN_SCHEDULE):
     """Return the figure lines of the gain steps from their raw values."""
 
@@ -91,6 +102,7 @@ def gain_lines(values, schedule=clocks.GAIN_SCHEDULE):
                                        values[f"vhold_{high}"], values[f"vhold_{low}"])
         offset = ((values[f"vhold_{high}"] + values[f"vhold_{low}"]) / 2 - clocks.VREF) * 1e3
         move = hold_move_mv(values, (high, low))
+        check_hold(gain, move)
         lines += [f"slope_g{gain} = {slope:.7g}", f"offset_mv_g{gain} = {offset:.4f}",
                   f"hold_move_mv_g{gain} = {move:.4f}",
                   f"error_pct_g{gain} = {error:.5f}", f"error_pct = {error:.5f}"]

@@ -86,16 +86,32 @@ def circuit(loop=False, choice=None, sized=None):
     # Invert phi1 for the shunt and the tail cut
     logic.inverter(amp, "phi1_inv", "phi1", "phi1b")
 
-    # Switch the input groups to vin while phi2 and their enable are high
+    # Latch phi2 until phi1 rises, so that the plates stay on vin through the non-overlap
+    # after phi2 falls, while the output is sampled, and on vref through the one before
+    logic.sr_latch(amp, "drv_hold", "phi2", "phi1", "phi2_held", "phi2_held_b")
+
+    # Invert the input enables for the hold nfets
+    for enable in sorted(set(INPUT_GROUPS.values()) - {"vdd"}):
+        logic.inverter(amp, f"drv_{enable}_inv", enable, f"{enable}_b")
+
+    # Switch each enabled input group to vin from phi2's rise to phi1's rise and to vref
+    # otherwise. A disabled group's plates are held on vss in both phases by an nfet, because
+    # the vref gates at mid-rail are too weak at the slow-cold crossing to keep them still past
+    # the phi2 crossover.
     for group, enable in INPUT_GROUPS.items():
-        on, off = f"in_{group}", f"in_{group}_b"
+        on, back = f"in_{group}", f"ref_{group}"
         vin_choice, vref_choice = choice.input_vin[group], choice.input_vref[group]
-        logic.nand2(amp, f"drv_{group}_nand", "phi2", enable, off,
-                    _driver_widths(logic.NAND, vref_choice))
-        logic.inverter(amp, f"drv_{group}_inv", off, on,
+        logic.nand2(amp, f"drv_{group}_vin_nand", "phi2_held", enable, f"{on}_b")
+        logic.inverter(amp, f"drv_{group}_vin_inv", f"{on}_b", on,
                        _driver_widths(logic.INVERTER, vin_choice))
+        logic.nand2(amp, f"drv_{group}_vref_nand", "phi2_held_b", enable, f"{back}_b")
+        logic.inverter(amp, f"drv_{group}_vref_inv", f"{back}_b", back,
+                       _driver_widths(logic.INVERTER, vref_choice))
         _switch(amp, gates, f"sw_{group}_vin", vin_choice, f"b_{group}", "vin", on)
-        _switch(amp, gates, f"sw_{group}_vref", vref_choice, f"b_{group}", "vref", off)
+        _switch(amp, gates, f"sw_{group}_vref", vref_choice, f"b_{group}", "vref", back)
+        if enable != "vdd":
+            amp.mos(f"sw_{group}_vss", "n", f"b_{group}", f"{enable}_b", "vss", "vss",
+                    choice.input_hold[group], sizes.HOLD_LENGTH)
 
     # Switch the feedback groups to the output while enabled, in both phases
     for group, enable in FEEDBACK_GROUPS.items():

@@ -10,6 +10,9 @@ DRIVE_WEIGHT = {"tgate_1u": 1 / 16, "tgate_4u": 1 / 4, "tgate_16u": 1}
 UNIT_SIDE = 7.0
 BOOST_PF = 14.5
 
+# Length of the nfet that holds a disabled input group's plates on vss
+HOLD_LENGTH = 0.15
+
 
 def boost_units(boost_pf=BOOST_PF, side=UNIT_SIDE):
     return round(boost_pf * 1e3 / mim.unit_capacitance_ff(side))
@@ -24,6 +27,7 @@ class Choice:
     reset: tuple
     shunt: tuple
     boost_switch: tuple
+    input_hold: dict                   # width in um of each gated input group's nfet to vss
     boost_units: int = field(default_factory=boost_units)
     reset_out: tuple | None = None     # output side of the T-switch, if not the same as reset
 
@@ -41,5 +45,6 @@ CHOICE = Choice(
     reset=("tgate_4u", 1),
     shunt=("tgate_1u", 1),
     boost_switch=("tgate_16u", 1),
+    input_hold={"cb": 1.0, "cc": 1.0, "cd": 1.0},
     reset_out=("tgate_16u", 2),
 )

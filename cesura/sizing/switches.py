@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import pathlib
 import re
 import resource
@@ -9,8 +10,9 @@ import subprocess
 from dataclasses import replace
 
 from cesura import kit, netlist
-from cesura.pga import amplifier
-from cesura.pga.sizes import BOOST_PF, CHOICE, DRIVE_WEIGHT, UNIT_SIDE
+from cesura.measure import loop as loop_measure
+from cesura.pga import amplifier, clocks
+from cesura.pga.sizes import BOOST_PF, CHOICE, DRIVE_WEIGHT, HOLD_LENGTH, UNIT_SIDE
 from cesura.primitives import mim
 from cesura.sizing import ota as ota_sizing
 
@@ -26,34 +28,18 @@ CORNERS = {
     "sf": ("sf", 1.8, 27, "nom"),
     "fs": ("fs", 1.8, 27, "nom"),
 }
-CROSSING = {"ss_1v62_n40c": ("ss", 1.62, -40, "high")}
+CROSSINGS = {"ss_1v62_n40c": ("ss", 1.62, -40, "high"), "ff_1v98_85c": ("ff", 1.98, 85, "low")}
+CONDITIONS = CORNERS | CROSSINGS
 VREF = 0.9
 IBIAS_A = 1e-6
 LOAD_F = 2e-12
 
-# Clock of one 16 kHz period: phi1, a gap, phi2 and a gap, in seconds
-PERIOD = 62.5e-6
-PHI1_RISE = 0.5e-6
-PHI1_FALL = 30.0e-6
-PHI2_RISE = 31.0e-6
-PHI2_FALL = 61.5e-6
-EDGE = 2e-9
-EDGE_POINTS = 5
-HELD_BEFORE = 0.2e-6
+# signoff reaches each crossing from a corner of the specification and another temperature
+CROSSING_RUNS = {"ss_1v62_n40c": ("ss_1v62_85c", "temp=-40"),
+                 "ff_1v98_85c": ("ff_1v98_n40c", "temp=85")}
 
-
-def clock(rise, fall, high, periods):
-    """Return a PWL clock with EDGE_POINTS points inside every edge."""
-    points = [(0.0, 0.0)]
-    for k in range(periods):
-        start = k * PERIOD
-        for edge, (low_level, high_level) in ((rise, (0.0, high)), (fall, (high, 0.0))):
-            for i in range(EDGE_POINTS + 1):
-                fraction = i / EDGE_POINTS
-                points.append((start + edge + fraction * EDGE,
-                               low_level + fraction * (high_level - low_level)))
-    points.append((periods * PERIOD, 0.0))
-    return " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
+# Take the clocked bench's largest step, because at 5 us the held output came out 0.13 mV high
+MAX_STEP = "2u"
 
 
 def model_lines(process, rescap, binned=False):
@@ -72,28 +58,27 @@ def enable_sources(enables):
 
 def transient_deck(title, netlist_path, corner, enables, vin, periods=2, binned=False,
                    extra=""):
-    """Return a transient deck of cesura_pga that prints the held output of every period."""
-    process, vdd, temp, rescap = (CORNERS | CROSSING)[corner]
+    """Return a transient deck of cesura_pga on the port clock that prints every held output."""
+    process, vdd, temp, rescap = CONDITIONS[corner]
     lines = [f"* {title}", model_lines(process, rescap, binned), f".include {netlist_path}",
              f".temp {temp:g}", f".param vdd={vdd:g}",
              ".option gmin=1e-15 method=gear",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vref vref 0 {VREF:g}", f"Vin vin 0 {vin:.9g}",
-             f"Iref vdd ibias {IBIAS_A:g}",
-             f"Vphi1 phi1 0 PWL({clock(PHI1_RISE, PHI1_FALL, vdd, periods)})",
-             f"Vphi2 phi2 0 PWL({clock(PHI2_RISE, PHI2_FALL, vdd, periods)})"]
+             f"Iref vdd ibias {IBIAS_A:g}"]
+    for phase in (1, 2):
+        lines += clocks.pwl_source(f"Vphi{phase}", f"phi{phase}",
+                                   clocks.clock_points(periods, phase), clocks.clock_level)
     lines += enable_sources(enables)
     lines += ["Xpga vdd vss vin vref vout ibias phi1 phi2 " + " ".join(ENABLE_ORDER)
               + " cesura_pga", f"Cload vout 0 {LOAD_F:g}", extra,
-              f".tran 20n {periods * PERIOD:.9g} 0 5u", ".control", "run"]
+              f".tran 20n {clocks.number(periods * clocks.PERIOD_PS)} 0 {MAX_STEP}",
+              ".control", "run"]
     for k in range(periods):
-        at = k * PERIOD + PHI2_FALL - HELD_BEFORE
-        lines.append(f"meas tran held{k} find v(vout) at={at:.9g}")
-        lines.append(f"meas tran sum{k} find v(xpga.sum) at={at:.9g}")
+        at = clocks.number(clocks.hold_time(k + 1))
+        lines.append(f"meas tran held{k} find v(vout) at={at}")
+        lines.append(f"meas tran sum{k} find v(xpga.sum) at={at}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-HELD = re.compile(r"^\s*(held|sum)(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 class RunError(Exception):
@@ -106,7 +91,6 @@ def run_deck(folder, text, expected):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.SPICEINIT)
     (folder / "deck.sp").write_text(text)
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True,
                             cwd=folder)
     (folder / "deck.out").write_text(result.stdout + result.stderr)
@@ -144,7 +128,7 @@ def loop_deck(title, netlist_path, corner, enables, phase, binned=False):
     ratio follows as (Tv Ti - 1) / (Tv + Ti + 2), so that neither side's loading
     is lost. A 1 GOhm resistor from sum to fb is the DC path of the summing node.
     """
-    process, vdd, temp, rescap = (CORNERS | CROSSING)[corner]
+    process, vdd, temp, rescap = CONDITIONS[corner]
     high, low = "{vdd}", "0"
     phi1, phi2 = (high, low) if phase == "phi1" else (low, high)
     lines = [f"* {title}", model_lines(process, rescap, binned), f".include {netlist_path}",
@@ -189,9 +173,21 @@ PHI1_CROSSOVER_HZ = 0.3e6
 SHUNT_TAU_S = 0.1e-6
 SHUNT_NODE_F = 50e-15
 
+# A disabled input group's plates must stay still past the gain-1 crossover, or the feedback
+# factor climbs towards that of the enabled groups alone and the crossover moves past the
+# OTA's second pole: the hold switch puts their pole a decade above the crossover
+HOLD_FACTOR = 10.0
+HOLD_TAU_S = 1 / (2 * math.pi * HOLD_FACTOR * GAIN1_CROSSOVER_HZ)
+HOLD_WIDTHS = (1.0, 2.0, 4.0)
+
+# Leakage of the hold nfets of an enabled group, at the leakiest crossing of the gates and
+# the highest plate voltage, that of gain 1 at full swing
+LEAK_CONDITION = ("ff_1v62_85c", ("ff", 1.62, 85, "low"))
+LEAK_PLATE_V = VREF + 0.4
+
 
 class BudgetError(Exception):
-    """The characterised gates cannot be read."""
+    """The characterised gates or the hold runs cannot be read."""
 
 
 def read_gates(path=TGATE_JSON):
@@ -204,7 +200,7 @@ def read_gates(path=TGATE_JSON):
         table = {condition: {cell: {"ron_vref": float(figures[condition][cell]["ron_vref"]),
                                     "ron_max": float(figures[condition][cell]["ron_max"])}
                              for cell in CELLS}
-                 for condition in SIGNOFF_CORNERS + (CROSSING_NAME,)}
+                 for condition in SIGNOFF_CORNERS + (CROSSING_NAME, LEAK_CONDITION[0])}
     except (ValueError, KeyError, TypeError) as error:
         raise BudgetError(f"{path} is garbled: {error!r}") from None
     for condition, cells in table.items():
@@ -225,7 +221,91 @@ def smallest(gates, condition, figure, capacitance, tau, cells=CELLS):
     return cell, count
 
 
-def static_choice(gates):
+def hold_deck(condition):
+    """Return a deck that prints the on-resistance of each candidate hold nfet."""
+    process, vdd, temp, rescap = CONDITIONS[condition]
+    lines = [f"* hold switches at {condition}", model_lines(process, rescap), f".temp {temp:g}",
+             f"Vg g 0 {vdd:g}", "Vd d 0 1m"]
+    names = [f"hold{k}" for k in range(len(HOLD_WIDTHS))]
+    for name, width in zip(names, HOLD_WIDTHS):
+        lines += [f"V{name} d {name} 0",
+                  f"X{name} {name} g 0 0 {netlist.NFET_MODEL} w={width:g} l={HOLD_LENGTH:g}"]
+    lines += [".control", "op"]
+    lines += [f"let r_{name} = 1m / i(v{name})" for name in names]
+    lines += ["print " + " ".join(f"r_{name}" for name in names), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leak_deck():
+    """Return a deck that prints the off-current of the chosen hold nfet from a plate."""
+    name, (process, vdd, temp, rescap) = LEAK_CONDITION
+    width = max(CHOICE.input_hold.values())
+    lines = [f"* hold switch off at {name}", model_lines(process, rescap), f".temp {temp:g}",
+             f"Vplate plate 0 {LEAK_PLATE_V:g}", "Vhold plate hold 0",
+             f"Xhold hold 0 0 0 {netlist.NFET_MODEL} w={width:g} l={HOLD_LENGTH:g}",
+             ".control", "op", "let leak_hold = i(vhold)", "print leak_hold", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def hold_names():
+    return [f"r_hold{k}" for k in range(len(HOLD_WIDTHS))]
+
+
+def read_holds(figures):
+    """Return {condition: {width: ohm}} from the hold runs."""
+    table = {}
+    for condition, values in figures.items():
+        if condition == "leak":
+            continue
+        try:
+            resistances = [float(values[name]) for name in hold_names()]
+        except (KeyError, TypeError, ValueError) as error:
+            raise BudgetError(f"hold run at {condition} is garbled: {error!r}") from None
+        if not all(math.isfinite(r) and r > 0 for r in resistances):
+            raise BudgetError(f"hold run at {condition} gives no on-resistance")
+        table[condition] = dict(zip(HOLD_WIDTHS, resistances))
+    missing = [c for c in CONDITIONS if c not in table]
+    if missing:
+        raise BudgetError(f"no hold run at {', '.join(missing)}")
+    return table
+
+
+def read_leak(figures):
+    """Return the off-current (A) of the hold nfet from the leak run."""
+    try:
+        current = float(figures["leak"]["leak_hold"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"the leak run is missing or garbled: {error!r}") from None
+    if not (math.isfinite(current) and current > 0):
+        raise BudgetError(f"the leak run gives no off-current: {current}")
+    return current
+
+
+def hold_study(folder, progress=print):
+    jobs = [(f"hold {c}", folder / "hold" / c, hold_deck(c), hold_names()) for c in CONDITIONS]
+    jobs.append(("hold leak", folder / "hold" / LEAK_CONDITION[0], leak_deck(), ["leak_hold"]))
+    return {label.split()[1]: figures for label, figures in run_all(jobs, progress).items()}
+
+
+def gated_groups():
+    """Return the input groups that have an enable, so that they can be disabled."""
+    return [g for g, enable in amplifier.INPUT_GROUPS.items() if enable != "vdd"]
+
+
+def choose_hold(holds, capacitance, tau=HOLD_TAU_S):
+    """Return the narrowest hold nfet that keeps the plate's time constant within tau everywhere."""
+    for width in sorted(HOLD_WIDTHS):
+        if all(holds[c][width] * capacitance <= tau for c in holds):
+            return width
+    return None
+
+
+def vref_resistance(gates, choice, condition=CROSSING_NAME):
+    cell, count = choice
+    return gates[condition][cell]["ron_vref"] / count
+
+
+def static_choice(gates, holds):
     """Choose every switch but the reset from the on-resistance budget at the crossing."""
     crossing = CROSSING_NAME
     lag_tau = math.tan(math.radians(FEEDBACK_LAG_DEG)) / (2 * math.pi * GAIN1_CROSSOVER_HZ)
@@ -244,25 +324,37 @@ def static_choice(gates):
         "boost_switch": smallest(gates, worst_signoff, "ron_vref", BOOST_PF * 1e-12, boost_tau,
                                  cells=("tgate_16u",)),
         "shunt": smallest(gates, crossing, "ron_vref", SHUNT_NODE_F, SHUNT_TAU_S),
+        "input_hold": {g: choose_hold(holds, INPUT_UNITS[g] * UNIT_F) for g in gated_groups()},
     }
 
 
-def budget_lines(gates, choice):
-    """Return the on-resistance budget as printed lines."""
-    rows = [("input to vin", choice.input_vin, INPUT_UNITS, "ron_max"),
+def budget_rows(gates, holds, choice):
+    """Return (switch, group, cell, count, R crossing, R ss 85 C, tau crossing, tau ss 85 C)."""
+    rows = []
+    for label, table, units, figure in (
+            ("input to vin", choice.input_vin, INPUT_UNITS, "ron_max"),
             ("input to vref", choice.input_vref, INPUT_UNITS, "ron_vref"),
             ("feedback to output", choice.feedback_out, FEEDBACK_UNITS, "ron_vref"),
-            ("feedback to vref", choice.feedback_vref, FEEDBACK_UNITS, "ron_vref")]
-    lines = [f"{'switch':<20} {'group':<5} {'cell':<10} {'count':>5} {'R crossing':>11} "
-             f"{'R ss 85C':>9} {'tau crossing':>13} {'tau ss 85C':>11}"]
-    for label, table, units, figure in rows:
+            ("feedback to vref", choice.feedback_vref, FEEDBACK_UNITS, "ron_vref")):
         for group, (cell, count) in table.items():
-            capacitance = units[group] * UNIT_F
-            r_cross = gates[CROSSING_NAME][cell][figure] / count
-            r_slow = gates["ss_1v62_85c"][cell][figure] / count
-            lines.append(f"{label:<20} {group:<5} {cell:<10} {count:5d} {r_cross:9.4g} O "
-                         f"{r_slow:7.4g} O {r_cross * capacitance * 1e9:10.3g} ns "
-                         f"{r_slow * capacitance * 1e9:8.3g} ns")
+            resistances = [gates[c][cell][figure] / count for c in (CROSSING_NAME, "ss_1v62_85c")]
+            rows.append((label, group, cell, count, *resistances,
+                         *(r * units[group] * UNIT_F for r in resistances)))
+    for group, width in choice.input_hold.items():
+        resistances = [holds[c][width] for c in (CROSSING_NAME, "ss_1v62_85c")]
+        rows.append(("hold to vss", group, f"nfet {width:g}/{HOLD_LENGTH:g}", 1, *resistances,
+                     *(r * INPUT_UNITS[group] * UNIT_F for r in resistances)))
+    return rows
+
+
+def budget_lines(gates, holds, choice):
+    """Return the on-resistance budget as printed lines."""
+    lines = [f"{'switch':<20} {'group':<5} {'cell':<12} {'count':>5} {'R crossing':>11} "
+             f"{'R ss 85C':>9} {'tau crossing':>13} {'tau ss 85C':>11}"]
+    for label, group, cell, count, r_cross, r_slow, t_cross, t_slow in budget_rows(
+            gates, holds, choice):
+        lines.append(f"{label:<20} {group:<5} {cell:<12} {count:5d} {r_cross:9.4g} O "
+                     f"{r_slow:7.4g} O {t_cross * 1e9:10.3g} ns {t_slow * 1e9:8.3g} ns")
     return lines
 
 
@@ -349,8 +441,22 @@ def design_key(units, reset_out):
     return f"{units} {reset_out[0]}x{reset_out[1]}"
 
 
-def loop_study(folder, reset, designs, corners=SIGNOFF_CORNERS, binned=False, progress=print):
-    """Run the phi1 loop at gains 1 and 64 and the phi2 loop at gain 1 for each design.
+def study_cases():
+    """Return the loop cases of the study: phi1 at gains 1 and 64, phi2 at gain 1."""
+    return [("phi1", e) for e in PHI1_EXPONENTS] + [("phi2", 0)]
+
+
+def every_gain():
+    return [(phase, e) for phase in ("phi1", "phi2") for e in sorted(amplifier.ENABLES)]
+
+
+def loop_label(key, corner, phase, e, binned=False):
+    return f"loop {key} {corner} {phase} gain {2 ** e}{' binned' if binned else ''}"
+
+
+def loop_study(folder, reset, designs, corners=SIGNOFF_CORNERS, binned=False, cases=None,
+               progress=print):
+    """Run the loop cases of each design, by default those of study_cases.
 
     A design is (tail units in phi1, output-side reset gates).
     """
@@ -360,10 +466,9 @@ def loop_study(folder, reset, designs, corners=SIGNOFF_CORNERS, binned=False, pr
         name = key.replace(" ", "_")
         choice = replace(CHOICE, reset=reset, reset_out=reset_out)
         path = write_variant(folder / f"loop_{name}", choice, phi1_units=units, loop=True)
-        cases = [("phi1", e) for e in PHI1_EXPONENTS] + [("phi2", 0)]
         for corner in corners:
-            for phase, e in cases:
-                label = f"loop {key} {corner} {phase} gain {2 ** e}{' binned' if binned else ''}"
+            for phase, e in cases or study_cases():
+                label = loop_label(key, corner, phase, e, binned)
                 deck = loop_deck(label, path, corner, amplifier.ENABLES[e], phase, binned)
                 jobs.append((label, folder / f"loop_{name}{'_binned' if binned else ''}"
                              / f"{corner}_{phase}_e{e}", deck, ["pm_deg", "ugf_hz", "sum_dc"]))
@@ -416,18 +521,84 @@ def final_study(folder, choice, units, progress=print):
     return run_all(jobs, progress)
 
 
-def _stored(path, times=None):
-    """Read a stored study and, from its printout beside it, the time it took."""
+# Sign-off benches at the crossings
+
+SIGNOFF_CONFIG = "signoff/pga.toml"
+SIGNOFF_BENCHES = ("clocked", "loop")
+GAINS = tuple(sorted(amplifier.GAINS.values()))
+CLOCKED_FIGURES = ([f"{kind}_g{g}" for g in GAINS
+                    for kind in ("error_pct", "offset_mv", "hold_move_mv", "idd_ua")]
+                   + ["settle_us_rise", "settle_us_fall"])
+POST_LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
+
+
+def signoff_command(crossing, out):
+    corner, at = CROSSING_RUNS[crossing]
+    return ["signoff", "sim", SIGNOFF_CONFIG, *SIGNOFF_BENCHES, "--schematic", "--corner", corner,
+            "--at", at, "--samples", "0", "-j", "2", "--out", str(out)]
+
+
+def read_post(path, names):
+    """Return {name: value} of the named figures in one post log, each printed once."""
     if not path.is_file():
-        raise BudgetError(f"{path} is missing: run without --reuse")
-    printout = path.with_suffix(".out")
-    match = re.search(r"^wall ([0-9.]+) cpu ([0-9.]+)$", printout.read_text(), re.M) \
-        if printout.is_file() else None
-    if match is None:
-        raise BudgetError(f"{printout} gives no time for {path.name}")
-    if times is not None:
-        times[f"{path.stem} (stored)"] = (float(match.group(1)), float(match.group(2)))
-    return json.loads(path.read_text())
+        raise RunError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = POST_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, number = match.groups()
+        if name in values:
+            raise RunError(f"{path}: {name} printed twice")
+        try:
+            values[name] = float(number)
+        except ValueError:
+            raise RunError(f"{path}: not a number: {line.strip()}") from None
+        if not math.isfinite(values[name]):
+            raise RunError(f"{path}: not a finite figure: {line.strip()}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RunError(f"{path}: no {', '.join(missing[:4])}")
+    return values
+
+
+def one_run(folder, bench):
+    """Return the only run folder of a bench in a signoff sim output folder."""
+    runs = sorted((folder / "spec" / bench).glob("*/run.log"))
+    if len(runs) != 1:
+        raise RunError(f"{folder}: {len(runs)} runs of {bench}, not one")
+    return runs[0].parent
+
+
+def signoff_crossing(folder, crossing, progress=print):
+    """Run the clocked and loop benches on the schematic at one crossing and read their figures.
+
+    signoff sim exits non-zero while the THD row is unmeasured, so its status is not read.
+    Each bench's figures are taken from its post script's log, and the loop's states from its
+    run log through the post script's own reader.
+    """
+    out = folder / f"signoff_{crossing}"
+    command = signoff_command(crossing, out)
+    progress(" ".join(command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"signoff_{crossing}.out").write_text(result.stdout + result.stderr)
+    clocked = read_post(one_run(out, "clocked") / "post.log", CLOCKED_FIGURES)
+    run = one_run(out, "loop")
+    try:
+        values = loop_measure.parse((run / "run.log").read_text())
+        margins = loop_measure.margins(values)
+    except (OSError, loop_measure.BenchError) as error:
+        raise RunError(f"{run}: {error}") from None
+    if not (run / "post.log").is_file() or "pm_deg" not in (run / "post.log").read_text():
+        raise RunError(f"{run}: the post script gave no pm_deg")
+    loop = {state: {"pm_deg": margins[state], "ugf_hz": values[f"ugf_{state}_hz"]}
+            for state in loop_measure.STATES}
+    progress(f"  {crossing}: " + ", ".join(f"{k} {v:.4g}" for k, v in clocked.items())
+             + ", " + ", ".join(f"pm {state} {v['pm_deg']:.1f}" for state, v in loop.items()),
+             flush=True)
+    shown = os.path.relpath(out) if out.is_relative_to(pathlib.Path.cwd()) else out
+    return {"command": " ".join(signoff_command(crossing, shown)),
+            "clocked": clocked, "loop": loop}
 
 
 def main(argv=None):
@@ -439,41 +610,56 @@ def main(argv=None):
     parser.add_argument("--out", default=str(RUN_FOLDER))
     parser.add_argument("--rst", help="write the generated doc section here")
     parser.add_argument("--reuse", action="store_true",
-                        help="read the reset and loop studies from reset.json and loop.json "
-                             "in the run folder instead of running them")
+                        help="read every study from switches.json in the run folder instead of "
+                             "running it")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    stored_path = folder / "switches.json"
+    if args.reuse and not stored_path.is_file():
+        print(f"switches: {stored_path} is missing: run without --reuse")
+        return 1
+    stored = json.loads(stored_path.read_text()) if args.reuse else {}
     record = {}
-    times = {}
 
+    # Keep each study in the record as it ends, so that --reuse can take up a broken run
     def timed(name, work):
+        if name in stored:
+            print(f"{name}: read from {stored_path}", flush=True)
+            record[name] = stored[name]
+            return stored[name]
         start, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
         result = work()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        times[name] = (time.time() - start, after.ru_utime + after.ru_stime
-                       - before.ru_utime - before.ru_stime)
-        print(f"{name}: {times[name][0]:.0f} s wall, {times[name][1]:.0f} s CPU", flush=True)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"{name}: {time.time() - start:.0f} s wall, {cpu:.0f} s CPU", flush=True)
+        record[name] = result
+        stored_path.write_text(json.dumps(record, indent=1))
         return result
 
     # Budget the static switches at the crossing
     try:
         gates = read_gates(args.gates)
-    except BudgetError as error:
+        figures = timed("hold", lambda: hold_study(folder))
+        holds = read_holds(figures)
+        read_leak(figures)
+    except (BudgetError, RunError) as error:
         print(f"switches: {error}")
         return 1
-    static = static_choice(gates)
+    static = static_choice(gates, holds)
     print("On-resistance budget at the slow-cold crossing (ss, 1.62 V, -40 C)")
-    print("\n".join(budget_lines(gates, CHOICE)))
+    print("\n".join(budget_lines(gates, holds, CHOICE)))
     mismatch = [k for k, v in static.items() if getattr(CHOICE, k) != v]
     if mismatch:
-        print(f"switches: the committed sizes differ from the budget in {', '.join(mismatch)}")
+        print(f"switches: the committed sizes differ from the budget in {', '.join(mismatch)}: "
+              + ", ".join(f"{k} {static[k]}" for k in mismatch))
         return 1
 
     # Size the reset from its charge at every corner
     print("Reset candidates, held output offset with vin at vref")
-    reset = (_stored(folder / "reset.json", times) if args.reuse
-             else timed("reset", lambda: reset_study(folder)))
+    reset = timed("reset", lambda: reset_study(folder))
+    reset = {cell: {corner: {int(g): v for g, v in table.items()}
+                    for corner, table in corners.items()} for cell, corners in reset.items()}
     chosen = choose_reset(reset)
     record["reset"] = reset
     record["reset_choice"] = chosen
@@ -484,10 +670,8 @@ def main(argv=None):
 
     # Stabilise the phi1 loop around it
     designs = design_candidates()
-    loops = (_stored(folder / "loop.json", times) if args.reuse
-             else timed("loop", lambda: loop_study(folder, CHOICE.reset, designs)))
+    loops = timed("loop", lambda: loop_study(folder, CHOICE.reset, designs))
     chosen_design = choose_phi1_design(loops, designs)
-    record["loop"] = loops
     if chosen_design is None:
         print("switches: no design keeps the phi1 margin at every corner")
         return 1
@@ -500,18 +684,22 @@ def main(argv=None):
               f"{CHOICE.reset_out}) is not the study's")
         return 1
 
-    # Check the chosen design's offsets and its loop at the crossing
-    record["final"] = timed("final", lambda: final_study(folder, CHOICE, units))
-    crossing = {}
-    for binned in (False, True):
-        crossing.update(timed(f"crossing{' binned' if binned else ''}", lambda: loop_study(
-            folder, CHOICE.reset, [(units, reset_out)], corners=(CROSSING_NAME,),
-            binned=binned)))
-    record["crossing"] = crossing
-    record["times"] = times
-    (folder / "switches.json").write_text(json.dumps(record, indent=1))
+    # Check the chosen design's offsets, then run it at the crossings
+    design = [(units, reset_out)]
+    timed("final", lambda: final_study(folder, CHOICE, units))
+    timed("crossing", lambda: loop_study(folder, CHOICE.reset, design,
+                                         corners=tuple(CROSSINGS), cases=every_gain()))
+    timed("crossing_binned", lambda: loop_study(folder, CHOICE.reset, design,
+                                                corners=(CROSSING_NAME,), binned=True))
+    try:
+        timed("signoff", lambda: {crossing: signoff_crossing(folder, crossing)
+                                  for crossing in CROSSINGS})
+    except RunError as error:
+        print(f"switches: {error}")
+        return 1
+    stored_path.write_text(json.dumps(record, indent=1))
     if args.rst:
-        pathlib.Path(args.rst).write_text(render(record, gates))
+        pathlib.Path(args.rst).write_text(render(record, gates, holds))
         print(f"wrote {args.rst}")
     return 0
 
@@ -519,6 +707,11 @@ def main(argv=None):
 # Generated doc section
 
 COMMAND = "python -m cesura.sizing.switches --rst doc/amplifier.rst"
+
+# Limits of the specification's rows, design targets at the crossings
+TARGETS = {"gain error (%)": "±2", "settling (µs)": "≤ 15", "supply current (µA)": "≤ 30",
+           "offset (mV)": "±20", "hold move (mV)": "±0.4",
+           "phase margin, phi2 gain 1 (°)": "≥ 55", "phase margin, phi1 gain 1 (°)": "≥ 55"}
 
 
 def _table(header, rows):
@@ -529,27 +722,64 @@ def _table(header, rows):
     return "\n".join(lines + [rule, ""])
 
 
-def _loop_row(results, prefix, corners):
-    return [f"{results[f'{prefix} {c}'.replace('CORNER', c)]['pm_deg']:.1f}" for c in corners]
+def worst(values):
+    """Return the value of largest magnitude; of two equal magnitudes, the positive one."""
+    return max(values, key=lambda v: (abs(v), v))
 
 
-def render(record, gates):
+def crossing_rows(signoff):
+    """Return the rows of the sign-off benches at the crossings: figure, one column each, target."""
+    def column(figures, kind):
+        clocked, loop = figures["clocked"], figures["loop"]
+        if kind == "gain error (%)":
+            return f"{worst([clocked[f'error_pct_g{g}'] for g in GAINS]):+.3f}"
+        if kind == "settling (µs)":
+            return f"{max(clocked['settle_us_rise'], clocked['settle_us_fall']):.2f}"
+        if kind == "supply current (µA)":
+            return f"{max(clocked[f'idd_ua_g{g}'] for g in GAINS):.2f}"
+        if kind == "offset (mV)":
+            return f"{worst([clocked[f'offset_mv_g{g}'] for g in GAINS]):+.2f}"
+        if kind == "hold move (mV)":
+            return f"{worst([clocked[f'hold_move_mv_g{g}'] for g in GAINS]):+.4f}"
+        state = "phi2_g1" if "phi2" in kind else "phi1"
+        return f"{loop[state]['pm_deg']:.1f}"
+
+    return [[kind] + [column(signoff[c], kind) for c in CROSSINGS] + [target]
+            for kind, target in TARGETS.items()]
+
+
+def render(record, gates, holds):
+    leak = read_leak(record["hold"])
+    leak_drop = leak * vref_resistance(gates, CHOICE.input_vref["cb"], LEAK_CONDITION[0])
     units = record["phi1_units"]
     reset_out = tuple(record["reset_out"])
     reset = record["reset_choice"]
     corners = list(SIGNOFF_CORNERS)
+    key = design_key(units, reset_out)
     out = [f".. Generated by cesura.sizing.switches ({COMMAND}); do not edit.", "",
            "Amplifier switches and phi1 loop", "=" * 32, ""]
-    out += ["The switches of cesura_pga are transmission gates of the library. Every switch "
-            "but the reset is sized from the on-resistance budget at the slow-cold crossing "
-            "(ss, 1.62 V, -40 °C) below. The reset T-switch is sized first from its charge, "
-            "and the phi1 loop is then made stable around it by the output side of the "
-            "T-switch and, if needed, the tail current of phi1. "
-            "Every figure comes from the run named in its section, on the schematic with "
-            "the combined models unless stated.", ""]
-    out += ["Each input group's bottom plate is on vin only while phi2 and its enable are "
-            "high (a local NAND and inverter drive its two gates) and on vref otherwise. "
-            "Each feedback group's bottom plate is on the output while its enable is high and "
+    out += ["The switches of cesura_pga are transmission gates of the library and, for the "
+            "disabled input groups, nfets to vss. Every switch but the reset is sized from the "
+            "on-resistance budget at the slow-cold crossing (ss, 1.62 V, -40 °C) below. The "
+            "reset T-switch is sized first from its charge, and the phi1 loop is then made "
+            "stable around it by the output side of the T-switch and, if needed, the tail "
+            "current of phi1. Every figure comes from the run named in its section, on the "
+            "schematic with the combined models unless stated. The study's own runs are in "
+            "build/study/switches, one folder each, on the port clock of cesura.pga.clocks.", ""]
+    out += ["While its group is enabled, an input plate is on vin from phi2's rise until "
+            "phi1 rises and on vref otherwise. A set-reset latch of two NOR gates, set by "
+            "phi2 and cleared by phi1, holds phi2 for the input switches, and a NAND and an "
+            "inverter drive each switch from the latch and the group's enable. The plates "
+            "are therefore still on vref through the non-overlap after phi1 falls, so the "
+            "reset opens with them at vref, and still on vin through the non-overlap after "
+            "phi2 falls, while the output is sampled. The vref switch opens before the vin "
+            "switch closes, and the vin switch opens before the vref switch closes.", ""]
+    out += ["A disabled input group's plates are held on vss in both phases by a short nfet "
+            "whose gate is the enable's complement, and its vin and vref switches are open. "
+            "vss is a fixed potential, so a disabled group carries no signal or offset charge. "
+            "Its charge is its capacitance times the summing node's voltage in both phases, as "
+            "it was on vref. The hold nfet switches only with the enable, inside phi1.", ""]
+    out += ["Each feedback group's bottom plate is on the output while its enable is high and "
             "on vref while it is low, in both phases. The reset is a T-switch of two gates "
             "closed in phi1, whose middle node is held on vref by a third gate from the "
             "complement of phi1. The boost capacitor's bottom plates are on the output, and "
@@ -561,29 +791,43 @@ def render(record, gates):
     out += [_table(["e", "Gain"] + list(ENABLE_ORDER),
                    [[e, amplifier.GAINS[e]] + [amplifier.ENABLES[e][port] for port in ENABLE_ORDER]
                     for e in sorted(amplifier.ENABLES)])]
+
     out += ["On-resistance budget", "-" * 20, "",
             "The input switches to vin must settle their group within "
             f"{INPUT_TAU_S * 1e6:g} µs (worst on-resistance from 0 V to vdd), the switches to "
             f"vref within {VREF_TAU_S * 1e6:.3g} µs, and every feedback switch must keep its "
             f"lag at the gain-1 crossover ({GAIN1_CROSSOVER_HZ / 1e6:g} MHz) within "
-            f"{FEEDBACK_LAG_DEG:g}°. Resistances are from make characterise (extracted "
-            "gates).", ""]
+            f"{FEEDBACK_LAG_DEG:g}°.", "",
+            "A disabled input group's plates must stay still past the gain-1 crossover. "
+            "Otherwise the feedback factor at gain 1 climbs from 32/164 towards that of the "
+            "enabled groups alone, and the crossover moves past the OTA's second pole. The "
+            "vref gates cannot hold them at the crossing, where two tgate_1u are "
+            f"{vref_resistance(gates, CHOICE.input_vref['cb']) / 1e3:.0f} kΩ at mid-rail. The "
+            "hold nfet, whose gate is at vdd, must keep the plate's time constant within "
+            f"{HOLD_TAU_S * 1e9:.2f} ns at every sign-off corner and crossing, a pole "
+            f"{HOLD_FACTOR:g} times the crossover.", "",
+            "In phi1 the held plates load the summing node behind the reset's summing side, "
+            f"which is {gates[CROSSING_NAME][CHOICE.reset[0]]['ron_vref'] / 1e3:.0f} kΩ at the "
+            "crossing, so the phi1 loop keeps less margin there at the gains that disable "
+            "groups (The crossings, below). A hold that is weaker in phi1 would keep that "
+            "margin, but the open switches of a disabled group leak into its plate across the "
+            "0.9 V between vref and vss. A weak hold turns that current into a plate voltage "
+            "that differs between the phases, and so into an offset that grows with the gain.",
+            "",
+            f"When its group is enabled, the hold nfet is off. From a plate at "
+            f"{LEAK_PLATE_V:g} V at ff, 1.62 V and 85 °C it leaks {leak * 1e12:.3g} pA (hold "
+            f"run {LEAK_CONDITION[0]}), which the group's vref gates carry with "
+            f"{leak_drop * 1e6:.2g} µV across.", "",
+            "The gates' resistances are from make characterise (extracted gates). The nfets' "
+            "are from the hold runs of this study (build/study/switches/hold, schematic "
+            "devices with the gate at vdd and 1 mV across).", ""]
     header = ["Switch", "Group", "Cell", "Count", "R crossing (Ω)", "R ss 85 °C (Ω)",
               "τ crossing (ns)", "τ ss 85 °C (ns)"]
-    table_rows = []
-    for label, table, group_units, figure in (
-            ("input to vin", CHOICE.input_vin, INPUT_UNITS, "ron_max"),
-            ("input to vref", CHOICE.input_vref, INPUT_UNITS, "ron_vref"),
-            ("feedback to output", CHOICE.feedback_out, FEEDBACK_UNITS, "ron_vref"),
-            ("feedback to vref", CHOICE.feedback_vref, FEEDBACK_UNITS, "ron_vref")):
-        for group, (cell, count) in table.items():
-            capacitance = group_units[group] * UNIT_F
-            r_cross = gates[CROSSING_NAME][cell][figure] / count
-            r_slow = gates["ss_1v62_85c"][cell][figure] / count
-            table_rows.append([label, group, cell, count, f"{r_cross:.4g}", f"{r_slow:.4g}",
-                               f"{r_cross * capacitance * 1e9:.3g}",
-                               f"{r_slow * capacitance * 1e9:.3g}"])
-    out += [_table(header, table_rows)]
+    rows = [[label, group, cell, count, f"{r_cross:.4g}", f"{r_slow:.4g}",
+             f"{t_cross * 1e9:.3g}", f"{t_slow * 1e9:.3g}"]
+            for label, group, cell, count, r_cross, r_slow, t_cross, t_slow
+            in budget_rows(gates, holds, CHOICE)]
+    out += [_table(header, rows)]
     out += [f"The boost capacitor ({CHOICE.boost_units} units of 7 µm, "
             f"{CHOICE.boost_units * UNIT_F * 1e12:.2f} pF) is switched to o1 by "
             f"{CHOICE.boost_switch[1]} {CHOICE.boost_switch[0]}, and the middle node of the "
@@ -592,64 +836,80 @@ def render(record, gates):
     out += ["Reset charge", "-" * 12, "",
             "Each candidate is one gate per side of the T-switch. The table gives the held "
             "output's offset from vref with vin at vref at the end of the second period, with "
-            "the full tail current in both phases (PWL clocks with 5 points per 2 ns edge, "
-            "gmin 1e-15 S, gear, 5 µs largest step). The widest candidate within ±20 mV at "
-            f"every corner and gain is chosen: {reset}.", ""]
+            "the full tail current in both phases (gmin 1e-15 S, gear, "
+            f"{MAX_STEP[:-1]} µs largest step; runs in reset_CELL). The widest candidate "
+            f"within ±{OFFSET_LIMIT_V * 1e3:g} mV at every corner and gain is chosen: "
+            f"{reset}.", ""]
     rows = []
     for cell, table in record["reset"].items():
-        for gain in (1, 16, 64):
-            rows.append([cell, gain] + [f"{table[c][str(gain)] * 1e3:+.1f}"
-                                        if str(gain) in table[c] else
-                                        f"{table[c][gain] * 1e3:+.1f}" for c in corners])
+        for gain in (2 ** e for e in OFFSET_EXPONENTS):
+            rows.append([cell, gain] + [f"{table[c][gain] * 1e3:+.1f}" for c in corners])
     out += [_table(["Reset", "Gain"] + [f"{c} (mV)" for c in corners], rows)]
 
     out += ["Phi1 loop", "-" * 9, "",
             "The loop is broken between ota and fb of cesura_pga_lg by a probe source and "
             "read by a voltage and a current injection with .option klu, with a 1 GΩ DC path "
-            "from sum to fb. The boost capacitor's output plate is on ota, since it "
-            "compensates the OTA, so the probe cuts only the phi1 loop. The table gives the "
-            "phase margin (°) for each number of tail units left on in phi1 (of "
-            f"{UNITS_FULL}) and each output side of the T-switch. The design with the most "
-            f"units, then the narrowest output side, that keeps {MARGIN_DEG:g}° at every "
-            f"corner is chosen: {units} units and {reset_out[1]} {reset_out[0]}.", ""]
+            "from sum to fb (runs in loop_UNITS_CELLxCOUNT). The boost capacitor's output "
+            "plate is on ota, since it compensates the OTA, so the probe cuts only the phi1 "
+            "loop. The table gives the phase margin (°) for each number of tail units left on "
+            f"in phi1 (of {UNITS_FULL}) and each output side of the T-switch. The design with "
+            f"the most units, then the narrowest output side, that keeps {MARGIN_DEG:g}° at "
+            f"every corner is chosen: {units} units and {reset_out[1]} {reset_out[0]}.", ""]
     rows = []
     for tail, reset_side in design_candidates():
-        key = design_key(tail, reset_side)
-        for phase, gain in (("phi1", 1), ("phi1", 64), ("phi2", 1)):
-            rows.append([tail, f"{reset_side[1]} {reset_side[0]}", f"{phase}, gain {gain}"] +
-                        [f"{record['loop'][f'loop {key} {c} {phase} gain {gain}']['pm_deg']:.1f}"
+        for phase, e in study_cases():
+            label = loop_label(design_key(tail, reset_side), "CORNER", phase, e)
+            rows.append([tail, f"{reset_side[1]} {reset_side[0]}", f"{phase}, gain {2 ** e}"] +
+                        [f"{record['loop'][label.replace('CORNER', c)]['pm_deg']:.1f}"
                          for c in corners])
     out += [_table(["Tail units", "Output side", "Loop"] + corners, rows)]
+
+    out += ["The crossings", "-" * 13, "",
+            "The chosen design is run on the schematic at the two crossings, ss at 1.62 V and "
+            "-40 °C (ss_1v62_n40c) and ff at 1.98 V and 85 °C (ff_1v98_85c). Their limits are "
+            "design targets. The sign-off benches clocked and loop ran with these commands, "
+            "and the table gives the worst figure of each row over the gains (the loop "
+            "bench's phi2 state is at gain 1):", ""]
+    out += [f"- ``{record['signoff'][c]['command']}``" for c in CROSSINGS] + [""]
+    out += [_table(["Figure"] + list(CROSSINGS) + ["Target"], crossing_rows(record["signoff"]))]
+    out += ["The study's loop runs give every gain in both phases at the crossings "
+            f"(runs in loop_{key.replace(' ', '_')}). The phase margin (°) and crossover (kHz):",
+            ""]
     rows = []
-    for key, results in (("combined", record["crossing"]),):
-        for label, figures in results.items():
-            rows.append([label.replace(f"loop {design_key(units, reset_out)} ", ""),
-                         f"{figures['pm_deg']:.1f}",
-                         f"{figures['ugf_hz'] / 1e3:.0f}"])
-    out += ["At the slow-cold crossing, with the combined and the binned models:", "",
-            _table(["Run", "Margin (°)", "Crossover (kHz)"], rows)]
+    for phase, e in every_gain():
+        rows.append([f"{phase}, gain {2 ** e}"] + [
+            f"{record['crossing'][loop_label(key, c, phase, e)][figure] / scale:.{digits}f}"
+            for c in CROSSINGS for figure, scale, digits in (("pm_deg", 1, 1), ("ugf_hz", 1e3, 0))])
+    out += [_table(["Loop"] + [f"{c} {what}" for c in CROSSINGS for what in ("(°)", "(kHz)")],
+                   rows)]
+    out += ["With the binned models of the kit (sky130.lib.spice, which has no separate "
+            "resistor and capacitor corners) at the slow-cold crossing (runs in "
+            f"loop_{key.replace(' ', '_')}_binned):", ""]
+    rows = []
+    for phase, e in study_cases():
+        figures = record["crossing_binned"][loop_label(key, CROSSING_NAME, phase, e, True)]
+        rows.append([f"{phase}, gain {2 ** e}", f"{figures['pm_deg']:.1f}",
+                     f"{figures['ugf_hz'] / 1e3:.0f}"])
+    out += [_table(["Loop", "Margin (°)", "Crossover (kHz)"], rows)]
 
     out += ["Offsets of the chosen design", "-" * 28, "",
             "Held output offset with vin at vref (mV), with the reset and phi1 tail chosen "
-            "above:", ""]
+            "above (runs in final):", ""]
     rows = [[gain] + [f"{(record['final'][f'final {c} gain {gain}']['held1'] - VREF) * 1e3:+.1f}"
-                      for c in corners] for gain in (1, 16, 64)]
+                      for c in corners] for gain in (2 ** e for e in OFFSET_EXPONENTS)]
     out += [_table(["Gain"] + corners, rows)]
     out += ["A forced mismatch (one device 10 % wider) at tt, with the tail units of phi1 "
-            "chosen above and with the full tail (mV). The offset moves by about the same "
-            "at both gains, as Vos does, when phi1 keeps the tail of phi2:", ""]
+            "chosen above and with the full tail (mV; runs in mismatch_DEVICE_UNITS). The "
+            "offset moves by about the same at both gains, as Vos does, when phi1 keeps the "
+            "tail of phi2:", ""]
     rows = []
     for label in MISMATCH:
-        key = label.replace(" ", "_")
+        name = label.replace(" ", "_")
         for tail in sorted({units, UNITS_FULL}):
-            rows.append([label, tail] + [
-                f"{(record['final'][f'mismatch {key} {tail} gain {g}']['held1'] - VREF) * 1e3:+.1f}"
-                for g in (1, 64)])
+            held = [record["final"][f"mismatch {name} {tail} gain {g}"]["held1"] for g in (1, 64)]
+            rows.append([label, tail] + [f"{(v - VREF) * 1e3:+.1f}" for v in held])
     out += [_table(["Mismatch", "Tail units in phi1", "Gain 1", "Gain 64"], rows)]
-    out += ["CPU time", "-" * 8, "",
-            _table(["Runs", "Wall (s)", "CPU (s)"],
-                   [[k, f"{w:.0f}", f"{c:.0f}"] for k, (w, c) in record["times"].items()])]
-    return "\n".join(out)
+    return "\n".join(out).rstrip("\n") + "\n"
 
 
 if __name__ == "__main__":

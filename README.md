@@ -20,7 +20,7 @@ sign-off configuration after extraction.
 | `diff_pair_n_2u`, `_4u`, `_12u` | interdigitated nfet_01v8 pair of 2/0.5 µm, 4/0.15 µm and 12/1 µm a side, in the unit order abba (abbaabba for the 12 µm pair), with a dummy finger at each end, in a p-tap guard ring on `vss`; the 12/1 µm pair is the amplifier's input pair | `d_a`, `d_b`, `g_a`, `g_b`, `s`, `vss` |
 | `mirror_n_1to1`, `_1to2`, `_1to4` | nfet_01v8 current mirror of ratio 1:1, 1:2 and 1:4 from unit fingers of 2/1 µm, with the reference (r) diode-connected, in the unit orders roor, oro and ooroo, with a dummy finger at each end, in a p-tap guard ring on `vss` | `d_ref`, `d_out`, `vss` |
 | `cesura_ota` | the amplifier's two-stage Miller OTA, sized by gm/ID in code (cesura/sizing/ota.py); netlist only, no layout yet | `vdd`, `vss`, `inp`, `inn`, `out`, `ibias` (1 µA sunk), `o1` (first-stage output, for the boost capacitor) |
-| `cesura_pga` | the controlled-gain amplifier: `cesura_ota`, `cap_array_pga_7u` (dummy ring on `vss`), the input and feedback switches with their local NAND and inverter drivers, the reset T-switch (one tgate_4u on the summing node's side, two tgate_16u on the output's side, a tgate_1u shunt to vref) and the 14.5 pF boost capacitor; netlist only (cesura/pga/amplifier.py, sizes from cesura/pga/sizes.py, which `make switches` checks against its budget and studies) | `vdd`, `vss`, `vin`, `vref`, `vout`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
+| `cesura_pga` | the controlled-gain amplifier: `cesura_ota`, `cap_array_pga_7u` (dummy ring on `vss`), the input and feedback switches with their local latch, NAND and inverter drivers, the nfets that hold a disabled input group on `vss`, the reset T-switch (one tgate_4u on the summing node's side, two tgate_16u on the output's side, a tgate_1u shunt to vref) and the 14.5 pF boost capacitor; netlist only (cesura/pga/amplifier.py, sizes from cesura/pga/sizes.py, which `make switches` checks against its budget and studies) | `vdd`, `vss`, `vin`, `vref`, `vout`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
 | `cesura_pga_lg` | the loop-gain variant of `cesura_pga` from the same generator: the OTA output (`ota`, with the boost capacitor's output plate) and the feedback side (`fb`: feedback switches and the reset's output end) are apart, and the summing node is a pin | `vdd`, `vss`, `vin`, `vref`, `ota`, `fb`, `sum`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
 | `tgate_1u`, `tgate_4u`, `tgate_16u` | transmission gate of 1/2 µm, 4/8 µm and 16/32 µm (nfet/pfet width, L = 0.15 µm) with its own inverter; the 16/32 µm gate is the PGA's switch | `a`, `b`, `en`, `vdd`, `vss` |
 
@@ -59,7 +59,7 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 | `make test` | the budgets, the same build, the geometric checks, the ring_gap check, the whole `signoff run signoff/primitives.toml` and `signoff run signoff/pga.toml`, the offset check on the amplifier's clocked runs and every test, some of which read their figures or the committed results; this is the CI command |
 | `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
-| `make switches` | from the committed tgate result, prints the switches' on-resistance budget at the slow-cold crossing, runs the reset-charge and phi1-loop studies of the amplifier (three ngspice runs at a time in build/study/switches) and writes doc/amplifier.rst |
+| `make switches` | from the committed tgate result and its own runs of the hold nfets, prints the switches' on-resistance budget at the slow-cold crossing, runs the reset-charge and phi1-loop studies of the amplifier (three ngspice runs at a time in build/study/switches), runs the chosen design's loop at both crossings and the `clocked` and `loop` benches there with `signoff sim`, prints each study's run time and writes doc/amplifier.rst |
 | `make tables` | regenerates the gm/ID tables into build/sizing/tables |
 | `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes doc/results/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes doc/results/mismatch.json, runs 40 mismatch samples of the `caparray` bench and writes doc/results/capmismatch.json, runs the OTA's benches on its schematic and writes doc/results/ota.json, then runs the amplifier's reset-offset bench at the five corners and over 40 samples and writes doc/results/reset_offset.json, and compares the clocked bench with finer settings, KLU and the budgets and writes doc/results/benchcheck.json |
 
@@ -280,6 +280,29 @@ with `signoff sim --schematic` at the five corners and at the slow-cold crossing
 `make doc` writes the page Two-stage Miller OTA. `signoff run signoff/pga.toml` ends in `SIGNOFF OPEN`
 until the amplifier's own benches and layout exist.
 
+### The amplifier's ports
+
+`cesura_pga` samples `vin` against `vref` in phi1 and amplifies it in phi2, so that
+vout = vref − G·(vin − vref) with the gain G that the enables select (doc/amplifier.rst
+lists them). `vout` is valid from the settling time after phi2 rises until phi1 rises.
+An enabled input group's plates stay on `vin` from phi2's rise until phi1 rises, so the
+output holds through the non-overlap after phi2 falls and can be sampled on phi2's falling
+edge.
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd` | supply | 1.8 V supply, 1.62 V to 1.98 V |
+| `vss` | supply | ground; the disabled input groups' plates and the array's dummy ring sit on it |
+| `vin` | input | the input, around `vref` |
+| `vref` | input | 0.9 V reference; the input plates sit on it in phi1, and the output is reset to it |
+| `vout` | output | the held output, valid from the settling time after phi2 rises until phi1 rises |
+| `ibias` | input | 1 µA bias current into the block |
+| `phi1` | input | reset phase, active high; the reset closes and the input plates go to `vref` when it rises |
+| `phi2` | input | amplification phase, active high, never high together with `phi1`; the input plates go to `vin` when it rises |
+| `ein0` | input | input enable of CB (gains 32 and 64); changes only while `phi1` is high |
+| `ein1` | input | input enable of CC and CD (gain 64); changes only while `phi1` is high |
+| `efb0` … `efb4` | input | feedback enables of CF8, CF4, CF2, CF1a and CF1b; change only while `phi1` is high |
+
 ### The amplifier's transient benches
 
 One transient bench, `clocked`, gives the gain error, settling and supply current of
@@ -296,7 +319,7 @@ after the first gives them its own schedule with `alter`.
 
 | Analysis | Periods | Largest step | Prints | Rows |
 |---|---|---|---|---|
-| gain steps | 14 | 2 µs | for each gain, the slope of the held output between vin = vref − 0.4 V/G and vref + 0.4 V/G against −G, as `error_pct` (seven lines) and `error_pct_gG`, with `slope_gG` and `offset_mv_gG`; the move of the held output from phi2's fall to 1 ns before phi1 rises, the larger of the gain's two periods, as `hold_move_mv_gG`; the vdd current, the 1 µA bias included, over the second period of each gain, as `idd_ua` (seven lines) and `idd_ua_gG` | `gain_error`, `supply_current` |
+| gain steps | 14 | 2 µs | for each gain, the slope of the held output between vin = vref − 0.4 V/G and vref + 0.4 V/G against −G, as `error_pct` (seven lines) and `error_pct_gG`, with `slope_gG` and `offset_mv_gG`; the move of the held output from phi2's fall to 1 ns before phi1 rises, the larger of the gain's two periods, as `hold_move_mv_gG`, which fails the run beyond ±0.4 mV; the vdd current, the 1 µA bias included, over the second period of each gain, as `idd_ua` (seven lines) and `idd_ua_gG` | `gain_error`, `supply_current` |
 | settling step | 2 | 1 µs, and a time point every 500 ns in phi2 | at gain 64, a step to vref + 0.4 V and one to vref − 0.4 V, each timed from the phi2 rising edge to the last entry into a band of 0.1 % of the step around the value at the end of phi2, as `settle_us` (two lines), `settle_us_rise` and `settle_us_fall`, with each step (`step_mv_rise`, `step_mv_fall`) | `settling` |
 
 The bench was compared once at tt on the schematic with the three benches that it replaced
@@ -310,7 +333,9 @@ The post script (benches/clocked_post.py, code in cesura/measure/pga.py) reads t
 values that the deck prints and fails on a missing, garbled, repeated or non-finite one. It
 also fails when vin is more than 2 µV from the schedule, and when a settling step is not
 between 0.2 V and 0.6 V in the sense of its input, because an output offset of more than
-half the swing leaves the range in which the OTA is characterised. The second period of
+half the swing leaves the range in which the OTA is characterised. It fails when the two
+readings of a held output differ by more than 0.4 mV, a quarter of the 9-bit step over the
+0.8 V swing, because the quantizer samples the output on phi2's falling edge. The second period of
 each gain is the current's window, because it is a whole period from phi1's rise with no
 enable change inside it.
 

@@ -147,7 +147,7 @@ def test_device_counts_per_block():
     def switch_devices(*selections):
         return sum(tgate_devices[cell] * count for cell, count in selections)
 
-    hold_devices = len(choice.input_hold)
+    hold_devices = 2 * len(choice.input_hold)
     assert counts["sw"] == switch_devices(*choice.input_vin.values(),
                                           *choice.input_vref.values(),
                                           *choice.feedback_out.values(),
@@ -155,10 +155,10 @@ def test_device_counts_per_block():
                                           choice.boost_switch) + hold_devices
     assert counts["rst"] == switch_devices(choice.reset, choice.reset_out, choice.shunt)
 
-    # Latch, two NANDs and two inverters a input group, an inverter a input enable and a
-    # feedback group
+    # Latch, two NANDs and two inverters a input group, an inverter and a NOR a input enable,
+    # an inverter a feedback group
     input_enables = {e for e in amplifier.INPUT_GROUPS.values() if e != "vdd"}
-    assert counts["drv"] == 8 + 4 * 12 + len(input_enables) * 2 + 5 * 2
+    assert counts["drv"] == 8 + 4 * 12 + len(input_enables) * 6 + 5 * 2
     assert counts["phi1"] == 2
 
 
@@ -303,21 +303,28 @@ def test_plates_through_the_non_overlap(pga, exponent, held):
 
 
 def hold_devices(devices, group):
-    return [(nodes, params) for model, nodes, params in devices
-            if model == netlist.NFET_MODEL and nodes[2] == "vss" and nodes[0] == f"b_{group}"]
+    """Return the nfets from a group's plate to vss, the short one first."""
+    found = [(nodes, params) for model, nodes, params in devices
+             if model == netlist.NFET_MODEL and nodes[2] == "vss" and nodes[0] == f"b_{group}"]
+    return sorted(found, key=lambda device: device[1]["l"])
 
 
 @pytest.mark.parametrize("group", ["cb", "cc", "cd"])
-def test_disabled_plate_is_held_by_one_nfet_on_the_enable(pga, group):
-    (nodes, params), = hold_devices(pga[1], group)
-    print(f"{group}: {nodes}, {params}")
-    assert nodes[1] == f"{amplifier.INPUT_GROUPS[group]}_b"
-    assert params["w"] == sizes.CHOICE.input_hold[group] and params["l"] == sizes.HOLD_LENGTH
+def test_disabled_plate_is_held_hard_from_phi2_to_phi1(pga, group):
+    (hold, hold_size), (bleed, bleed_size) = hold_devices(pga[1], group)
+    print(f"{group}: hold {hold} {hold_size}, bleeder {bleed} {bleed_size}")
+    assert (hold_size["w"], hold_size["l"]) == (sizes.CHOICE.input_hold[group], sizes.HOLD_LENGTH)
+    assert (bleed_size["w"], bleed_size["l"]) == (sizes.BLEED_WIDTH,
+                                                  sizes.CHOICE.input_bleed[group])
+    assert bleed[1] == f"{amplifier.INPUT_GROUPS[group]}_b"
     view = Switches(pga[1])
-    for exponent, held in ((0, True), (6, False)):
-        for phi1, phi2 in ((1, 0), (0, 1)):
-            find = view.groups(levels_for(exponent, phi1, phi2))
-            assert (find(nodes[1]) == find("vdd")) is held
+    for phi1, phi2, held, hard in ((1, 0, 0, False), (0, 0, 0, False), (0, 1, 1, True),
+                                   (0, 0, 1, True)):
+        for exponent, disabled in ((0, True), (6, False)):
+            levels = dict(levels_for(exponent, phi1, phi2), phi2_held=held, phi2_held_b=1 - held)
+            find = view.groups(levels)
+            assert (find(hold[1]) == find("vdd")) is (hard and disabled)
+            assert (find(bleed[1]) == find("vdd")) is disabled
 
 
 def test_enabled_group_has_no_hold(pga):

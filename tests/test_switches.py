@@ -127,11 +127,16 @@ def test_offset_reads_the_last_period():
 
 # Hold switches of the disabled input groups
 
-def hold_table(hold=800.0, hot=1.0):
+def hold_table(hold=800.0, hot=1.0, bleed=1e4, leak=1e-11):
     """Return hold runs at every condition, with the hot corner's resistances scaled by hot."""
-    return {condition: {w: (hot if condition == "ss_1v62_85c" else 1.0) * hold / w
-                        for w in switches.HOLD_WIDTHS}
-            for condition in switches.CONDITIONS}
+    table = {}
+    for condition in switches.CONDITIONS:
+        scale = hot if condition == "ss_1v62_85c" else 1.0
+        table[condition] = {"hold": {w: scale * hold / w for w in switches.HOLD_WIDTHS},
+                            "bleed": {length: scale * bleed * length
+                                      for length in switches.BLEED_LENGTHS},
+                            "leak": leak}
+    return table
 
 
 def test_hold_width_at_and_just_past_the_limit():
@@ -171,17 +176,58 @@ def test_leak_run_is_read_or_fails(leak, fails):
         assert switches.read_leak(figures) == 2e-11
 
 
-def test_hold_runs_are_read():
-    figures = {c: {"r_hold0": 800, "r_hold1": 400, "r_hold2": 200} for c in switches.CONDITIONS}
+def hold_figures():
+    figures = {c: {"r_hold0": 800, "r_hold1": 400, "r_hold2": 200, "r_bleed0": 1e4,
+                   "r_bleed1": 2e4, "r_bleed2": 4e4, "r_bleed3": 8e4, "plate_leak": -3e-11}
+               for c in switches.CONDITIONS}
     figures["leak"] = {"leak_hold": 2e-11}
-    holds = switches.read_holds(figures)
-    assert holds["tt"][2.0] == 400 and "leak" not in holds
+    return figures
+
+
+def test_hold_runs_are_read():
+    holds = switches.read_holds(hold_figures())
+    assert holds["tt"]["hold"][2.0] == 400 and holds["tt"]["bleed"][4.0] == 4e4
+    assert holds["tt"]["leak"] == -3e-11 and "leak" not in holds
+
+
+def vref_ohms(value):
+    return {c: value for c in switches.SIGNOFF_CORNERS}
+
+
+def test_bleeder_at_and_just_past_the_vref_switches():
+    capacitance = 3e-12
+    holds = hold_table(bleed=1e4, leak=0)
+    assert switches.choose_bleed(holds, capacitance, vref_ohms(8e4)) == 8.0
+    assert switches.choose_bleed(holds, capacitance, vref_ohms(8.001e4)) is None
+    # One corner just past is enough to refuse
+    assert switches.choose_bleed(holds, capacitance, dict(vref_ohms(8e4), fs=8.001e4)) is None
+
+
+def test_bleeder_just_past_the_leakage_limit():
+    capacitance, ratio = 3e-12, switches.disabled_ratio()
+    leak = switches.QUARTER_STEP_V / (ratio * 2e4)
+    print(f"ratio {ratio:g}, leak {leak * 1e12:.1f} pA at the limit of 2e4 ohm")
+    assert switches.choose_bleed(hold_table(bleed=1e4, leak=leak), capacitance,
+                                 vref_ohms(0)) == 2.0
+    assert switches.choose_bleed(hold_table(bleed=1e4, leak=-leak * 1.001), capacitance,
+                                 vref_ohms(0)) == 1.0
+
+
+def test_bleeder_just_past_the_settling_limit():
+    capacitance = switches.VREF_TAU_S / 4e4
+    assert switches.choose_bleed(hold_table(bleed=1e4, leak=0), capacitance, vref_ohms(0)) == 4.0
+    assert switches.choose_bleed(hold_table(bleed=1e4, leak=0, hot=1.001), capacitance,
+                                 vref_ohms(0)) == 2.0
+
+
+def test_disabled_ratio_is_that_of_gain_16():
+    assert switches.disabled_ratio() == 96 / 2
 
 
 @pytest.mark.parametrize("damage", ["missing condition", "missing figure", "garbled", "zero",
-                                    "infinite"])
+                                    "infinite", "infinite leak"])
 def test_broken_hold_runs_fail(damage):
-    figures = {c: {"r_hold0": 800, "r_hold1": 400, "r_hold2": 200} for c in switches.CONDITIONS}
+    figures = hold_figures()
     if damage == "missing condition":
         del figures["ff_1v98_85c"]
     elif damage == "missing figure":
@@ -190,8 +236,10 @@ def test_broken_hold_runs_fail(damage):
         figures["tt"]["r_hold1"] = "4oo"
     elif damage == "zero":
         figures["tt"]["r_hold1"] = 0.0
-    else:
+    elif damage == "infinite":
         figures["tt"]["r_hold1"] = float("inf")
+    else:
+        figures["tt"]["plate_leak"] = float("inf")
     with pytest.raises(switches.BudgetError):
         switches.read_holds(figures)
 
@@ -200,9 +248,11 @@ def test_budget_gives_the_committed_holds(tmp_path):
     gates = switches.read_gates(gate_file(tmp_path))
     capacitance = 32 * switches.UNIT_F
     limit = switches.HOLD_TAU_S / capacitance
-    static = switches.static_choice(gates, hold_table(hold=limit * 1.01))
-    print(static["input_hold"])
+    static = switches.static_choice(gates, hold_table(hold=limit * 1.01, bleed=1e5, leak=0))
+    print(static["input_hold"], static["input_bleed"])
     assert static["input_hold"] == {"cb": 2.0, "cc": 2.0, "cd": 2.0}
+    # Two tgate_1u of 8e5 ohm at tt need a bleeder of at least 4e5 ohm
+    assert static["input_bleed"] == {"cb": 4.0, "cc": 4.0, "cd": 4.0}
 
 
 def test_transient_deck_runs_on_the_port_clock():

@@ -57,6 +57,22 @@ def _driver_widths(widths, choice):
     return tuple(round(w * scale, 2) for w in widths)
 
 
+def _hold(circuit, group, enable, choice):
+    """Hold a disabled input group's plates on vss, hard in phi2 and through a bleeder in phi1.
+
+    The vref gates at mid-rail are too weak at the slow-cold crossing to keep the plates
+    still past the phi2 crossover, so a short nfet holds them while the output settles.
+    It opens in phi1, because plates held hard when the reset opens change the share of
+    the reset's charge that the summing node keeps, and the offset would then differ
+    from the gains that disable no group. A long nfet keeps them on vss meanwhile.
+    """
+    plate = f"b_{group}"
+    circuit.mos(f"sw_{group}_vss", "n", plate, f"hold_{enable}", "vss", "vss",
+                choice.input_hold[group], sizes.HOLD_LENGTH)
+    circuit.mos(f"sw_{group}_bleed", "n", plate, f"{enable}_b", "vss", "vss",
+                sizes.BLEED_WIDTH, choice.input_bleed[group])
+
+
 def circuit(loop=False, choice=None, sized=None):
     """Return cesura_pga, or with loop its loop-gain variant cesura_pga_lg, as kit devices."""
     choice = choice or sizes.CHOICE
@@ -90,14 +106,13 @@ def circuit(loop=False, choice=None, sized=None):
     # after phi2 falls, while the output is sampled, and on vref through the one before
     logic.sr_latch(amp, "drv_hold", "phi2", "phi1", "phi2_held", "phi2_held_b")
 
-    # Invert the input enables for the hold nfets
+    # Invert the input enables, and hold a disabled group hard from phi2's rise to phi1's rise
     for enable in sorted(set(INPUT_GROUPS.values()) - {"vdd"}):
         logic.inverter(amp, f"drv_{enable}_inv", enable, f"{enable}_b")
+        logic.nor2(amp, f"drv_{enable}_hold", "phi2_held_b", enable, f"hold_{enable}")
 
     # Switch each enabled input group to vin from phi2's rise to phi1's rise and to vref
-    # otherwise. A disabled group's plates are held on vss in both phases by an nfet, because
-    # the vref gates at mid-rail are too weak at the slow-cold crossing to keep them still past
-    # the phi2 crossover.
+    # otherwise, and keep a disabled group's plates on vss in both phases
     for group, enable in INPUT_GROUPS.items():
         on, back = f"in_{group}", f"ref_{group}"
         vin_choice, vref_choice = choice.input_vin[group], choice.input_vref[group]
@@ -110,8 +125,7 @@ def circuit(loop=False, choice=None, sized=None):
         _switch(amp, gates, f"sw_{group}_vin", vin_choice, f"b_{group}", "vin", on)
         _switch(amp, gates, f"sw_{group}_vref", vref_choice, f"b_{group}", "vref", back)
         if enable != "vdd":
-            amp.mos(f"sw_{group}_vss", "n", f"b_{group}", f"{enable}_b", "vss", "vss",
-                    choice.input_hold[group], sizes.HOLD_LENGTH)
+            _hold(amp, group, enable, choice)
 
     # Switch the feedback groups to the output while enabled, in both phases
     for group, enable in FEEDBACK_GROUPS.items():

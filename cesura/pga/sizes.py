@@ -10,8 +10,10 @@ DRIVE_WEIGHT = {"tgate_1u": 1 / 16, "tgate_4u": 1 / 4, "tgate_16u": 1}
 UNIT_SIDE = 7.0
 BOOST_PF = 14.5
 
-# Length of the nfet that holds a disabled input group's plates on vss
+# Nfets that hold a disabled input group's plates on vss: a short one from phi2's rise to
+# phi1's rise and a long one, the bleeder, in both phases
 HOLD_LENGTH = 0.15
+BLEED_WIDTH = 0.42
 
 
 def boost_units(boost_pf=BOOST_PF, side=UNIT_SIDE):
@@ -28,6 +30,7 @@ class Choice:
     shunt: tuple
     boost_switch: tuple
     input_hold: dict                   # width in um of each gated input group's nfet to vss
+    input_bleed: dict                  # length in um of each gated input group's bleeder
     boost_units: int = field(default_factory=boost_units)
     reset_out: tuple | None = None     # output side of the T-switch, if not the same as reset
 
@@ -46,5 +49,6 @@ CHOICE = Choice(
     shunt=("tgate_1u", 1),
     boost_switch=("tgate_16u", 1),
     input_hold={"cb": 1.0, "cc": 1.0, "cd": 1.0},
+    input_bleed={"cb": 1.0, "cc": 1.0, "cd": 1.0},
     reset_out=("tgate_16u", 2),
 )

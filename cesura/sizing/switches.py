@@ -9,11 +9,12 @@ import resource
 import subprocess
 from dataclasses import replace
 
-from cesura import kit, netlist
+from cesura import cells, kit, netlist
 from cesura.measure import loop as loop_measure
 from cesura.pga import amplifier, clocks
-from cesura.pga.sizes import BOOST_PF, CHOICE, DRIVE_WEIGHT, HOLD_LENGTH, UNIT_SIDE
-from cesura.primitives import mim
+from cesura.pga.sizes import (BLEED_WIDTH, BOOST_PF, CHOICE, DRIVE_WEIGHT, HOLD_LENGTH,
+                              UNIT_SIDE)
+from cesura.primitives import mim, tgate
 from cesura.sizing import ota as ota_sizing
 
 ENABLE_ORDER = ["ein0", "ein1", "efb0", "efb1", "efb2", "efb3", "efb4"]
@@ -180,6 +181,15 @@ HOLD_FACTOR = 10.0
 HOLD_TAU_S = 1 / (2 * math.pi * HOLD_FACTOR * GAIN1_CROSSOVER_HZ)
 HOLD_WIDTHS = (1.0, 2.0, 4.0)
 
+# The bleeder holds a disabled plate in phi1 and when the reset opens. It must hold it no
+# harder than the vref switches hold an enabled plate at the sign-off corners, so that the
+# reset sees the same summing node at every gain, and settle it as fast as they do. The
+# open switches' leakage across it, times the largest ratio of disabled input to feedback
+# capacitance, must stay within a quarter of the 9-bit step everywhere. The longest such
+# bleeder loads the summing node least in phi1.
+BLEED_LENGTHS = (1.0, 2.0, 4.0, 8.0)
+QUARTER_STEP_V = 0.4e-3
+
 # Leakage of the hold nfets of an enabled group, at the leakiest crossing of the gates and
 # the highest plate voltage, that of gain 1 at full swing
 LEAK_CONDITION = ("ff_1v62_85c", ("ff", 1.62, 85, "low"))
@@ -225,14 +235,26 @@ def hold_deck(condition):
     """Return a deck that prints the on-resistance of each candidate hold nfet."""
     process, vdd, temp, rescap = CONDITIONS[condition]
     lines = [f"* hold switches at {condition}", model_lines(process, rescap), f".temp {temp:g}",
-             f"Vg g 0 {vdd:g}", "Vd d 0 1m"]
-    names = [f"hold{k}" for k in range(len(HOLD_WIDTHS))]
-    for name, width in zip(names, HOLD_WIDTHS):
+             ".option gmin=1e-15", f"Vg g 0 {vdd:g}", "Vd d 0 1m"]
+    devices = [(f"hold{k}", width, HOLD_LENGTH) for k, width in enumerate(HOLD_WIDTHS)]
+    devices += [(f"bleed{k}", BLEED_WIDTH, length) for k, length in enumerate(BLEED_LENGTHS)]
+    for name, width, length in devices:
         lines += [f"V{name} d {name} 0",
-                  f"X{name} {name} g 0 0 {netlist.NFET_MODEL} w={width:g} l={HOLD_LENGTH:g}"]
+                  f"X{name} {name} g 0 0 {netlist.NFET_MODEL} w={width:g} l={length:g}"]
+
+    # Let the open switches of a disabled group leak from vref into a plate on vss
+    gates = {spec.name: tgate.build(spec)[0] for spec in cells.TGATES}
+    used = [CHOICE.input_vin["cb"], CHOICE.input_vref["cb"]]
+    for cell in sorted({cell for cell, _ in used}):
+        lines += netlist.plain_spice(gates[cell]).rstrip().splitlines()
+    lines += [f"Vs s 0 {vdd:g}", f"Vr r 0 {VREF:g}", "Vplate plate 0 0"]
+    for n, (cell, count) in enumerate(used):
+        lines += [f"Xopen{n}_{k} r plate 0 s 0 {cell}" for k in range(count)]
     lines += [".control", "op"]
-    lines += [f"let r_{name} = 1m / i(v{name})" for name in names]
-    lines += ["print " + " ".join(f"r_{name}" for name in names), ".endc", ".end", ""]
+    lines += [f"let r_{name} = 1m / i(v{name})" for name, _, _ in devices]
+    lines += ["let plate_leak = -i(vplate)"]
+    lines += ["print " + " ".join(f"r_{name}" for name, _, _ in devices) + " plate_leak",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -241,18 +263,19 @@ def leak_deck():
     name, (process, vdd, temp, rescap) = LEAK_CONDITION
     width = max(CHOICE.input_hold.values())
     lines = [f"* hold switch off at {name}", model_lines(process, rescap), f".temp {temp:g}",
-             f"Vplate plate 0 {LEAK_PLATE_V:g}", "Vhold plate hold 0",
+             ".option gmin=1e-15", f"Vplate plate 0 {LEAK_PLATE_V:g}", "Vhold plate hold 0",
              f"Xhold hold 0 0 0 {netlist.NFET_MODEL} w={width:g} l={HOLD_LENGTH:g}",
              ".control", "op", "let leak_hold = i(vhold)", "print leak_hold", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def hold_names():
-    return [f"r_hold{k}" for k in range(len(HOLD_WIDTHS))]
+    return ([f"r_hold{k}" for k in range(len(HOLD_WIDTHS))]
+            + [f"r_bleed{k}" for k in range(len(BLEED_LENGTHS))] + ["plate_leak"])
 
 
 def read_holds(figures):
-    """Return {condition: {width: ohm}} from the hold runs."""
+    """Return {condition: {"hold": {width: ohm}, "bleed": {length: ohm}, "leak": A}}."""
     table = {}
     for condition, values in figures.items():
         if condition == "leak":
@@ -261,9 +284,12 @@ def read_holds(figures):
             resistances = [float(values[name]) for name in hold_names()]
         except (KeyError, TypeError, ValueError) as error:
             raise BudgetError(f"hold run at {condition} is garbled: {error!r}") from None
-        if not all(math.isfinite(r) and r > 0 for r in resistances):
+        if not all(math.isfinite(r) for r in resistances) or min(resistances[:-1]) <= 0:
             raise BudgetError(f"hold run at {condition} gives no on-resistance")
-        table[condition] = dict(zip(HOLD_WIDTHS, resistances))
+        holds = len(HOLD_WIDTHS)
+        table[condition] = {"hold": dict(zip(HOLD_WIDTHS, resistances[:holds])),
+                            "bleed": dict(zip(BLEED_LENGTHS, resistances[holds:-1])),
+                            "leak": resistances[-1]}
     missing = [c for c in CONDITIONS if c not in table]
     if missing:
         raise BudgetError(f"no hold run at {', '.join(missing)}")
@@ -295,9 +321,38 @@ def gated_groups():
 def choose_hold(holds, capacitance, tau=HOLD_TAU_S):
     """Return the narrowest hold nfet that keeps the plate's time constant within tau everywhere."""
     for width in sorted(HOLD_WIDTHS):
-        if all(holds[c][width] * capacitance <= tau for c in holds):
+        if all(holds[c]["hold"][width] * capacitance <= tau for c in holds):
             return width
     return None
+
+
+def disabled_ratio():
+    """Return the largest ratio of disabled input to feedback capacitance over the gains."""
+    ratios = []
+    for levels in amplifier.ENABLES.values():
+        disabled = sum(INPUT_UNITS[g] for g, enable in amplifier.INPUT_GROUPS.items()
+                       if enable != "vdd" and not levels[enable])
+        feedback = sum(FEEDBACK_UNITS[g] for g, enable in amplifier.FEEDBACK_GROUPS.items()
+                       if levels[enable])
+        ratios.append(disabled / feedback)
+    return max(ratios)
+
+
+def bleed_error(holds, length, condition):
+    """Return the output error (V) that the leakage across a bleeder gives at the worst gain."""
+    return abs(holds[condition]["leak"]) * holds[condition]["bleed"][length] * disabled_ratio()
+
+
+def choose_bleed(holds, capacitance, vref_ohm, tau=VREF_TAU_S, limit=QUARTER_STEP_V):
+    """Return the longest bleeder that passes, or None.
+
+    vref_ohm gives the group's vref switches at each sign-off corner.
+    """
+    passing = [length for length in BLEED_LENGTHS
+               if all(holds[c]["bleed"][length] * capacitance <= tau
+                      and bleed_error(holds, length, c) <= limit for c in holds)
+               and all(holds[c]["bleed"][length] >= vref_ohm[c] for c in vref_ohm)]
+    return max(passing) if passing else None
 
 
 def vref_resistance(gates, choice, condition=CROSSING_NAME):
@@ -325,6 +380,9 @@ def static_choice(gates, holds):
                                  cells=("tgate_16u",)),
         "shunt": smallest(gates, crossing, "ron_vref", SHUNT_NODE_F, SHUNT_TAU_S),
         "input_hold": {g: choose_hold(holds, INPUT_UNITS[g] * UNIT_F) for g in gated_groups()},
+        "input_bleed": {g: choose_bleed(holds, INPUT_UNITS[g] * UNIT_F, {
+            c: vref_resistance(gates, CHOICE.input_vref[g], c) for c in SIGNOFF_CORNERS})
+            for g in gated_groups()},
     }
 
 
@@ -341,9 +399,13 @@ def budget_rows(gates, holds, choice):
             rows.append((label, group, cell, count, *resistances,
                          *(r * units[group] * UNIT_F for r in resistances)))
     for group, width in choice.input_hold.items():
-        resistances = [holds[c][width] for c in (CROSSING_NAME, "ss_1v62_85c")]
+        resistances = [holds[c]["hold"][width] for c in (CROSSING_NAME, "ss_1v62_85c")]
         rows.append(("hold to vss", group, f"nfet {width:g}/{HOLD_LENGTH:g}", 1, *resistances,
                      *(r * INPUT_UNITS[group] * UNIT_F for r in resistances)))
+    for group, length in choice.input_bleed.items():
+        resistances = [holds[c]["bleed"][length] for c in (CROSSING_NAME, "ss_1v62_85c")]
+        rows.append(("bleeder to vss", group, f"nfet {BLEED_WIDTH:g}/{length:g}", 1,
+                     *resistances, *(r * INPUT_UNITS[group] * UNIT_F for r in resistances)))
     return rows
 
 
@@ -774,11 +836,13 @@ def render(record, gates, holds):
             "reset opens with them at vref, and still on vin through the non-overlap after "
             "phi2 falls, while the output is sampled. The vref switch opens before the vin "
             "switch closes, and the vin switch opens before the vref switch closes.", ""]
-    out += ["A disabled input group's plates are held on vss in both phases by a short nfet "
-            "whose gate is the enable's complement, and its vin and vref switches are open. "
-            "vss is a fixed potential, so a disabled group carries no signal or offset charge. "
-            "Its charge is its capacitance times the summing node's voltage in both phases, as "
-            "it was on vref. The hold nfet switches only with the enable, inside phi1.", ""]
+    out += ["A disabled input group's plates are on vss in both phases, and its vin and vref "
+            "switches are open. A short nfet holds them hard from phi2's rise until phi1 rises, "
+            "and a long nfet, the bleeder, holds them while the group is disabled. vss is a "
+            "fixed potential, so a disabled group carries no signal or offset charge. Its "
+            "charge is its capacitance times the summing node's voltage in both phases, as it "
+            "was on vref. The hold nfet switches while the plate is on vss, and the bleeder "
+            "returns the plate from its charge long before the reset opens.", ""]
     out += ["Each feedback group's bottom plate is on the output while its enable is high and "
             "on vref while it is low, in both phases. The reset is a T-switch of two gates "
             "closed in phi1, whose middle node is held on vref by a third gate from the "
@@ -806,21 +870,32 @@ def render(record, gates, holds):
             "hold nfet, whose gate is at vdd, must keep the plate's time constant within "
             f"{HOLD_TAU_S * 1e9:.2f} ns at every sign-off corner and crossing, a pole "
             f"{HOLD_FACTOR:g} times the crossover.", "",
-            "In phi1 the held plates load the summing node behind the reset's summing side, "
-            f"which is {gates[CROSSING_NAME][CHOICE.reset[0]]['ron_vref'] / 1e3:.0f} kΩ at the "
-            "crossing, so the phi1 loop keeps less margin there at the gains that disable "
-            "groups (The crossings, below). A hold that is weaker in phi1 would keep that "
-            "margin, but the open switches of a disabled group leak into its plate across the "
-            "0.9 V between vref and vss. A weak hold turns that current into a plate voltage "
-            "that differs between the phases, and so into an offset that grows with the gain.",
-            "",
+            "The hold nfet opens in phi1, because plates held hard when the reset opens change "
+            "the share of the reset's charge that the summing node keeps, and the offset would "
+            "then differ between the gains that disable groups and those that do not. The "
+            "bleeder must hold a disabled plate no harder than the vref switches hold an "
+            "enabled one at every sign-off corner, and settle it within the vref switches' "
+            f"{VREF_TAU_S * 1e6:.3g} µs everywhere. The open switches of a disabled group "
+            "leak into its plate across the 0.9 V between vref and vss, and that current "
+            "across the bleeder, times the largest ratio of disabled input to feedback "
+            f"capacitance ({disabled_ratio():g}, at gain 16), must stay within "
+            f"{QUARTER_STEP_V * 1e3:g} mV at every sign-off corner and crossing. The longest "
+            f"bleeder of {BLEED_WIDTH:g} µm width that passes is chosen, because it loads the "
+            "summing node least in phi1. The leakage of the hot ff crossing rules out the "
+            "longer ones, so in phi1 the held plates still load the summing node behind the "
+            "reset's summing side, which is "
+            f"{gates[CROSSING_NAME][CHOICE.reset[0]]['ron_vref'] / 1e3:.0f} kΩ at the "
+            "slow-cold crossing, and the phi1 loop keeps less margin there at the gains that "
+            "disable groups (The crossings, below).", "",
             f"When its group is enabled, the hold nfet is off. From a plate at "
             f"{LEAK_PLATE_V:g} V at ff, 1.62 V and 85 °C it leaks {leak * 1e12:.3g} pA (hold "
             f"run {LEAK_CONDITION[0]}), which the group's vref gates carry with "
-            f"{leak_drop * 1e6:.2g} µV across.", "",
+            f"{leak_drop * 1e6:.2g} µV across. The table below gives the leakage of a "
+            "disabled plate and the output error it makes across the bleeder.", "",
             "The gates' resistances are from make characterise (extracted gates). The nfets' "
             "are from the hold runs of this study (build/study/switches/hold, schematic "
-            "devices with the gate at vdd and 1 mV across).", ""]
+            "devices with the gate at vdd and 1 mV across, gmin 1e-15 S), and so is the "
+            "leakage into a plate on vss from its open vin and vref switches.", ""]
     header = ["Switch", "Group", "Cell", "Count", "R crossing (Ω)", "R ss 85 °C (Ω)",
               "τ crossing (ns)", "τ ss 85 °C (ns)"]
     rows = [[label, group, cell, count, f"{r_cross:.4g}", f"{r_slow:.4g}",
@@ -828,6 +903,11 @@ def render(record, gates, holds):
             for label, group, cell, count, r_cross, r_slow, t_cross, t_slow
             in budget_rows(gates, holds, CHOICE)]
     out += [_table(header, rows)]
+    length = CHOICE.input_bleed["cb"]
+    out += [_table(["Condition", "Plate leakage (pA)", "Bleeder (kΩ)", "Output error (µV)"],
+                   [[c, f"{abs(holds[c]['leak']) * 1e12:.3g}",
+                     f"{holds[c]['bleed'][length] / 1e3:.3g}",
+                     f"{bleed_error(holds, length, c) * 1e6:.0f}"] for c in CONDITIONS])]
     out += [f"The boost capacitor ({CHOICE.boost_units} units of 7 µm, "
             f"{CHOICE.boost_units * UNIT_F * 1e12:.2f} pF) is switched to o1 by "
             f"{CHOICE.boost_switch[1]} {CHOICE.boost_switch[0]}, and the middle node of the "

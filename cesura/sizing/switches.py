@@ -842,7 +842,8 @@ def render(record, gates, holds):
             "fixed potential, so a disabled group carries no signal or offset charge. Its "
             "charge is its capacitance times the summing node's voltage in both phases, as it "
             "was on vref. The hold nfet switches while the plate is on vss, and the bleeder "
-            "returns the plate from its charge long before the reset opens.", ""]
+            "settles the small step that its charge leaves on the plate long before the reset "
+            "opens.", ""]
     out += ["Each feedback group's bottom plate is on the output while its enable is high and "
             "on vref while it is low, in both phases. The reset is a T-switch of two gates "
             "closed in phi1, whose middle node is held on vref by a third gate from the "

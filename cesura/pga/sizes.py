@@ -10,6 +10,11 @@ DRIVE_WEIGHT = {"tgate_1u": 1 / 16, "tgate_4u": 1 / 4, "tgate_16u": 1}
 UNIT_SIDE = 7.0
 BOOST_PF = 14.5
 
+# Nfets that hold a disabled input group's plates on vss: a short one from phi2's rise to
+# phi1's rise and a long one, the bleeder, in both phases
+HOLD_LENGTH = 0.15
+BLEED_WIDTH = 0.42
+
 
 def boost_units(boost_pf=BOOST_PF, side=UNIT_SIDE):
     return round(boost_pf * 1e3 / mim.unit_capacitance_ff(side))
@@ -24,6 +29,8 @@ class Choice:
     reset: tuple
     shunt: tuple
     boost_switch: tuple
+    input_hold: dict                   # width in um of each gated input group's nfet to vss
+    input_bleed: dict                  # length in um of each gated input group's bleeder
     boost_units: int = field(default_factory=boost_units)
     reset_out: tuple | None = None     # output side of the T-switch, if not the same as reset
 
@@ -41,5 +48,7 @@ CHOICE = Choice(
     reset=("tgate_4u", 1),
     shunt=("tgate_1u", 1),
     boost_switch=("tgate_16u", 1),
+    input_hold={"cb": 1.0, "cc": 1.0, "cd": 1.0},
+    input_bleed={"cb": 1.0, "cc": 1.0, "cd": 1.0},
     reset_out=("tgate_16u", 2),
 )

@@ -41,7 +41,7 @@ CHOICE = Choice(
                "cd": ("tgate_16u", 1)},
     input_vref={"ca": ("tgate_1u", 2), "cb": ("tgate_1u", 2), "cc": ("tgate_1u", 2),
                 "cd": ("tgate_1u", 2)},
-    feedback_out={"cf8": ("tgate_16u", 7), "cf4": ("tgate_16u", 4), "cf2": ("tgate_16u", 2),
+    feedback_out={"cf8": ("tgate_16u", 8), "cf4": ("tgate_16u", 4), "cf2": ("tgate_16u", 2),
                   "cf1a": ("tgate_16u", 1), "cf1b": ("tgate_16u", 1)},
     feedback_vref={"cf8": ("tgate_1u", 1), "cf4": ("tgate_1u", 1), "cf2": ("tgate_1u", 1),
                    "cf1a": ("tgate_1u", 1), "cf1b": ("tgate_1u", 1)},
@@ -50,5 +50,5 @@ CHOICE = Choice(
     boost_switch=("tgate_16u", 1),
     input_hold={"cb": 1.0, "cc": 1.0, "cd": 1.0},
     input_bleed={"cb": 1.0, "cc": 1.0, "cd": 1.0},
-    reset_out=("tgate_16u", 2),
+    reset_out=("tgate_16u", 1),
 )

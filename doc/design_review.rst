@@ -401,8 +401,13 @@ from the review of the revised plan with its corner rows and CI budget.
      - high
      - The OTA is compensated for a feedback factor near 1 in phi2, or the plate
        switches keep the feedback factor flat past the crossover at the crossing.
-     - Not yet covered. The loop bench at both crossings comes with the switch and OTA
-       changes, and the miss stands on the pending list (unbuilt:pga:crossings).
+     - Covered on the schematic. A disabled input group is held on vss, by a 1/0.15 µm
+       nfet from phi2's rise until phi1 rises and by a 0.42/1 µm bleeder in phi1, so it
+       carries no charge, and the switch budget holds the plate's time constant within
+       6.27 ns (a pole 10 times the gain-1 crossover) at every corner and crossing. At
+       the slow-cold crossing the loop bench reads 63.3° in phi2 at gain 1 with the
+       combined models and 53.3° with the binned ones (Amplifier switches and phi1
+       loop, The crossings).
    * - 25
      - Bias branches of the OTA run away from their sized points
      - The vcp stack is sized for 0.25 µA and sunk by 0.5 µA, and the source of the Rz
@@ -410,7 +415,10 @@ from the review of the revised plan with its corner rows and CI budget.
      - medium
      - Each bias branch is sized at the current it carries, and a sizing check prints
        Vds − Vdsat of every saturated device at the corners and crossings.
-     - Not yet covered. The sizing check comes with the OTA's bias changes.
+     - Covered. Each bias branch is sized for the unit or finger it carries, and the
+       OTA characterisation prints Vds − Vdsat of every device meant to be saturated at
+       the five corners and both crossings; a test that CI runs judges the committed
+       result. The worst margins are 61 mV to 89 mV (Two-stage Miller OTA).
    * - 26
      - The held output moves within the non-overlap
      - The input plates return to vref on phi2 itself, so vout moves by −11 mV 50 ns
@@ -418,10 +426,12 @@ from the review of the revised plan with its corner rows and CI budget.
      - medium
      - The plates stay on vin until phi1 rises, and the datasheet states the window in
        which vout is valid.
-     - Measured, not yet mended. The clocked bench reads every held output on phi2's
-       fall and 1 ns before phi1 rises and prints the larger move of each gain
-       (hold_move_mv_gG). On the schematic the move is +150 mV at gain 1 and +17.6 mV
-       at gain 64 at tt. The plate timing changes with the switches.
+     - Covered. A set-reset latch of the project's own gates, set by phi2 and cleared
+       by phi1, keeps an enabled plate on vin until phi1 rises and on vref through the
+       non-overlap after phi1 falls. The clocked bench reads every held output on
+       phi2's fall and 1 ns before phi1 rises, and its post script fails a gain whose
+       two readings differ by more than 0.4 mV; signoff run on the schematic reads at
+       most 0.001 mV at the five corners and over 40 samples.
    * - 27
      - A design target made a CI gate on an unchanged circuit
      - The ±20 mV offset target, judged from the gain bench's offsets, likely reads
@@ -471,18 +481,11 @@ from the review of the revised plan with its corner rows and CI budget.
      - The held output agrees within 0.4 mV between phi2's fall and phi1's rise at
        every gain, corner and sample, and the phi2 margin reaches 55° at the slow-cold
        crossing with the combined models.
-     - Not yet covered. Both readings are printed by the clocked bench; the 0.4 mV gate
-       and the crossing run come with the switch changes (unbuilt:pga:crossings).
-
-Audit of the own checks, second round
--------------------------------------
-
-Each fault below is a test that fails on the code of commit c0aacc4 and passes now.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30
-
+     - Covered for both findings on the schematic: the 0.4 mV gate is in the clocked
+       post script, and the phi2 margin at gain 1 at the slow-cold crossing is 63.3°
+       with the combined models. The phi1 loop at the slow-cold crossing keeps only
+       26.5° to 40.9° at gains 2 to 32 and 54.2° at gain 64, and stands on the pending
+       list.
    * - Fault
      - Test
    * - The reset-offset characterisation printed a miss of its ±20 mV target and exited 0

@@ -20,7 +20,7 @@ sign-off configuration after extraction.
 | `diff_pair_n_2u`, `_4u`, `_12u` | interdigitated nfet_01v8 pair of 2/0.5 µm, 4/0.15 µm and 12/1 µm a side, in the unit order abba (abbaabba for the 12 µm pair), with a dummy finger at each end, in a p-tap guard ring on `vss`; the 12/1 µm pair is the amplifier's input pair | `d_a`, `d_b`, `g_a`, `g_b`, `s`, `vss` |
 | `mirror_n_1to1`, `_1to2`, `_1to4` | nfet_01v8 current mirror of ratio 1:1, 1:2 and 1:4 from unit fingers of 2/1 µm, with the reference (r) diode-connected, in the unit orders roor, oro and ooroo, with a dummy finger at each end, in a p-tap guard ring on `vss` | `d_ref`, `d_out`, `vss` |
 | `cesura_ota` | the amplifier's two-stage Miller OTA, sized by gm/ID in code (cesura/sizing/ota.py); netlist only, no layout yet | `vdd`, `vss`, `inp`, `inn`, `out`, `ibias` (1 µA sunk), `o1` (first-stage output, for the boost capacitor) |
-| `cesura_pga` | the controlled-gain amplifier: `cesura_ota`, `cap_array_pga_7u` (dummy ring on `vss`), the input and feedback switches with their local NAND and inverter drivers, the reset T-switch (one tgate_4u on the summing node's side, two tgate_16u on the output's side, a tgate_1u shunt to vref) and the 14.5 pF boost capacitor; netlist only (cesura/pga/amplifier.py, sizes from cesura/pga/sizes.py, which `make switches` checks against its budget and studies) | `vdd`, `vss`, `vin`, `vref`, `vout`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
+| `cesura_pga` | the controlled-gain amplifier: `cesura_ota`, `cap_array_pga_7u` (dummy ring on `vss`), the input and feedback switches with their local latch, NAND and inverter drivers, the nfets that hold a disabled input group on `vss`, the reset T-switch (one tgate_4u on the summing node's side, one tgate_16u on the output's side, a tgate_1u shunt to vref) and the 14.5 pF boost capacitor; netlist only (cesura/pga/amplifier.py, sizes from cesura/pga/sizes.py, which `make switches` checks against its budget and studies) | `vdd`, `vss`, `vin`, `vref`, `vout`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
 | `cesura_pga_lg` | the loop-gain variant of `cesura_pga` from the same generator: the OTA output (`ota`, with the boost capacitor's output plate) and the feedback side (`fb`: feedback switches and the reset's output end) are apart, and the summing node is a pin | `vdd`, `vss`, `vin`, `vref`, `ota`, `fb`, `sum`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
 | `tgate_1u`, `tgate_4u`, `tgate_16u` | transmission gate of 1/2 µm, 4/8 µm and 16/32 µm (nfet/pfet width, L = 0.15 µm) with its own inverter; the 16/32 µm gate is the PGA's switch | `a`, `b`, `en`, `vdd`, `vss` |
 
@@ -44,8 +44,24 @@ sources fall to a met1 bus below it. The mirror's gate rises on met2 to the `d_r
 bus, and its source bus is tied to the ring on met2.
 
 A guard ring is drawn as four contacted tap strips that close on tap, li and met1.
-The transmission gate conducts when `en` is high. Its switch fingers are 2 µm wide
-at most, and a local inverter of 0.42/0.84 µm drives the pfet gate.
+The transmission gate conducts when `en` is high. Its switch nfet and pfet are drawn
+as fingers of 4 µm at most, in a row of nfet fingers below a row of pfet fingers,
+and a local inverter of 0.42/0.84 µm beside the rows drives the pfet gate.
+
+| Cell | nfet fingers | pfet fingers | Devices | Size |
+|---|---|---|---|---|
+| `tgate_1u` | 1 of 1 µm | 1 of 2 µm | 4 | 5.25 µm by 8.90 µm |
+| `tgate_4u` | 1 of 4 µm | 2 of 4 µm | 5 | 5.69 µm by 13.90 µm |
+| `tgate_16u` | 4 of 4 µm | 8 of 4 µm | 14 | 8.32 µm by 13.90 µm |
+
+Every finger is a device in the netlist and in the extracted netlist, so the finger
+width sets most of the amplifier's device count. Wider fingers are not used, because
+the rows are stacked and the cell grows in height faster than it shrinks in width.
+With 8 µm fingers `tgate_16u` would be 6.57 µm by 21.91 µm, a quarter larger, and the
+amplifier's area budget would then choose a smaller boost capacitor. A finger of
+4 µm also lies inside one width bin of the kit's models. The model parameters change
+from one width bin to the next, so the finger width moves the on-resistance, most at
+the slow-cold crossing (*Transmission-gate characterisation*).
 
 ## Building and testing
 
@@ -59,7 +75,7 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 | `make test` | the budgets, the same build, the geometric checks, the ring_gap check, the whole `signoff run signoff/primitives.toml` and `signoff run signoff/pga.toml`, the offset check on the amplifier's clocked runs and every test, some of which read their figures or the committed results; this is the CI command |
 | `make check-geometry` | proves on the built GDS of every cell of the library what the section below lists |
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
-| `make switches` | from the committed tgate result, prints the switches' on-resistance budget at the slow-cold crossing, runs the reset-charge and phi1-loop studies of the amplifier (three ngspice runs at a time in build/study/switches) and writes doc/amplifier.rst |
+| `make switches` | from the committed tgate result and its own runs of the hold nfets, prints the switches' on-resistance budget at the slow-cold crossing, runs the reset-charge and phi1-loop studies of the amplifier (three ngspice runs at a time in build/study/switches), runs the chosen design's loop at both crossings and the `clocked` and `loop` benches there with `signoff sim`, prints each study's run time and writes doc/amplifier.rst |
 | `make tables` | regenerates the gm/ID tables into build/sizing/tables |
 | `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes doc/results/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes doc/results/mismatch.json, runs 40 mismatch samples of the `caparray` bench and writes doc/results/capmismatch.json, runs the OTA's benches on its schematic and writes doc/results/ota.json, then runs the amplifier's reset-offset bench at the five corners and over 40 samples and writes doc/results/reset_offset.json, and compares the clocked bench with finer settings, KLU and the budgets and writes doc/results/benchcheck.json |
 
@@ -266,19 +282,55 @@ current is checked in simulation.
 
 `cesura_ota` is written by cesura/pga/ota.py from the sizes that cesura/sizing/ota.py
 computes from the gm/ID tables (`python -m cesura.sizing.ota` prints them with their
-reasons and the predicted DC gain and unity-gain frequency). signoff/pga.toml lists it
-with its schematic and `layout = ""`, and holds its characterisation benches, which no
-row of the specification reads yet: `ota_gain` (DC gain with the output held from
-0.30 V to 1.50 V, supply current and bias voltages), `ota_loop` (loop gain with the phi2
-networks of gains 1 and 64 and with the phi1 load and the budget's boost capacitor),
-`ota_noise` (input-referred density, the noise frozen on the array in phi1 with an ideal
-reset and with the planned reset T-switch of two tgate_16u, the switch's own share,
-and the phi2 noise at gain 64) and `ota_offset` (input offset in unity feedback). It
-also lists `tgate_16u`, which the phase-one noise bench uses. `make characterise` runs the first three
-with `signoff sim --schematic` at the five corners and at the slow-cold crossing
-(`--corner ss_1v62_85c --at temp=-40`) and the offset bench over 40 samples at tt, and
-`make doc` writes the page Two-stage Miller OTA. `signoff run signoff/pga.toml` ends in `SIGNOFF OPEN`
-until the amplifier's own benches and layout exist.
+reasons and the predicted DC gain and unity-gain frequency). Every nfet current source is
+a unit of 0.5 µA and the second stage is a row of pfet fingers of the same current, so
+each bias branch carries one unit or one finger and is sized for it. A replica finger
+holds the bias of the nulling resistor at o1, and the mirrored gates sit behind a filter
+of nfets in triode and a MiM capacitor, which the budget books in the floorplan.
+signoff/pga.toml lists the OTA with its schematic and `layout = ""`, and holds its
+characterisation benches, which no row of the specification reads yet: `ota_gain` (DC
+gain with the output held from 0.30 V to 1.50 V, supply current, bias voltages and the
+saturation margin Vds − Vdsat of every device that the sizing holds in saturation),
+`ota_loop` (loop gain with the phi2 networks of gains 1 and 64 and with the phi1 load and
+the budget's boost capacitor), `ota_noise` (input-referred density, the noise frozen on
+the array in phi1 with an ideal reset and with the planned reset T-switch of two
+tgate_16u, the switch's own share, and the phi2 noise at gain 64) and `ota_offset` (input
+offset in unity feedback). It also lists `tgate_16u`, which the phase-one noise bench
+uses. The device lists of `ota_gain` are held to the sizing code by a test.
+
+`make characterise` runs the first three with `signoff sim --schematic` at the five
+corners and at the two crossings, slow-cold (`--corner ss_1v62_85c --at temp=-40`) and
+fast-hot (`--corner ff_1v98_n40c --at temp=85`), and the offset bench over 40 samples at
+tt. It prints the saturation margins with the worst device of each condition, writes the
+result and exits non-zero when a device keeps less than 50 mV unless cesura/pga/
+characterise_ota.py lists it. `python -m cesura.pga.characterise_ota margins` judges the
+committed result in the same way, and so does a unit test, because CI does not run the
+characterisation. `make doc` writes the page Two-stage Miller OTA. `signoff run
+signoff/pga.toml` ends in `SIGNOFF OPEN` until the amplifier's own benches and layout
+exist.
+
+### The amplifier's ports
+
+`cesura_pga` samples `vin` against `vref` in phi1 and amplifies it in phi2, so that
+vout = vref − G·(vin − vref) with the gain G that the enables select (doc/amplifier.rst
+lists them). `vout` is valid from the settling time after phi2 rises until phi1 rises.
+An enabled input group's plates stay on `vin` from phi2's rise until phi1 rises, so the
+output holds through the non-overlap after phi2 falls and can be sampled on phi2's falling
+edge.
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd` | supply | 1.8 V supply, 1.62 V to 1.98 V |
+| `vss` | supply | ground; the disabled input groups' plates and the array's dummy ring sit on it |
+| `vin` | input | the input, around `vref` |
+| `vref` | input | 0.9 V reference; the input plates sit on it in phi1, and the output is reset to it |
+| `vout` | output | the held output, valid from the settling time after phi2 rises until phi1 rises |
+| `ibias` | input | 1 µA bias current into the block |
+| `phi1` | input | reset phase, active high; the reset closes and the input plates go to `vref` when it rises |
+| `phi2` | input | amplification phase, active high, never high together with `phi1`; the input plates go to `vin` when it rises |
+| `ein0` | input | input enable of CB (gains 32 and 64); changes only while `phi1` is high |
+| `ein1` | input | input enable of CC and CD (gain 64); changes only while `phi1` is high |
+| `efb0` … `efb4` | input | feedback enables of CF8, CF4, CF2, CF1a and CF1b; change only while `phi1` is high |
 
 ### The amplifier's transient benches
 
@@ -296,7 +348,7 @@ after the first gives them its own schedule with `alter`.
 
 | Analysis | Periods | Largest step | Prints | Rows |
 |---|---|---|---|---|
-| gain steps | 14 | 2 µs | for each gain, the slope of the held output between vin = vref − 0.4 V/G and vref + 0.4 V/G against −G, as `error_pct` (seven lines) and `error_pct_gG`, with `slope_gG` and `offset_mv_gG`; the move of the held output from phi2's fall to 1 ns before phi1 rises, the larger of the gain's two periods, as `hold_move_mv_gG`; the vdd current, the 1 µA bias included, over the second period of each gain, as `idd_ua` (seven lines) and `idd_ua_gG` | `gain_error`, `supply_current` |
+| gain steps | 14 | 2 µs | for each gain, the slope of the held output between vin = vref − 0.4 V/G and vref + 0.4 V/G against −G, as `error_pct` (seven lines) and `error_pct_gG`, with `slope_gG` and `offset_mv_gG`; the move of the held output from phi2's fall to 1 ns before phi1 rises, the larger of the gain's two periods, as `hold_move_mv_gG`, which fails the run beyond ±0.4 mV; the vdd current, the 1 µA bias included, over the second period of each gain, as `idd_ua` (seven lines) and `idd_ua_gG` | `gain_error`, `supply_current` |
 | settling step | 2 | 1 µs, and a time point every 500 ns in phi2 | at gain 64, a step to vref + 0.4 V and one to vref − 0.4 V, each timed from the phi2 rising edge to the last entry into a band of 0.1 % of the step around the value at the end of phi2, as `settle_us` (two lines), `settle_us_rise` and `settle_us_fall`, with each step (`step_mv_rise`, `step_mv_fall`) | `settling` |
 
 The bench was compared once at tt on the schematic with the three benches that it replaced
@@ -310,7 +362,9 @@ The post script (benches/clocked_post.py, code in cesura/measure/pga.py) reads t
 values that the deck prints and fails on a missing, garbled, repeated or non-finite one. It
 also fails when vin is more than 2 µV from the schedule, and when a settling step is not
 between 0.2 V and 0.6 V in the sense of its input, because an output offset of more than
-half the swing leaves the range in which the OTA is characterised. The second period of
+half the swing leaves the range in which the OTA is characterised. It fails when the two
+readings of a held output differ by more than 0.4 mV, a quarter of the 9-bit step over the
+0.8 V swing, because the quantizer samples the output on phi2's falling edge. The second period of
 each gain is the current's window, because it is a whole period from phi1's rise with no
 enable change inside it.
 

@@ -44,11 +44,11 @@ def test_simulator_settings():
     steps = re.findall(r"^tran 1u (\S+) 0 (\S+)$", text, re.M)
     print(f"gmin {gmin:g}, analyses {steps}")
     assert gmin <= 1e-15
-    assert steps == [("875u", "2u"), ("125u", "1u")]
+    assert steps == [("875u", "2u"), ("125u", "1u"), ("1062.5u", "2u"), ("1062.5u", "2u")]
     assert "pulse" not in text.lower()
     fine = "\n".join(clocks.clocked_deck(clocks.FINE))
     assert ".option gmin=1e-16 method=gear" in fine
-    assert re.findall(r"^tran 1u \S+ 0 (\S+)$", fine, re.M) == ["100n", "100n"]
+    assert re.findall(r"^tran 1u \S+ 0 (\S+)$", fine, re.M) == ["100n"] * 4
 
 
 def test_one_model_read_for_every_analysis():
@@ -62,7 +62,7 @@ def test_each_analysis_gives_every_source_its_schedule():
     control = lines.index(".control")
     sources = clocks.unit_sources(clocks.SETTLE_SCHEDULE, grid=True)
     altered = [line for line in lines[control:] if line.startswith("alter @")]
-    assert len(altered) == len(sources) * (len(clocks.CLOCKED) - 1)
+    assert len(altered) == (len(sources) + 1) * (len(clocks.CLOCKED) - 1)
     second = lines.index("* settle")
     for name in sources:
         assert any(line.startswith(f"alter @{name.lower()}[pwl] = [ ")
@@ -176,7 +176,22 @@ def test_times_print_exactly():
 
 def test_bad_sign_fails():
     with pytest.raises(clocks.ScheduleError):
-        clocks.unit_sources((clocks.Period(1, 0),))
+        clocks.unit_sources((clocks.Period(1, 1.01),))
+
+
+def test_sine_is_whole_input_periods_read_where_the_gain_steps_read():
+    assert clocks.SINE_SAMPLES == 16 and clocks.SINE_PERIODS == 17
+    text = "\n".join(clocks.clocked_deck())
+    for gain in clocks.SINE_GAINS:
+        assert f"alter @vsine[sin] = [ 0 {0.4 / gain:.9g} 1000 0 0 0 ]" in text
+        assert f"meas tran sinehold_g{gain}_16 find v(vout) at=1062.448u" in text
+    assert text.count("alter @vsine[sin] = [ 0 0 1000 0 0 0 ]") == 1
+    assert "Vin vin vsine pwl(" in text and "Vsine vsine 0 sin(0 0 1k)" in text
+
+
+def test_static_inputs_are_the_sine_samples():
+    for j, period in enumerate(clocks.static_schedule(), start=2):
+        assert period.vin == pytest.approx(clocks.sine_vin(clocks.TOP_GAIN, j), abs=1e-12)
 
 
 def test_empty_schedule_fails():

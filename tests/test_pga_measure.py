@@ -242,8 +242,29 @@ def test_unexpected_window_fails():
 
 # The whole clocked run
 
+def sine_log(levels=None, skip=(), vin_shift=0.0, amplitude=0.4):
+    """Return the sine lines of a clocked log: held outputs of a sine with harmonics {h: dBc}."""
+    import math
+
+    levels = levels or {}
+    lines = []
+    for gain in clocks.SINE_GAINS:
+        for j in range(1, clocks.SINE_SAMPLES + 1):
+            vin = clocks.sine_vin(gain, j + 1)
+            x = (vin - clocks.VREF) * gain / clocks.SWING
+            phase = math.asin(max(-1.0, min(1.0, x)))
+            out = clocks.VREF - amplitude * x
+            for h, level in levels.get(gain, {}).items():
+                out += amplitude * 10 ** (level / 20) * math.sin(h * (2 * math.pi * j / 16))
+            for name, value in ((f"sinehold_g{gain}_{j}", out),
+                                (f"sinein_g{gain}_{j}", vin + vin_shift)):
+                if name not in skip:
+                    lines.append(meas(name, value))
+    return "\n".join(lines) + "\n"
+
+
 def clocked_log(**gain):
-    return gain_log(**gain) + supply_log() + settle_log()
+    return gain_log(**gain) + supply_log() + settle_log() + sine_log()
 
 
 def test_clocked_run_gives_every_figure():
@@ -311,3 +332,46 @@ def test_hold_move_of_the_old_plate_timing_fails():
     # The input plates returned to vref on phi2's fall and moved the output by 150 mV
     with pytest.raises(pga.BenchError, match="gain 1"):
         pga.judge_clocked(clocked_log(moves={PAIRS[1][1]: 150.0}))
+
+
+# Distortion
+
+def test_sine_gives_thd_at_both_gains():
+    lines = pga.judge_sine(sine_log())
+    print("\n".join(lines))
+    assert len(figures(lines, "thd_dbc")) == 2
+    assert figures(lines, "fund_v_g64") == pytest.approx([0.4], rel=1e-5)
+    assert max(figures(lines, "thd_dbc")) < -100
+
+
+@pytest.mark.parametrize("level, past", [(-59.9, True), (-60.1, False)])
+def test_second_harmonic_just_past_sixty_dbc_at_gain_64(level, past):
+    [value] = figures(pga.judge_sine(sine_log({64: {2: level}})), "thd_dbc_g64")
+    print(f"HD2 of {level} dBc reads THD {value:.3f} dBc")
+    assert value == pytest.approx(level, abs=0.01)
+    assert (value > -60.0) is past
+
+
+@pytest.mark.parametrize("second, third", [(-70.0, -66.0), (-66.0, -70.0)])
+def test_unequal_harmonics_in_either_order(second, third):
+    lines = pga.judge_sine(sine_log({1: {2: second, 3: third}}))
+    assert figures(lines, "hd2_dbc_g1") == pytest.approx([second], abs=0.01)
+    assert figures(lines, "hd3_dbc_g1") == pytest.approx([third], abs=0.01)
+
+
+def test_sine_off_its_amplitude_fails():
+    with pytest.raises(pga.BenchError, match="fundamental"):
+        pga.judge_sine(sine_log(amplitude=0.37))
+
+
+def test_missing_or_shifted_sine_sample_fails():
+    with pytest.raises(pga.BenchError, match="sinehold_g64_7"):
+        pga.judge_sine(sine_log(skip=("sinehold_g64_7",)))
+    with pytest.raises(pga.BenchError, match="sinein_g1_1 "):
+        pga.judge_sine(sine_log(vin_shift=3e-6))
+
+
+def test_garbled_sine_sample_fails():
+    text = replaced(sine_log(), "sinehold_g1_3", "sinehold_g1_3 = 0.9x")
+    with pytest.raises(pga.BenchError):
+        pga.judge_sine(text)

@@ -3,10 +3,10 @@
 import math
 import re
 
-from cesura.measure import finite_figure, run_post
+from cesura.measure import finite_figure, run_post, thd
 from cesura.pga import clocks
 
-LINE = re.compile(r"^\s*([a-z]+_(?:g)?\d+)\s*=\s*(\S+)(?:\s+(?:at|from)\s*=.*)?\s*$")
+LINE = re.compile(r"^\s*([a-z]+(?:_g?\d+)+)\s*=\s*(\S+)(?:\s+(?:at|from)\s*=.*)?\s*$")
 VIN_TOLERANCE = 2e-6
 
 # The quantizer samples the held output, so both readings of a gain must agree within a
@@ -171,16 +171,50 @@ def judge_supply(text, windows=clocks.SUPPLY_WINDOWS):
     return supply_lines(parse_values(text, supply_names(windows)), windows)
 
 
+# Distortion
+
+def sine_names(gains=clocks.SINE_GAINS):
+    return [f"{kind}_g{gain}_{j}" for gain in gains for j in range(1, clocks.SINE_SAMPLES + 1)
+            for kind in ("sinehold", "sinein")]
+
+
+def sine_lines(values, gains=clocks.SINE_GAINS):
+    """Return the distortion lines of the sine analyses from their held outputs."""
+    lines = []
+    for gain in gains:
+        held = []
+        for j in range(1, clocks.SINE_SAMPLES + 1):
+            expected = clocks.sine_vin(gain, j + 1)
+            if abs(values[f"sinein_g{gain}_{j}"] - expected) > VIN_TOLERANCE:
+                raise BenchError(f"sinein_g{gain}_{j} = {values[f'sinein_g{gain}_{j}']} V, "
+                                 f"not {expected:.7g} V")
+            held.append(values[f"sinehold_g{gain}_{j}"])
+        try:
+            found = thd.distortion(held)
+        except thd.DistortionError as error:
+            raise BenchError(f"gain {gain}: {error}") from None
+        lines += [f"fund_v_g{gain} = {found['fund_v']:.6f}",
+                  f"hd2_dbc_g{gain} = {found['hd2_dbc']:.3f}",
+                  f"hd3_dbc_g{gain} = {found['hd3_dbc']:.3f}",
+                  f"thd_dbc_g{gain} = {found['thd_dbc']:.3f}", f"thd_dbc = {found['thd_dbc']:.3f}"]
+    return lines
+
+
+def judge_sine(text, gains=clocks.SINE_GAINS):
+    return sine_lines(parse_values(text, sine_names(gains)), gains)
+
+
 # The clocked bench
 
 def clocked_names():
-    return gain_names() + supply_names() + settle_names()
+    return gain_names() + supply_names() + settle_names() + sine_names()
 
 
 def judge_clocked(text):
     """Return the figure lines of one clocked run, or raise BenchError."""
     values = parse_values(text, clocked_names())
-    return gain_lines(values) + supply_lines(values) + settle_lines(values)
+    return (gain_lines(values) + supply_lines(values) + settle_lines(values)
+            + sine_lines(values))
 
 
 def main():

@@ -1,6 +1,7 @@
 """Clocks, enables and decks of the amplifier's transient benches."""
 
 import argparse
+import math
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -60,10 +61,13 @@ FINE = Settings(gmin=1e-16, max_step="100n")
 
 @dataclass(frozen=True)
 class Period:
-    """One clock period: the gain set in its phi1 and the held output it should give."""
+    """One clock period: the gain set in its phi1 and the held output it should give.
+
+    A fraction in place of the sign gives an output of that fraction of the swing.
+    """
 
     gain: int
-    sign: int
+    sign: float
 
     @property
     def vin(self):
@@ -96,6 +100,29 @@ def enables(gain):
 
 GAIN_SCHEDULE = tuple(Period(g, sign) for g in GAINS for sign in (1, -1))
 SETTLE_SCHEDULE = (Period(TOP_GAIN, 1), Period(TOP_GAIN, -1))
+
+# The sine: 1 kHz, so one input period is 16 clock periods, read after one warm-up period
+SINE_HZ = 1000
+SINE_GAINS = (1, TOP_GAIN)
+SINE_SAMPLES = 1_000_000_000_000 // SINE_HZ // PERIOD_PS
+SINE_PERIODS = 1 + SINE_SAMPLES
+
+
+def sine_schedule(gain):
+    """Return the periods of one sine analysis: vin at vref, the sine added by its own source."""
+    return tuple(Period(gain, 0) for _ in range(SINE_PERIODS))
+
+
+def sine_vin(gain, k):
+    """Return vin at the held-output time of period k of a sine analysis."""
+    t = hold_time(k) * 1e-12
+    return VREF + SWING / gain * math.sin(2 * math.pi * SINE_HZ * t)
+
+
+def static_schedule(gain=TOP_GAIN):
+    """Return periods at DC inputs equal to the sine's held-output samples, for the transfer curve."""
+    return tuple(Period(gain, -math.sin(2 * math.pi * SINE_HZ * hold_time(k) * 1e-12))
+                 for k in range(2, SINE_PERIODS + 1))
 
 
 def period_start(k):
@@ -156,8 +183,8 @@ def check_schedule(schedule):
     if not schedule:
         raise ScheduleError("an empty schedule")
     for period in schedule:
-        if period.sign not in (1, -1):
-            raise ScheduleError(f"sign {period.sign} is not ±1")
+        if not -1 <= period.sign <= 1:
+            raise ScheduleError(f"sign {period.sign} is not within ±1")
         enables(period.gain)
     if not 0 < SET_PS < SET_PS + EDGE_PS < PHI1_FALL_PS:
         raise ScheduleError("enables change outside phi1")
@@ -205,6 +232,7 @@ class Analysis:
     schedule: tuple
     max_step: str
     grid: bool = False
+    sine: int = 0
 
 
 # The clocked bench reads the models once for all its analyses. The gain steps take a 2 us
@@ -212,7 +240,9 @@ class Analysis:
 # run at 100 ns, an error made in phi1. The settling step takes 1 us and a time point every
 # 500 ns in phi2, because the settled time is interpolated between time points: at 5 us alone
 # it read 3.6 us to 5.7 us long, and at 500 ns alone 0.8 us short of a run at 100 ns.
-CLOCKED = (Analysis("gain", GAIN_SCHEDULE, "2u"), Analysis("settle", SETTLE_SCHEDULE, "1u", grid=True))
+CLOCKED = (Analysis("gain", GAIN_SCHEDULE, "2u"), Analysis("settle", SETTLE_SCHEDULE, "1u", grid=True),
+           *(Analysis(f"sine_g{gain}", sine_schedule(gain), "2u", sine=gain)
+             for gain in SINE_GAINS))
 
 SETTLE_GRID_PS = 500_000
 
@@ -256,7 +286,10 @@ def grid_points(schedule, step=SETTLE_GRID_PS):
 
 
 def unit_sources(schedule, grid=False):
-    """Return {source: (node, points, level)} of the clocks, enables and input of a schedule."""
+    """Return {source: (node, points, level)} of the clocks, enables and input of a schedule.
+
+    The input's sine source is left out; alter_sine sets it.
+    """
     check_schedule(schedule)
     periods = len(schedule)
     found = {"Vphi1u": ("phi1u", clock_points(periods, 1), analog_level),
@@ -268,6 +301,12 @@ def unit_sources(schedule, grid=False):
     found["Vgrid"] = ("grid", grid_points(schedule) if grid else [(0, (0, 0, 0, 1))],
                       analog_level)
     return found
+
+
+def alter_sine(gain=0):
+    """Return a control line that gives the sine source in series with vin its amplitude."""
+    amplitude = SWING / gain if gain else 0
+    return [f"alter @vsine[sin] = [ 0 {amplitude:.9g} {SINE_HZ} 0 0 0 ]"]
 
 
 def alter_lines(name, points, level):
@@ -332,7 +371,27 @@ def settle_measures(schedule):
     return lines
 
 
-MEASURES = {"gain": gain_measures, "settle": settle_measures}
+def sine_measures(schedule):
+    gain = schedule[0].gain
+    lines = []
+    for k in range(2, len(schedule) + 1):
+        at = number(hold_time(k))
+        lines += [f"meas tran sinehold_g{gain}_{k - 1} find v(vout) at={at}",
+                  f"meas tran sinein_g{gain}_{k - 1} find v(vin) at={at}"]
+    return lines
+
+
+def static_measures(schedule):
+    lines = []
+    for k in range(1, len(schedule) + 1):
+        at = number(hold_time(k))
+        lines += [f"meas tran statichold_{k} find v(vout) at={at}",
+                  f"meas tran staticin_{k} find v(vin) at={at}"]
+    return lines
+
+
+MEASURES = {"gain": gain_measures, "settle": settle_measures, "static": static_measures}
+MEASURES.update({f"sine_g{gain}": sine_measures for gain in SINE_GAINS})
 
 
 def clocked_deck(settings=None, command=COMMAND, analyses=CLOCKED):
@@ -348,8 +407,14 @@ def clocked_deck(settings=None, command=COMMAND, analyses=CLOCKED):
              "settled time is the last time the output enters a band of 0.1 % of its step",
              "around its value where phi2 starts to fall. A source of no load puts a time",
              "point every 500 ns in phi2, because the time is interpolated between points.",
+             f"Sine: {SINE_PERIODS} periods at each of gains "
+             f"{' and '.join(map(str, SINE_GAINS))} with a {SINE_HZ} Hz sine of 0.4 V / G on vin,",
+             "from a source in series with the input's; the held outputs of the last "
+             f"{SINE_SAMPLES} are one",
+             "whole input period.",
              "Each analysis gives the 0-to-1 sources its own schedule by alter."]
-    lines = header("clocked", "gain error, settling and supply current of cesura_pga at 16 kHz",
+    lines = header("clocked", "gain error, THD, settling and supply current of cesura_pga at "
+                   "16 kHz",
                    command, settings, notes)
     first = unit_sources(analyses[0].schedule, analyses[0].grid)
     for group, names in (("clocks", ("Vphi1u", "Vphi2u")),
@@ -359,7 +424,8 @@ def clocked_deck(settings=None, command=COMMAND, analyses=CLOCKED):
         for name in names:
             node, points, level = first[name]
             lines += pwl_source(name, node, points, level)
-    lines += ["Rgrid grid 0 1meg"] + scaled_pins()
+    lines[lines.index("Vin vin 0 pwl(")] = "Vin vin vsine pwl("
+    lines += ["Vsine vsine 0 sin(0 0 1k)", "Rgrid grid 0 1meg"] + scaled_pins()
     lines += ["", ".control"]
     for n, analysis in enumerate(analyses):
         stop = number(len(analysis.schedule) * PERIOD_PS)
@@ -368,6 +434,7 @@ def clocked_deck(settings=None, command=COMMAND, analyses=CLOCKED):
             for name, (node, points, level) in unit_sources(analysis.schedule,
                                                              analysis.grid).items():
                 lines += alter_lines(name, points, level)
+            lines += alter_sine(analysis.sine)
         lines += [f"* {analysis.name}", f"tran 1u {stop} 0 {step}"]
         lines += MEASURES[analysis.name](analysis.schedule)
     return lines + [RUN_TIMES, ".endc", ".end", ""]

@@ -12,7 +12,7 @@ from dataclasses import dataclass, replace
 
 from cesura import cells, kit, pelgrom
 from cesura.primitives import cap_array, matched, mim, tgate
-from cesura.sizing import gmid
+from cesura.sizing import distortion, gmid
 from cesura.report import grid
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -901,6 +901,32 @@ def compute(limits, model, binned_pct_um, progress=print):
                   branches, plan, judge(limits, figures), sources)
 
 
+# Distortion
+
+OTA_RESULT = "doc/results/ota.json"
+
+
+def ota_tt_gains(path=OTA_RESULT):
+    """Return {output level in mV: gain in dB} of the ota_gain bench at tt, from its committed result."""
+    from cesura import results
+
+    try:
+        return results.read(path)["figures"]["tt"]["gains_db"]
+    except (results.ResultError, KeyError, TypeError) as error:
+        raise BudgetError(f"no OTA gains at tt in {path}: {error}") from None
+
+
+def thd_budget(edge_db, gains_db=None, gain=TOP_GAIN):
+    """Return {label: HD2, HD3 and THD} at one gain from the booked floors and the OTA's own gains."""
+    beta = network_units(gain)[1] / summing_units()
+    curves = {"booked floors": distortion.booked_gain(CENTRE_GAIN_DB, edge_db),
+              "OTA at tt": distortion.table_gain(gains_db or ota_tt_gains())}
+    try:
+        return {label: distortion.harmonics(curve, beta) for label, curve in curves.items()}
+    except (distortion.DistortionError, distortion.thd.DistortionError) as error:
+        raise BudgetError(f"THD budget: {error}") from None
+
+
 # Report
 
 def _title(text, mark):
@@ -1022,6 +1048,21 @@ def render(budget):
         f"loop's margin with the OTA's larger gm1. Together they raise the bias branches by "
         f"{now - earlier:.3f} µA, from {earlier:.3f} µA to {now:.3f} µA.")
 
+    # Distortion
+    lines += _title("THD at gain 64", "-")
+    rows = thd_budget(budget.edge_db)
+    lines += _paragraph(
+        "The held output is short of ideal by 1 / (1 + A beta), so where the OTA's gain A falls "
+        "towards the edges of the output range the error grows at the peaks of a sine and gives "
+        "harmonics. The lines below take one period of 16 held outputs of a 0.8 Vpp sine at "
+        f"gain {TOP_GAIN}, once with the booked floors ({CENTRE_GAIN_DB:g} dB at vref and "
+        f"{budget.edge_db:g} dB at vref ± {distortion.RANGE_V:g} V, square-law between) and once "
+        f"with the OTA's own gains at tt from {OTA_RESULT} (the committed result of the ota_gain "
+        "bench).")
+    lines += grid(["Gains", "HD2 (dBc)", "HD3 (dBc)", "THD (dBc)"],
+                  [[label, f"{found['hd2_dbc']:.1f}", f"{found['hd3_dbc']:.1f}",
+                    f"{found['thd_dbc']:.1f}"] for label, found in rows.items()]) + [""]
+
     # Area
     lines += _title("Area and floorplan", "-")
     lines += _paragraph(
@@ -1091,11 +1132,11 @@ def main(argv=None):
         model = kit_mim()
         binned = binned_slope()
         budget = compute(limits, model, binned, progress=lambda text: print(text, flush=True))
+        page = render(budget)
     except BudgetError as error:
         print(f"budget: FAIL {error}", file=sys.stderr)
         return 2
 
-    page = render(budget)
     print()
     print(page)
     if args.rst:

@@ -919,9 +919,9 @@ def ota_tt_gains(path=OTA_RESULT):
 def thd_budget(edge_db, gains_db=None, gain=TOP_GAIN):
     """Return {label: HD2, HD3 and THD} at one gain from the booked floors and the OTA's own gains."""
     beta = network_units(gain)[1] / summing_units()
-    curves = {"booked floors": distortion.booked_gain(CENTRE_GAIN_DB, edge_db),
-              "OTA at tt": distortion.table_gain(gains_db or ota_tt_gains())}
     try:
+        curves = {"booked floors": distortion.booked_gain(CENTRE_GAIN_DB, edge_db),
+                  "OTA at tt": distortion.table_gain(gains_db or ota_tt_gains())}
         return {label: distortion.harmonics(curve, beta) for label, curve in curves.items()}
     except (distortion.DistortionError, distortion.thd.DistortionError) as error:
         raise BudgetError(f"THD budget: {error}") from None

@@ -453,8 +453,13 @@ from the review of the revised plan with its corner rows and CI budget.
      - high
      - make budget gains a THD line, and harmonics are compared only above a floor set
        by a fine-settings run.
-     - Not yet covered. The THD analysis of the clocked bench stands on the pending
-       list (pga:spec:thd/schematic).
+     - Covered. The clocked bench holds a 1 kHz sine at gains 1 and 64, and make budget
+       prints HD2 and HD3 at gain 64 from the booked floors and from the OTA's own
+       gains at tt. make characterise compares the bench's harmonics at tt with a run
+       at gmin 1e-16 S and a 100 ns largest step, with the static transfer and with the
+       budget line, above a floor of −80 dBc or the fine run's, and a test in CI judges
+       the committed comparison. At tt every harmonic sits below the floor (HD2 −100.8
+       dBc and HD3 −112.6 dBc at gain 64).
    * - 29
      - The area fallback cut the boost capacitor that the phi1 loop needs
      - Cutting Cb by about 2.2 pF costs about 4° of the phi1 margin at ss, 1.62 V, 85

@@ -1,5 +1,7 @@
 """Comparison of the transient benches with fine settings and with the budgets."""
 
+import math
+
 import pytest
 
 from cesura.pga import benchcheck
@@ -163,3 +165,48 @@ def test_offsets_are_compared_and_slopes_left_to_the_error():
     assert values == {"offset_mv_g4": 12.8}
     [row] = benchcheck.compare({"offset_mv_g4": 12.91}, {"offset_mv_g4": 12.8})
     assert not row[-1]
+
+
+# Distortion
+
+def harmonics(hd2, hd3):
+    return {"hd2_dbc": hd2, "hd3_dbc": hd3}
+
+
+@pytest.mark.parametrize("other, ok", [(-72.9, True), (-73.1, False), (-67.1, True),
+                                       (-66.9, False)])
+def test_harmonic_above_the_floor_just_past_three_db(other, ok):
+    rows, failures = benchcheck.thd_agreement(harmonics(-70.0, -100.0),
+                                              {"fine": harmonics(other, -100.0)}, -80.0)
+    print(rows)
+    assert (not failures) is ok
+
+
+@pytest.mark.parametrize("bench, other", [(-85.0, -95.0), (-95.0, -85.0)])
+def test_both_below_the_floor_agree_in_either_order(bench, other):
+    rows, failures = benchcheck.thd_agreement(harmonics(bench, -100.0),
+                                              {"static": harmonics(other, -100.0)}, -80.0)
+    assert failures == [] and not any(row["above_floor"] for row in rows)
+
+
+@pytest.mark.parametrize("bench, other", [(-79.0, -90.0), (-90.0, -79.0)])
+def test_one_above_the_floor_must_agree_in_either_order(bench, other):
+    rows, failures = benchcheck.thd_agreement(harmonics(-100.0, bench),
+                                              {"budget": harmonics(-100.0, other)}, -80.0)
+    assert len(failures) == 1 and "hd3_dbc" in failures[0]
+
+
+def test_a_garbled_harmonic_above_the_floor_fails():
+    with pytest.raises(benchcheck.CheckError):
+        benchcheck.thd_agreement(harmonics(-70.0, -100.0),
+                                 {"fine": harmonics(float("nan"), -100.0)}, -80.0)
+
+
+def test_numerical_floor_of_a_known_difference():
+    # A difference of 0.1 mV rms on a 0.4 V fundamental is a sine of 0.1414 mV, -69.03 dBc
+    sign_off = {f"sinehold_mv_g64_{j}": 900.0 for j in range(1, 17)}
+    fine = {name: value + (0.1 if j % 2 else -0.1)
+            for j, (name, value) in enumerate(sign_off.items())}
+    floor = benchcheck.numerical_floor_dbc(sign_off, fine, 0.4)
+    assert floor == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-4 / 0.4), abs=1e-9)
+    assert floor == pytest.approx(-69.03, abs=0.01)

@@ -50,3 +50,18 @@ def test_klu_is_set_only_where_it_agrees(check):
     uses_klu = bool(re.search(r"^\.option .*\bklu\b", text, re.M))
     assert len(klu["rows"]) > 30
     assert uses_klu == klu["agrees"]
+
+
+def test_harmonics_agree_with_fine_static_and_budget(check):
+    from cesura.pga import benchcheck
+
+    thd = check["thd"]
+    print(f"gain {thd['gain']}: floor {thd['floor_dbc']:.1f} dBc (fine run's "
+          f"{thd['numerical_floor_dbc']:.1f} dBc), bench HD2 {thd['bench']['hd2_dbc']:.1f} dBc, "
+          f"HD3 {thd['bench']['hd3_dbc']:.1f} dBc")
+    assert thd["floor_dbc"] >= benchcheck.THD_FLOOR_DBC
+    assert set(thd["others"]) == {"fine", "static", "budget"}
+    rows, failures = benchcheck.thd_agreement(thd["bench"], thd["others"], thd["floor_dbc"])
+    for row in rows:
+        print(f"  {row['harmonic']} {row['method']}: {row['other']:.1f} dBc")
+    assert failures == []

@@ -1,6 +1,7 @@
 """Transient benches against finer simulator settings and the budgets."""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -19,10 +20,11 @@ RUNS = pathlib.Path("build/benchcheck")
 OUT = results.path("benchcheck")
 COMMAND = "python -m cesura.pga.benchcheck"
 
-# What decides the figures: the decks (the fine and KLU decks are written by clocks.py), the
-# schematics and the corners
+# What decides the figures: the decks (the fine, KLU and static decks are written by
+# clocks.py), the schematics, the corners and the OTA's gains that the THD budget reads
 INPUTS = ["benches/clocked.sp", "benches/ota_gain.sp", "cesura/pga/clocks.py", LIMITS,
-          "build/netlist/cesura_pga.spice", "build/netlist/cesura_ota.spice"]
+          "doc/results/ota.json", "build/netlist/cesura_pga.spice",
+          "build/netlist/cesura_ota.spice"]
 BENCHES = ("clocked",)
 CORES = os.cpu_count() or 2
 
@@ -66,8 +68,12 @@ def signoff_sim(config, benches, out, cores):
 
 
 def traced(name):
-    """Tell whether a figure's name names one gain or step, so that it is printed once."""
-    return bool(re.search(r"_(g\d+|rise|fall)$", name)) and not name.startswith("slope_")
+    """Tell whether a figure's name names one gain or step, so that it is printed once.
+
+    Slopes are left to the gain error, and harmonics to the distortion check.
+    """
+    return (bool(re.search(r"_(g\d+|rise|fall)$", name))
+            and not name.startswith(("slope_", "hd2_", "hd3_", "thd_")))
 
 
 def figures(lines):
@@ -99,14 +105,36 @@ def read_bench(folder, bench, expected):
     for k in range(1, len(clocks.GAIN_SCHEDULE) + 1):
         values[f"vhold_mv_{k}"] = raw[f"vhold_{k}"] * 1e3
         values[f"vlate_mv_{k}"] = raw[f"vlate_{k}"] * 1e3
+    for gain in clocks.SINE_GAINS:
+        for j in range(1, clocks.SINE_SAMPLES + 1):
+            values[f"sinehold_mv_g{gain}_{j}"] = raw[f"sinehold_g{gain}_{j}"] * 1e3
     return values
+
+
+def read_harmonics(folder, bench, expected, gain=clocks.TOP_GAIN):
+    """Return the fundamental, HD2, HD3 and THD that one tt run of the clocked bench prints."""
+    log = pathlib.Path(folder) / "spec" / bench / "tt" / "run.log"
+    try:
+        lines = measure.judge_clocked(log.read_text())
+    except measure.BenchError as error:
+        raise CheckError(f"{log}: {error}") from None
+    found = {}
+    for line in lines:
+        name, _, number = line.partition(" = ")
+        for kind in ("fund_v", "hd2_dbc", "hd3_dbc", "thd_dbc"):
+            if name == f"{kind}_g{gain}":
+                found[kind] = float(number)
+    return found
 
 
 def tolerance(name, value):
     if name.startswith("error_pct"):
         return TOLERANCES["error_pct"]
-    if name.startswith(("vhold_mv", "vlate_mv", "step_mv", "offset_mv", "hold_move_mv")):
+    if name.startswith(("vhold_mv", "vlate_mv", "step_mv", "offset_mv", "hold_move_mv",
+                        "sinehold_mv")):
         return TOLERANCES["vhold_mv"]
+    if name.startswith("fund_v"):
+        return TOLERANCES["vhold_mv"] / 1000
     if name.startswith("settle_us"):
         return TOLERANCES["settle_us"]
     if name.startswith("idd_ua"):
@@ -243,6 +271,80 @@ def compared(sign_off, other, label):
     return rows, failed
 
 
+# Distortion
+
+# Harmonics are compared above the larger of this floor and the fine run's, and must agree
+# within THD_AGREEMENT_DB there; below it each must sit under it
+THD_FLOOR_DBC = -80.0
+THD_AGREEMENT_DB = 3.0
+
+
+def numerical_floor_dbc(sign_off, fine, fundamental_v, gain=clocks.TOP_GAIN):
+    """Return, in dBc, the amplitude of a sine with the rms difference of the held samples."""
+    names = [f"sinehold_mv_g{gain}_{j}" for j in range(1, clocks.SINE_SAMPLES + 1)]
+    rms = math.sqrt(sum((sign_off[n] - fine[n]) ** 2 for n in names) / len(names)) / 1000
+    return 20 * math.log10(math.sqrt(2) * rms / fundamental_v) if rms > 0 else -math.inf
+
+
+def thd_agreement(bench, others, floor_dbc):
+    """Return (rows, failures) of HD2 and HD3 of the bench against the other methods.
+
+    Above the floor a harmonic of either side must agree with the bench within
+    THD_AGREEMENT_DB; below it, both must sit under the floor.
+    """
+    rows, failures = [], []
+    for kind in ("hd2_dbc", "hd3_dbc"):
+        for label, other in others.items():
+            ours, theirs = bench[kind], other[kind]
+            if not all(map(math.isfinite, (ours, theirs))) and max(ours, theirs) > floor_dbc:
+                raise CheckError(f"{kind} of {label}: {theirs} against {ours}")
+            above = max(ours, theirs) > floor_dbc
+            ok = abs(ours - theirs) <= THD_AGREEMENT_DB if above else True
+            rows.append({"harmonic": kind, "method": label, "bench": ours, "other": theirs,
+                         "above_floor": above, "ok": ok})
+            if not ok:
+                failures.append(f"{kind}: bench {ours:.1f} dBc, {label} {theirs:.1f} dBc")
+    return rows, failures
+
+
+def static_config(name="static"):
+    """Write the deck of held outputs at DC inputs equal to the sine's samples, and its configuration."""
+    decks = RUNS / name
+    decks.mkdir(parents=True, exist_ok=True)
+    deck = decks / "static.sp"
+    analysis = clocks.Analysis("static", clocks.static_schedule(), "2u")
+    text = "\n".join(clocks.clocked_deck(command=f"{COMMAND} (static transfer)",
+                                         analyses=(analysis,)))
+    deck.write_text(text.replace("* clocked: ", "* static: ", 1))
+    config = variant(name)
+    config.write_text(config.read_text() + f'\n[[bench]]\nname = "static"\ndeck = "{deck}"\n')
+    return config
+
+
+def static_harmonics(folder, expected):
+    """Return the harmonics of the held outputs at the sine's sample values as DC inputs."""
+    log = pathlib.Path(folder) / "spec" / "static" / "tt" / "run.log"
+    if not log.is_file():
+        raise CheckError(f"no run log {log}")
+    text = log.read_text()
+    characterise.check_header(text, expected, log)
+    schedule = clocks.static_schedule()
+    names = [f"{kind}_{k}" for k in range(1, len(schedule) + 1)
+             for kind in ("statichold", "staticin")]
+    try:
+        values = measure.parse_values(text, names)
+    except measure.BenchError as error:
+        raise CheckError(f"{log}: {error}") from None
+    for k, period in enumerate(schedule, start=1):
+        if abs(values[f"staticin_{k}"] - period.vin) > measure.VIN_TOLERANCE:
+            raise CheckError(f"staticin_{k} = {values[f'staticin_{k}']} V, not {period.vin:.7g} V")
+    try:
+        return measure.thd.distortion([values[f"statichold_{k}"]
+                                       for k in range(1, len(schedule) + 1)])
+    except measure.thd.DistortionError as error:
+        raise CheckError(f"static transfer: {error}") from None
+
+
 def run(out=OUT, simulate=True):
     from cesura.sizing import budget
 
@@ -251,6 +353,7 @@ def run(out=OUT, simulate=True):
     inputs = results.hashes(INPUTS)
     plain, fine = variant("sign_off"), variant("fine", clocks.FINE)
     klu = variant("klu", clocks.Settings(klu=True))
+    static = static_config()
 
     # Time the sign-off and KLU decks alone, then run the fine deck
     if simulate:
@@ -258,6 +361,7 @@ def run(out=OUT, simulate=True):
             wall, cpu = signoff_sim(config, list(BENCHES), RUNS / "runs" / label, 1)
             print(f"  {label}: {cpu:.1f} s of CPU, {wall:.1f} s of wall time, models included",
                   flush=True)
+        signoff_sim(static, ["static"], RUNS / "runs" / "static", 1)
     sign_off = read_bench(RUNS / "runs" / "sign_off", BENCHES[0], expected)
 
     # Compare every figure and held output with the fine settings and with KLU
@@ -270,6 +374,24 @@ def run(out=OUT, simulate=True):
             "klu": {"agrees": not klu_failed, "differ": klu_failed,
                     "rows": [dict(zip(("name", "default", "klu", "allowed", "ok"), row))
                              for row in klu_rows]}}
+
+    # Compare the harmonics at the top gain with the fine run, the static transfer and the budget
+    bench = read_harmonics(RUNS / "runs" / "sign_off", BENCHES[0], expected)
+    finer = read_harmonics(RUNS / "runs" / "fine", BENCHES[0], expected)
+    fine_values = read_bench(RUNS / "runs" / "fine", BENCHES[0], expected)
+    numerical = numerical_floor_dbc(sign_off, fine_values, bench["fund_v"])
+    floor = max(THD_FLOOR_DBC, numerical)
+    others = {"fine": finer, "static": static_harmonics(RUNS / "runs" / "static", expected),
+              "budget": budget.thd_budget(budget.ota_edge_floor_db())["OTA at tt"]}
+    thd_rows, thd_failed = thd_agreement(bench, others, floor)
+    data["thd"] = {"gain": clocks.TOP_GAIN, "floor_dbc": floor, "numerical_floor_dbc": numerical,
+                   "bench": bench, "others": others, "rows": thd_rows, "ok": not thd_failed}
+    for row in thd_rows:
+        print(f"  {row['harmonic']} at gain {clocks.TOP_GAIN}: bench {row['bench']:.1f} dBc, "
+              f"{row['method']} {row['other']:.1f} dBc, floor {floor:.1f} dBc "
+              f"({'above' if row['above_floor'] else 'below'}) {'ok' if row['ok'] else 'FAIL'}",
+              flush=True)
+    failed += thd_failed
 
     # Compare the current and gain-error budgets with the sign-off run
     values = {name: value for name, value, *_ in rows}

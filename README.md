@@ -334,9 +334,9 @@ edge.
 
 ### The amplifier's transient benches
 
-One transient bench, `clocked`, gives the gain error, settling and supply current of
-`cesura_pga` (and will give THD), so that each corner or sample reads the models once.
-`signoff run signoff/pga.toml` runs it at the five corners for the rows `gain_error`,
+One transient bench, `clocked`, gives the gain error, THD, settling and supply current of
+`cesura_pga`, so that each corner or sample reads the models once.
+`signoff run signoff/pga.toml` runs it at the five corners for the rows `gain_error`, `thd`,
 `settling` and `supply_current` and over 40 mismatch samples at tt for their `_mc` rows.
 Its deck is written by cesura/pga/clocks.py (`python -m cesura.pga.clocks --out benches`),
 which also holds the port clock, the schedules and the enables of each gain, taken from the
@@ -350,6 +350,7 @@ after the first gives them its own schedule with `alter`.
 |---|---|---|---|---|
 | gain steps | 14 | 2 µs | for each gain, the slope of the held output between vin = vref − 0.4 V/G and vref + 0.4 V/G against −G, as `error_pct` (seven lines) and `error_pct_gG`, with `slope_gG` and `offset_mv_gG`; the move of the held output from phi2's fall to 1 ns before phi1 rises, the larger of the gain's two periods, as `hold_move_mv_gG`, which fails the run beyond ±0.4 mV; the vdd current, the 1 µA bias included, over the second period of each gain, as `idd_ua` (seven lines) and `idd_ua_gG` | `gain_error`, `supply_current` |
 | settling step | 2 | 1 µs, and a time point every 500 ns in phi2 | at gain 64, a step to vref + 0.4 V and one to vref − 0.4 V, each timed from the phi2 rising edge to the last entry into a band of 0.1 % of the step around the value at the end of phi2, as `settle_us` (two lines), `settle_us_rise` and `settle_us_fall`, with each step (`step_mv_rise`, `step_mv_fall`) | `settling` |
+| sine, once at gain 1 and once at gain 64 | 17 each | 2 µs | a 1 kHz sine of 0.4 V/G on vin, from a source in series with the input's, so that the output swings 0.8 Vpp; the 16 held outputs after one warm-up period are one whole input period, and their harmonics give `thd_dbc` (two lines), `thd_dbc_gG`, `hd2_dbc_gG`, `hd3_dbc_gG` and the fundamental `fund_v_gG` | `thd` |
 
 The bench was compared once at tt on the schematic with the three benches that it replaced
 (gain, settle and supply of commit c0aacc4, whose clock then had 10 ns edges), run with
@@ -360,7 +361,8 @@ enable from gain 64 to gain 1.
 
 The post script (benches/clocked_post.py, code in cesura/measure/pga.py) reads the raw
 values that the deck prints and fails on a missing, garbled, repeated or non-finite one. It
-also fails when vin is more than 2 µV from the schedule, and when a settling step is not
+also fails when vin is more than 2 µV from the schedule or from the sine at a held sample,
+when the sine's fundamental is more than 5 % from 0.4 V, and when a settling step is not
 between 0.2 V and 0.6 V in the sense of its input, because an output offset of more than
 half the swing leaves the range in which the OTA is characterised. It fails when the two
 readings of a held output differ by more than 0.4 mV, a quarter of the 9-bit step over the
@@ -402,7 +404,13 @@ it agrees (a signed test holds this). The script also compares the supply curren
 current budget (within 0.75 to 1.25 times the budget's total) and the gain error at gain 64
 with the budget's finite-gain term, both from the gains that a tt run of `ota_gain` gives at
 the two held outputs (within a factor of 2) and as booked at the budget's edge floor (no
-larger). It writes doc/results/benchcheck.json and exits non-zero on any failed comparison.
+larger). At gain 64 it compares HD2 and HD3 of the sine with three other readings: the fine
+run, the static transfer (a run of held outputs for DC inputs at the sine's 16 sample
+values) and the THD line of `make budget` from the OTA's own gains at tt. Above a floor of
+−80 dBc, or the fine run's numerical floor if higher (the rms difference of the held samples
+of the two runs, as a sine against the fundamental), each must agree with the bench within
+3 dB, and below it each must sit under it. It writes doc/results/benchcheck.json and exits
+non-zero on any failed comparison, and a signed test judges the committed comparison again.
 
 At the end of `.ci/run`, `python -m cesura.pga.cputime build/signoff/pga` reads the two times
 that each deck prints through `rusage` and prints, for each bench, its runs, their total, the

@@ -31,17 +31,24 @@ TGATES = [
     tgate.TgateSpec("tgate_16u", 16.0, 32.0),
 ]
 
-# Nfet pairs: the largest is the amplifier's input pair, 12/1 um a side
+# Nfet pairs: the largest is the amplifier's input pair, 12/1 um a side; the
+# pfet pairs and mirrors repeat the nfet sizes in an n-well on vdd
 PAIRS = [
     matched.PairSpec("diff_pair_n_2u", "abba", 0.5, 0.5),
     matched.PairSpec("diff_pair_n_4u", "abba", 1.0, 0.15),
     matched.PairSpec("diff_pair_n_12u", "abbaabba", 1.5, 1.0),
+    matched.PairSpec("diff_pair_p_2u", "abba", 0.5, 0.5, "p"),
+    matched.PairSpec("diff_pair_p_4u", "abba", 1.0, 0.15, "p"),
+    matched.PairSpec("diff_pair_p_12u", "abbaabba", 1.5, 1.0, "p"),
 ]
 
 MIRRORS = [
     matched.MirrorSpec("mirror_n_1to1", "roor", 1, 2.0, 1.0),
     matched.MirrorSpec("mirror_n_1to2", "oro", 2, 2.0, 1.0),
     matched.MirrorSpec("mirror_n_1to4", "ooroo", 4, 2.0, 1.0),
+    matched.MirrorSpec("mirror_p_1to1", "roor", 1, 2.0, 1.0, "p"),
+    matched.MirrorSpec("mirror_p_1to2", "oro", 2, 2.0, 1.0, "p"),
+    matched.MirrorSpec("mirror_p_1to4", "ooroo", 4, 2.0, 1.0, "p"),
 ]
 
 

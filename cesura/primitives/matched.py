@@ -2,11 +2,12 @@
 
 from dataclasses import dataclass
 
+from cesura import rules
 from cesura.draw import Canvas
 from cesura.netlist import Circuit
 from cesura.primitives import finger_row
 from cesura.primitives.guard_ring import draw_ring
-from cesura.primitives.mos import LANDING, via1
+from cesura.primitives.mos import LANDING, TAP, via1
 
 CLEARANCE = 0.5     # row to the ring's inner edge
 PIN = 0.3
@@ -18,6 +19,7 @@ class PairSpec:
     units: str           # unit order, for example "abba"; each unit is two fingers
     width: float         # finger width, um
     length: float
+    kind: str = "n"      # "n": nfet_01v8 in a p-tap ring; "p": pfet_01v8 in an n-well with an n-tap ring
 
     def side_width(self):
         return 2 * self.units.count("a") * self.width
@@ -30,6 +32,11 @@ class MirrorSpec:
     ratio: int           # output current over reference current, as specified
     width: float         # unit finger width, um
     length: float
+    kind: str = "n"
+
+
+def body_net(kind):
+    return "vss" if kind == "n" else "vdd"
 
 
 def pair_plan(spec):
@@ -41,24 +48,31 @@ def pair_plan(spec):
 def mirror_plan(spec):
     return finger_row.RowPlan(
         units=tuple(spec.units), gates={"r": ("d_ref", "below"), "o": ("d_ref", "below")},
-        drains={"r": "d_ref", "o": "d_out"}, source="vss", buses=("d_ref", "d_out"))
+        drains={"r": "d_ref", "o": "d_out"}, source=body_net(spec.kind), buses=("d_ref", "d_out"))
 
 
-def build_row(name, ports, plan, width, length, kind):
-    """Return the netlist, layout and record of one row of nfet fingers in a p-tap ring."""
+def build_row(name, ports, plan, width, length, kind, cell_kind):
+    """Return the netlist, layout and record of one row of fingers in its tap ring."""
+    body = body_net(kind)
+    ring_kind = "p" if kind == "n" else "n"
     circuit = Circuit(name, ports)
-    finger_row.netlist(circuit, plan, "n", width, length, "vss")
+    finger_row.netlist(circuit, plan, kind, width, length, body)
     canvas = Canvas(name)
-    shapes, points = finger_row.draw_row(canvas, plan, "n", width, length)
+    shapes, points = finger_row.draw_row(canvas, plan, kind, width, length)
 
     # Close the ring around everything drawn
     box = canvas.boundary()
-    point = draw_ring(canvas, "p", box.left - CLEARANCE, box.bottom - CLEARANCE,
+    point = draw_ring(canvas, ring_kind, box.left - CLEARANCE, box.bottom - CLEARANCE,
                       box.right + CLEARANCE, box.top + CLEARANCE)
 
-    # Tie a source on vss to the ring's bottom side on met2, so that the met1 ring keeps one hole
+    # Cover the pfet row and its n-tap ring with one n-well
+    if kind == "p":
+        well = CLEARANCE + TAP + rules.DIFFTAP_10
+        canvas.box("nwell", box.left - well, box.bottom - well, box.right + well, box.top + well)
+
+    # Tie a source on the body net to the ring's bottom side on met2, so that the met1 ring keeps one hole
     source = shapes[plan.source]
-    if plan.source == "vss":
+    if plan.source == body:
         landing = LANDING
         for x in (source.left + landing / 2, source.right - landing / 2):
             y = (source.bottom + source.top) / 2
@@ -68,7 +82,7 @@ def build_row(name, ports, plan, width, length, kind):
 
     # Label the drains and gates on met2 and the source and ring on met1
     for net in ports:
-        if net == "vss":
+        if net == body:
             canvas.pin("met1", net, box.left, point[1] - PIN / 3, box.left + 2 * PIN,
                        point[1] + PIN / 3)
             continue
@@ -79,7 +93,7 @@ def build_row(name, ports, plan, width, length, kind):
         metal = "met1" if net == plan.source else "met2"
         canvas.pin(metal, net, shape.right - 2 * PIN, shape.bottom, shape.right, shape.top)
 
-    record = {"cell": name, "kind": kind,
+    record = {"cell": name, "kind": cell_kind,
               "centroid": {"layer": "gate", "groups": points},
               "rings": [{"name": "ring", "layers": ["tap", "li1", "met1"],
                          "point": [(box.left + box.right) / 2, point[1]]}]}
@@ -87,10 +101,12 @@ def build_row(name, ports, plan, width, length, kind):
 
 
 def build_pair(spec):
-    return build_row(spec.name, ["d_a", "d_b", "g_a", "g_b", "s", "vss"], pair_plan(spec),
-                     spec.width, spec.length, "diff_pair")
+    ports = ["d_a", "d_b", "g_a", "g_b", "s", body_net(spec.kind)]
+    return build_row(spec.name, ports, pair_plan(spec), spec.width, spec.length, spec.kind,
+                     "diff_pair")
 
 
 def build_mirror(spec):
-    return build_row(spec.name, ["d_ref", "d_out", "vss"], mirror_plan(spec),
-                     spec.width, spec.length, "mirror")
+    ports = ["d_ref", "d_out", body_net(spec.kind)]
+    return build_row(spec.name, ports, mirror_plan(spec), spec.width, spec.length, spec.kind,
+                     "mirror")

@@ -17,9 +17,14 @@ from conftest import ROOT
 DBU = 0.001
 
 
-def devices_by_gate_order(circuit):
-    """Return the netlist's devices in finger order, as the generator names them."""
-    return [d for d in circuit.devices if d.model == netlist.NFET_MODEL]
+def devices_by_gate_order(circuit, kind="n"):
+    """Return the netlist's devices of one kind in finger order, as the generator names them."""
+    model = netlist.NFET_MODEL if kind == "n" else netlist.PFET_MODEL
+    return [d for d in circuit.devices if d.model == model]
+
+
+def body(spec):
+    return "vss" if spec.kind == "n" else "vdd"
 
 
 # Netlists against the specification
@@ -28,14 +33,15 @@ def devices_by_gate_order(circuit):
 def test_pair_netlist(spec):
     circuit, _, _ = matched.build_pair(spec)
     print(f"{spec.name}: {[(d.name, d.nodes) for d in circuit.devices]}")
-    assert circuit.ports == ["d_a", "d_b", "g_a", "g_b", "s", "vss"]
-    devices = devices_by_gate_order(circuit)
+    bulk = body(spec)
+    assert circuit.ports == ["d_a", "d_b", "g_a", "g_b", "s", bulk]
+    devices = devices_by_gate_order(circuit, spec.kind)
     assert len(devices) == len(circuit.devices) == 2 * len(spec.units) + 2
 
     # Ends are dummies with every terminal on the source
     for dummy in (devices[0], devices[-1]):
         assert dummy.name.startswith("dummy")
-        assert dummy.nodes == ("s", "s", "s", "vss")
+        assert dummy.nodes == ("s", "s", "s", bulk)
     assert not any(d.name.startswith("dummy") for d in devices[1:-1])
 
     # Each side has its fingers, width and terminals
@@ -44,8 +50,8 @@ def test_pair_netlist(spec):
         assert (device.params["w"], device.params["l"]) == (spec.width, spec.length)
         width[device.nodes] += device.params["w"]
     side = 2 * spec.units.count("a") * spec.width
-    assert dict(width) == {("d_a", "g_a", "s", "vss"): pytest.approx(side),
-                           ("d_b", "g_b", "s", "vss"): pytest.approx(side)}
+    assert dict(width) == {("d_a", "g_a", "s", bulk): pytest.approx(side),
+                           ("d_b", "g_b", "s", bulk): pytest.approx(side)}
     assert spec.side_width() == pytest.approx(side)
 
 
@@ -53,21 +59,47 @@ def test_pair_netlist(spec):
 def test_mirror_netlist(spec):
     circuit, _, _ = matched.build_mirror(spec)
     print(f"{spec.name}: {[(d.name, d.nodes) for d in circuit.devices]}")
-    assert circuit.ports == ["d_ref", "d_out", "vss"]
-    devices = devices_by_gate_order(circuit)
+    bulk = body(spec)
+    assert circuit.ports == ["d_ref", "d_out", bulk]
+    devices = devices_by_gate_order(circuit, spec.kind)
+    assert len(devices) == len(circuit.devices)
     for dummy in (devices[0], devices[-1]):
-        assert dummy.name.startswith("dummy") and dummy.nodes == ("vss",) * 4
+        assert dummy.name.startswith("dummy") and dummy.nodes == (bulk,) * 4
     counts = collections.Counter(d.nodes for d in devices[1:-1])
-    reference = counts[("d_ref", "d_ref", "vss", "vss")]
-    output = counts[("d_out", "d_ref", "vss", "vss")]
+    reference = counts[("d_ref", "d_ref", bulk, bulk)]
+    output = counts[("d_out", "d_ref", bulk, bulk)]
     assert reference + output == len(devices) - 2
     assert output == spec.ratio * reference
     assert {(d.params["w"], d.params["l"]) for d in devices} == {(spec.width, spec.length)}
 
 
 def test_specified_ratios_and_input_pair_size():
-    assert sorted(spec.ratio for spec in cells.MIRRORS) == [1, 2, 4]
+    for kind in ("n", "p"):
+        assert sorted(spec.ratio for spec in cells.MIRRORS if spec.kind == kind) == [1, 2, 4]
+        assert sorted(spec.units for spec in cells.MIRRORS if spec.kind == kind) == \
+            ["ooroo", "oro", "roor"]
+        assert sorted(spec.units for spec in cells.PAIRS if spec.kind == kind) == \
+            ["abba", "abba", "abbaabba"]
     assert any(spec.side_width() >= 12.0 and spec.length >= 1.0 for spec in cells.PAIRS)
+
+
+@pytest.mark.parametrize("spec", [s for s in cells.PAIRS + cells.MIRRORS if s.kind == "p"],
+                         ids=lambda s: s.name)
+def test_pfet_row_sits_in_an_n_well_inside_its_n_tap_ring(spec, drawn):
+    build = matched.build_pair if spec in cells.PAIRS else matched.build_mirror
+    _, canvas, record = build(spec)
+    cell = drawn(canvas)
+    well = cell.region("nwell")
+    taps = cell.region("tap")
+    print(f"{spec.name}: {well.count()} n-well, tap {taps.bbox()}, well {well.bbox()}")
+    assert well.count() == 1
+    assert (taps - cell.region("nsdm")).is_empty() and (taps & cell.region("psdm")).is_empty()
+    assert (cell.region("diff") - cell.region("psdm")).is_empty()
+
+    # The well encloses the ring by diff/tap.10 on every side
+    enclosure = round(rules.DIFFTAP_10 / DBU)
+    assert (taps.sized(enclosure) - well).is_empty()
+    assert not (taps.sized(enclosure + 1) - well).is_empty()
 
 
 # Finger order in the drawing

@@ -3,6 +3,7 @@
 import pytest
 
 from cesura import cells
+from conftest import ROOT
 from cesura.measure import mirror
 from cesura.primitives.matched import MirrorSpec
 
@@ -71,7 +72,29 @@ def test_ratio_comes_from_the_specification():
 def test_library_ratios_are_the_specified_ones():
     ratios = {spec.name: spec.ratio for spec in cells.MIRRORS}
     print(f"library ratios {ratios}")
-    assert ratios == {"mirror_n_1to1": 1, "mirror_n_1to2": 2, "mirror_n_1to4": 4}
+    assert ratios == {"mirror_n_1to1": 1, "mirror_n_1to2": 2, "mirror_n_1to4": 4,
+                      "mirror_p_1to1": 1, "mirror_p_1to2": 2, "mirror_p_1to4": 4}
+
+
+def test_bench_prints_every_library_mirror_on_its_own_body():
+    deck = (ROOT / "benches" / "mirror.sp").read_text()
+    for spec in cells.MIRRORS:
+        body = "0" if spec.kind == "n" else "vdd"
+        instances = [line.split() for line in deck.splitlines()
+                     if line.startswith("X") and line.split()[-1] == spec.name]
+        print(f"{spec.name}: {instances}")
+        assert len(instances) == 1 and instances[0][3] == body
+        for side in ("iref", "iout"):
+            assert deck.count(f"let {side}_{spec.name} = ") == 1
+            assert f" {side}_{spec.name} " in deck
+
+
+def test_pfet_mirror_is_judged_against_its_ratio():
+    specs = [MirrorSpec("m1", "roor", 1, 2.0, 1.0, "p"), MirrorSpec("m4", "ooroo", 4, 2.0, 1.0, "p")]
+    lines = mirror.judge(log(out1=1.005e-6, out4=3.9e-6), specs)
+    print("\n".join(lines))
+    assert figures(lines, "error_pct_m1") == pytest.approx([0.5])
+    assert figures(lines, "error_pct_m4") == pytest.approx([-2.5])
 
 
 @pytest.mark.parametrize("reference, accepted", [(1.0009e-6, True), (1.0011e-6, False),

@@ -29,6 +29,22 @@ Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}
 """
 
 
+PFET_GLOBAL = """\
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 ;  Pmos VT
+"""
+
+PFET_SUBCKT = """\
+.subckt  sky130_fd_pr__pfet_01v8  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
+Msky130_fd_pr__pfet_01v8  d g s b pshort_model l = {l} w = {w}
++ delvto = {(sw_vth0_sky130_fd_pr__pfet_01v8+sw_vth0_sky130_fd_pr__pfet_01v8_mc)*(0.0230*8/l+0.9770)*(0.028*7/w+0.972)*(0.0005*56/(w*l)+0.9995)+sw_mm_vth0_sky130_fd_pr__pfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+.ends sky130_fd_pr__pfet_01v8
+"""
+PFET = pelgrom.DEVICES["p"]
+
+
 def model():
     return pelgrom.read_vth_mismatch(SUBCKT, pelgrom.read_slope(GLOBAL))
 
@@ -107,3 +123,96 @@ def test_gm_id_deck_steps_every_mirror():
     assert deck.startswith("* mirror gm/ID")
     assert "dc Iref 9.9e-07 1.01e-06 2e-08" in deck
     assert "X1 r1 o1 0 mirror_n_1to4" in deck and "F1 0 r1 Vsense 1" in deck
+
+
+def pfet_model():
+    return pelgrom.read_vth_mismatch(PFET_SUBCKT, pelgrom.read_slope(PFET_GLOBAL, PFET), PFET)
+
+
+def test_pfet_draw_is_outside_the_geometry_terms():
+    read = pfet_model()
+    print(read)
+    assert read.slope == pytest.approx(5.856e-3)
+    assert read.geometry(1.0, 0.15) == 1.0 and read.geometry(0.42, 0.15) == 1.0
+    assert read.finger_sigma(2.0, 1.0) == pytest.approx(5.856e-3 / math.sqrt(2.0))
+
+
+def test_each_device_reads_its_own_slope():
+    assert pelgrom.read_slope(PFET_GLOBAL) == pytest.approx(3.356e-3)
+    assert pelgrom.read_slope(PFET_GLOBAL, PFET) == pytest.approx(5.856e-3)
+    with pytest.raises(pelgrom.KitError):
+        pelgrom.read_slope(GLOBAL, PFET)
+
+
+def test_pfet_agauss_spread_scales_the_slope():
+    text = PFET_SUBCKT.replace("AGAUSS(0,1.0,1)", "AGAUSS(0,1.0,2)")
+    assert pelgrom.read_vth_mismatch(text, 5e-3, PFET).slope == pytest.approx(2.5e-3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("/sqrt(l*w*mult)}", "/sqrt(w*mult)}"),                               # another area law
+    ("+0.9995)+sw_mm", "+0.9995)*(1+0.01/w)+sw_mm"),                     # a fourth term
+    ("+0.9995)+sw_mm", "+0.9995)*(sw_mm"),                               # draw inside the terms
+    ("+ delvto = {(sw", "+ delvto = {0.5*(sw"),
+    (".subckt  sky130_fd_pr__pfet_01v8  d", ".subckt  sky130_fd_pr__pfet_01v9  d"),
+    ("MC_MM_SWITCH*AGAUSS", "MC_MM_SWITCH*MC_MM_SWITCH*AGAUSS"),           # a second switch
+])
+def test_unexpected_pfet_model_fails(old, new):
+    assert old in PFET_SUBCKT
+    with pytest.raises(pelgrom.KitError) as caught:
+        pelgrom.read_vth_mismatch(PFET_SUBCKT.replace(old, new), 5.856e-3, PFET)
+    print(f"refused: {caught.value}")
+
+
+def test_nfet_text_is_not_read_as_the_pfet():
+    with pytest.raises(pelgrom.KitError):
+        pelgrom.read_vth_mismatch(SUBCKT, 5.856e-3, PFET)
+
+
+def test_pfet_pair_and_mirror_use_the_pfet_spread():
+    read = pfet_model()
+    pair = PairSpec("diff_pair_p_12u", "abbaabba", 1.5, 1.0, "p")
+    assert pelgrom.pair_sigma_mv(pair, read) == pytest.approx(
+        math.sqrt(2) * 5.856e-3 / math.sqrt(1.5 * 8) * 1e3)
+    mirror = MirrorSpec("mirror_p_1to2", "oro", 2, 2.0, 1.0, "p")
+    expected = 100 * 16.0 * read.finger_sigma(2.0, 1.0) * math.sqrt(1 / 2 + 1 / 4)
+    assert pelgrom.mirror_sigma_pct(mirror, read, 16.0) == pytest.approx(expected)
+
+
+def test_gm_id_deck_draws_a_pfet_reference_from_vdd():
+    deck = pelgrom.gm_id_deck(["mirror_n_1to1", "mirror_p_1to4"], "build/netlist",
+                              "* models\n", 1e-6, {"mirror_p_1to4": "p"})
+    print(deck)
+    assert "F0 0 r0 Vsense 1" in deck and "X0 r0 o0 0 mirror_n_1to1" in deck
+    assert "F1 r1 0 Vsense 1" in deck and "X1 r1 o1 vdd mirror_p_1to4" in deck
+    assert "Vdd vdd 0 1.8" in deck
+    assert "Vdd" not in pelgrom.gm_id_deck(["mirror_n_1to1"], "build/netlist", "* models\n", 1e-6)
+
+
+class Finished:
+    def __init__(self, stdout):
+        self.stdout, self.stderr, self.returncode = stdout, "", 0
+
+
+@pytest.mark.parametrize("low, high, kind, fails", [
+    (0.60, 0.61, "n", False), (0.61, 0.60, "n", True),
+    (0.80, 0.79, "p", False), (0.79, 0.80, "p", True), (0.80, 0.80, "p", True),
+])
+def test_gm_id_follows_the_gate_drive(monkeypatch, tmp_path, low, high, kind, fails):
+    monkeypatch.setattr(pelgrom.kit, "models", lambda *args, **kw: "* models\n")
+    text = f"low_m = {low}\nhigh_m = {high}\n"
+    monkeypatch.setattr(pelgrom.subprocess, "run", lambda *args, **kw: Finished(text))
+    if fails:
+        with pytest.raises(pelgrom.KitError):
+            pelgrom.gm_over_id(["m"], tmp_path, tmp_path / "run", kinds={"m": kind})
+        return
+    value = pelgrom.gm_over_id(["m"], tmp_path, tmp_path / "run", kinds={"m": kind})["m"]
+    print(f"{kind}: {low} V to {high} V gives gm/ID {value:.2f} /V")
+    assert value == pytest.approx(math.log(1.01 / 0.99) / 0.01)
+
+
+def test_gm_id_without_a_printed_edge_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(pelgrom.kit, "models", lambda *args, **kw: "* models\n")
+    monkeypatch.setattr(pelgrom.subprocess, "run", lambda *args, **kw: Finished("low_m = 0.8\n"))
+    with pytest.raises(pelgrom.KitError):
+        pelgrom.gm_over_id(["m"], tmp_path, tmp_path / "run", kinds={"m": "p"})

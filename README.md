@@ -19,6 +19,8 @@ sign-off configuration after extraction.
 | `guard_ring_n_4u`, `_6u`, `_10u` | the n-well variant: n+ tap ring on `vdd` around one pfet_01v8 | `d`, `g`, `s`, `vdd` |
 | `diff_pair_n_2u`, `_4u`, `_12u` | interdigitated nfet_01v8 pair of 2/0.5 µm, 4/0.15 µm and 12/1 µm a side, in the unit order abba (abbaabba for the 12 µm pair), with a dummy finger at each end, in a p-tap guard ring on `vss`; the 12/1 µm pair is the amplifier's input pair | `d_a`, `d_b`, `g_a`, `g_b`, `s`, `vss` |
 | `mirror_n_1to1`, `_1to2`, `_1to4` | nfet_01v8 current mirror of ratio 1:1, 1:2 and 1:4 from unit fingers of 2/1 µm, with the reference (r) diode-connected, in the unit orders roor, oro and ooroo, with a dummy finger at each end, in a p-tap guard ring on `vss` | `d_ref`, `d_out`, `vss` |
+| `diff_pair_p_2u`, `_4u`, `_12u` | the pfet_01v8 variant of the nfet pairs, with the same sizes and unit orders, in an n-well with an n-tap guard ring on `vdd`, which is also the well and the body of every finger; for the OTA's pfet loads and second stage | `d_a`, `d_b`, `g_a`, `g_b`, `s`, `vdd` |
+| `mirror_p_1to1`, `_1to2`, `_1to4` | the pfet_01v8 variant of the nfet mirrors, with the same ratios, fingers and unit orders, in an n-well with an n-tap guard ring on `vdd`; the sources are on `vdd` | `d_ref`, `d_out`, `vdd` |
 | `cesura_ota` | the amplifier's two-stage Miller OTA, sized by gm/ID in code (cesura/sizing/ota.py); netlist only, no layout yet | `vdd`, `vss`, `inp`, `inn`, `out`, `ibias` (1 µA sunk), `o1` (first-stage output, for the boost capacitor) |
 | `cesura_pga` | the controlled-gain amplifier: `cesura_ota`, `cap_array_pga_7u` (dummy ring on `vss`), the input and feedback switches with their local latch, NAND and inverter drivers, the nfets that hold a disabled input group on `vss`, the reset T-switch (one tgate_4u on the summing node's side, one tgate_16u on the output's side, a tgate_1u shunt to vref) and the 14.5 pF boost capacitor; netlist only (cesura/pga/amplifier.py, sizes from cesura/pga/sizes.py, which `make switches` checks against its budget and studies) | `vdd`, `vss`, `vin`, `vref`, `vout`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
 | `cesura_pga_lg` | the loop-gain variant of `cesura_pga` from the same generator: the OTA output (`ota`, with the boost capacitor's output plate) and the feedback side (`fb`: feedback switches and the reset's output end) are apart, and the summing node is a pin | `vdd`, `vss`, `vin`, `vref`, `ota`, `fb`, `sum`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
@@ -42,6 +44,12 @@ dummy finger whose gate, drain and source are on the source net (`s` in the pair
 row and `g_b` on one above it. The drains rise to met2 buses above the row and the
 sources fall to a met1 bus below it. The mirror's gate rises on met2 to the `d_ref`
 bus, and its source bus is tied to the ring on met2.
+
+The pfet pairs and mirrors are drawn by the same generators with `kind = "p"`. The
+row is drawn on psdm, the ring on n-tap, and one n-well covers both and encloses the
+ring by 0.18 µm (diff/tap.10). The body of every finger and the ring are on `vdd`,
+so the mirror's source net and its dummies are on `vdd` and its source bus is tied
+to the ring as in the nfet mirror. The pair's source `s` stays apart from the well.
 
 A guard ring is drawn as four contacted tap strips that close on tap, li and met1.
 The transmission gate conducts when `en` is high. Its switch nfet and pfet are drawn
@@ -98,7 +106,7 @@ only printed. The module `cesura.results` hashes, writes and checks the results.
 | Result | Hashed inputs |
 |---|---|
 | `tgate` | benches/tgate.sp, the netlists and GDS of the three gates, signoff/primitives.limits.toml |
-| `mismatch` | benches/pair_offset.sp and benches/mirror_error.sp, the netlists and GDS of the three pairs and three mirrors, signoff/primitives.limits.toml |
+| `mismatch` | benches/pair_offset.sp and benches/mirror_error.sp, the netlists and GDS of the six pairs and six mirrors, signoff/primitives.limits.toml |
 | `capmismatch` | benches/caparray.sp, the netlists and GDS of the three units and four arrays, signoff/primitives.limits.toml |
 | `ota` | the decks of `ota_gain`, `ota_loop`, `ota_noise` and `ota_offset`, the schematics of `cesura_ota` and `tgate_16u`, signoff/pga.limits.toml |
 
@@ -147,10 +155,12 @@ verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means 
 everything that failed is listed in `signoff/pending`, the one list of unmet figures
 and unbuilt parts, which CI prints.
 
-The primitive library is signed off. All 22 cells passed DRC, LVS, extraction, the
-cap_ratio and mirror_ratio rows at the five corners and both faults, and
-`signoff run signoff/primitives.toml` (signoff 1.6c) ended in `SIGNOFF PASS` in the
-`make test` of `.ci/run` on a clean clone of commit b267ed6.
+The primitive library is signed off. All 28 cells, the six pfet cells included,
+passed DRC, LVS, extraction, the cap_ratio and mirror_ratio rows at the five corners
+and both faults, and `signoff run signoff/primitives.toml` (signoff 1.6c) ended in
+`SIGNOFF PASS` on commit 0b55d6d, run in its working tree after `make cells`. The
+22 nfet and passive cells had passed before in the `make test` of `.ci/run` on a
+clean clone of commit b267ed6.
 
 The limits files `signoff/*.limits.toml` are copies of the locked specification and
 are never edited.
@@ -158,7 +168,7 @@ are never edited.
 | Bench | Prints | Row |
 |---|---|---|
 | `caparray` (benches/caparray.sp) | `ratio_error_pct` for every group of every array: the capacitance from the group's bottom plate to `top`, against its unit count times the array's total capacitance divided by the total unit count, in percent; also each unit cell's capacitance | `cap_ratio`, ±0.5 % at every corner |
-| `mirror` (benches/mirror.sp) | `ratio_error_pct` for every current mirror: the output current with `d_out` held at the voltage of `d_ref`, against the specified ratio times the 1 µA reference current, in percent; also each mirror's current ratio (`ratio_CELL`) and error (`error_pct_CELL`) | `mirror_ratio`, ±1 % at every corner |
+| `mirror` (benches/mirror.sp) | `ratio_error_pct` for every current mirror: the output current with `d_out` held at the voltage of `d_ref`, against the specified ratio times the 1 µA reference current (pushed into an nfet mirror's `d_ref`, drawn out of a pfet mirror's), in percent; also each mirror's current ratio (`ratio_CELL`) and error (`error_pct_CELL`) | `mirror_ratio`, ±1 % at every corner |
 
 The `ktc` bench prints the noise that the 16/32 µm gate leaves on 8.6 pF (the PGA's
 array at 5 µm units) when it opens. It is a study, run with `signoff sim signoff/primitives.toml ktc`.
@@ -174,12 +184,20 @@ condition's corner, supply and temperature.
 The `pair_offset` bench prints the input offset of each differential pair
 (`vos_mv_CELL`) with 300 nA a side, and the `mirror_error` bench prints the
 reference and output currents of each mirror (`ref_na_CELL`, `out_na_CELL`) with
-1 µA into `d_ref`. They are characterisation too. `make characterise` runs each
+1 µA through `d_ref`. The pfet pairs sit with `g_b` at 0.6 V and their drains at
+0.3 V, because their long fingers need about 0.9 V of gate drive and a gate at
+0.9 V would leave the tail almost no headroom. They are characterisation too. `make characterise` runs each
 with `signoff sim signoff/primitives.toml BENCH --samples 40` on the extracted
 netlists, reads every sample and takes the standard deviation, with the mirror
 error taken against the ratio that the library specifies. The signed tests compare
 each standard deviation with a Pelgrom estimate from the kit's threshold mismatch
-of nfet_01v8. Both are tabulated in *Mismatch of the nfet pairs and mirrors*.
+of the cell's own device, nfet_01v8 or pfet_01v8. Both are tabulated in *Mismatch
+of the pairs and mirrors*. The kit multiplies the nfet's threshold draw by a
+geometry factor and adds the pfet's draw unscaled, and cesura/pelgrom.py reads each
+form from the kit's models and refuses any other. A 1/0.15 µm pfet diode spreads by
+about 0.83 of the kit's draw, against 0.98 for the nfet, so the 1/0.15 µm case of
+the single-finger test is a listed miss (xfail) and `diff_pair_p_4u` sits at 0.82
+of its estimate.
 
 The same command runs 40 samples of the `caparray` bench
 (`signoff sim signoff/primitives.toml caparray --samples 40`) and reads the group
@@ -442,5 +460,5 @@ run the gain sign at gains 1 and 64, a forced 3 mV input offset (written into a 
 netlist) and a gain change inside phi1 and just after it.
 
 The figures of the last recorded runs are in the pages of doc/: Capacitor array ratio
-errors, Transmission-gate characterisation, Mismatch of the nfet pairs and mirrors,
+errors, Transmission-gate characterisation, Mismatch of the pairs and mirrors,
 Amplifier budgets, Two-stage Miller OTA and Amplifier switches and phi1 loop.

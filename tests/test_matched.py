@@ -169,9 +169,10 @@ def test_swapped_finger_fails_the_centroid_check(tmp_path, capsys):
     built = subprocess.run([sys.executable, "-m", "cesura.build", "--out", str(tmp_path / "out"),
                             "--plain"], cwd=copy, capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    code, out = check(tmp_path / "out", "diff_pair_n_12u", capsys)
-    assert code != 0
-    assert "diff_pair_n_12u: FAIL centroids of a and b differ" in out
+    for name in ("diff_pair_n_12u", "diff_pair_p_12u"):
+        code, out = check(tmp_path / "out", name, capsys)
+        assert code != 0
+        assert f"{name}: FAIL centroids of a and b differ" in out
 
 
 def shift_group(tmp_path, name, group, dx):

@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 from cesura import cells, netlist
-from cesura.pga import amplifier
+from cesura.pga import amplifier, ota_layout
 
 
 def main(argv=None):
@@ -19,7 +19,7 @@ def main(argv=None):
         (out / folder).mkdir(parents=True, exist_ok=True)
 
     writer = netlist.plain_spice if args.plain else netlist.spice
-    for circuit, canvas, record in cells.primitive_cells():
+    for circuit, canvas, record in cells.layout_cells():
         name = circuit.name
         (out / "netlist" / f"{name}.spice").write_text(writer(circuit))
         canvas.write(out / "gds" / f"{name}.gds")
@@ -29,6 +29,9 @@ def main(argv=None):
         box = canvas.boundary()
         print(f"built {name}: {len(circuit.devices)} devices, "
               f"{box.width():.2f} x {box.height():.2f} um")
+        if name == ota_layout.ota.NAME:
+            print(f"{name}: drawn area {box.width() * box.height():,.0f} um2, budget's estimate "
+                  f"{ota_layout.budget_estimate_um2():,.0f} um2")
 
     # Write the amplifier's cells, which have no layout yet
     for circuit in amplifier.netlist_cells():

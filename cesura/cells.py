@@ -61,6 +61,14 @@ def primitive_cells():
         yield matched.build_mirror(spec)
 
 
+def layout_cells():
+    """Yield (circuit, canvas, record) for every cell with a layout: the library's and the OTA."""
+    from cesura.pga import ota_layout
+
+    yield from primitive_cells()
+    yield ota_layout.build()
+
+
 def names():
     return list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES + PAIRS + MIRRORS]
 

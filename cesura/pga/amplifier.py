@@ -158,5 +158,4 @@ def circuits():
 
 def netlist_cells():
     """Yield the circuits of the amplifier's cells that have a netlist and no layout yet."""
-    yield ota.circuit()
     yield from circuits()

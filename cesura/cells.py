@@ -70,7 +70,8 @@ def layout_cells():
 
 
 def names():
-    return list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES + PAIRS + MIRRORS]
+    return (list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES + PAIRS + MIRRORS]
+            + ["cesura_ota"])
 
 
 def geometry_plan():
@@ -85,6 +86,11 @@ def geometry_plan():
     plan.update({spec.name: {"groups": {"r": 2 * spec.units.count("r"),
                                         "o": 2 * spec.units.count("o")}, "rings": 1}
                  for spec in MIRRORS})
+
+    # The OTA holds three matched structures in two rings
+    from cesura.pga import ota_layout
+
+    plan[ota_layout.ota.NAME] = {"centroids": ota_layout.matched_groups(), "rings": 2}
 
     # Switches hold no matched group and no ring
     plan.update({spec.name: {} for spec in TGATES})

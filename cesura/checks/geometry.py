@@ -110,7 +110,12 @@ def check_centroid(drawing, spec, expected):
     if not isinstance(spec, dict) or not isinstance(spec.get("groups"), dict) or not spec["groups"]:
         raise GeometryError("centroid record needs a layer and a non-empty map of groups")
     layer = spec.get("layer")
-    polygons = drawing.polygons(layer)
+    region = drawing.region(layer)
+    if "window" in spec:
+        region = region.inside(kdb.Region(window_box(drawing, spec["window"])))
+        if region.is_empty():
+            raise GeometryError(f"no {layer} shape lies inside the window {spec['window']!r}")
+    polygons = list(region.each())
 
     # Compare the recorded groups with the library's
     found = {group: len(points) if isinstance(points, list) else None
@@ -151,7 +156,7 @@ def check_centroid(drawing, spec, expected):
         worst = max(worst, abs(dx), abs(dy))
 
     # Hold every group to the centre of everything drawn on the layer, dummies included
-    box = drawing.region(layer).bbox()
+    box = region.bbox()
     centre = ((box.left + box.right) / 2, (box.bottom + box.top) / 2)
     for group, (x, y) in centres.items():
         dx = (x - centre[0]) * drawing.dbu
@@ -164,6 +169,29 @@ def check_centroid(drawing, spec, expected):
     noun = "group, centroid" if len(centres) == 1 else "groups, centroids"
     return (f"{len(centres)} {noun} within {worst:.4f} um of the {layer} "
             f"centre {drawing.um(kdb.Point(*centre))}")
+
+
+def window_box(drawing, value):
+    """Convert a record window [x0, y0, x1, y1] in um to a box in database units."""
+    if (not isinstance(value, list) or len(value) != 4
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                       and math.isfinite(v) for v in value)
+            or value[0] >= value[2] or value[1] >= value[3]):
+        raise GeometryError(f"window {value!r} is not a box [x0, y0, x1, y1]")
+    low = drawing.point(value[:2], "window")
+    high = drawing.point(value[2:], "window")
+    return kdb.Box(low, high)
+
+
+def check_centroids(drawing, specs, expected):
+    """Prove every named centroid record of a cell that holds several matched structures."""
+    if not isinstance(specs, list) or not all(isinstance(spec, dict) for spec in specs):
+        raise GeometryError("centroids record needs a list of named centroid records")
+    names = [spec.get("name") for spec in specs]
+    if sorted(map(str, names)) != sorted(expected) or len(set(names)) != len(names):
+        raise GeometryError(f"record names structures {names}, the library {sorted(expected)}")
+    return ", ".join(f"{spec['name']}: {check_centroid(drawing, spec, expected[spec['name']])}"
+                     for spec in specs)
 
 
 def within_grid(dx, dy):
@@ -197,6 +225,12 @@ def check_rings(drawing, rings):
         raise GeometryError("ring has nothing to guard: no gate and no capm")
     noun = "device" if count == 1 else "devices"
 
+    shared = [isinstance(r, dict) and r.get("scope") == "shared" for r in rings]
+    if any(shared) and not all(shared):
+        raise GeometryError("rings record mixes shared rings with rings around every device")
+    if all(shared):
+        return check_shared_rings(drawing, rings, devices)
+
     parts = []
     for ring_spec in rings:
         if not isinstance(ring_spec, dict) or not isinstance(ring_spec.get("layers"), list) \
@@ -218,6 +252,44 @@ def check_rings(drawing, rings):
                 centre = next(iter(escaped.each())).bbox().center()
                 raise GeometryError(f"device at {drawing.um(centre)} lies outside {where}")
         parts.append(f"{name} on {', '.join(ring_spec['layers'])} closed around {count} {noun}")
+    return ", ".join(parts)
+
+
+def check_shared_rings(drawing, rings, devices):
+    """Prove rings that share a cell: each closed, none crossed, every gate inside one of them.
+
+    A MiM capacitor may lie outside every ring, because it sits over the substrate on
+    its own metal, but it may not cross one.
+    """
+    gates = drawing.region("gate")
+    gates.merged_semantics = False
+    guarded = kdb.Region()
+    guarded.merged_semantics = False
+    parts = []
+    for ring_spec in rings:
+        if not isinstance(ring_spec.get("layers"), list) or not ring_spec["layers"]:
+            raise GeometryError(f"ring record {ring_spec!r} needs a name, layers and a point")
+        name = ring_spec.get("name", "ring")
+        point = drawing.point(ring_spec.get("point"), f"ring {name}")
+        inside = gates.dup()
+        for layer in ring_spec["layers"]:
+            where = f"{name} on {layer} at {drawing.um(point)}"
+            ring, hole = ring_hole(drawing.polygons(layer), point, where)
+            crossing = devices.overlapping(kdb.Region(ring))
+            if not crossing.is_empty():
+                centre = next(iter(crossing.each())).bbox().center()
+                raise GeometryError(f"device at {drawing.um(centre)} crosses {where}")
+            inside = inside.inside(kdb.Region(hole))
+        if inside.is_empty():
+            raise GeometryError(f"{name} guards no device")
+        guarded += inside
+        count = inside.count()
+        parts.append(f"{name} on {', '.join(ring_spec['layers'])} closed around {count} "
+                     f"{'device' if count == 1 else 'devices'}")
+    unguarded = gates.not_inside(guarded)
+    if not unguarded.is_empty():
+        centre = next(iter(unguarded.each())).bbox().center()
+        raise GeometryError(f"device at {drawing.um(centre)} lies inside no ring")
     return ", ".join(parts)
 
 
@@ -245,7 +317,7 @@ def check_cell(gds, record_path, name, plan):
     record = read_record(record_path)
     if record.get("cell") != name:
         raise GeometryError(f"record names cell {record.get('cell')!r}")
-    for key, proof in (("groups", "centroid"), ("rings", "rings")):
+    for key, proof in (("groups", "centroid"), ("centroids", "centroids"), ("rings", "rings")):
         if (key in plan) != (proof in record):
             wanted = "asks for" if key in plan else "gives nothing to prove for"
             raise GeometryError(f"the library {wanted} {proof}, the record "
@@ -257,6 +329,8 @@ def check_cell(gds, record_path, name, plan):
     parts = []
     if "groups" in plan:
         parts.append(check_centroid(drawing, record["centroid"], plan["groups"]))
+    if "centroids" in plan:
+        parts.append(check_centroids(drawing, record["centroids"], plan["centroids"]))
     if "rings" in plan:
         if not isinstance(record["rings"], list) or len(record["rings"]) != plan["rings"]:
             raise GeometryError(f"record lists {record['rings']!r}, the library "

@@ -73,6 +73,13 @@ def mirror_counts():
     return counts
 
 
+def matched_groups():
+    """Return the gate fingers of every group of the pair, the load and the nfet mirror."""
+    return {"pair": {"a": 2 * PAIR_UNITS.count("a"), "b": 2 * PAIR_UNITS.count("b")},
+            "load": {"a": 2 * LOAD_UNITS.count("a"), "b": 2 * LOAD_UNITS.count("b")},
+            "mirror": {unit: 2 * count for unit, count in mirror_counts().items()}}
+
+
 def finger_width(total, fingers):
     """Return a finger width on the grid whose sum lies nearest the schematic's width."""
     return snap(total / fingers)

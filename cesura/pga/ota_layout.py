@@ -23,6 +23,7 @@ TRUNK = 0.4            # met3 trunk of one net
 TRUNK_PITCH = 0.8
 CHANNEL_GAP = 1.0      # trunks to the rings
 CAP_GAP = 3.0          # capacitors to the trunks, beyond capm.11
+CAP_SPACE = 2.0        # between the bottom plates of the two capacitors
 CAP_TAB = 1.0          # met3 and met4 tabs that carry a capacitor's plates off to the right
 STRAP = 0.32           # met2 strap from a block to its trunk
 VIA2_LANDING_X = rules.VIA2_1A + 2 * 0.085
@@ -172,6 +173,15 @@ def capacitor_block(name, side, top, bottom):
     return Block(canvas, ends, "cap", None, name)
 
 
+def clash(first, second):
+    """Tell whether two met2 straps of different nets come closer than the met2 spacing."""
+    net, y, x0, x1 = first
+    other, v, u0, u1 = second
+    reach = VIA2_LANDING_X / 2 + rules.M2_2
+    return (net != other and abs(y - v) < STRAP + rules.M2_2 + rules.GRID
+            and x0 - reach < u1 and u0 - reach < x1)
+
+
 def via2(canvas, x, y):
     """Draw a via2 with its met2 and met3 landings."""
     half = rules.VIA2_1A / 2
@@ -308,7 +318,10 @@ def build(sized=None):
     n_blocks, p_blocks, caps = blocks(sized)
 
     # Find the widest block and the trunk channel
-    nets = sorted({net for block in n_blocks + p_blocks + caps for net, _, _ in block.ends})
+    # Give the capacitors' nets the trunks nearest them
+    cap_nets = sorted({net for block in caps for net, _, _ in block.ends})
+    nets = cap_nets + sorted({net for block in n_blocks + p_blocks for net, _, _ in block.ends}
+                             - set(cap_nets))
     cap_width = max(block.canvas.boundary().width() for block in caps)
     channel_x = cap_width + CAP_GAP
     trunk_x = {net: channel_x + TRUNK / 2 + k * TRUNK_PITCH for k, net in enumerate(nets)}
@@ -334,15 +347,6 @@ def build(sized=None):
     top.box("nwell", n_ring[0] - margin, n_ring[1] - margin, n_ring[2] + margin,
             n_ring[3] + margin)
 
-    # Place the capacitors above the rings, left of the trunks, so that no strap crosses another
-    cap_ends = []
-    y = n_ring[3] + TAP + 3.0
-    for block in caps:
-        box = block.canvas.boundary()
-        dx, dy = place(top, block, -box.left, y - box.bottom)
-        cap_ends += [(net, ey + dy, ex + dx) for net, ey, ex in block.ends]
-        y += box.height() + 2.0
-
     # Tap the substrate and the well between blocks, so that every diffusion lies
     # within the latch-up distance of a tap, and tie each strip to its supply
     ties = []
@@ -359,6 +363,26 @@ def build(sized=None):
         x = ring[0] + 1.0
         via1(top, x, point[1])
         ties.append((net, point[1], x))
+
+    # Place the capacitors left of the trunks, each at the lowest height where
+    # none of its straps runs into a strap of another net
+    straps = [(net, y, min(x, trunk_x[net]), max(x, trunk_x[net]))
+              for net, y, x in n_ends + p_ends + ties]
+    cap_ends = []
+    y = TAP
+    for block in caps:
+        box = block.canvas.boundary()
+        dx = channel_x - CAP_GAP - box.right
+        while True:
+            trial = [(net, ey + y - box.bottom, ex + dx) for net, ey, ex in block.ends]
+            if not any(clash(strap, (net, ey, min(ex, trunk_x[net]), max(ex, trunk_x[net])))
+                       for strap in straps for net, ey, ex in trial):
+                break
+            y += rules.GRID * 10
+        place(top, block, dx, y - box.bottom)
+        cap_ends += trial
+        straps += [(net, ey, min(ex, trunk_x[net]), max(ex, trunk_x[net])) for net, ey, ex in trial]
+        y += box.height() + CAP_SPACE
 
     # Strap every end to its trunk and run each trunk over its straps
     spans = {}

@@ -384,3 +384,145 @@ def test_ring_joined_at_a_corner_point_fails(tmp_path, capsys):
     write_record(tmp_path, "guard", {"rings": rings})
     out = failure(tmp_path, capsys, "guard")
     assert "ring on tap at (-2.7500, 0.0000) is open" in out
+
+
+# Several matched structures and shared rings in one cell
+
+def structure(cx):
+    """Return the units and groups of a pair about (cx, 0): a left and right, b below and above."""
+    shapes = [square("capm", cx - 5, 0), square("capm", cx + 5, 0),
+              square("capm", cx, -5), square("capm", cx, 5)]
+    return shapes, {"a": [[cx - 5, 0], [cx + 5, 0]], "b": [[cx, -5], [cx, 5]]}
+
+
+def windowed(tmp_path, dx, window=None):
+    """Draw a pair about (0, 0) and one about (30 + dx, 0), and prove each in its own window."""
+    left, left_groups = structure(0.0)
+    right, right_groups = structure(30.0 + dx)
+    draw(tmp_path, "several", left + right)
+    records = [{"name": "left", "layer": "capm", "window": window or [-10, -10, 10, 10],
+                "groups": left_groups},
+               {"name": "right", "layer": "capm", "window": [20, -10, 40, 10],
+                "groups": right_groups}]
+    write_record(tmp_path, "several", {"centroids": records})
+    plan = {"several": {"centroids": {"left": {"a": 2, "b": 2}, "right": {"a": 2, "b": 2}}}}
+    return run(tmp_path, "several", plan=plan)
+
+
+def test_each_structure_is_held_to_its_own_window(tmp_path, capsys):
+    assert windowed(tmp_path, 0.0) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "left: 2 groups, centroids within 0.0000 um of the capm centre (0.0000, 0.0000)" in out
+    assert "right: 2 groups, centroids within 0.0000 um of the capm centre (30.0000, 0.0000)" in out
+
+
+@pytest.mark.parametrize("window, message", [
+    ([-10, -10, 10], "is not a box"), ([10, -10, -10, 10], "is not a box"),
+    ([-10, -10, "10", 10], "is not a box"), ([50, 50, 60, 60], "no capm shape lies inside")],
+    ids=["three numbers", "reversed", "text", "empty"])
+def test_garbled_or_empty_window_fails(tmp_path, capsys, window, message):
+    assert windowed(tmp_path, 0.0, window) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert message in out
+
+
+def test_window_that_takes_in_a_stranger_fails(tmp_path, capsys):
+    # The left window reaches the right pair's first unit, which moves its centre
+    assert windowed(tmp_path, 0.0, [-10, -10, 27, 10]) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "several: FAIL centroid of a lies (-10.0000, 0.0000) um from the capm centre (10.0000" in out
+
+
+@pytest.mark.parametrize("dx", [GRID + DBU, -GRID - DBU])
+def test_structure_off_its_window_centre_fails(tmp_path, capsys, dx):
+    # Move the right pair's b units only, so that a and b part
+    left, left_groups = structure(0.0)
+    right, right_groups = structure(30.0)
+    right[2:] = [square("capm", 30 + dx, -5), square("capm", 30 + dx, 5)]
+    right_groups["b"] = [[30 + dx, -5], [30 + dx, 5]]
+    draw(tmp_path, "several", left + right)
+    records = [{"name": "left", "layer": "capm", "window": [-10, -10, 10, 10],
+                "groups": left_groups},
+               {"name": "right", "layer": "capm", "window": [20, -10, 40, 10],
+                "groups": right_groups}]
+    write_record(tmp_path, "several", {"centroids": records})
+    plan = {"several": {"centroids": {"left": {"a": 2, "b": 2}, "right": {"a": 2, "b": 2}}}}
+    assert run(tmp_path, "several", plan=plan) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "several: FAIL centroids of a and b differ" in out
+
+
+def test_structure_missing_from_the_record_fails(tmp_path, capsys):
+    left, left_groups = structure(0.0)
+    draw(tmp_path, "several", left)
+    records = [{"name": "left", "layer": "capm", "window": [-10, -10, 10, 10],
+                "groups": left_groups}]
+    write_record(tmp_path, "several", {"centroids": records})
+    plan = {"several": {"centroids": {"left": {"a": 2, "b": 2}, "right": {"a": 2, "b": 2}}}}
+    assert run(tmp_path, "several", plan=plan) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "record names structures ['left']" in out
+
+
+def shared(tmp_path, devices, gap=0.0, scopes=("shared", "shared")):
+    """Draw two rings side by side, the left one about the origin, with some devices."""
+    shapes = list(devices)
+    for layer in GUARD_LAYERS:
+        shapes += ring(layer, 3.0, 0.5, gap)
+        shapes += [(layer, x0 + 10, y0, x1 + 10, y1) for _, x0, y0, x1, y1 in ring(layer, 3.0, 0.5)]
+    draw(tmp_path, "two", shapes)
+    rings = [{"name": "left", "layers": GUARD_LAYERS, "point": [-2.75, 0.0], "scope": scopes[0]},
+             {"name": "right", "layers": GUARD_LAYERS, "point": [7.25, 0.0], "scope": scopes[1]}]
+    write_record(tmp_path, "two", {"rings": rings})
+    return run(tmp_path, "two", plan={"two": {"rings": 2}})
+
+
+RIGHT_GATE = [("poly", 9.5, -1.0, 10.5, 1.0), ("diff", 9.0, -0.5, 11.0, 0.5)]
+
+
+def test_shared_rings_pass(tmp_path, capsys):
+    assert shared(tmp_path, GATE + RIGHT_GATE + [square("capm", 20, 0)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "left on tap, li1, met1 closed around 1 device, right on tap" in out
+
+
+def test_gate_outside_shared_rings_fails(tmp_path, capsys):
+    stray = [("poly", 19.5, -1.0, 20.5, 1.0), ("diff", 19.0, -0.5, 21.0, 0.5)]
+    assert shared(tmp_path, GATE + RIGHT_GATE + stray) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "device at (20.0000, 0.0000) lies inside no ring" in out
+
+
+def test_shared_ring_with_gap_fails(tmp_path, capsys):
+    assert shared(tmp_path, GATE + RIGHT_GATE, gap=GRID) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "left on tap at (-2.7500, 0.0000) is open" in out
+
+
+def test_shared_ring_without_device_fails(tmp_path, capsys):
+    assert shared(tmp_path, GATE) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "right guards no device" in out
+
+
+def test_capacitor_crossing_a_shared_ring_fails(tmp_path, capsys):
+    assert shared(tmp_path, GATE + RIGHT_GATE + [square("capm", 12.75, 0.0)]) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "device at (12.7500, 0.0000) crosses right on tap" in out
+
+
+def test_shared_and_whole_rings_mixed_fail(tmp_path, capsys):
+    assert shared(tmp_path, GATE + RIGHT_GATE, scopes=("shared", None)) != 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "mixes shared rings" in out

@@ -6,6 +6,7 @@ import klayout.db as kdb
 
 from cesura import cells, rules
 from cesura.draw import Canvas, snap
+from cesura.netlist import Circuit
 from cesura.pga import ota
 from cesura.primitives import finger_row, mim
 from cesura.primitives.guard_ring import draw_ring
@@ -56,6 +57,7 @@ class Block:
     well: str = "p"
     groups: dict = None                          # matched groups: name -> gate points
     name: str = ""
+    devices: list = field(default_factory=list)  # drawn devices: (kind, d, g, s, w, l)
 
 
 def mirror_rows():
@@ -101,7 +103,10 @@ def row_block(name, plan, kind, width, length, well):
             ends.append((net, y, x))
         else:
             ends.append((net, (shape[1] + shape[3]) / 2, (shape[0] + shape[2]) / 2))
-    return Block(canvas, ends, well, points, name)
+    drawn = Circuit(name, [])
+    finger_row.netlist(drawn, plan, kind, width, length, "body")
+    devices = [(kind, *d.nodes[:3], d.params["w"], d.params["l"]) for d in drawn.devices]
+    return Block(canvas, ends, well, points, name, devices)
 
 
 def unit_plan(units, drains, gates, source, buses):
@@ -143,7 +148,9 @@ def stack_block(name, kind, nets, gate, width, length, count, well):
         canvas.box("met1", x - MET1_COLUMN / 2, y, x + MET1_COLUMN / 2, high)
         via1(canvas, x, y)
         ends.append((nets[side], y, x))
-    return Block(canvas, ends, well, None, name)
+    nodes = [nets[0]] + [f"{name}_{k}" for k in range(1, count)] + [nets[1]]
+    devices = [(kind, nodes[k], gate, nodes[k + 1], width, length) for k in range(count)]
+    return Block(canvas, ends, well, None, name, devices)
 
 
 def capacitor_block(name, side, top, bottom):
@@ -170,7 +177,7 @@ def capacitor_block(name, side, top, bottom):
     via_x = reach + 0.4
     via2(canvas, via_x, top_y + 0.4)
     ends.append((top, top_y + 0.4, via_x))
-    return Block(canvas, ends, "cap", None, name)
+    return Block(canvas, ends, "cap", None, name, [("mim", top, bottom, side, side)])
 
 
 def clash(first, second):

@@ -5,7 +5,7 @@ import json
 import pathlib
 import sys
 
-from cesura import cells, netlist
+from cesura import layouts, netlist
 from cesura.pga import amplifier, ota_layout
 
 
@@ -19,7 +19,7 @@ def main(argv=None):
         (out / folder).mkdir(parents=True, exist_ok=True)
 
     writer = netlist.plain_spice if args.plain else netlist.spice
-    for circuit, canvas, record in cells.layout_cells():
+    for circuit, canvas, record in layouts.layout_cells():
         name = circuit.name
         (out / "netlist" / f"{name}.spice").write_text(writer(circuit))
         canvas.write(out / "gds" / f"{name}.gds")

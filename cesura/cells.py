@@ -61,17 +61,8 @@ def primitive_cells():
         yield matched.build_mirror(spec)
 
 
-def layout_cells():
-    """Yield (circuit, canvas, record) for every cell with a layout: the library's and the OTA."""
-    from cesura.pga import ota_layout
-
-    yield from primitive_cells()
-    yield ota_layout.build()
-
-
 def names():
-    return (list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES + PAIRS + MIRRORS]
-            + ["cesura_ota"])
+    return list(UNIT_SIDES) + [spec.name for spec in ARRAYS + RINGS + TGATES + PAIRS + MIRRORS]
 
 
 def geometry_plan():
@@ -86,11 +77,6 @@ def geometry_plan():
     plan.update({spec.name: {"groups": {"r": 2 * spec.units.count("r"),
                                         "o": 2 * spec.units.count("o")}, "rings": 1}
                  for spec in MIRRORS})
-
-    # The OTA holds three matched structures in two rings
-    from cesura.pga import ota_layout
-
-    plan[ota_layout.ota.NAME] = {"centroids": ota_layout.matched_groups(), "rings": 2}
 
     # Switches hold no matched group and no ring
     plan.update({spec.name: {} for spec in TGATES})

@@ -8,7 +8,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from cesura import build, cells, rules
+from cesura import build, cells, layouts, rules
 from cesura.checks import geometry
 from conftest import ROOT
 
@@ -275,7 +275,7 @@ def test_library_cells_pass(tmp_path, capsys):
     assert geometry.main(["--gds", str(tmp_path / "gds"), "--record", str(tmp_path / "record")]) == 0
     out = capsys.readouterr().out
     print(out)
-    total = len(cells.names())
+    total = len(layouts.names())
     assert f"geometry: {total} of {total} cells pass" in out
     assert "tgate_16u: nothing to prove" in out
 
@@ -297,7 +297,7 @@ def test_cell_without_record_fails(tmp_path, capsys):
     out = library_failure(tmp_path, capsys)
     assert "guard_ring_p_6u: FAIL missing record" in out
     assert "tgate_1u: nothing to prove" in out
-    assert f"geometry: 1 of {len(cells.names())} cells fail" in out
+    assert f"geometry: 1 of {len(layouts.names())} cells fail" in out
 
 
 def test_stray_record_and_missing_switch_fail(tmp_path, capsys):

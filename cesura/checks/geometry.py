@@ -348,8 +348,8 @@ def main(argv=None, plan=None):
                         help="cells to check, else every cell of the library")
     args = parser.parse_args(argv)
     if plan is None:
-        from cesura import cells
-        plan = cells.geometry_plan()
+        from cesura import layouts
+        plan = layouts.geometry_plan()
 
     # Take the cells from the library, and refuse records of cells it does not have
     names = args.cells or list(plan)

@@ -242,8 +242,8 @@ def blocks(sized):
     # Cascodes, each its own row because their sources differ
     for name, drain, source in (("casc_n", "x1", "d1"), ("casc_p", "o1", "d2")):
         device = d[name]
-        plan = unit_plan("c", {"c": drain}, {"c": ("vcn", "below")}, source, [drain])
-        n_blocks.append(row_block(name, plan, "n", finger_width(device.width, 2), device.length,
+        plan = unit_plan("cc", {"c": drain}, {"c": ("vcn", "below")}, source, [drain])
+        n_blocks.append(row_block(name, plan, "n", finger_width(device.width, 4), device.length,
                                   "p"))
 
     # Input pair
@@ -263,8 +263,8 @@ def blocks(sized):
                               "n"))
     for name, drain, source in (("lcasc_d", "x1", "m1"), ("lcasc_o", "o1", "m2")):
         device = d[name]
-        plan = unit_plan("c", {"c": drain}, {"c": ("vcp", "below")}, source, [drain])
-        p_blocks.append(row_block(name, plan, "p", finger_width(device.width, 2), device.length,
+        plan = unit_plan("cc", {"c": drain}, {"c": ("vcp", "below")}, source, [drain])
+        p_blocks.append(row_block(name, plan, "p", finger_width(device.width, 4), device.length,
                                   "n"))
 
     # Second stage of one finger a device

@@ -19,7 +19,7 @@ sign-off configuration after extraction.
 | `guard_ring_n_4u`, `_6u`, `_10u` | the n-well variant: n+ tap ring on `vdd` around one pfet_01v8 | `d`, `g`, `s`, `vdd` |
 | `diff_pair_n_2u`, `_4u`, `_12u` | interdigitated nfet_01v8 pair of 2/0.5 µm, 4/0.15 µm and 12/1 µm a side, in the unit order abba (abbaabba for the 12 µm pair), with a dummy finger at each end, in a p-tap guard ring on `vss`; the 12/1 µm pair is the amplifier's input pair | `d_a`, `d_b`, `g_a`, `g_b`, `s`, `vss` |
 | `mirror_n_1to1`, `_1to2`, `_1to4` | nfet_01v8 current mirror of ratio 1:1, 1:2 and 1:4 from unit fingers of 2/1 µm, with the reference (r) diode-connected, in the unit orders roor, oro and ooroo, with a dummy finger at each end, in a p-tap guard ring on `vss` | `d_ref`, `d_out`, `vss` |
-| `cesura_ota` | the amplifier's two-stage Miller OTA, sized by gm/ID in code (cesura/sizing/ota.py); netlist only, no layout yet | `vdd`, `vss`, `inp`, `inn`, `out`, `ibias` (1 µA sunk), `o1` (first-stage output, for the boost capacitor) |
+| `cesura_ota` | the amplifier's two-stage Miller OTA, sized by gm/ID in code (cesura/sizing/ota.py) and drawn from the same sizes (cesura/pga/ota_layout.py) | `vdd`, `vss`, `inp`, `inn`, `out`, `ibias` (1 µA sunk), `o1` (first-stage output, for the boost capacitor) |
 | `cesura_pga` | the controlled-gain amplifier: `cesura_ota`, `cap_array_pga_7u` (dummy ring on `vss`), the input and feedback switches with their local latch, NAND and inverter drivers, the nfets that hold a disabled input group on `vss`, the reset T-switch (one tgate_4u on the summing node's side, one tgate_16u on the output's side, a tgate_1u shunt to vref) and the 14.5 pF boost capacitor; netlist only (cesura/pga/amplifier.py, sizes from cesura/pga/sizes.py, which `make switches` checks against its budget and studies) | `vdd`, `vss`, `vin`, `vref`, `vout`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
 | `cesura_pga_lg` | the loop-gain variant of `cesura_pga` from the same generator: the OTA output (`ota`, with the boost capacitor's output plate) and the feedback side (`fb`: feedback switches and the reset's output end) are apart, and the summing node is a pin | `vdd`, `vss`, `vin`, `vref`, `ota`, `fb`, `sum`, `ibias`, `phi1`, `phi2`, `ein0`, `ein1`, `efb0` … `efb4` |
 | `tgate_1u`, `tgate_4u`, `tgate_16u` | transmission gate of 1/2 µm, 4/8 µm and 16/32 µm (nfet/pfet width, L = 0.15 µm) with its own inverter; the 16/32 µm gate is the PGA's switch | `a`, `b`, `en`, `vdd`, `vss` |
@@ -128,6 +128,13 @@ each cell only to find its shapes. It proves:
   common point is the centre of the row of gates, dummy fingers included.
 - Every guard ring is one closed loop on tap, li and met1, with every device of its
   cell inside. Shapes that touch only at a corner count as apart.
+
+A cell can hold several matched structures and several rings, as the OTA does. Each
+structure then names a window of its own, and its groups are held to the centre of the
+gate shapes that lie wholly inside the window. Rings marked as shared must each be
+closed and guard at least one device, no device may cross any of them, and every gate
+of the cell must lie inside one of them. A MiM capacitor may lie outside the rings.
+The library's plan, with the OTA's entry, comes from `cesura.layouts.geometry_plan`.
 
 A built cell with no record fails, unless the library gives it nothing to prove
 (the transmission gates), and so does a record of a cell that the library does not
@@ -287,7 +294,7 @@ a unit of 0.5 µA and the second stage is a row of pfet fingers of the same curr
 each bias branch carries one unit or one finger and is sized for it. A replica finger
 holds the bias of the nulling resistor at o1, and the mirrored gates sit behind a filter
 of nfets in triode and a MiM capacitor, which the budget books in the floorplan.
-signoff/pga.toml lists the OTA with its schematic and `layout = ""`, and holds its
+signoff/pga.toml lists the OTA with its schematic and its layout, and holds its
 characterisation benches, which no row of the specification reads yet: `ota_gain` (DC
 gain with the output held from 0.30 V to 1.50 V, supply current, bias voltages and the
 saturation margin Vds − Vdsat of every device that the sizing holds in saturation),
@@ -308,6 +315,45 @@ committed result in the same way, and so does a unit test, because CI does not r
 characterisation. `make doc` writes the page Two-stage Miller OTA. `signoff run
 signoff/pga.toml` ends in `SIGNOFF OPEN` until the amplifier's own benches and layout
 exist.
+
+### The OTA's layout
+
+cesura/pga/ota_layout.py draws `cesura_ota` from the sizes of cesura/sizing/ota.py, so
+a change of size moves the layout with the schematic. `make cells` writes it with the
+library and prints its drawn area beside the budget's estimate of the floorplan. The
+schematic stays the LVS reference. The layout draws every device as fingers of the
+library's finger rows with a dummy at each end, and LVS merges the parallel fingers
+and drops the dummies.
+
+The nfet blocks are stacked in one p-tap ring on `vss` and the pfet blocks in one
+n-tap ring on `vdd` in an n-well above it. A tap strip lies between every two blocks,
+because the middle of a ring is otherwise beyond the latch-up distance of a tap. Each
+block leaves its nets on met2 straps to the left, where every net has a met3 trunk of
+its own, and the ports are labelled on their trunks. The two MiM capacitors sit left
+of the trunks, each at the lowest height at which no strap of it meets a strap of
+another net.
+
+| Block | Devices | Drawn as |
+|---|---|---|
+| nfet mirror | `bias`, `tail`, `sink_vcn`, `sink`, `sink_vcp`, `sink_rep` | 37 units of two fingers in 9 rows, rotated by 180 degrees about the middle row, so that all five drain groups share one centroid; `bias` gates on `ibias`, the others on `vbn` |
+| input pair | `in_n`, `in_p` | one row in the unit order abbaabba, 8 fingers a side |
+| cascodes | `casc_n`, `casc_p` | a row each of 4 fingers |
+| nulling resistor | `rz`, `rz_diode` | a row each, 4 and 6 fingers |
+| bias filter and NMOS cascode bias | `rf0` … `rf3`, `vcn_diode` | devices in series on one diffusion |
+| load mirror | `load_d`, `load_o` | one pfet row in the unit order abba |
+| pfet cascodes | `lcasc_d`, `lcasc_o` | a row each of 4 fingers |
+| second stage | `drive0` … `drive23` | one pfet row of 24 fingers |
+| replica | `rep_diode`, `src_vcn`, `src_rz` | one pfet row, two half fingers a device |
+| PMOS cascode bias | `vcp_diode0` … `vcp_diode6` | devices in series on one diffusion |
+| capacitors | `cc`, `cf` | one cap_mim_m3_1 each, plates carried off on met2 |
+
+The geometric check proves the common centroid of the input pair, the load mirror and
+the nfet mirror, and the closure of both rings.
+
+The drawn area is 11,796 µm², 3.7 times the budget's estimate of 3,215 µm², which takes
+10 cells the size of diff_pair_n_12u. Each unit of the nfet mirror is two fingers of
+0.77 µm under its row's gate bars and drain buses, so the mirror alone covers about
+2,500 µm², and every block takes a full row of its ring.
 
 ### The amplifier's ports
 

@@ -54,7 +54,6 @@ class Block:
 
     canvas: Canvas
     ends: list = field(default_factory=list)     # (net, y, x) of met2 ends, strap height STRAP
-    well: str = "p"
     groups: dict = None                          # matched groups: name -> gate points
     name: str = ""
     devices: list = field(default_factory=list)  # drawn devices: (kind, d, g, s, w, l)
@@ -88,7 +87,7 @@ def finger_width(total, fingers):
     return snap(total / fingers)
 
 
-def row_block(name, plan, kind, width, length, well):
+def row_block(name, plan, kind, width, length):
     """Draw one finger row and return it with its ends."""
     canvas = Canvas(name)
     shapes, points = finger_row.draw_row(canvas, plan, kind, width, length)
@@ -106,7 +105,7 @@ def row_block(name, plan, kind, width, length, well):
     drawn = Circuit(name, [])
     finger_row.netlist(drawn, plan, kind, width, length, "body")
     devices = [(kind, *d.nodes[:3], d.params["w"], d.params["l"]) for d in drawn.devices]
-    return Block(canvas, ends, well, points, name, devices)
+    return Block(canvas, ends, points, name, devices)
 
 
 def unit_plan(units, drains, gates, source, buses):
@@ -114,7 +113,7 @@ def unit_plan(units, drains, gates, source, buses):
                               buses=tuple(buses))
 
 
-def stack_block(name, kind, nets, gate, width, length, count, well):
+def stack_block(name, kind, nets, gate, width, length, count):
     """Draw count devices in series on one diffusion, gates joined above, ends contacted.
 
     nets gives the left and right end; the inner strips carry no contact.
@@ -150,7 +149,7 @@ def stack_block(name, kind, nets, gate, width, length, count, well):
         ends.append((nets[side], y, x))
     nodes = [nets[0]] + [f"{name}_{k}" for k in range(1, count)] + [nets[1]]
     devices = [(kind, nodes[k], gate, nodes[k + 1], width, length) for k in range(count)]
-    return Block(canvas, ends, well, None, name, devices)
+    return Block(canvas, ends, None, name, devices)
 
 
 def capacitor_block(name, side, top, bottom):
@@ -177,7 +176,7 @@ def capacitor_block(name, side, top, bottom):
     via_x = reach + 0.4
     via2(canvas, via_x, top_y + 0.4)
     ends.append((top, top_y + 0.4, via_x))
-    return Block(canvas, ends, "cap", None, name, [("mim", top, bottom, side, side)])
+    return Block(canvas, ends, None, name, [("mim", top, bottom, side, side)])
 
 
 def clash(first, second):
@@ -223,66 +222,62 @@ def blocks(sized):
         gates = {u: ("ibias", "above") if u == "b" else ("vbn", "below") for u in present}
         buses = [MIRROR_DRAINS[u] for u in present]
         plan = unit_plan(units, drains, gates, "vss", buses)
-        n_blocks.append(row_block(f"mirror{k}", plan, "n", unit_finger, unit.length, "p"))
+        n_blocks.append(row_block(f"mirror{k}", plan, "n", unit_finger, unit.length))
 
     # Bias filter, cascode bias diode, nulling resistor and its bias diode
     rf = [d[name] for name in d if name.startswith("rf")]
     n_blocks.append(stack_block("rf", "n", ("ibias", "vbn"), "vdd", rf[0].width, rf[0].length,
-                                len(rf), "p"))
+                                len(rf)))
     vcn = d["vcn_diode"]
     n_blocks.append(stack_block("vcn_diode", "n", ("vcn", "tail"), "vcn", vcn.width, vcn.length,
-                                1, "p"))
+                                1))
     rzd = d["rz_diode"]
     plan = unit_plan("zzz", {"z": "vrz"}, {"z": ("vrz", "below")}, "rep", ["vrz"])
-    n_blocks.append(row_block("rz_diode", plan, "n", finger_width(rzd.width, 6), rzd.length, "p"))
+    n_blocks.append(row_block("rz_diode", plan, "n", finger_width(rzd.width, 6), rzd.length))
     rz = d["rz"]
     plan = unit_plan("rr", {"r": "zc"}, {"r": ("vrz", "below")}, "o1", ["zc"])
-    n_blocks.append(row_block("rz", plan, "n", finger_width(rz.width, 4), rz.length, "p"))
+    n_blocks.append(row_block("rz", plan, "n", finger_width(rz.width, 4), rz.length))
 
     # Cascodes, each its own row because their sources differ
     for name, drain, source in (("casc_n", "x1", "d1"), ("casc_p", "o1", "d2")):
         device = d[name]
         plan = unit_plan("cc", {"c": drain}, {"c": ("vcn", "below")}, source, [drain])
-        n_blocks.append(row_block(name, plan, "n", finger_width(device.width, 4), device.length,
-                                  "p"))
+        n_blocks.append(row_block(name, plan, "n", finger_width(device.width, 4), device.length))
 
     # Input pair
     pair = d["in_p"]
     fingers = 2 * PAIR_UNITS.count("a")
     plan = unit_plan(PAIR_UNITS, {"a": "d1", "b": "d2"},
                      {"a": ("inn", "below"), "b": ("inp", "above")}, "tail", ["d2", "d1"])
-    n_blocks.append(row_block("pair", plan, "n", finger_width(pair.width, fingers), pair.length,
-                              "p"))
+    n_blocks.append(row_block("pair", plan, "n", finger_width(pair.width, fingers), pair.length))
 
     # Load mirror and its cascodes
     load = d["load_d"]
     fingers = 2 * LOAD_UNITS.count("a")
     plan = unit_plan(LOAD_UNITS, {"a": "m1", "b": "m2"},
                      {"a": ("x1", "below"), "b": ("x1", "below")}, "vdd", ["m1", "m2"])
-    p_blocks.append(row_block("load", plan, "p", finger_width(load.width, fingers), load.length,
-                              "n"))
+    p_blocks.append(row_block("load", plan, "p", finger_width(load.width, fingers), load.length))
     for name, drain, source in (("lcasc_d", "x1", "m1"), ("lcasc_o", "o1", "m2")):
         device = d[name]
         plan = unit_plan("cc", {"c": drain}, {"c": ("vcp", "below")}, source, [drain])
-        p_blocks.append(row_block(name, plan, "p", finger_width(device.width, 4), device.length,
-                                  "n"))
+        p_blocks.append(row_block(name, plan, "p", finger_width(device.width, 4), device.length))
 
     # Second stage of one finger a device
     drive = [d[name] for name in d if name.startswith("drive")]
     plan = unit_plan("d" * (len(drive) // 2), {"d": "out"}, {"d": ("o1", "below")}, "vdd",
                      ["out"])
-    p_blocks.append(row_block("drive", plan, "p", drive[0].width, drive[0].length, "n"))
+    p_blocks.append(row_block("drive", plan, "p", drive[0].width, drive[0].length))
 
     # Replica diode and the two sources it feeds, each drawn as two half fingers
     rep = d["rep_diode"]
     plan = unit_plan("rvz", {"r": "rep", "v": "vcn", "z": "vrz"},
                      {u: ("rep", "below") for u in "rvz"}, "vdd", ["rep", "vcn", "vrz"])
-    p_blocks.append(row_block("replica", plan, "p", finger_width(rep.width, 2), rep.length, "n"))
+    p_blocks.append(row_block("replica", plan, "p", finger_width(rep.width, 2), rep.length))
 
     # PMOS cascode bias diode stack, vdd at its left end
     vcp = [d[name] for name in d if name.startswith("vcp_diode")]
     p_blocks.append(stack_block("vcp_diode", "p", ("vdd", "vcp"), "vcp", vcp[0].width,
-                                vcp[0].length, len(vcp), "n"))
+                                vcp[0].length, len(vcp)))
 
     caps = [capacitor_block("cc", sized.cc_side, "zc", "out"),
             capacitor_block("cf", sized.cf_side, "vbn", "vss")]
@@ -320,6 +315,9 @@ def stack_region(top, stack, x, y, pitch=None):
 def build(sized=None):
     """Return the OTA's netlist, layout and record."""
     sized = sized or sizing.size()
+    if sized.phi1_units < ota.tail_units(sized):
+        raise ValueError("the layout draws no tail-cut switches, and the sizing cuts tail "
+                         f"units in phi1 ({sized.phi1_units} of {ota.tail_units(sized)} kept)")
     circuit = ota.circuit(sized)
     top = Canvas(ota.NAME)
     n_blocks, p_blocks, caps = blocks(sized)

@@ -433,7 +433,8 @@ def test_window_that_takes_in_a_stranger_fails(tmp_path, capsys):
     assert windowed(tmp_path, 0.0, [-10, -10, 27, 10]) != 0
     out = capsys.readouterr().out
     print(out)
-    assert "several: FAIL centroid of a lies (-10.0000, 0.0000) um from the capm centre (10.0000" in out
+    assert ("several: FAIL centroid of a lies (-10.0000, 0.0000) um from the capm centre "
+            "(10.0000" in out)
 
 
 @pytest.mark.parametrize("dx", [GRID + DBU, -GRID - DBU])

@@ -26,8 +26,11 @@ CHANNEL_GAP = 1.0      # trunks to the rings
 CAP_GAP = 3.0          # capacitors to the trunks, beyond capm.11
 CAP_SPACE = 2.0        # between the bottom plates of the two capacitors
 CAP_TAB = 1.0          # met3 and met4 tabs that carry a capacitor's plates off to the right
+CAP_STEP = 0.05        # search step and count for a capacitor's height
+CAP_TRIALS = 4000
+TIE_INSET = 1.0        # supply tie on a ring's bottom side, from its inner corner
 STRAP = 0.32           # met2 strap from a block to its trunk
-VIA2_LANDING_X = rules.VIA2_1A + 2 * 0.085
+VIA2_LANDING_X = rules.VIA2_1A + 2 * rules.VIA2_5   # also met2's via2.4a enclosure
 VIA2_LANDING_Y = STRAP
 TRUNK_END = 0.3
 PIN = 0.6
@@ -322,8 +325,7 @@ def build(sized=None):
     top = Canvas(ota.NAME)
     n_blocks, p_blocks, caps = blocks(sized)
 
-    # Find the widest block and the trunk channel
-    # Give the capacitors' nets the trunks nearest them
+    # Order the trunks, the capacitors' nets nearest the capacitors
     cap_nets = sorted({net for block in caps for net, _, _ in block.ends})
     nets = cap_nets + sorted({net for block in n_blocks + p_blocks for net, _, _ in block.ends}
                              - set(cap_nets))
@@ -334,15 +336,15 @@ def build(sized=None):
     inner_left = ring_left + CLEARANCE
 
     # Place the nfet blocks in the p-tap ring, the mirror rows at one pitch
-    mirror_pitch = max(b.canvas.boundary().height() for b in n_blocks if b.name.startswith("mirror"))
-    y = TAP + CLEARANCE
-    n_ends, n_placed, n_top, n_right, n_strips = stack_region(top, n_blocks, inner_left, y, mirror_pitch)
+    pitch = max(b.canvas.boundary().height() for b in n_blocks if b.name.startswith("mirror"))
+    n_ends, n_placed, n_top, n_right, n_strips = stack_region(top, n_blocks, inner_left,
+                                                              TAP + CLEARANCE, pitch)
 
     # Place the pfet blocks in the n-well ring above
     well_bottom = n_top + CLEARANCE + TAP + WELL_GAP
     n_inner_bottom = well_bottom + rules.DIFFTAP_10 + TAP
     p_ends, p_placed, p_top, p_right, p_strips = stack_region(top, p_blocks, inner_left,
-                                                    n_inner_bottom + CLEARANCE)
+                                                              n_inner_bottom + CLEARANCE)
     right = max(n_right, p_right) + CLEARANCE
     p_ring = (ring_left, TAP, right, n_top + CLEARANCE)
     n_ring = (ring_left, n_inner_bottom, right, p_top + CLEARANCE)
@@ -357,15 +359,15 @@ def build(sized=None):
     ties = []
     for kind, net, strips in (("p", "vss", n_strips), ("n", "vdd", p_strips)):
         for y in strips:
-            draw_tap_strip(top, kind, inner_left + STRIP_INSET, y, right - CLEARANCE - STRIP_INSET,
-                           y + TAP)
+            draw_tap_strip(top, kind, inner_left + STRIP_INSET, y,
+                           right - CLEARANCE - STRIP_INSET, y + TAP)
             x = inner_left + STRIP_INSET + LANDING
             via1(top, x, y + TAP / 2)
             ties.append((net, y + TAP / 2, x))
 
     # Tie each ring to its supply on met2 at its lower left corner
     for net, ring, point in (("vss", p_ring, p_point), ("vdd", n_ring, n_point)):
-        x = ring[0] + 1.0
+        x = ring[0] + TIE_INSET
         via1(top, x, point[1])
         ties.append((net, point[1], x))
 
@@ -378,15 +380,18 @@ def build(sized=None):
     for block in caps:
         box = block.canvas.boundary()
         dx = channel_x - CAP_GAP - box.right
-        while True:
+        for _ in range(CAP_TRIALS):
             trial = [(net, ey + y - box.bottom, ex + dx) for net, ey, ex in block.ends]
             if not any(clash(strap, (net, ey, min(ex, trunk_x[net]), max(ex, trunk_x[net])))
                        for strap in straps for net, ey, ex in trial):
                 break
-            y += rules.GRID * 10
+            y += CAP_STEP
+        else:
+            raise ValueError(f"no height for capacitor {block.name} clears the straps")
         place(top, block, dx, y - box.bottom)
         cap_ends += trial
-        straps += [(net, ey, min(ex, trunk_x[net]), max(ex, trunk_x[net])) for net, ey, ex in trial]
+        straps += [(net, ey, min(ex, trunk_x[net]), max(ex, trunk_x[net]))
+                   for net, ey, ex in trial]
         y += box.height() + CAP_SPACE
 
     # Strap every end to its trunk and run each trunk over its straps
@@ -411,12 +416,11 @@ def build(sized=None):
                 low - TRUNK_END + PIN)
 
     record = {"cell": ota.NAME, "kind": "ota",
-              "centroids": [],
+              "centroids": centroid_records(n_placed, p_placed),
               "rings": [{"name": "p_ring", "layers": ["tap", "li1", "met1"], "scope": "shared",
                          "point": [(p_ring[0] + p_ring[2]) / 2, p_point[1]]},
                         {"name": "n_ring", "layers": ["tap", "li1", "met1"], "scope": "shared",
                          "point": [(n_ring[0] + n_ring[2]) / 2, n_point[1]]}]}
-    record["centroids"] = centroid_records(n_placed, p_placed)
     return circuit, top, record
 
 

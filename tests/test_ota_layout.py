@@ -94,16 +94,6 @@ def test_mirror_counts_follow_the_sizing():
         assert counts[unit] == schematic_units, unit
 
 
-def test_strap_clash_in_both_orders():
-    near = ("a", 0.0, 0.0, 5.0)
-    for y in (0.0, 0.3, -0.3):
-        other = ("b", y, 4.0, 9.0)
-        assert ota_layout.clash(near, other) and ota_layout.clash(other, near)
-    apart = ("b", 0.32 + rules.M2_2 + 2 * rules.GRID, 4.0, 9.0)
-    assert not ota_layout.clash(near, apart) and not ota_layout.clash(apart, near)
-    assert not ota_layout.clash(near, ("a", 0.0, 4.0, 9.0))
-
-
 def test_a_sizing_that_cuts_tail_units_is_refused():
     sized = sizing.size(phi1_units=5)
     with pytest.raises(ValueError, match="no tail-cut switches"):

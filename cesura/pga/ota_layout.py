@@ -23,11 +23,9 @@ WELL_GAP = 2.0         # p-tap ring to the n-well
 TRUNK = 0.4            # met3 trunk of one net
 TRUNK_PITCH = 0.8
 CHANNEL_GAP = 1.0      # trunks to the rings
-CAP_GAP = 3.0          # capacitors to the trunks, beyond capm.11
+CAP_GAP = 2.0          # capacitors to the pfet blocks and to their risers
 CAP_SPACE = 2.0        # between the bottom plates of the two capacitors
 CAP_TAB = 1.0          # met3 and met4 tabs that carry a capacitor's plates off to the right
-CAP_STEP = 0.05        # search step and count for a capacitor's height
-CAP_TRIALS = 4000
 TIE_INSET = 1.0        # supply tie on a ring's bottom side, from its inner corner
 STRAP = 0.32           # met2 strap from a block to its trunk
 VIA2_LANDING_X = rules.VIA2_1A + 2 * rules.VIA2_5   # also met2's via2.4a enclosure
@@ -182,15 +180,6 @@ def capacitor_block(name, side, top, bottom):
     return Block(canvas, ends, None, name, [("mim", top, bottom, side, side)])
 
 
-def clash(first, second):
-    """Tell whether two met2 straps of different nets come closer than the met2 spacing."""
-    net, y, x0, x1 = first
-    other, v, u0, u1 = second
-    reach = VIA2_LANDING_X / 2 + rules.M2_2
-    return (net != other and abs(y - v) < STRAP + rules.M2_2 + rules.GRID
-            and x0 - reach < u1 and u0 - reach < x1)
-
-
 def via2(canvas, x, y):
     """Draw a via2 with its met2 and met3 landings."""
     half = rules.VIA2_1A / 2
@@ -325,14 +314,10 @@ def build(sized=None):
     top = Canvas(ota.NAME)
     n_blocks, p_blocks, caps = blocks(sized)
 
-    # Order the trunks, the capacitors' nets nearest the capacitors
-    cap_nets = sorted({net for block in caps for net, _, _ in block.ends})
-    nets = cap_nets + sorted({net for block in n_blocks + p_blocks for net, _, _ in block.ends}
-                             - set(cap_nets))
-    cap_width = max(block.canvas.boundary().width() for block in caps)
-    channel_x = cap_width + CAP_GAP
-    trunk_x = {net: channel_x + TRUNK / 2 + k * TRUNK_PITCH for k, net in enumerate(nets)}
-    ring_left = channel_x + len(nets) * TRUNK_PITCH + CHANNEL_GAP + TAP
+    # Give every net a trunk of its own
+    nets = sorted({net for block in n_blocks + p_blocks + caps for net, _, _ in block.ends})
+    trunk_x = {net: TRUNK / 2 + k * TRUNK_PITCH for k, net in enumerate(nets)}
+    ring_left = len(nets) * TRUNK_PITCH + CHANNEL_GAP + TAP
     inner_left = ring_left + CLEARANCE
 
     # Place the nfet blocks in the p-tap ring, the mirror rows at one pitch
@@ -345,9 +330,25 @@ def build(sized=None):
     n_inner_bottom = well_bottom + rules.DIFFTAP_10 + TAP
     p_ends, p_placed, p_top, p_right, p_strips = stack_region(top, p_blocks, inner_left,
                                                               n_inner_bottom + CLEARANCE)
-    right = max(n_right, p_right) + CLEARANCE
+
+    # Place the capacitors beside the pfet blocks, where the well holds no device
+    cap_ends = []
+    y = n_inner_bottom + CLEARANCE
+    cap_left = p_right + CAP_GAP
+    cap_right = cap_left
+    for block in caps:
+        box = block.canvas.boundary()
+        dx, dy = place(top, block, cap_left - box.left, y - box.bottom)
+        cap_ends += [(net, ey + dy, ex + dx) for net, ey, ex in block.ends]
+        cap_right = max(cap_right, box.right + dx)
+        y += box.height() + CAP_SPACE
+    caps_top = y - CAP_SPACE
+
+    # Find the rings, wide enough for the capacitors' risers
+    risers = [cap_right + CAP_GAP + k * TRUNK_PITCH for k in range(len(cap_ends))]
+    right = max(n_right, risers[-1] + STRAP / 2 + CLEARANCE) + CLEARANCE
     p_ring = (ring_left, TAP, right, n_top + CLEARANCE)
-    n_ring = (ring_left, n_inner_bottom, right, p_top + CLEARANCE)
+    n_ring = (ring_left, n_inner_bottom, right, max(p_top, caps_top) + CLEARANCE)
     p_point = draw_ring(top, "p", *p_ring)
     n_point = draw_ring(top, "n", *n_ring)
     margin = TAP + rules.DIFFTAP_10
@@ -357,10 +358,10 @@ def build(sized=None):
     # Tap the substrate and the well between blocks, so that every diffusion lies
     # within the latch-up distance of a tap, and tie each strip to its supply
     ties = []
-    for kind, net, strips in (("p", "vss", n_strips), ("n", "vdd", p_strips)):
+    for kind, net, strips, end in (("p", "vss", n_strips, right - CLEARANCE),
+                                   ("n", "vdd", p_strips, p_right)):
         for y in strips:
-            draw_tap_strip(top, kind, inner_left + STRIP_INSET, y,
-                           right - CLEARANCE - STRIP_INSET, y + TAP)
+            draw_tap_strip(top, kind, inner_left + STRIP_INSET, y, end - STRIP_INSET, y + TAP)
             x = inner_left + STRIP_INSET + LANDING
             via1(top, x, y + TAP / 2)
             ties.append((net, y + TAP / 2, x))
@@ -371,32 +372,20 @@ def build(sized=None):
         via1(top, x, point[1])
         ties.append((net, point[1], x))
 
-    # Place the capacitors left of the trunks, each at the lowest height where
-    # none of its straps runs into a strap of another net
-    straps = [(net, y, min(x, trunk_x[net]), max(x, trunk_x[net]))
-              for net, y, x in n_ends + p_ends + ties]
-    cap_ends = []
-    y = TAP
-    for block in caps:
-        box = block.canvas.boundary()
-        dx = channel_x - CAP_GAP - box.right
-        for _ in range(CAP_TRIALS):
-            trial = [(net, ey + y - box.bottom, ex + dx) for net, ey, ex in block.ends]
-            if not any(clash(strap, (net, ey, min(ex, trunk_x[net]), max(ex, trunk_x[net])))
-                       for strap in straps for net, ey, ex in trial):
-                break
-            y += CAP_STEP
-        else:
-            raise ValueError(f"no height for capacitor {block.name} clears the straps")
-        place(top, block, dx, y - box.bottom)
-        cap_ends += trial
-        straps += [(net, ey, min(ex, trunk_x[net]), max(ex, trunk_x[net]))
-                   for net, ey, ex in trial]
-        y += box.height() + CAP_SPACE
+    # Raise the capacitors' plates on met2 risers over the ring, the lowest end on the
+    # rightmost riser and the highest strap, so that no strap crosses a riser
+    above = n_ring[3] + TAP + CAP_GAP
+    cap_straps = []
+    for k, (net, y, x) in enumerate(sorted(cap_ends, key=lambda end: -end[1])):
+        level = above + k * TRUNK_PITCH
+        top.box("met2", x, y - STRAP / 2, risers[k], y + STRAP / 2)
+        top.box("met2", risers[k] - STRAP / 2, y - STRAP / 2, risers[k] + STRAP / 2,
+                level + STRAP / 2)
+        cap_straps.append((net, level, risers[k]))
 
     # Strap every end to its trunk and run each trunk over its straps
     spans = {}
-    for net, y, x in n_ends + p_ends + ties + cap_ends:
+    for net, y, x in n_ends + p_ends + ties + cap_straps:
         tx = trunk_x[net]
         top.box("met2", min(tx, x), y - STRAP / 2, max(tx, x), y + STRAP / 2)
         via2(top, tx, y)

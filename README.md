@@ -329,9 +329,10 @@ The nfet blocks are stacked in one p-tap ring on `vss` and the pfet blocks in on
 n-tap ring on `vdd` in an n-well above it. A tap strip lies between every two blocks,
 because the middle of a ring is otherwise beyond the latch-up distance of a tap. Each
 block leaves its nets on met2 straps to the left, where every net has a met3 trunk of
-its own, and the ports are labelled on their trunks. The two MiM capacitors sit left
-of the trunks, each at the lowest height at which no strap of it meets a strap of
-another net.
+its own, and the ports are labelled on their trunks. The two MiM capacitors sit in the
+n-well beside the pfet blocks. Their plates are raised on met2 risers to the right of
+them and cross over the ring to the trunks, the lowest plate on the rightmost riser, so
+that no strap crosses a riser.
 
 | Block | Devices | Drawn as |
 |---|---|---|
@@ -350,8 +351,8 @@ another net.
 The geometric check proves the common centroid of the input pair, the load mirror and
 the nfet mirror, and the closure of both rings.
 
-The drawn area is 11,796 µm², 3.7 times the budget's estimate of 3,215 µm², which takes
-10 cells the size of diff_pair_n_12u. Each unit of the nfet mirror is two fingers of
+The drawn area is 9,475 µm² (70.2 µm by 134.9 µm), 2.9 times the budget's estimate of
+3,215 µm², which takes 10 cells the size of diff_pair_n_12u. Each unit of the nfet mirror is two fingers of
 0.77 µm under its row's gate bars and drain buses, so the mirror alone covers about
 2,500 µm², and every block takes a full row of its ring.
 

@@ -321,9 +321,9 @@ exist.
 cesura/pga/ota_layout.py draws `cesura_ota` from the sizes of cesura/sizing/ota.py, so
 a change of size moves the layout with the schematic. `make cells` writes it with the
 library and prints its drawn area beside the budget's estimate of the floorplan. The
-schematic stays the LVS reference. The layout draws every device as fingers of the
-library's finger rows with a dummy at each end, and LVS merges the parallel fingers
-and drops the dummies.
+schematic stays the LVS reference. Most devices are drawn as fingers of the library's
+finger rows, with a dummy finger at each end of a row, and LVS merges the parallel
+fingers and drops the dummies. Devices in series are drawn on one diffusion.
 
 The nfet blocks are stacked in one p-tap ring on `vss` and the pfet blocks in one
 n-tap ring on `vdd` in an n-well above it. A tap strip lies between every two blocks,
@@ -336,11 +336,11 @@ that no strap crosses a riser.
 
 | Block | Devices | Drawn as |
 |---|---|---|
-| nfet mirror | `bias`, `tail`, `sink_vcn`, `sink`, `sink_vcp`, `sink_rep` | 37 units of two fingers in 9 rows, rotated by 180 degrees about the middle row, so that all five drain groups share one centroid; `bias` gates on `ibias`, the others on `vbn` |
+| nfet mirror | `bias`, `tail`, `sink_vcn`, `sink`, `sink_vcp`, `sink_rep` | 37 units of two fingers in 9 rows, the upper four rows the lower four turned by 180 degrees about the centre of the middle row, so that all five drain groups share one centroid; `bias` gates on `ibias`, the others on `vbn` |
 | input pair | `in_n`, `in_p` | one row in the unit order abbaabba, 8 fingers a side |
 | cascodes | `casc_n`, `casc_p` | a row each of 4 fingers |
 | nulling resistor | `rz`, `rz_diode` | a row each, 4 and 6 fingers |
-| bias filter and NMOS cascode bias | `rf0` … `rf3`, `vcn_diode` | devices in series on one diffusion |
+| bias filter and NMOS cascode bias | `rf0` … `rf3`, `vcn_diode` | the filter in series on one diffusion, the diode alone |
 | load mirror | `load_d`, `load_o` | one pfet row in the unit order abba |
 | pfet cascodes | `lcasc_d`, `lcasc_o` | a row each of 4 fingers |
 | second stage | `drive0` … `drive23` | one pfet row of 24 fingers |
@@ -352,9 +352,9 @@ The geometric check proves the common centroid of the input pair, the load mirro
 the nfet mirror, and the closure of both rings.
 
 The drawn area is 9,475 µm² (70.2 µm by 134.9 µm), 2.9 times the budget's estimate of
-3,215 µm², which takes 10 cells the size of diff_pair_n_12u. Each unit of the nfet mirror is two fingers of
-0.77 µm under its row's gate bars and drain buses, so the mirror alone covers about
-2,500 µm², and every block takes a full row of its ring.
+3,215 µm², which takes 10 cells the size of diff_pair_n_12u. Each unit of the nfet
+mirror is two fingers of 0.77 µm under its row's gate bars and drain buses, so the
+mirror alone covers about 2,500 µm², and every block takes a full row of its ring.
 
 ### The amplifier's ports
 

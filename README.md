@@ -165,9 +165,7 @@ and unbuilt parts, which CI prints.
 The primitive library is signed off. All 28 cells, the six pfet cells included,
 passed DRC, LVS, extraction, the cap_ratio and mirror_ratio rows at the five corners
 and both faults, and `signoff run signoff/primitives.toml` (signoff 1.6c) ended in
-`SIGNOFF PASS` on commit 0b55d6d, run in its working tree after `make cells`. The
-22 nfet and passive cells had passed before in the `make test` of `.ci/run` on a
-clean clone of commit b267ed6.
+`SIGNOFF PASS` in the `make test` of `.ci/run` on a clean clone of commit 07efda3.
 
 The limits files `signoff/*.limits.toml` are copies of the locked specification and
 are never edited.

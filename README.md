@@ -220,6 +220,10 @@ step cuts a segment out of a built ring (tests/faults/ring_gap.py), and
 `swapped_finger` applies tests/faults/swapped_finger.patch to a copy, which swaps one
 finger of side a of every pair with its neighbour of side b, and `make check-geometry`
 must then fail because the centroids of a and b differ.
+The fault `ota_pair_finger` of signoff/pga.toml applies tests/faults/ota_pair_finger.patch,
+which swaps one finger of side a of the OTA's input pair with its neighbour of side b and
+leaves the primitive library's rows as drawn, and `make check-geometry` must then fail on
+cesura_ota because the centroids of a and b differ.
 
 ## gm/ID tables
 

@@ -1,4 +1,4 @@
-"""OTA characterisation on the schematic"""
+"""OTA characterisation on the schematic and after extraction"""
 
 import argparse
 import hashlib
@@ -6,6 +6,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import statistics
 import sys
 import textwrap
@@ -38,10 +39,15 @@ FIGURES = {
     "ota_noise": ("vn_1k_nv", "vn_100k_nv", "f_1k_hz", "f_100k_hz", "vn_phi1_uv",
                   "vn_phi1_t_uv", "vn_reset_uv", "vn_phi2_in_uv"),
     "ota_offset": ("vos_mv",),
+    "ota_gain_extracted": ("idd_ua", "o1_v", "out_centre_v") + tuple(
+        f"gain_db_{mv}" for mv in LEVELS_MV),
 }
 # Figures that may take either sign; every other one must be positive
 SIGNED = ("vos_mv",)
 BENCHES = ("ota_gain", "ota_loop", "ota_noise")
+# The extracted netlist renumbers the devices, so its gain bench reads no device quantity
+EXTRACTED_BENCHES = ("ota_gain_extracted", "ota_loop", "ota_noise")
+EXTRACTED_MARK = re.compile(r"^\* cesura_ota, extracted by \S+", re.M)
 DECKS = {bench: f"benches/{bench}.sp" for bench in FIGURES}
 # The schematics that the decks instantiate
 CELLS = ("cesura_ota", "tgate_16u")
@@ -259,15 +265,33 @@ def only_folders(folder, names):
         raise CharacterisationError(f"{folder}: missing runs {missing[:5]}, extra runs {extra[:5]}")
 
 
-def signoff_sim(benches, out, corner, at=(), samples=None):
-    """Run signoff sim and return its wall and CPU seconds."""
-    command = ["signoff", "sim", CONFIG, *benches, "--schematic", "--corner", corner,
-               "-j", str(CORES), "--out", str(out)]
+def sim_command(benches, corner, at=(), samples=None, schematic=True):
+    """Return the signoff sim command of one group of runs, without its folder."""
+    command = ["signoff", "sim", CONFIG, *benches] + (["--schematic"] if schematic else [])
+    command += ["--corner", corner]
     for item in at:
         command += ["--at", item]
     if samples:
         command += ["--samples", str(samples)]
+    return command
+
+
+def signoff_sim(benches, out, corner, at=(), samples=None, schematic=True):
+    """Run signoff sim and return its wall and CPU seconds."""
+    command = sim_command(benches, corner, at, samples, schematic)
+    command += ["-j", str(CORES), "--out", str(out)]
     return run_timed(command, CharacterisationError)
+
+
+def check_extracted(folder):
+    """Fail unless the run in folder simulated the extracted OTA, named exactly once."""
+    cells = pathlib.Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise CharacterisationError(f"no cells netlist {cells}")
+    found = len(EXTRACTED_MARK.findall(cells.read_text()))
+    if found != 1:
+        raise CharacterisationError(f"{cells} names the extracted cesura_ota {found} times, "
+                                    "expected once")
 
 
 # Figures from the parsed runs
@@ -289,8 +313,8 @@ def output_range(gains, floor=GAIN_EDGE_DB):
     return levels[low], levels[high]
 
 
-def summarise(gain, loop, noise, margins):
-    """Return the figures of one condition from its three runs and the gain run's margins."""
+def gain_figures(gain, noise):
+    """Return the DC gain figures of one condition after checking its centre and noise points."""
     if abs(gain["out_centre_v"] - VREF_MV / 1000) > CENTRE_TOLERANCE_V:
         raise CharacterisationError(f"the output sat at {gain['out_centre_v']} V, not at vref")
     for name, hertz in (("f_1k_hz", 1e3), ("f_100k_hz", 1e5)):
@@ -301,7 +325,16 @@ def summarise(gain, loop, noise, margins):
     edges = [gains[VREF_MV - EDGE_MV], gains[VREF_MV + EDGE_MV]]
     return {"gain_centre_db": gains[VREF_MV], "gain_low_db": edges[0], "gain_high_db": edges[1],
             "gain_edge_db": min(edges), "range_low_v": low / 1000, "range_high_v": high / 1000,
-            "gains_db": {str(mv): value for mv, value in gains.items()},
+            "gains_db": {str(mv): value for mv, value in gains.items()}}
+
+
+def noise_figures(noise):
+    return {name: noise[name] for name in FIGURES["ota_noise"] if not name.startswith("f_")}
+
+
+def summarise(gain, loop, noise, margins):
+    """Return the figures of one condition from its three runs and the gain run's margins."""
+    return {**gain_figures(gain, noise),
             "idd_ua": gain["idd_ua"], "vcn_v": gain["vcn_v"], "vcp_v": gain["vcp_v"],
             "o1_v": gain["o1_v"], "vds_tail_v": gain["vds_tail_v"],
             "vds_in_v": gain["vds_in_v"], "vds_casc_v": gain["vds_casc_v"],
@@ -313,8 +346,18 @@ def summarise(gain, loop, noise, margins):
             "margins_mv": dict(margins)}
 
 
-def misses(label, figures, supply, current_ua, edge_db=GAIN_EDGE_DB):
-    """Return the design targets that one condition misses, a line each."""
+def summarise_extracted(gain, loop, noise):
+    """Return the figures of one condition from its three runs on the extracted OTA."""
+    return {**gain_figures(gain, noise), "idd_ua": gain["idd_ua"], "o1_v": gain["o1_v"],
+            **{name: loop[name] for name in FIGURES["ota_loop"]}, **noise_figures(noise)}
+
+
+def misses(label, figures, supply, current_ua, edge_db=GAIN_EDGE_DB, cascode=True):
+    """Return the design targets that one condition misses, a line each.
+
+    Without cascode the NMOS cascode bias is not judged, because the extracted
+    runs do not read it.
+    """
     found = []
     if figures["gain_centre_db"] < GAIN_CENTRE_DB:
         found.append(f"{label}: gain {figures['gain_centre_db']:.1f} dB at vref")
@@ -326,7 +369,8 @@ def misses(label, figures, supply, current_ua, edge_db=GAIN_EDGE_DB):
         found.append(f"{label}: phase margin {figures['pm_g1_deg']:.1f}° at gain 1")
     if not current_ua[0] <= figures["idd_ua"] <= current_ua[1]:
         found.append(f"{label}: supply current {figures['idd_ua']:.2f} µA")
-    if math.isclose(supply, LOW_SUPPLY) and not VCN_V[0] <= figures["vcn_v"] <= VCN_V[1]:
+    if (cascode and math.isclose(supply, LOW_SUPPLY)
+            and not VCN_V[0] <= figures["vcn_v"] <= VCN_V[1]):
         found.append(f"{label}: NMOS cascode bias {figures['vcn_v']:.3f} V")
     return found
 
@@ -360,7 +404,8 @@ def run(out, samples=SAMPLES):
     # Hash the decks, the schematics and the corners before the run
     out = pathlib.Path(out)
     inputs = results.hashes(list(DECKS.values()) + [LIMITS]
-                            + results.cell_inputs(CELLS, layout=False))
+                            + results.cell_inputs(CELLS, layout=False)
+                            + [f"build/gds/{CELLS[0]}.gds"])
 
     # Run the sign-off corners, then each crossing
     timing["corners"] = signoff_sim(BENCHES, RUNS / "corners", ",".join(CORNERS))
@@ -404,12 +449,36 @@ def run(out, samples=SAMPLES):
                for name in sample_names]
     mean, sigma = offset_spread(offsets)
     print(f"  offset over {samples} samples: mean {mean:+.3f} mV, sigma {sigma:.3f} mV", flush=True)
+
+    # Run the same conditions and samples on the extracted OTA
+    root = RUNS / "extracted"
+    if root.exists():
+        shutil.rmtree(root)
+    timing["extracted corners"] = signoff_sim(EXTRACTED_BENCHES, root / "corners",
+                                              ",".join(CORNERS), schematic=False)
+    for label, corner, at in CROSSINGS:
+        timing[f"extracted {label}"] = signoff_sim(EXTRACTED_BENCHES, root / label, corner, at,
+                                                   schematic=False)
+    timing["extracted offset"] = signoff_sim(["ota_offset"], root / "offset", "tt",
+                                             samples=samples, schematic=False)
+    extracted = read_extracted(root, corners, samples)
+    for label in labels:
+        row, before = extracted["figures"][label], table[label]
+        print(f"  extracted {label}: A {row['gain_centre_db']:.1f} dB "
+              f"({before['gain_centre_db']:.1f}), edges {row['gain_low_db']:.1f}/"
+              f"{row['gain_high_db']:.1f} dB, GBW {row['gbw_hz'] / 1e6:.2f} MHz "
+              f"({before['gbw_hz'] / 1e6:.2f}), PM {row['pm_g1_deg']:.1f} deg "
+              f"({before['pm_g1_deg']:.1f}), {row['idd_ua']:.2f} uA", flush=True)
+    print(f"  extracted offset over {samples} samples: mean "
+          f"{extracted['offset']['mean_mv']:+.3f} mV, sigma "
+          f"{extracted['offset']['sigma_mv']:.3f} mV", flush=True)
     for group, (wall, cpu) in timing.items():
         print(f"  {group}: {wall:.1f} s, CPU {cpu:.1f} s", flush=True)
 
     figures = {"config": CONFIG, "netlists": "schematic", "samples": samples,
                "conditions": labels, "figures": table,
-               "offset": {"vos_mv": offsets, "mean_mv": mean, "sigma_mv": sigma}}
+               "offset": {"vos_mv": offsets, "mean_mv": mean, "sigma_mv": sigma},
+               "extracted": extracted, "runs": run_commands(samples)}
     written = results.write(
         out.stem, f"build/venv/bin/python -m cesura.pga.characterise_ota run --out {out}",
         inputs, figures, folder=out.parent)
@@ -417,6 +486,103 @@ def run(out, samples=SAMPLES):
     if failures:
         raise CharacterisationError("saturation margin missed:\n" + "\n".join(failures))
     return results.read(written)
+
+
+def run_commands(samples):
+    """Return the signoff sim commands of the schematic and the extracted runs."""
+    commands = {}
+    for netlists, benches, schematic in (("schematic", BENCHES, True),
+                                         ("extracted", EXTRACTED_BENCHES, False)):
+        groups = [sim_command(benches, ",".join(CORNERS), schematic=schematic)]
+        groups += [sim_command(benches, corner, at, schematic=schematic)
+                   for _, corner, at in CROSSINGS]
+        groups.append(sim_command(["ota_offset"], "tt", samples=samples, schematic=schematic))
+        commands[netlists] = [" ".join(command) for command in groups]
+    return commands
+
+
+def read_extracted(root, corners, samples):
+    """Return the extracted figures of every condition and the offset samples under root.
+
+    Every run must hold the extracted OTA; a missing or extra run folder, a
+    schematic run and a missing or garbled figure fail.
+    """
+    root = pathlib.Path(root)
+    table = {}
+    for label, corner, at in CONDITIONS:
+        group = root / (label if at else "corners") / "spec"
+        folder = characterise.folder_name(corner, list(at))
+        expected = characterise.expected_run(corners, corner, list(at))
+        runs = {}
+        for bench in EXTRACTED_BENCHES:
+            only_folders(group / bench, [folder] if at else list(CORNERS))
+            check_extracted(group / bench / folder)
+            runs[bench] = read_run(group / bench / folder, expected, FIGURES[bench])
+        table[label] = summarise_extracted(runs["ota_gain_extracted"], runs["ota_loop"],
+                                           runs["ota_noise"])
+        table[label]["vdd"] = expected["vdd"]
+
+    # Read the offset samples at tt
+    sample_names = [f"tt_sample_{k}" for k in range(1, samples + 1)]
+    folder = root / "offset" / "spec" / "ota_offset"
+    only_folders(folder, sample_names)
+    expected = characterise.expected_run(corners, "tt", [])
+    offsets = []
+    for name in sample_names:
+        check_extracted(folder / name)
+        offsets.append(read_run(folder / name, expected, FIGURES["ota_offset"])["vos_mv"])
+    mean, sigma = offset_spread(offsets)
+    return {"netlists": "extracted", "conditions": [c[0] for c in CONDITIONS],
+            "figures": table, "offset": {"vos_mv": offsets, "mean_mv": mean, "sigma_mv": sigma}}
+
+
+# Figures of the extracted OTA that the page and the floors read
+EXTRACTED_KEYS = ("gain_centre_db", "gain_low_db", "gain_high_db", "gain_edge_db", "gbw_hz",
+                  "pm_g1_deg", "pm_g64_deg", "pm_phi1_deg", "vn_1k_nv", "vn_100k_nv",
+                  "vn_phi1_t_uv", "vn_phi2_in_uv", "idd_ua", "vdd")
+
+
+def extracted_figures(data):
+    """Return {condition: figures} of a result's extracted runs, every condition and figure present.
+
+    A result without extracted runs, a missing condition and a figure that is
+    missing or not a finite number fail.
+    """
+    extracted = data.get("extracted")
+    if not isinstance(extracted, dict):
+        raise CharacterisationError("the result holds no extracted runs: run "
+                                    f"'{data.get('command', 'make characterise')}'")
+    table = extracted.get("figures", {})
+    wanted = [c[0] for c in CONDITIONS]
+    if extracted.get("conditions") != wanted:
+        raise CharacterisationError(f"the extracted runs cover {extracted.get('conditions')}, "
+                                    f"not {wanted}")
+    for label in wanted:
+        row = table.get(label)
+        if not isinstance(row, dict):
+            raise CharacterisationError(f"no extracted figures at {label}")
+        for key in EXTRACTED_KEYS:
+            value = row.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise CharacterisationError(f"extracted {key} at {label} is {value!r}, "
+                                            "not a number")
+    sigma = extracted.get("offset", {}).get("sigma_mv")
+    if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) or not math.isfinite(sigma):
+        raise CharacterisationError(f"extracted offset sigma is {sigma!r}, not a number")
+    return {label: table[label] for label in wanted}
+
+
+def extracted_floors(data, edge_db):
+    """Return the gain floors that the extracted OTA misses, a line each."""
+    found = []
+    for label, row in extracted_figures(data).items():
+        if row["gain_centre_db"] < GAIN_CENTRE_DB:
+            found.append(f"{label}: extracted gain {row['gain_centre_db']:.1f} dB at vref")
+        if row["gain_edge_db"] < edge_db:
+            found.append(f"{label}: extracted gain {row['gain_edge_db']:.1f} dB at vref "
+                         "± 0.45 V")
+    return found
 
 
 def judge_result(data, sized):
@@ -478,7 +644,8 @@ def render(data, sizing=None, budget=None):
         "second stage of equal fingers with an nfet sink, and a MiM Miller capacitor behind "
         "an nfet nulling resistor in triode. Every width and length comes from the gm/ID "
         "sizing code (cesura.sizing.ota) and the library's gm/ID tables. The figures below "
-        "are from its schematic.", 80)
+        "are from its schematic, and the section After extraction sets those of the "
+        "extracted layout beside them.", 80)
     lines += ["", "Ports", "-----", ""]
     lines += report.grid(["Port", "Description"], [
         ["vdd, vss", "supply, 1.62 V to 1.98 V"],
@@ -535,7 +702,8 @@ def render(data, sizing=None, budget=None):
         f"({sizing.cf_f * 1e15:.0f} fF).", 80)
     lines += ["", "Benches", "-------", ""]
     lines += textwrap.wrap(
-        "Every bench runs with signoff sim on the schematic. The DC gain is read at 1 Hz "
+        "Every bench runs with signoff sim on the schematic, and again on the extracted "
+        "layout as the section After extraction describes. The DC gain is read at 1 Hz "
         "with the inputs at vref and the output held at each level by a DC feedback path "
         "through a 1 GH inductor, from 0.30 V to 1.50 V in steps of 50 mV. The output "
         "range is the span around vref over which the gain stays at 84 dB or more, and an "
@@ -628,6 +796,7 @@ def render(data, sizing=None, budget=None):
     lines += [""] + textwrap.wrap(
         f"The input offset over {data['samples']} mismatch samples at tt has a standard "
         f"deviation of {offset['sigma_mv']:.2f} mV and a mean of {offset['mean_mv']:+.3f} mV.", 80)
+    lines += extracted_section(data, conditions, current, edge_db)
 
     # Margins by group of devices
     lines += ["", "Saturation margins", "------------------", ""]
@@ -692,6 +861,71 @@ def render(data, sizing=None, budget=None):
         "bench judges it against the 55° row.", 80)
     lines += [""] + report.inputs_section(inputs)
     return "\n".join(lines) + "\n"
+
+
+def extracted_section(data, conditions, current, edge_db):
+    """Return the section that sets the extracted figures beside the schematic's."""
+    extracted = extracted_figures(data)
+    figures = data["figures"]
+    runs = data.get("runs", {})
+    if sorted(runs) != ["extracted", "schematic"]:
+        raise CharacterisationError("the result does not name its schematic and extracted runs")
+    lines = ["", "After extraction", "----------------", ""]
+    lines += textwrap.wrap(
+        "The same conditions and mismatch samples are run on the netlist that Magic "
+        "extracts from the OTA's layout, with its parasitic capacitance, while the "
+        "benches' tgate_16u stays a schematic. The extracted netlist renumbers the "
+        "devices, so the gain bench is replaced by ota_gain_extracted, which reads the "
+        "supply current, o1 and the DC gain only. The loop, noise and offset benches are "
+        "the same decks. In the table the first line of each figure is the schematic's, "
+        "the second the extracted layout's.", 80)
+    lines += [""]
+    rows = []
+    for name, target, key, form, scale in (
+            ("DC gain at vref (dB)", "≥ 90", "gain_centre_db", "{:.1f}", 1.0),
+            ("DC gain at vref − 0.45 V (dB)", f"≥ {edge_db:g}", "gain_low_db", "{:.1f}", 1.0),
+            ("DC gain at vref + 0.45 V (dB)", f"≥ {edge_db:g}", "gain_high_db", "{:.1f}", 1.0),
+            ("Unity-gain frequency (MHz)", "≥ 9", "gbw_hz", "{:.2f}", 1e-6),
+            ("Phase margin, gain 1 (°)", "≥ 65", "pm_g1_deg", "{:.1f}", 1.0),
+            ("Phase margin, gain 64 (°)", "", "pm_g64_deg", "{:.1f}", 1.0),
+            ("Phase margin, phi1 (°)", "", "pm_phi1_deg", "{:.1f}", 1.0),
+            ("Input noise at 1 kHz (nV/√Hz)", "", "vn_1k_nv", "{:.0f}", 1.0),
+            ("Input noise at 100 kHz (nV/√Hz)", "", "vn_100k_nv", "{:.0f}", 1.0),
+            ("Phase-one noise with the T-switch (µV rms)", "", "vn_phi1_t_uv", "{:.1f}", 1.0),
+            ("Phi2 noise at gain 64, at the input (µV rms)", "", "vn_phi2_in_uv", "{:.1f}",
+             1.0),
+            ("Supply current (µA)", f"{current[0]:.1f} to {current[1]:.1f}", "idd_ua", "{:.2f}",
+             1.0)):
+        rows.append([f"{name}, schematic", target]
+                    + [form.format(figures[c][key] * scale) for c in conditions])
+        rows.append([f"{name}, extracted", target]
+                    + [form.format(extracted[c][key] * scale) for c in conditions])
+    lines += report.grid(["Figure", "Target"] + [CONDITION_NAMES[c] for c in conditions], rows)
+    offset = data["extracted"]["offset"]
+    lines += [""] + textwrap.wrap(
+        f"After extraction the input offset over {data['samples']} mismatch samples at tt has a "
+        f"standard deviation of {offset['sigma_mv']:.2f} mV and a mean of "
+        f"{offset['mean_mv']:+.3f} mV, against {data['offset']['sigma_mv']:.2f} mV on the "
+        "schematic.", 80)
+    missed = []
+    for label in conditions:
+        missed += misses(CONDITION_NAMES[label], extracted[label], extracted[label]["vdd"],
+                         current, edge_db, cascode=False)
+    floors = (f"The gain floors are {GAIN_CENTRE_DB:g} dB at vref and the budget's "
+              f"{edge_db:g} dB at vref ± 0.45 V. ")
+    floors += ("The extracted layout misses at least one of them. "
+               if extracted_floors(data, edge_db) else
+               "The extracted layout meets both at every condition. ")
+    floors += ("It misses these targets:" if missed
+               else "It reaches every other target of the table too.")
+    lines += [""] + textwrap.wrap(floors, 80)
+    if missed:
+        lines += [""] + [f"- {line}" for line in missed]
+    lines += ["", "The schematic figures come from these runs:", ""]
+    lines += [f"- ``{command}``" for command in runs["schematic"]]
+    lines += ["", "The extracted figures come from these runs:", ""]
+    lines += [f"- ``{command}``" for command in runs["extracted"]]
+    return lines
 
 
 def typical_noise(budget):

@@ -85,7 +85,7 @@ You need the tools of the machine on `PATH` (ngspice, Magic, netgen, KLayout and
 | `make ring-gap` | cuts one segment out of a copy of `guard_ring_p_6u`, then requires the geometric check to find that ring open (any other failure of the check does not count) and DRC and LVS to pass on the copy |
 | `make switches` | from the committed tgate result and its own runs of the hold nfets, prints the switches' on-resistance budget at the slow-cold crossing, runs the reset-charge and phi1-loop studies of the amplifier (three ngspice runs at a time in build/study/switches), runs the chosen design's loop at both crossings and the `clocked` and `loop` benches there with `signoff sim`, prints each study's run time and writes doc/amplifier.rst |
 | `make tables` | regenerates the gm/ID tables into build/sizing/tables |
-| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes doc/results/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes doc/results/mismatch.json, runs 40 mismatch samples of the `caparray` bench and writes doc/results/capmismatch.json, runs the OTA's benches on its schematic and writes doc/results/ota.json, then runs the amplifier's reset-offset bench at the five corners and over 40 samples and writes doc/results/reset_offset.json, and compares the clocked bench with finer settings, KLU and the budgets and writes doc/results/benchcheck.json |
+| `make characterise` | runs the `tgate` bench with `signoff sim` at the five corners and two crossings and writes doc/results/tgate.json, runs 40 mismatch samples of the `pair_offset` and `mirror_error` benches at tt and writes doc/results/mismatch.json, runs 40 mismatch samples of the `caparray` bench and writes doc/results/capmismatch.json, runs the OTA's benches on its schematic and on its extracted layout and writes doc/results/ota.json, then runs the amplifier's reset-offset bench at the five corners and over 40 samples and writes doc/results/reset_offset.json, and compares the clocked bench with finer settings, KLU and the budgets and writes doc/results/benchcheck.json |
 
 The Makefile creates `build/venv` with pinned klayout, numpy, pytest, hdl21 7.0.0 and
 sky130-hdl21 7.0.0. Netlists are written through Hdl21 and sky130-hdl21. If Hdl21
@@ -332,7 +332,14 @@ tt. It prints the saturation margins with the worst device of each condition, wr
 result and exits non-zero when a device keeps less than 50 mV unless cesura/pga/
 characterise_ota.py lists it. `python -m cesura.pga.characterise_ota margins` judges the
 committed result in the same way, and so does a unit test, because CI does not run the
-characterisation. `make doc` writes the page Two-stage Miller OTA. `signoff run
+characterisation.
+
+It then runs the same conditions and samples again without `--schematic`, on the extracted
+OTA. The extracted netlist renumbers the devices, so `ota_gain_extracted` takes the place
+of `ota_gain` there and reads the supply current, o1 and the DC gain only. Every such run
+must hold the extracted cesura_ota, and a test holds the committed extracted gain to 90 dB
+at vref and to the budget's edge floor at vref ± 0.45 V. The saturation margins are judged
+on the schematic only. `make doc` writes the page Two-stage Miller OTA. `signoff run
 signoff/pga.toml` ends in `SIGNOFF OPEN` until the amplifier's own benches and layout
 exist.
 

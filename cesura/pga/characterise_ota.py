@@ -873,7 +873,8 @@ def extracted_section(data, conditions, current, edge_db):
     lines = ["", "After extraction", "----------------", ""]
     lines += textwrap.wrap(
         "The same conditions and mismatch samples are run on the netlist that Magic "
-        "extracts from the OTA's layout, with its parasitic capacitance, while the "
+        "extracts from the OTA's layout, with its wiring capacitance but no wire "
+        "resistance, while the "
         "benches' tgate_16u stays a schematic. The extracted netlist renumbers the "
         "devices, so the gain bench is replaced by ota_gain_extracted, which reads the "
         "supply current, o1 and the DC gain only. The loop, noise and offset benches are "

@@ -381,6 +381,24 @@ def offset_spread(values):
     return statistics.fmean(values), statistics.stdev(values)
 
 
+def condition_runs(root, benches, corners, check=None):
+    """Yield (label, group, folder, expected, {bench: figures}) of every condition under root.
+
+    A missing or extra run folder fails; check, if given, is called on each run folder.
+    """
+    for label, corner, at in CONDITIONS:
+        group = pathlib.Path(root) / (label if at else "corners") / "spec"
+        folder = characterise.folder_name(corner, list(at))
+        expected = characterise.expected_run(corners, corner, list(at))
+        runs = {}
+        for bench in benches:
+            only_folders(group / bench, [folder] if at else list(CORNERS))
+            if check:
+                check(group / bench / folder)
+            runs[bench] = read_run(group / bench / folder, expected, FIGURES[bench])
+        yield label, group, folder, expected, runs
+
+
 def deck_hash(path):
     return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()[:12]
 
@@ -413,14 +431,7 @@ def run(out, samples=SAMPLES):
         timing[label] = signoff_sim(BENCHES, RUNS / label, corner, at)
 
     table = {}
-    for label, corner, at in CONDITIONS:
-        group = RUNS / (label if at else "corners") / "spec"
-        folder = characterise.folder_name(corner, list(at))
-        expected = characterise.expected_run(corners, corner, list(at))
-        runs = {}
-        for bench in BENCHES:
-            only_folders(group / bench, [folder] if at else list(CORNERS))
-            runs[bench] = read_run(group / bench / folder, expected, FIGURES[bench])
+    for label, group, folder, expected, runs in condition_runs(RUNS, BENCHES, corners):
         text = (group / "ota_gain" / folder / "run.log").read_text()
         margins = read_margins(text, names)
         table[label] = summarise(runs["ota_gain"], runs["ota_loop"], runs["ota_noise"], margins)
@@ -509,15 +520,8 @@ def read_extracted(root, corners, samples):
     """
     root = pathlib.Path(root)
     table = {}
-    for label, corner, at in CONDITIONS:
-        group = root / (label if at else "corners") / "spec"
-        folder = characterise.folder_name(corner, list(at))
-        expected = characterise.expected_run(corners, corner, list(at))
-        runs = {}
-        for bench in EXTRACTED_BENCHES:
-            only_folders(group / bench, [folder] if at else list(CORNERS))
-            check_extracted(group / bench / folder)
-            runs[bench] = read_run(group / bench / folder, expected, FIGURES[bench])
+    for label, _, _, expected, runs in condition_runs(root, EXTRACTED_BENCHES, corners,
+                                                      check_extracted):
         table[label] = summarise_extracted(runs["ota_gain_extracted"], runs["ota_loop"],
                                            runs["ota_noise"])
         table[label]["vdd"] = expected["vdd"]

@@ -372,21 +372,21 @@ def settle_measures(schedule):
 
 
 def sine_measures(schedule):
-    gain = schedule[0].gain
-    lines = []
-    for k in range(2, len(schedule) + 1):
-        at = number(hold_time(k))
-        lines += [f"meas tran sinehold_g{gain}_{k - 1} find v(vout) at={at}",
-                  f"meas tran sinein_g{gain}_{k - 1} find v(vin) at={at}"]
-    return lines
+    return held_measures_named("sine", f"_g{schedule[0].gain}_", schedule, 2)
 
 
 def static_measures(schedule):
+    return held_measures_named("static", "_", schedule, 1)
+
+
+def held_measures_named(kind, tag, schedule, first):
+    """Return measures named KINDhold_TAGj and KINDin_TAGj, j counted from 1 at period first."""
     lines = []
-    for k in range(1, len(schedule) + 1):
+    for k in range(first, len(schedule) + 1):
         at = number(hold_time(k))
-        lines += [f"meas tran statichold_{k} find v(vout) at={at}",
-                  f"meas tran staticin_{k} find v(vin) at={at}"]
+        j = k - first + 1
+        lines += [f"meas tran {kind}hold{tag}{j} find v(vout) at={at}",
+                  f"meas tran {kind}in{tag}{j} find v(vin) at={at}"]
     return lines
 
 

@@ -433,7 +433,7 @@ edge.
 |---|---|---|
 | `vdd` | supply | 1.8 V supply, 1.62 V to 1.98 V |
 | `vss` | supply | ground; the disabled input groups' plates and the array's dummy ring sit on it |
-| `vin` | input | the input, around `vref` |
+| `vin` | input | the input, around `vref`, from a low-impedance source: the enabled input groups charge from it after phi2 rises, and the settling figures hold for the benches' ideal source |
 | `vref` | input | 0.9 V reference; the input plates sit on it in phi1, and the output is reset to it |
 | `vout` | output | the held output, valid from the settling time after phi2 rises until phi1 rises |
 | `ibias` | input | 1 µA bias current into the block |
